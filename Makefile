@@ -1,0 +1,62 @@
+# gyre-shift: the SKY130 Miller amplifier from its sizes file to sign-off
+
+KIT := sky130
+DESIGN := designs/miller_opamp
+SIZES := $(DESIGN)/$(KIT).sizes
+SCHEMATIC := $(DESIGN)/$(KIT)/miller_opamp.sch
+NETLIST := build/netlist/$(KIT)/miller_opamp.spice
+LAYOUT := build/layout/$(KIT)/miller_opamp.gds
+BENCHES := op ac offset psrr noise
+DECKS := $(BENCHES:%=build/benches/$(KIT)/%.spice)
+GYRE := tclsh bin/gyre
+TOOL_FILES := $(wildcard gyre/*.tcl) kits/$(KIT).tcl $(DESIGN)/topology.tcl
+
+.PHONY: all schematic netlists layout figures regions test tests signoff pending clean
+
+all: figures regions
+
+schematic: $(SCHEMATIC)
+
+$(SCHEMATIC): $(SIZES) $(TOOL_FILES)
+	$(GYRE) schematic $(KIT) $(SIZES)
+
+netlists: $(NETLIST) $(DECKS)
+
+$(NETLIST): $(SCHEMATIC) $(DESIGN)/miller_opamp.sym scripts/netlist.sh
+	scripts/netlist.sh cell $(SCHEMATIC) $@
+
+build/benches/$(KIT)/%.spice: benches/%.sch $(DESIGN)/miller_opamp.sym $(SCHEMATIC) scripts/netlist.sh
+	scripts/netlist.sh bench $< $@
+
+layout: $(LAYOUT)
+
+$(LAYOUT): $(SIZES) $(DESIGN)/topology.tcl layout/miller_opamp.tcl $(TOOL_FILES)
+	mkdir -p $(dir $@)
+	scripts/layout.sh $(KIT) $@
+
+figures: $(NETLIST) $(DECKS) $(LAYOUT)
+	$(GYRE) figures $(KIT) -corner tt_27
+
+regions: $(NETLIST)
+	$(GYRE) regions $(KIT) -corner tt_27
+
+signoff: netlists layout
+	signoff run signoff/miller_$(KIT).toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+tests:
+	tclsh tests/run.tcl
+
+# Sign-off runs whole; its verdict and the tests both decide, and the test count is printed last
+test: all
+	@status=0; \
+	signoff run signoff/miller_$(KIT).toml || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	tclsh tests/run.tcl || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build runs

@@ -1,0 +1,17 @@
+# Connections of the two-stage Miller amplifier, the same in every kit
+dict create \
+    cell miller_opamp \
+    ports {vdd vss inp inn out ibias} \
+    regions {MB strong MT strong M1 weak M2 weak M3 strong M4 strong M6 weak M7 strong} \
+    nets {
+        MB {d ibias g ibias s vdd  b vdd}
+        MT {d tail  g ibias s vdd  b vdd}
+        M1 {d nmir  g inn   s tail b vdd}
+        M2 {d n1    g inp   s tail b vdd}
+        M3 {d nmir  g nmir  s vss  b vss}
+        M4 {d n1    g nmir  s vss  b vss}
+        M6 {d out   g n1    s vss  b vss}
+        M7 {d out   g ibias s vdd  b vdd}
+        Cc {c0 nz c1 out}
+        Rz {r0 n1 r1 nz sub vss}
+    }

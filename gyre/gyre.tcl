@@ -1,0 +1,11 @@
+# gyre: sizes, kits and simulation runs for the Miller amplifier
+package require Tcl 8.6
+package provide gyre 0.1
+
+namespace eval ::gyre {
+    variable home [file dirname [file dirname [file normalize [info script]]]]
+}
+
+foreach part {number kit sizes runner main} {
+    source [file join [file dirname [info script]] $part.tcl]
+}

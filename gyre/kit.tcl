@@ -1,0 +1,59 @@
+# Kit descriptions under kits/
+
+namespace eval ::gyre::kit {}
+
+proc ::gyre::kit::known {} {
+    set names {}
+    foreach path [glob -nocomplain -directory [file join $::gyre::home kits] *.tcl] {
+        lappend names [file rootname [file tail $path]]
+    }
+    return [lsort $names]
+}
+
+proc ::gyre::kit::load {name} {
+    if {$name ni [known]} {
+        error "unknown kit '$name': the known kits are [join [known] {, }]"
+    }
+    set kit [source [file join $::gyre::home kits $name.tcl]]
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so kit '$name' can't be found"
+    }
+    dict set kit root [file join $::env(PDK_ROOT) [dict get $kit pdk]]
+    if {![file isdirectory [dict get $kit root]]} {
+        error "kit '$name' is not installed: no folder [dict get $kit root]"
+    }
+    return $kit
+}
+
+proc ::gyre::kit::device {kit model} {
+    if {![dict exists $kit devices $model]} {
+        error "kit '[dict get $kit name]' has no device '$model': it has [join [dict keys [dict get $kit devices]] {, }]"
+    }
+    return [dict get $kit devices $model]
+}
+
+# Model lines of one corner, composed as signoff composes it: the FET corner with its passive corner
+proc ::gyre::kit::models {kit corner {mismatch 0}} {
+    if {![dict exists $kit corners $corner]} {
+        error "kit '[dict get $kit name]' has no corner '$corner': it has [join [dict keys [dict get $kit corners]] {, }]"
+    }
+    set spec [dict get $kit corners $corner]
+    set folder [file join [dict get $kit root] [dict get $kit models]]
+    set lines [list \
+        ".param MC_MM_SWITCH=$mismatch" \
+        ".param MC_PR_SWITCH=0" \
+        ".param corner_factor=1" \
+        ".param process_mc_factor=1" \
+        ".param mismatch_factor=1"]
+    lappend lines ".include $folder/continuous/parameters_fet_[dict get $spec process].spice"
+    lappend lines ".include $folder/continuous/parameters_res_[dict get $spec res].spice"
+    lappend lines ".include $folder/continuous/parameters_cap_[dict get $spec cap].spice"
+    foreach file [dict get $kit model_files] {
+        lappend lines ".include $folder/$file"
+    }
+    return $lines
+}
+
+proc ::gyre::kit::temperature {kit corner} {
+    return [dict get $kit corners $corner temp]
+}

@@ -1,0 +1,185 @@
+# ngspice runs in batch, one folder and one thread a job
+
+namespace eval ::gyre::runner {
+    variable error_pattern {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname|unknown subckt|Unknown model type}
+    variable measure_pattern {^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)}
+    variable running 0
+    variable results
+}
+
+proc ::gyre::runner::cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count]} {
+        return $count
+    }
+    return 1
+}
+
+# The lines that load a kit at one corner, before a deck's body
+proc ::gyre::runner::header {kit corner {seed {}}} {
+    set mismatch [expr {$seed ne {}}]
+    set lines [::gyre::kit::models $kit $corner $mismatch]
+    lappend lines ".option seed=[expr {$mismatch ? $seed : 1}]"
+    lappend lines ".temp [::gyre::kit::temperature $kit $corner]"
+    lappend lines ".param vdd=[dict get $kit vdd]"
+    return $lines
+}
+
+# A deck of a title, the header and a body; a netlisted deck keeps its own title line
+proc ::gyre::runner::compose {kit corner text {seed {}}} {
+    set lines [split [string trimright $text] \n]
+    set title [lindex $lines 0]
+    set body [lrange $lines 1 end]
+    if {[string tolower [string trim [lindex $body end]]] ne ".end"} {
+        lappend body .end
+    }
+    return [join [list $title {*}[header $kit $corner $seed] {*}$body] \n]\n
+}
+
+# Write a job's folder: the deck, the kit's own init file, the seed
+proc ::gyre::runner::prepare {folder kit deck} {
+    file delete -force $folder
+    file mkdir $folder
+    set init [file join [dict get $kit root] [dict get $kit init]]
+    if {![file isfile $init]} {
+        error "kit '[dict get $kit name]' has no init file $init"
+    }
+    set channel [open $init r]
+    set text [read $channel]
+    close $channel
+    append text "\nset num_threads=1\n"
+    write [file join $folder .spiceinit] $text
+    write [file join $folder deck.sp] $deck
+}
+
+proc ::gyre::runner::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Run jobs, at most 'jobs' at once. Each job is a dict: name, folder, kit, deck (text), figures (names that must be printed).
+# Returns name -> {ok 0|1 reason TEXT figures DICT folder PATH}.
+proc ::gyre::runner::run {jobs {parallel 0}} {
+    variable results
+    variable running
+    if {$parallel < 1} {
+        set parallel [cores]
+    }
+    array unset results
+    set queue $jobs
+    set running 0
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < $parallel} {
+            set queue [lassign $queue job]
+            start $job
+        }
+        vwait ::gyre::runner::running
+    }
+    set out {}
+    foreach job $jobs {
+        dict set out [dict get $job name] $results([dict get $job name])
+    }
+    return $out
+}
+
+proc ::gyre::runner::start {job} {
+    variable running
+    set folder [file normalize [dict get $job folder]]
+    prepare $folder [dict get $job kit] [dict get $job deck]
+    set pdk [dict get $job kit pdk]
+
+    # Each child gets PDK and a single thread; the parent's environment is left as it was
+    set command [list env OMP_NUM_THREADS=1 PDK=$pdk SPICE_USERINIT_DIR=$folder ngspice -b deck.sp 2>@1]
+    set here [pwd]
+    cd $folder
+    if {[catch {open |$command r} channel]} {
+        cd $here
+        finish $job {} "ngspice did not start: $channel"
+        return
+    }
+    cd $here
+    incr running
+    fconfigure $channel -blocking 0
+    set log [open [file join $folder run.log] w]
+    fileevent $channel readable [list ::gyre::runner::collect $channel $log $job]
+}
+
+proc ::gyre::runner::collect {channel log job} {
+    variable running
+    set text [read $channel]
+    puts -nonewline $log $text
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ""
+    if {[catch {close $channel} message options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            set status "ngspice exited with code [lindex [dict get $options -errorcode] 2]"
+        }
+    }
+    close $log
+    set folder [file normalize [dict get $job folder]]
+    set channel [open [file join $folder run.log] r]
+    set text [read $channel]
+    close $channel
+    finish $job $text $status
+    incr running -1
+}
+
+proc ::gyre::runner::finish {job text status} {
+    variable results
+    set result [judge $text [expr {[dict exists $job figures] ? [dict get $job figures] : {}}]]
+    if {$status ne "" && [dict get $result ok]} {
+        dict set result ok 0
+        dict set result reason $status
+    }
+    if {$text eq "" && $status ne ""} {
+        dict set result reason $status
+    }
+    dict set result folder [file normalize [dict get $job folder]]
+    set results([dict get $job name]) $result
+}
+
+# Read a log: errors, failed measures and every 'name = value' figure
+proc ::gyre::runner::judge {text wanted} {
+    variable error_pattern
+    variable measure_pattern
+    set figures {}
+    set problems {}
+    foreach line [split $text \n] {
+        if {[regexp $measure_pattern $line -> first second]} {
+            lappend problems "measure [string tolower $first$second] failed"
+            continue
+        }
+        if {[regexp {^\s*(\w+)\s*=\s*failed\s*$} $line -> name]} {
+            lappend problems "measure [string tolower $name] failed"
+            continue
+        }
+        if {[regexp -- $error_pattern $line]} {
+            lappend problems "ngspice: [string trim $line]"
+            continue
+        }
+        if {[regexp {^\s*(?:[a-z]+\d*\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$} $line -> name value rest]} {
+            set name [string tolower $name]
+            if {$name ni $wanted || [string trim $rest] eq "bytes."} {
+                continue
+            }
+            if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf}} {
+                lappend problems "figure $name can't be read: '[string trim $value$rest]'"
+                continue
+            }
+            dict set figures $name [expr {double($value)}]
+        }
+    }
+    foreach name $wanted {
+        if {![dict exists $figures $name]} {
+            lappend problems "figure $name was not printed"
+        }
+    }
+    if {$text eq ""} {
+        lappend problems "ngspice printed nothing"
+    }
+    return [dict create ok [expr {[llength $problems] == 0}] reason [join $problems {; }] figures $figures]
+}

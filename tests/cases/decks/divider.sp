@@ -1,0 +1,10 @@
+* divider that prints one figure
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+let half = v(b)
+print half
+.endc
+.end

@@ -1,0 +1,8 @@
+* deck that prints a figure that is not a number
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+echo "half = 0.5.1"
+.endc
+.end

@@ -1,0 +1,76 @@
+#!/usr/bin/env tclsh
+# Test runner: every tests/*.test, then one closing line 'N passed, N failed'
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require gyre
+cd $root
+
+set passed 0
+set failed 0
+set misses {}
+set listed {}
+
+# Listed misses
+if {[file isfile signoff/pending]} {
+    foreach line [split [::gyre::slurp signoff/pending] \n] {
+        if {[regexp {^gyre:miss:(\S+)} $line -> name] && $name ne "*"} {
+            lappend listed $name
+        }
+    }
+}
+
+proc case {name script} {
+    global passed failed misses listed
+    set started [clock milliseconds]
+    set code [catch {uplevel #0 $script} message]
+    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set miss [expr {$name in $listed}]
+    if {$code == 0 && !$miss} {
+        incr passed
+        puts "pass $name ($seconds s)"
+    } elseif {$code == 0} {
+        incr failed
+        puts "FAIL $name: passes, but signoff/pending lists it as gyre:miss:$name; drop the row"
+    } elseif {$miss} {
+        lappend misses $name
+        puts "miss $name (listed): [lindex [split $message \n] 0]"
+    } else {
+        incr failed
+        puts "FAIL $name: $message"
+    }
+}
+
+# An error whose message matches the pattern, or a failure
+proc refused {pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error, but one matching '$pattern' was expected"
+    }
+    if {![regexp -- $pattern $message]} {
+        error "the error '$message' does not match '$pattern'"
+    }
+    return $message
+}
+
+proc near {name value expected tolerance} {
+    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
+        error "$name is $value, expected $expected within $tolerance"
+    }
+}
+
+set only [lindex $argv 0]
+foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+    if {$only ne "" && ![string match *$only* [file tail $file]]} {
+        continue
+    }
+    puts "# [file tail $file]"
+    if {[catch {source $file} message]} {
+        incr failed
+        puts "FAIL [file tail $file]: $message"
+    }
+}
+
+if {[llength $misses]} {
+    puts "[llength $misses] listed misses: [join $misses {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

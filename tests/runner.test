@@ -1,0 +1,89 @@
+# The ngspice runner
+
+set kit [::gyre::kit::load sky130]
+
+proc deck_job {name {figures {}} {corner tt_27}} {
+    global kit
+    set text [::gyre::slurp tests/cases/decks/$name.sp]
+    return [dict create name $name folder runs/tests/runner/$name kit $kit \
+        deck [::gyre::runner::compose $kit $corner $text] figures $figures]
+}
+
+case runner_good_run {
+    set result [dict get [::gyre::runner::run [list [deck_job divider half]] 1] divider]
+    if {![dict get $result ok]} { error [dict get $result reason] }
+    near half [dict get $result figures half] 0.5 1e-9
+}
+
+foreach {name figures pattern} {
+    error          {}     {unknown subckt}
+    failed_measure cross  {measure cross failed}
+    unparsed       half   {figure half can't be read}
+    crash          half   {exited with code 3}
+} {
+    case runner_fails_$name [list apply {{name figures pattern} {
+        set result [dict get [::gyre::runner::run [list [deck_job $name $figures]] 1] $name]
+        if {[dict get $result ok]} { error "the job passed" }
+        if {![regexp -- $pattern [dict get $result reason]]} { error "reason '[dict get $result reason]' lacks '$pattern'" }
+    }} $name $figures $pattern]
+}
+
+case runner_missing_figure {
+    set result [dict get [::gyre::runner::run [list [deck_job divider {half whole}]] 1] divider]
+    if {[dict get $result ok]} { error "a figure that was never printed passed" }
+    if {![string match "*figure whole was not printed*" [dict get $result reason]]} { error [dict get $result reason] }
+}
+
+# Every folder has the kit's own init file, and one thread
+case runner_folder_init {
+    set result [dict get [::gyre::runner::run [list [deck_job divider half]] 1] divider]
+    set init [::gyre::slurp [file join [dict get $result folder] .spiceinit]]
+    foreach line {{set ngbehavior=hsa} {set num_threads=1}} {
+        if {[string first $line $init] < 0} { error ".spiceinit lacks '$line'" }
+    }
+}
+
+# A 4-finger device binned by W/nf draws what four 1-finger devices draw, with an empty HOME
+case runner_fingers_empty_home {
+    set saved $::env(HOME)
+    set ::env(HOME) [file normalize runs/tests/runner/home]
+    file delete -force $::env(HOME)
+    file mkdir $::env(HOME)
+    try {
+        set result [dict get [::gyre::runner::run [list [deck_job fingers {four single}]] 1] fingers]
+    } finally {
+        set ::env(HOME) $saved
+    }
+    if {![dict get $result ok]} { error [dict get $result reason] }
+    set four [dict get $result figures four]
+    set single [dict get $result figures single]
+    if {abs($four - $single) > 0.01 * abs($single) || $single == 0} {
+        error "nf=4 draws $four A, four nf=1 devices draw $single A"
+    }
+}
+
+# More jobs than slots: every job still ends, in its own folder
+case runner_parallel {
+    set jobs {}
+    foreach index {1 2 3 4 5} {
+        set job [deck_job divider half]
+        dict set job name divider$index
+        dict set job folder runs/tests/runner/parallel$index
+        lappend jobs $job
+    }
+    set results [::gyre::runner::run $jobs 2]
+    dict for {name result} $results {
+        if {![dict get $result ok]} { error "$name: [dict get $result reason]" }
+    }
+    if {[dict size $results] != 5} { error "[dict size $results] results" }
+}
+
+case runner_mismatch_header {
+    set lines [::gyre::runner::header $kit tt_27 7]
+    if {".param MC_MM_SWITCH=1" ni $lines || ".option seed=7" ni $lines} { error "mismatch or seed missing: $lines" }
+    set lines [::gyre::runner::header $kit ff_125]
+    foreach wanted {parameters_fet_ff parameters_res_low parameters_cap_low} {
+        if {![string match *$wanted* $lines]} { error "ff_125 lacks $wanted" }
+    }
+    if {".temp 125" ni $lines} { error "ff_125 is not at 125 C" }
+}

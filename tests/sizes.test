@@ -1,0 +1,68 @@
+# Sizes files and kits
+
+set cases tests/cases/sizes
+
+case sizes_good {
+    set sizes [::gyre::sizes::read $cases/good.sizes]
+    near ibias [dict get $sizes ibias] 5e-7 1e-12
+    if {[dict get $sizes order] ne {MB M1 M6 Cc Rz}} { error "order is [dict get $sizes order]" }
+    near M1.w [dict get $sizes devices M1 w] 25 0
+}
+
+case sizes_finger_at_limits {
+    ::gyre::sizes::read $cases/finger_at_min.sizes
+    ::gyre::sizes::read $cases/finger_at_max.sizes
+}
+
+foreach {name pattern} {
+    finger_below_min     {:4: M1 has fingers of 0.415 um, outside}
+    finger_below_min_nf  {:4: M1 has fingers of 0.415 um, outside}
+    finger_above_max     {:4: M1 has fingers of 1010.005 um, outside}
+    length_below_min     {:4: L of M1 is 0.495 um, outside}
+    length_above_max     {:4: L of M1 is 20.205 um, outside}
+    finger_off_grid      {:4: finger width of M1 .* off the 0.005 um grid}
+    resistor_width       {:4: w of Rz is 0.36 um}
+    cap_above_max        {:4: w of Cc is 30.005 um, outside}
+    garbled_number       {:4: w of M1 must be a positive number, not '2.5.0'}
+    garbled_count        {:4: count of M1 must be a whole number}
+    missing_field        {:4: a device line has 6 fields}
+    unknown_model        {:4: kit 'sky130' has no device 'zfet'}
+    twice                {:5: M1 is given twice}
+    no_header            {:3: the kit line and the header line must come before}
+    no_ibias             {no ibias line}
+    negative_ibias       {:2: give the reference current}
+    nokit                {:1: unknown kit 'nokit': the known kits are .*sky130}
+} {
+    case sizes_refuses_$name [list refused $pattern [list ::gyre::sizes::read $cases/$name.sizes]]
+}
+
+case sizes_missing_file {
+    refused {no such sizes file} { ::gyre::sizes::read $cases/absent.sizes }
+}
+
+case kit_nokit {
+    refused {unknown kit 'nokit': the known kits are} { ::gyre::kit::load nokit }
+}
+
+case kit_unknown_corner {
+    set kit [::gyre::kit::load sky130]
+    refused {no corner 'tt_300'} { ::gyre::kit::models $kit tt_300 }
+}
+
+case number_suffixes {
+    near 0.5u [::gyre::number 0.5u] 5e-7 1e-15
+    near 2meg [::gyre::number 2meg] 2e6 0
+    near 3m [::gyre::number 3m] 3e-3 1e-12
+    refused {not a number} { ::gyre::number 1.2.3 }
+    refused {not a number} { ::gyre::number 5x }
+}
+
+# The command writes nothing when its sizes fail to read
+case schematic_writes_nothing_on_error {
+    set out /tmp/gyre-test-[pid]/miller_opamp.sch
+    file delete -force [file dirname $out]
+    set code [catch {exec tclsh bin/gyre schematic sky130 $cases/garbled_number.sizes -out $out 2>@1} message]
+    if {!$code} { error "gyre schematic accepted a garbled sizes file" }
+    if {[file exists $out]} { error "gyre schematic wrote $out on error" }
+    if {![string match *garbled_number.sizes:4:* $message]} { error "the error does not name the line: $message" }
+}
