@@ -22,11 +22,11 @@ $(SCHEMATIC): $(SIZES) $(TOOL_FILES)
 
 netlists: $(NETLIST) $(DECKS)
 
-$(NETLIST): $(SCHEMATIC) $(DESIGN)/miller_opamp.sym scripts/netlist.sh
-	scripts/netlist.sh cell $(SCHEMATIC) $@
+$(NETLIST): $(SCHEMATIC) $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
+	scripts/xschem-netlist --subckt $(KIT) $(SCHEMATIC) $@
 
-build/benches/$(KIT)/%.spice: benches/%.sch $(DESIGN)/miller_opamp.sym $(SCHEMATIC) scripts/netlist.sh
-	scripts/netlist.sh bench $< $@
+build/benches/$(KIT)/%.spice: benches/%.sch $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
+	scripts/xschem-netlist $(KIT) $< $@
 
 layout: $(LAYOUT)
 

@@ -6,6 +6,6 @@ namespace eval ::gyre {
     variable home [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {number kit sizes runner main} {
+foreach part {number kit sizes runner schematic main} {
     source [file join [file dirname [info script]] $part.tcl]
 }

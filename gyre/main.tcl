@@ -52,16 +52,12 @@ proc ::gyre::cmd_sizes {path} {
     return 0
 }
 
-proc ::gyre::cmd_schematic {kit path args} {
-    variable home
-    set options [options $args [list out [file join $home designs miller_opamp $kit miller_opamp.sch]]]
+proc ::gyre::cmd_schematic {kitname path args} {
+    set topology [source [file join [file dirname $path] topology.tcl]]
+    set options [options $args [list out [file join [file dirname $path] $kitname [dict get $topology cell].sch]]]
+    set kit [kit::load $kitname]
     set sizes [sizes::read $path]
-    if {[dict get $sizes kit] ne $kit} {
-        error "$path is a sizes file of kit '[dict get $sizes kit]', not '$kit'"
-    }
-    set topology [source [file join $home designs miller_opamp topology.tcl]]
-    schematic::write $kit $sizes $topology [dict get $options out]
-    puts "wrote [dict get $options out]"
+    puts "wrote [schematic::write $kit $sizes $topology [dict get $options out]]"
     return 0
 }
 
@@ -72,13 +68,17 @@ proc ::gyre::cmd_figures {kitname args} {
     set options [options $args [list corner tt_27 j 0]]
     set kit [kit::load $kitname]
     set corner [dict get $options corner]
+    set netlist [file join $home build netlist $kitname miller_opamp.spice]
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist: run make first"
+    }
     set jobs {}
     dict for {bench wanted} $benches {
         set path [file join $home build benches $kitname $bench.spice]
         if {![file isfile $path]} {
             error "no bench deck $path: run make first"
         }
-        set deck [runner::compose $kit $corner [slurp $path]]
+        set deck [runner::compose $kit $corner [slurp $path] {} [list $netlist]]
         lappend jobs [dict create name $bench folder [file join $home runs figures $kitname $corner $bench] \
             kit $kit deck $deck figures $wanted]
     }

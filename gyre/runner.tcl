@@ -24,15 +24,19 @@ proc ::gyre::runner::header {kit corner {seed {}}} {
     return $lines
 }
 
-# A deck of a title, the header and a body; a netlisted deck keeps its own title line
-proc ::gyre::runner::compose {kit corner text {seed {}}} {
+# A deck of a title, the header, included netlists and a body; a netlisted deck keeps its own title line
+proc ::gyre::runner::compose {kit corner text {seed {}} {includes {}}} {
     set lines [split [string trimright $text] \n]
     set title [lindex $lines 0]
     set body [lrange $lines 1 end]
     if {[string tolower [string trim [lindex $body end]]] ne ".end"} {
         lappend body .end
     }
-    return [join [list $title {*}[header $kit $corner $seed] {*}$body] \n]\n
+    set lines [header $kit $corner $seed]
+    foreach path $includes {
+        lappend lines ".include [file normalize $path]"
+    }
+    return [join [list $title {*}$lines {*}$body] \n]\n
 }
 
 # Write a job's folder: the deck, the kit's own init file, the seed

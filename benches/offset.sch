@@ -1,0 +1,31 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Input offset of the unity-gain follower at 1.65 V} -400 -260 0 0 0.4 0.4 {}
+C {miller_opamp.sym} 0 0 0 0 {name=Xdut}
+C {devices/lab_pin.sym} 0 -100 0 1 {name=l1 lab=vdd}
+C {devices/gnd.sym} 0 100 0 0 {name=l2 lab=GND}
+C {devices/lab_pin.sym} -40 100 0 0 {name=l3 lab=ibias}
+C {devices/lab_pin.sym} -120 -40 0 0 {name=l4 lab=inp}
+C {devices/lab_pin.sym} -120 40 0 0 {name=l5 lab=out}
+C {devices/lab_pin.sym} 160 0 0 1 {name=l6 lab=out}
+C {devices/vsource.sym} -400 300 0 0 {name=Vdd value=\{vdd\}}
+C {devices/lab_pin.sym} -400 270 0 1 {name=l7 lab=vdd}
+C {devices/gnd.sym} -400 330 0 0 {name=l8 lab=GND}
+C {devices/isource.sym} -280 300 0 0 {name=Ibias value=0.5u}
+C {devices/lab_pin.sym} -280 270 0 1 {name=l9 lab=ibias}
+C {devices/gnd.sym} -280 330 0 0 {name=l10 lab=GND}
+C {devices/vsource.sym} -160 300 0 0 {name=Vin value=1.65}
+C {devices/lab_pin.sym} -160 270 0 1 {name=l11 lab=inp}
+C {devices/gnd.sym} -160 330 0 0 {name=l12 lab=GND}
+C {devices/capa.sym} 300 300 0 0 {name=Cload value=5p format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 300 270 0 1 {name=l13 lab=out}
+C {devices/gnd.sym} 300 330 0 0 {name=l14 lab=GND}
+C {devices/code_shown.sym} -400 450 0 0 {name=measures only_toplevel=true value=".control
+op
+let vos_mv = (v(out) - v(inp)) * 1e3
+print vos_mv
+.endc"}

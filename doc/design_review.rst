@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the statement of work and the plan. Each finding below comes with the concrete case that fails, and the plan was fixed before the SKY130 block was built. No limit of the specification was eased. Where the part that a finding bears on is not built yet, the last column names the row of ``signoff/pending`` that stands for it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The first sketch used nominal passives. At ff_125 sign-off uses low C (Cc 12 % smaller) and low R, and 1/gm6 grows with temperature, so 56 degrees became about 53.5 before any parasitic.
+     - high
+     - Size for 60 degrees at ff_125 with low C after extraction. The second stage takes 4 uA (8 units of the bias PMOS) and Rz is about 5.4/gm6 at tt_27, so gm6 Rz stays above 3 at ff_125. Our runner composes every corner with its passive corner as signoff does.
+     - ``signoff run signoff/miller_sky130.toml``, row phase_margin at all seven corners after extraction; runner test ``runner_mismatch_header`` for the ff_125 composition
+   * - R2
+     - Equation (4) evaluated with the target kit's n and I0 alone gives the target unit current, which equation (3) divides by itself, so every weak-inversion device comes back at W = L.
+     - high
+     - ID_target is ID_old times the ratio of the two kits' equation (4) currents at the same VGS-VTH, then W follows from equation (3).
+     - not built yet: ``gyre:transform:equations``, ``gyre:fault:wi_source_dropped``
+   * - R3
+     - The CI budget left out the sizer. Two generations of 16 candidates at 7 corners are 448 decks, and one candidate reaching the offset row adds 280 more, which passes 60 minutes on two cores.
+     - high
+     - CI runs the sizer in a short form only. ``make test`` is timed on two cores in every issue.
+     - ``doc/ci_budget.rst`` (``make test`` under ``taskset -c 0,1``); the sizer is not built yet (``gyre:search:sizer``)
+   * - R4
+     - A 40/2 um pair at 0.5 uA sits at -40 to -70 mV, inside the warning band of the region check.
+     - medium
+     - The pair is 4 x 25/2 um a side (W/L = 50) and sits about 110 mV below threshold at tt_27. M6 was widened from 72 to 132 um for the same reason.
+     - ``bin/gyre regions sky130`` (``make regions``), which marks any device short of 100 mV
+   * - R5
+     - Three times 2.7 mV is already 8.1 mV, the mean was left out, and the pair, not the mirror, is the larger share.
+     - medium
+     - The offset is budgeted from the kit's matching coefficients with the systematic term (``designs/miller_opamp/sizing_sky130.md``). Pair 200 um2 a device, mirror 30 um2 a device.
+     - ``signoff run``, row input_offset with 40 samples at all seven corners
+   * - R6
+     - In strong inversion old and new gm/ID differ by 4 to 8 %, so a swap of the two in equation (2) moves W by under 16 % and no planned check notices.
+     - medium
+     - A transformation case on two small fixture tables whose gm/ID differ by a factor of 1.4 at the test point.
+     - not built yet: ``gyre:transform:boundary``, ``gyre:fault:gmid_swapped``
+   * - R7
+     - The kit's spinit sets ``ngbehavior=hsa``, which bins a device by W/nf. Without it an 8 um, 4-finger pfet is binned as one 8 um device.
+     - medium
+     - Every run folder gets the kit's own init file as ``.spiceinit``, never the other kit's.
+     - test ``runner_fingers_empty_home`` (an nf = 4 device against four nf = 1 devices within 1 %, HOME empty; without the init line the two differ by 10 %), test ``runner_folder_init``
+   * - R8
+     - A W/L = 0.5 proof device at L = 0.5 um is 0.25 um wide, under the 0.42 um minimum of both SKY130 5 V devices. IHP models a finger only up to 10 um.
+     - medium
+     - The kit description holds the finger range, L range and grid of every device, and the sizes parser refuses a line outside them with its line number.
+     - tests ``sizes_refuses_finger_below_min``, ``sizes_refuses_finger_below_min_nf``, ``sizes_finger_at_limits`` and the other ``sizes_refuses_*`` cases; proof widths are not built yet (``gyre:charac:width_proof``)
+   * - R9
+     - cap_cmim and rhigh come from cornerCAP.lib and cornerRES.lib, which the IHP kit description left out, so the source deck stops on an unknown subcircuit.
+     - medium
+     - The IHP kit description loads cornerMOShv.lib, cornerRES.lib and cornerCAP.lib with a section for every corner.
+     - not built yet: ``gyre:source:ihp_sizing``
+   * - R10
+     - Scored against the bare limits at schematic level, a 55.5 degree candidate is accepted and then fails after extraction.
+     - medium
+     - The sizer hands over only a candidate that meets the design targets at all seven corners, and the committed sizes change only after ``signoff run`` passes on the rebuilt layout.
+     - not built yet: ``gyre:search:sizer``
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three more cases. None was simulated by the reviewer. Each case is answered below with what was run here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - The tables are taken at VSB = 0, but the input pair's well is at vdd, which adds about 0.2 V to its threshold. A pair 100 mV below its true threshold reads about 100 mV above the table's, so it is classified as strong inversion and the weak branch refuses it. On the SKY130 block the model's own threshold at the pair's bias is 1.195 V against 0.969 V for a bias PMOS at VSB = 0 (``bin/gyre regions sky130``, tt_27), so the case holds.
+     - high
+     - The region report of the SKY130 block already reads the model's threshold at each device's own bias. For the migration, each device's effective VGS-VTH will be found by looking its ID*L/W up in the unit-transistor table, not from its terminal VGS, in source sizing, classification, migration and the region proof.
+     - not built yet: ``gyre:transform:equations``, ``gyre:transform:region_proof``
+   * - S2
+     - The plan defines the Kp ratio as IHP to SKY130, while equation (2) needs SKY130 over IHP. With unit currents of 1.5 and 1.0 uA an inverted ratio gives W/L = 0.75 where 0.33 is right, and neither the characterisation proof nor the region proof notices.
+     - high
+     - Kp_ratio is the target kit's unit current over the source kit's, in both sections. The strong-inversion fixture tables get unequal unit currents, and W/L must come back as the source's times the gm/ID ratio.
+     - not built yet: ``gyre:charac:kp_ratio``, ``gyre:transform:boundary``
+   * - S3
+     - The lock has binding rows for the IHP amplifier, but the plan runs only the SKY130 configuration in CI, and both kits' layouts were to be written to the same path.
+     - medium
+     - Layouts and netlists are written under a folder of their kit (``build/layout/sky130/``). ``signoff/miller_ihp.toml`` is added and run whole in ``make test`` when the IHP layout exists.
+     - not built yet: ``miller_ihp:*``

@@ -1,0 +1,56 @@
+# gyre-shift
+
+gyre-shift moves a micropower two-stage Miller amplifier from IHP SG13G2 3.3 V devices to SKY130 5 V devices at a 3.3 V supply, and signs the moved amplifier off on SKY130. The sizes are carried across kits by the unit-transistor method of "Sizing Transformation Technique for Analog Design Migration Across Different Technologies" (section II), and `gyre`, a Tcl tool, drives ngspice, xschem, Magic and `signoff`.
+
+The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followed by an NMOS common-source stage with a PMOS current-source load. Cc with a series Rz closes the Miller loop, and a diode-connected PMOS takes the reference current from the `ibias` pin and sets the tail and second-stage currents by mirror ratios. The first block is the SKY130 amplifier, sized by hand (`designs/miller_opamp/sizing_sky130.md`).
+
+| port | direction | description |
+|---|---|---|
+| vdd | supply | 3.3 V |
+| vss | ground | 0 V |
+| inp, inn | input | common mode 1.65 V in every bench |
+| out | output | drives 5 pF |
+| ibias | input | 0.5 uA reference current, sunk to vss by the bench |
+
+## Set-up and use
+
+On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the image on the path, two commands do everything:
+
+    make         # schematic, netlists, bench decks and layout from source, then the figures at tt_27 and the region report
+    make test    # the above, then `signoff run` whole, the open items, and the project's own tests
+
+`.ci/run` installs the Debian packages the project uses (tcl8.6, tcllib, make) and runs `make test` with an empty HOME. The last line of `make test` is the test count, `N passed, N failed`.
+
+`signoff` is a tool that the project needs: it is installed on the machine and tested there, and the project only configures it (`signoff/miller_sky130.toml`). It runs the kit's DRC and LVS, extracts parasitics, runs our benches on the extracted netlist at every corner of the specification and holds each figure against the specification's table. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `make test` prints.
+
+## Tool
+
+| command | does |
+|---|---|
+| `bin/gyre sizes SIZES` | reads and checks a sizes file against its kit |
+| `bin/gyre schematic KIT SIZES` | writes the kit's xschem schematic of the amplifier |
+| `bin/gyre figures KIT [-corner C] [-j N]` | runs the five benches on the netlisted amplifier with our own runner |
+| `bin/gyre regions KIT [-corner C]` | op-point and region of every transistor |
+
+A sizes file is the one source of a design's sizes. After the `kit` and `ibias` lines, a header line `instance model w l nf count` is followed by one line a device, where `w` is the width of one instance over its `nf` fingers and `count` the number of instances in parallel. A line that does not parse, or a size outside the kit's range, stops the tool with the file and line number and nothing is written.
+
+The runner writes each job into its own folder under `runs/` with the kit's own init file as `.spiceinit`, runs ngspice in batch with one thread, and runs at most as many jobs at once as there are cores. A job fails on a non-zero exit, an error line, a failed measure, or a figure it can't read.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| gyre/, bin/ | the Tcl tool |
+| kits/ | one description a kit: devices, ranges, corners |
+| designs/miller_opamp/ | sizes files, connections, the hand-sizing note, the symbol and the generated schematics |
+| benches/ | xschem testbenches |
+| layout/ | the Magic layout generator |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | design notes, design review, results, CI budget |
+| tests/ | the test runner and its cases (cases/ for our own inputs, fixtures/ for files from elsewhere) |
+
+Everything built goes to `build/` and every simulation to `runs/`; neither is committed.
+
+## Packages
+
+Every package that the statement of work names is served: ngspice, xschem, Magic, netgen and KLayout come with the machine image, tcllib from Debian, and CACE is on PyPI (it is installed by `.ci/run` once the CACE datasheets exist). OpenVAF is on the image as `openvaf-r`.
