@@ -53,10 +53,10 @@ proc ::gyre::cmd_sizes {path} {
 }
 
 proc ::gyre::cmd_schematic {kitname path args} {
-    set topology [source [file join [file dirname $path] topology.tcl]]
-    set options [options $args [list out [file join [file dirname $path] $kitname [dict get $topology cell].sch]]]
     set kit [kit::load $kitname]
     set sizes [sizes::read $path]
+    set topology [source [file join [file dirname $path] topology.tcl]]
+    set options [options $args [list out [file join [file dirname $path] $kitname [dict get $topology cell].sch]]]
     puts "wrote [schematic::write $kit $sizes $topology [dict get $options out]]"
     return 0
 }
@@ -116,11 +116,9 @@ proc ::gyre::relative {path} {
 
 # Op-point of every transistor in a unit-gain follower at 1.65 V. VGS-VTH uses the model's own vth at the
 # device's bias, body effect included, until the unit-transistor tables exist.
-proc ::gyre::cmd_regions {kitname args} {
+proc ::gyre::regions {kitname corner margin} {
     variable home
-    set options [options $args [list corner tt_27 margin 0.1]]
     set kit [kit::load $kitname]
-    set corner [dict get $options corner]
     set topology [source [file join $home designs miller_opamp topology.tcl]]
     set netlist [file join $home build netlist $kitname miller_opamp.spice]
     if {![file isfile $netlist]} {
@@ -144,14 +142,15 @@ proc ::gyre::cmd_regions {kitname args} {
         error "$netlist names no transistor of kit '$kitname'"
     }
 
+    set ibias [dict get [sizes::read [file join $home designs miller_opamp $kitname.sizes]] ibias]
     set body [list "* op-points of the amplifier" ".include $netlist" \
-        "vdd vdd 0 {vdd}" "vin inp 0 1.65" "ib ibias 0 [dict get [sizes::read [file join $home designs miller_opamp $kitname.sizes]] ibias]" \
+        "vdd vdd 0 {vdd}" "vin inp 0 1.65" "ib ibias 0 $ibias" \
         "xamp vdd 0 inp out out ibias miller_opamp" "cl out 0 5p" ".control" "op"]
     set wanted {}
     set index 0
     dict for {instance model} $devices {
         incr index
-        foreach parameter {id vgs vth gm vds vdsat} {
+        foreach parameter {id vgs vth gm} {
             lappend body "let d${index}_$parameter = @m.xamp.$instance.m$model\[$parameter\]" "print d${index}_$parameter"
             lappend wanted d${index}_$parameter
         }
@@ -166,8 +165,7 @@ proc ::gyre::cmd_regions {kitname args} {
 
     set figures [dict get $result figures]
     set planned [dict get $topology regions]
-    set short 0
-    puts [format "%-8s %-6s %9s %8s %8s %9s %7s  %-7s %-7s %s" instance type "ID (uA)" "|VGS|" "|VTH|" "VGS-VTH" gm/ID region planned margin]
+    set rows {}
     set index 0
     dict for {instance model} $devices {
         incr index
@@ -178,14 +176,25 @@ proc ::gyre::cmd_regions {kitname args} {
         set region [expr {$overdrive < 0 ? "weak" : "strong"}]
         set base [string toupper [lindex [split [string range $instance 1 end] _] 0]]
         set aim [expr {[dict exists $planned $base] ? [dict get $planned $base] : "-"}]
-        set ok [expr {$aim eq $region && abs($overdrive) >= [dict get $options margin]}]
-        if {!$ok} {
-            incr short
-        }
-        puts [format "%-8s %-6s %9.4f %8.3f %8.3f %+9.3f %7.2f  %-7s %-7s %s" $instance [dict get $models $model] \
-            [expr {abs($id) * 1e6}] [expr {abs($vgs)}] [expr {abs($vth)}] $overdrive [expr {abs($gm / $id)}] \
-            $region $aim [expr {$ok ? "ok" : "short"}]]
+        lappend rows [dict create instance $instance type [dict get $models $model] id [expr {abs($id)}] \
+            vgs [expr {abs($vgs)}] vth [expr {abs($vth)}] overdrive $overdrive gm_id [expr {abs($gm / $id)}] \
+            region $region planned $aim ok [expr {$aim eq $region && abs($overdrive) >= $margin}]]
     }
-    puts "$short devices short of the planned region by [dict get $options margin] V at $corner (run folder [relative [dict get $result folder]])"
+    return [dict create rows $rows folder [dict get $result folder]]
+}
+
+proc ::gyre::cmd_regions {kitname args} {
+    set options [options $args [list corner tt_27 margin 0.1]]
+    set corner [dict get $options corner]
+    set report [regions $kitname $corner [dict get $options margin]]
+    puts [format "%-8s %-6s %9s %8s %8s %9s %7s  %-7s %-7s %s" instance type "ID (uA)" "|VGS|" "|VTH|" "VGS-VTH" gm/ID region planned margin]
+    set short 0
+    foreach row [dict get $report rows] {
+        dict with row {}
+        incr short [expr {!$ok}]
+        puts [format "%-8s %-6s %9.4f %8.3f %8.3f %+9.3f %7.2f  %-7s %-7s %s" $instance $type [expr {$id * 1e6}] \
+            $vgs $vth $overdrive $gm_id $region $planned [expr {$ok ? "ok" : "short"}]]
+    }
+    puts "$short devices short of the planned region by [dict get $options margin] V at $corner (run folder [relative [dict get $report folder]])"
     return 0
 }

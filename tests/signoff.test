@@ -1,0 +1,79 @@
+# Our runner and corners against signoff's own runs of the same benches
+
+set kit [::gyre::kit::load sky130]
+
+# The figures that 'signoff sim' prints, as bench -> name -> value
+proc signoff_sim {benches corner} {
+    set code [catch {exec signoff sim signoff/miller_sky130.toml {*}$benches --corner $corner --schematic --samples 0 2>@1} text]
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp "^(\\w+) $corner: (.*)\$" $line -> bench values]} {
+            foreach pair [split $values ,] {
+                if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
+                    dict set figures $bench $name $value
+                }
+            }
+        }
+    }
+    if {![dict size $figures]} {
+        error "signoff sim printed no figures:\n$text"
+    }
+    return $figures
+}
+
+# tt_27 figures of every bench, ours against signoff's, on the same schematic netlist
+case runner_matches_signoff_tt_27 {
+    set theirs [signoff_sim {op ac offset psrr noise} tt_27]
+    set jobs {}
+    dict for {bench wanted} $::gyre::benches {
+        lappend jobs [dict create name $bench folder runs/tests/signoff/$bench kit $kit figures $wanted \
+            deck [::gyre::runner::compose $kit tt_27 [::gyre::slurp build/benches/sky130/$bench.spice] {} \
+                [list build/netlist/sky130/miller_opamp.spice]]]
+    }
+    set ours [::gyre::runner::run $jobs]
+    set compared 0
+    dict for {bench wanted} $::gyre::benches {
+        set result [dict get $ours $bench]
+        if {![dict get $result ok]} { error "$bench: [dict get $result reason]" }
+        foreach name $wanted {
+            set mine [dict get $result figures $name]
+            set other [dict get $theirs $bench $name]
+            if {abs($mine - $other) > 0.002 * abs($other) + 1e-3} {
+                error "$bench.$name: ours $mine, signoff's $other"
+            }
+            incr compared
+        }
+    }
+    if {$compared != 7} { error "compared $compared figures, not 7" }
+}
+
+# ff_125 composed by us and by signoff: Cc, Rz and a pfet current agree
+case corner_ff_125_matches_signoff {
+    signoff_sim op ff_125
+    set decks [glob -nocomplain build/signoff/miller_sky130.sim.op/spec/op/ff_125/run.sp]
+    if {[llength $decks] != 1} { error "no deck of signoff's at ff_125" }
+    set theirs {}
+    foreach line [lrange [split [::gyre::slurp [lindex $decks 0]] \n] 1 end] {
+        if {[string trim $line] eq ".include cells.spice"} { break }
+        lappend theirs $line
+    }
+    set body [lrange [split [::gyre::slurp tests/cases/decks/passives.sp] \n] 1 end]
+    set jobs [list \
+        [dict create name ours folder runs/tests/signoff/ours kit $kit figures {rz_kohm id_ua cc_pf} \
+            deck [::gyre::runner::compose $kit ff_125 [join [list "* ours" {*}$body] \n]]] \
+        [dict create name theirs folder runs/tests/signoff/theirs kit $kit figures {rz_kohm id_ua cc_pf} \
+            deck [join [list "* signoff's header" {*}$theirs {*}$body] \n]]]
+    set results [::gyre::runner::run $jobs 2]
+    foreach name {ours theirs} {
+        if {![dict get $results $name ok]} { error "$name: [dict get $results $name reason]" }
+    }
+    foreach figure {rz_kohm id_ua cc_pf} {
+        set mine [dict get $results ours figures $figure]
+        set other [dict get $results theirs figures $figure]
+        if {abs($mine - $other) > 0.001 * abs($other)} { error "$figure: ours $mine, signoff's $other" }
+    }
+
+    # low C at ff, so Cc sits under its 1.5 pF nominal
+    set cc [dict get $results ours figures cc_pf]
+    if {$cc >= 1.45 || $cc < 1.2} { error "Cc at ff_125 is $cc pF, not the low-C corner" }
+}
