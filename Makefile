@@ -31,8 +31,7 @@ build/benches/$(KIT)/%.spice: benches/%.sch $(DESIGN)/miller_opamp.sym scripts/x
 layout: $(LAYOUT)
 
 $(LAYOUT): $(SIZES) $(DESIGN)/topology.tcl layout/miller_opamp.tcl $(TOOL_FILES)
-	mkdir -p $(dir $@)
-	scripts/layout.sh $(KIT) $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/miller_opamp.tcl
 
 figures: $(NETLIST) $(DECKS) $(LAYOUT)
 	$(GYRE) figures $(KIT) -corner tt_27
