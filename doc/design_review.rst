@@ -81,10 +81,10 @@ A second reading of the plan and the specification found three more cases. None 
      - fix, or reason for none
      - covered by
    * - S1
-     - The tables are taken at VSB = 0, but the input pair's well is at vdd, which adds about 0.2 V to its threshold. A pair 100 mV below its true threshold reads about 100 mV above the table's, so it is classified as strong inversion and the weak branch refuses it. On the SKY130 block the model's own threshold at the pair's bias is 1.195 V against 0.969 V for a bias PMOS at VSB = 0 (``bin/gyre regions sky130``, tt_27), so the case holds.
+     - The tables are taken at VSB = 0, but the input pair's well is at vdd, which adds about 0.2 V to its threshold. A pair 100 mV below its true threshold reads about 100 mV above the table's, so it is classified as strong inversion and the weak branch refuses it. The case holds on the SKY130 block at tt_27: one pair instance has a threshold of 1.195 V with its well at vdd and 1.025 V with the well on its source, and its |VGS| of 1.084 V lies between the two, so a VSB = 0 threshold reads it 59 mV above threshold where it is 111 mV below.
      - high
      - The region report of the SKY130 block already reads the model's threshold at each device's own bias. For the migration, each device's effective VGS-VTH will be found by looking its ID*L/W up in the unit-transistor table, not from its terminal VGS, in source sizing, classification, migration and the region proof.
-     - not built yet: ``gyre:transform:equations``, ``gyre:transform:region_proof``
+     - test ``regions_pair_body_effect`` keeps the case; the fix is not built yet: ``gyre:transform:equations``, ``gyre:transform:region_proof``
    * - S2
      - The plan defines the Kp ratio as IHP to SKY130, while equation (2) needs SKY130 over IHP. With unit currents of 1.5 and 1.0 uA an inverted ratio gives W/L = 0.75 where 0.33 is right, and neither the characterisation proof nor the region proof notices.
      - high

@@ -30,3 +30,22 @@ case regions_hand_check {
         error "the pair or the mirror is on the wrong side of threshold"
     }
 }
+
+# Second review, case S1: a threshold taken at VSB = 0 reads the weak-inversion pair as strong
+case regions_pair_body_effect {
+    set kit [::gyre::kit::load sky130]
+    set text [::gyre::slurp tests/cases/decks/pair_body.sp]
+    set job [dict create name pair_body folder runs/tests/regions/pair_body kit $kit figures {vth_well vth_tied} \
+        deck [::gyre::runner::compose $kit tt_27 $text]]
+    set result [dict get [::gyre::runner::run [list $job] 1] pair_body]
+    if {![dict get $result ok]} { error [dict get $result reason] }
+    set well [expr {abs([dict get $result figures vth_well])}]
+    set tied [expr {abs([dict get $result figures vth_tied])}]
+    if {$well - $tied < 0.1} { error "the well at vdd adds only [expr {$well - $tied}] V" }
+
+    set pair [lindex [lsearch -inline -index 1 [lmap row [dict get [::gyre::regions sky130 tt_27 0.1] rows] {list $row [dict get $row instance]}] xm1_1] 0]
+    set vgs [dict get $pair vgs]
+    if {!($vgs < $well && $vgs > $tied)} {
+        error "|VGS| of the pair is $vgs V, not between $tied and $well V"
+    }
+}

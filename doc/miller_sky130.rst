@@ -1,0 +1,150 @@
+SKY130 Miller amplifier
+=======================
+
+The SKY130 amplifier is the first block of the project. It is sized by hand (``designs/miller_opamp/sizing_sky130.md``), drawn as an xschem schematic typed out from the sizes file by ``bin/gyre schematic``, and laid out by ``layout/miller_opamp.tcl`` in Magic with the kit's own device generators. The layout is 94.55 x 53.67 um.
+
+Layout
+------
+
+The input pair is a common-centroid array of two rows, ABBA over BAAB, four instances of 25/2 um (two fingers) a side, with a shorted dummy at each row end. It sits in its own n-well tied to vdd, inside a closed p+ guard ring tied to vss. The mirror M3/M4 is interdigitated (ABBA) between two dummies tied to vss, and M6 is placed beside it. MB, MT and the eight units of M7 share one row in their own n-well. Cc is a single 27.4 um square of cap_mim_m3_1 with its bottom plate on ``out``, and Rz is a 0.35 x 10 um res_xhigh_po in its own p+ ring. Local wiring is on metal 1 and 2. Every port is labelled on metal in the top cell.
+
+Sign-off
+--------
+
+The figures below come from ``signoff run signoff/miller_sky130.toml`` on commit 01012d0 (``build/signoff/miller_sky130/report.json`` and ``spec/values.csv``), on the netlist extracted with resistance and capacitance (461.5 fF of wiring). The run ended ``SIGNOFF PASS``: Magic and KLayout DRC with no error, LVS with 26 devices and 6 ports matched, and every row met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - design target
+     - worst after extraction
+     - corner
+   * - DC gain
+     - at least 60 dB
+     - 80 dB
+     - 86.2 dB
+     - ss_125
+   * - phase margin
+     - at least 55 deg
+     - 60 deg
+     - 61.7 deg
+     - ff_125
+   * - unity-gain bandwidth
+     - at least 500 kHz
+     - 650 kHz
+     - 772 kHz
+     - ss_125
+   * - total quiescent current
+     - at most 8 uA
+     - 6 uA
+     - 5.57 uA
+     - ss_125
+   * - input offset, mean minus 3 sigma of 40 samples
+     - within 12 mV
+     - 8 mV
+     - -7.22 mV
+     - ss_125
+   * - PSRR at 1 kHz (stretch)
+     - at least 50 dB
+     -
+     - 74.5 dB
+     - ss_125
+   * - input noise at 1 kHz (stretch)
+     - none
+     -
+     - 106 to 129 nV/rtHz
+     - ss_m40 to tt_125
+   * - area (stretch)
+     - none
+     -
+     - 5066 um2
+     -
+
+Phase margin and unity-gain bandwidth at every corner, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain (dB)
+     - UGB (kHz)
+     - PM (deg)
+     - offset, mean -3 sigma / +3 sigma (mV)
+   * - tt_27
+     - 92.1
+     - 1040
+     - 75.7
+     - -5.50 / 2.07
+   * - tt_m40
+     - 93.5
+     - 1335
+     - 81.9
+     - -5.27 / 2.55
+   * - tt_125
+     - 88.8
+     - 781
+     - 69.3
+     - -6.22 / 1.26
+   * - ss_m40
+     - 91.0
+     - 1498
+     - 87.0
+     - -5.68 / 2.03
+   * - ss_125
+     - 86.2
+     - 772
+     - 76.4
+     - -7.22 / 0.20
+   * - ff_m40
+     - 93.0
+     - 1326
+     - 74.0
+     - -5.38 / 2.49
+   * - ff_125
+     - 88.1
+     - 826
+     - 61.7
+     - -6.37 / 1.15
+
+Note that the gain row is read at 10 mHz, which is the DC gain that the specification asks for. The dominant pole sits near 27 Hz at tt_27, so the gain at 10 Hz (printed as ``gain_10hz_db``) is about 0.7 dB lower (91.4 dB at tt_27 on the schematic, ``signoff sim`` of the ac bench). The limits file describes the row as the gain at 10 Hz, and both readings are far above 60 dB.
+
+Regions
+-------
+
+``bin/gyre regions sky130`` prints the op-point of every transistor at tt_27 in a unit-gain follower at 1.65 V. VGS-VTH is taken against the model's own threshold at the device's bias, so the body effect of the pair's well is included. It adds 0.17 V to the pair's threshold (1.195 V against 1.025 V with the well on the source, test ``regions_pair_body_effect``). Every device is on its planned side of threshold by more than 100 mV (``make regions`` on commit 01012d0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - ID (uA)
+     - VGS-VTH (mV)
+     - gm/ID (1/V)
+     - region
+   * - MB, MT, M7 (each unit)
+     - 0.49 to 0.50
+     - +239
+     - 8.1
+     - strong
+   * - M1, M2 (each instance)
+     - 0.123
+     - -112
+     - 21.1
+     - weak
+   * - M3, M4 (each instance)
+     - 0.245
+     - +176
+     - 9.3
+     - strong
+   * - M6
+     - 4.03
+     - -111
+     - 18.4
+     - weak
+
+Our own runner
+--------------
+
+``make`` prints the figures of the five benches at tt_27 from our runner, on the schematic netlist. The test ``runner_matches_signoff_tt_27`` runs the same decks through ``signoff sim --schematic`` and holds all seven figures to 0.2 %. The test ``corner_ff_125_matches_signoff`` runs Cc, Rz and a bias PMOS under our ff_125 header and under the header of signoff's own ff_125 deck and finds them equal to 0.1 % (Cc is 1.34 pF there, against 1.52 pF at tt_27).
