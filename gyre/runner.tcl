@@ -1,8 +1,21 @@
 # ngspice runs in batch, one folder and one thread a job
 
 namespace eval ::gyre::runner {
-    variable error_pattern {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname|unknown subckt|Unknown model type}
-    variable measure_pattern {^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)}
+    # ngspice messages that void a run; a failed measure is caught on its own lines
+    variable fatal {
+        {^\s*error\M}
+        {^\s*fatal\M}
+        {simulation\(s\) aborted}
+        {simulation interrupted}
+        {timestep too small}
+        {singular matrix}
+        {no such (vector|command)}
+        {unknown (subckt|model|parameter)}
+        {could not find a valid modelname}
+        {unable to open}
+        {too (few|many) (parameters|nodes)}
+        {\mundefined parameter\M}
+    }
     variable running 0
     variable results
 }
@@ -148,30 +161,32 @@ proc ::gyre::runner::finish {job text status} {
 
 # Read a log: errors, failed measures and every 'name = value' figure
 proc ::gyre::runner::judge {text wanted} {
-    variable error_pattern
-    variable measure_pattern
+    variable fatal
     set figures {}
     set problems {}
     foreach line [split $text \n] {
-        if {[regexp $measure_pattern $line -> first second]} {
-            lappend problems "measure [string tolower $first$second] failed"
+        set lower [string tolower $line]
+        if {[regexp {^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$} $lower -> name]
+                || [regexp {^\s*error: measure\s+(\w+)} $lower -> name]
+                || [regexp {^\s*(\w+)\s*=\s*failed\s*$} $lower -> name]} {
+            if {"measure $name failed" ni $problems} {
+                lappend problems "measure $name failed"
+            }
             continue
         }
-        if {[regexp {^\s*(\w+)\s*=\s*failed\s*$} $line -> name]} {
-            lappend problems "measure [string tolower $name] failed"
-            continue
+        foreach pattern $fatal {
+            if {[regexp -- $pattern $lower]} {
+                lappend problems "ngspice: [string trim $line]"
+                break
+            }
         }
-        if {[regexp -- $error_pattern $line]} {
-            lappend problems "ngspice: [string trim $line]"
-            continue
-        }
-        if {[regexp {^\s*(?:[a-z]+\d*\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$} $line -> name value rest]} {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> name value]} {
             set name [string tolower $name]
-            if {$name ni $wanted || [string trim $rest] eq "bytes."} {
+            if {$name ni $wanted} {
                 continue
             }
             if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf}} {
-                lappend problems "figure $name can't be read: '[string trim $value$rest]'"
+                lappend problems "figure $name can't be read: '$value'"
                 continue
             }
             dict set figures $name [expr {double($value)}]
