@@ -6,6 +6,13 @@ namespace eval ::gyre {
     variable home [file dirname [file dirname [file normalize [info script]]]]
 }
 
+proc ::gyre::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 foreach part {number kit sizes runner schematic main} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -98,13 +98,6 @@ proc ::gyre::cmd_figures {kitname args} {
     return [expr {$failed > 0}]
 }
 
-proc ::gyre::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc ::gyre::relative {path} {
     variable home
     set prefix [file normalize $home]/

@@ -60,9 +60,7 @@ proc ::gyre::runner::prepare {folder kit deck} {
     if {![file isfile $init]} {
         error "kit '[dict get $kit name]' has no init file $init"
     }
-    set channel [open $init r]
-    set text [read $channel]
-    close $channel
+    set text [::gyre::slurp $init]
     append text "\nset num_threads=1\n"
     write [file join $folder .spiceinit] $text
     write [file join $folder deck.sp] $deck
@@ -137,10 +135,7 @@ proc ::gyre::runner::collect {channel log job} {
         }
     }
     close $log
-    set folder [file normalize [dict get $job folder]]
-    set channel [open [file join $folder run.log] r]
-    set text [read $channel]
-    close $channel
+    set text [::gyre::slurp [file join [file normalize [dict get $job folder]] run.log]]
     finish $job $text $status
     incr running -1
 }

@@ -131,9 +131,7 @@ proc ::gyre::schematic::symbol {kit model} {
     if {![file isfile $file]} {
         error "kit '$kit_name' has no xschem symbol $file"
     }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
+    set text [::gyre::slurp $file]
 
     set pins {}
     foreach line [split $text \n] {

@@ -11,9 +11,7 @@ proc ::gyre::sizes::read {path} {
     if {![file isfile $path]} {
         error "$path: no such sizes file"
     }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [::gyre::slurp $path]
 
     set kit {}
     set sizes [dict create file $path ibias {} order {} devices {}]

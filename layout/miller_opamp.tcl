@@ -212,6 +212,24 @@ proc layout::column_net {index nets} {
     return [dict get $nets [expr {$index % 2 == 0 ? "d" : "s"}]]
 }
 
+# Drain columns to their tracks and source columns to the ring, from the gate edge given by its index
+proc layout::column_wires {placed edge ring tracks spans} {
+    upvar 1 $tracks track_y $spans span
+    foreach mos $placed {
+        set from [lindex [dict get $mos gate] $edge]
+        foreach column [dict get $mos columns] index [indices [dict get $mos columns]] {
+            set net [column_net $index [dict get $mos nets]]
+            if {[info exists track_y($net)] && $index % 2 == 0} {
+                vwire m1 $column $from $track_y($net) 46
+                via 1 $column $track_y($net)
+                lappend span($net) $column
+            } else {
+                vwire m1 $column $from $ring 46
+            }
+        }
+    }
+}
+
 # Gate strap over the contact row, joining the fingers
 proc layout::gate_bar {mos} {
     lassign [dict get $mos gate] gx1 - gx2
@@ -577,19 +595,7 @@ proc layout::bias_block {sizes topology} {
     }
     set ring_bottom [expr {$track_y([lindex $track_nets end]) - 100}]
 
-    foreach mos $placed {
-        lassign [dict get $mos gate] - gy1
-        foreach column [dict get $mos columns] index [indices [dict get $mos columns]] {
-            set net [column_net $index [dict get $mos nets]]
-            if {[info exists track_y($net)] && $index % 2 == 0} {
-                vwire m1 $column $gy1 $track_y($net) 46
-                via 1 $column $track_y($net)
-                lappend span($net) $column
-            } else {
-                vwire m1 $column $gy1 $ring_bottom 46
-            }
-        }
-    }
+    column_wires $placed 1 $ring_bottom track_y span
 
     # Gate strap, tied to its drain track where the gate net has one
     lassign [long_bar $placed] bx1 by1 bx2 by2
@@ -685,19 +691,7 @@ proc layout::mirror_block {sizes topology} {
     }
     set ring_top [expr {$track_y([lindex $track_nets end]) + 100}]
 
-    foreach mos $units {
-        lassign [dict get $mos gate] - - - gy2
-        foreach column [dict get $mos columns] index [indices [dict get $mos columns]] {
-            set net [column_net $index [dict get $mos nets]]
-            if {$index % 2 == 0} {
-                vwire m1 $column $gy2 $track_y($net) 46
-                via 1 $column $track_y($net)
-                lappend span($net) $column
-            } else {
-                vwire m1 $column $gy2 $ring_top 46
-            }
-        }
-    }
+    column_wires $units 3 $ring_top track_y span
 
     # Gate strap under the row, lifted to its drain track on metal 2
     lassign [long_bar $units] bx1 by1 bx2 by2
