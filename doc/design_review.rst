@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the statement of work and the plan. Each finding below comes with the concrete case that fails, and the plan was fixed before the SKY130 block was built. No limit of the specification was eased. Where the part that a finding bears on is not built yet, the last column names the row of ``signoff/pending`` that stands for it.
+The first table keeps the findings of the plan's design review ("Design review of the plan"), in which readers who had no part in the plan and had only the statement of work and the plan worked concrete cases through it. Each finding comes with the case that fails, and the plan was fixed before the SKY130 block was built. No limit of the specification was eased. Where the part that a finding bears on is not built yet, the last column names the row of ``signoff/pending`` that stands for it.
 
 First review
 ------------
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification found three more cases. None was simulated by the reviewer. Each case is answered below with what was run here.
+A second reading of the plan and the specification (the issue "Cases from a second review of the plan") found three more cases, none of them simulated when they were found. Each is answered below with what was run for it.
 
 .. list-table::
    :header-rows: 1

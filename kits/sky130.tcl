@@ -1,4 +1,5 @@
 # SKY130 5 V devices at a 3.3 V supply, read from $PDK_ROOT/sky130A
+# Finger and L ranges come from the model bins, the passives' ranges from the kit's Magic generators
 dict create \
     name sky130 \
     pdk sky130A \

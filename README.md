@@ -44,6 +44,7 @@ The runner writes each job into its own folder under `runs/` with the kit's own 
 | kits/ | one description a kit: devices, ranges, corners |
 | designs/miller_opamp/ | sizes files, connections, the hand-sizing note, the symbol and the generated schematics |
 | benches/ | xschem testbenches |
+| scripts/ | xschem netlisting in batch |
 | layout/ | the Magic layout generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, design review, results, CI budget |
