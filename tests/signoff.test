@@ -77,3 +77,15 @@ case corner_ff_125_matches_signoff {
     set cc [dict get $results ours figures cc_pf]
     if {$cc >= 1.45 || $cc < 1.2} { error "Cc at ff_125 is $cc pF, not the low-C corner" }
 }
+
+# Cc and Rz at tt_27 against the kit's densities: 2 fF/um2 x 27.4^2 = 1.50 pF, and 2 kOhm/sq over about
+# 9.94/0.27 squares plus two 188 Ohm heads is 73 to 76 kOhm
+case passives_tt_27_hand {
+    set body [::gyre::slurp tests/cases/decks/passives.sp]
+    set job [dict create name passives folder runs/tests/signoff/passives_tt_27 kit $kit figures {rz_kohm id_ua cc_pf} \
+        deck [::gyre::runner::compose $kit tt_27 $body]]
+    set result [dict get [::gyre::runner::run [list $job] 1] passives]
+    if {![dict get $result ok]} { error [dict get $result reason] }
+    near cc_pf [dict get $result figures cc_pf] 1.50 0.03
+    near rz_kohm [dict get $result figures rz_kohm] 74 3
+}
