@@ -13,7 +13,7 @@ TOOL_FILES := $(wildcard gyre/*.tcl) kits/$(KIT).tcl $(DESIGN)/topology.tcl
 
 .PHONY: all schematic netlists layout figures regions test tests signoff pending clean
 
-all: figures regions
+all: layout figures regions
 
 schematic: $(SCHEMATIC)
 
@@ -33,7 +33,7 @@ layout: $(LAYOUT)
 $(LAYOUT): $(SIZES) $(DESIGN)/topology.tcl layout/miller_opamp.tcl $(TOOL_FILES)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/miller_opamp.tcl
 
-figures: $(NETLIST) $(DECKS) $(LAYOUT)
+figures: $(NETLIST) $(DECKS)
 	$(GYRE) figures $(KIT) -corner tt_27
 
 regions: $(NETLIST)

@@ -49,7 +49,7 @@ First review
      - The kit's spinit sets ``ngbehavior=hsa``, which bins a device by W/nf. Without it an 8 um, 4-finger pfet is binned as one 8 um device.
      - medium
      - Every run folder gets the kit's own init file as ``.spiceinit``, never the other kit's.
-     - test ``runner_fingers_empty_home`` (an nf = 4 device against four nf = 1 devices within 1 %, HOME empty; without the init line the two differ by 10 %), test ``runner_folder_init``
+     - test ``runner_fingers_empty_home`` (an nf = 4 device against four nf = 1 devices within 1 %, HOME empty), test ``runner_fingers_without_hsa`` (without the init line the two differ by more than 5 %), test ``runner_folder_init``
    * - R8
      - A W/L = 0.5 proof device at L = 0.5 um is 0.25 um wide, under the 0.42 um minimum of both SKY130 5 V devices. IHP models a finger only up to 10 um.
      - medium

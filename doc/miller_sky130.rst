@@ -1,7 +1,7 @@
 SKY130 Miller amplifier
 =======================
 
-The SKY130 amplifier is the first block of the project. It is sized by hand (``designs/miller_opamp/sizing_sky130.md``), drawn as an xschem schematic typed out from the sizes file by ``bin/gyre schematic``, and laid out by ``layout/miller_opamp.tcl`` in Magic with the kit's own device generators. The layout is 94.55 x 53.67 um.
+The SKY130 amplifier is the first block of the project. It is sized by hand (``designs/miller_opamp/sizing_sky130.md``), drawn as an xschem schematic typed out from the sizes file by ``bin/gyre schematic``, and laid out by ``layout/miller_opamp.tcl`` in Magic with the kit's own device generators. The layout is 94.55 x 53.67 um (``make layout``, which prints the bounding box).
 
 Layout
 ------
@@ -108,7 +108,7 @@ Phase margin and unity-gain bandwidth at every corner, from the same run:
      - 61.7
      - -6.37 / 1.15
 
-Note that the gain row is read at 10 mHz, which is the DC gain that the specification asks for. The dominant pole sits near 27 Hz at tt_27, so the gain at 10 Hz (printed as ``gain_10hz_db``) is about 0.7 dB lower (91.4 dB at tt_27 on the schematic, ``signoff sim`` of the ac bench). The limits file describes the row as the gain at 10 Hz, and both readings are far above 60 dB.
+Note that the gain row is read at 10 mHz, which is the DC gain that the specification asks for. The gain at 10 Hz (printed as ``gain_10hz_db``) is 0.7 dB lower, 91.4 dB against 92.1 dB at tt_27 on the schematic (``signoff sim`` of the ac bench), which puts the dominant pole near 27 Hz. The limits file describes the row as the gain at 10 Hz, and both readings are far above 60 dB.
 
 Regions
 -------

@@ -87,3 +87,17 @@ case runner_mismatch_header {
     }
     if {".temp 125" ni $lines} { error "ff_125 is not at 125 C" }
 }
+
+# The same deck under an init file without ngbehavior=hsa: the check above must be able to fail
+case runner_fingers_without_hsa {
+    set job [deck_job fingers {four single}]
+    dict set job folder runs/tests/runner/fingers_without_hsa
+    dict set job kit init [file normalize tests/cases/decks/spinit_without_hsa]
+    set result [dict get [::gyre::runner::run [list $job] 1] fingers]
+    if {![dict get $result ok]} { error [dict get $result reason] }
+    set four [dict get $result figures four]
+    set single [dict get $result figures single]
+    if {abs($four - $single) <= 0.05 * abs($single)} {
+        error "without hsa nf=4 draws $four A and four nf=1 devices $single A, too close to tell apart"
+    }
+}
