@@ -39,19 +39,61 @@ proc ::gyre::kit::models {kit corner {mismatch 0}} {
     }
     set spec [dict get $kit corners $corner]
     set folder [file join [dict get $kit root] [dict get $kit models]]
-    set lines [list \
-        ".param MC_MM_SWITCH=$mismatch" \
-        ".param MC_PR_SWITCH=0" \
-        ".param corner_factor=1" \
-        ".param process_mc_factor=1" \
-        ".param mismatch_factor=1"]
-    lappend lines ".include $folder/continuous/parameters_fet_[dict get $spec process].spice"
-    lappend lines ".include $folder/continuous/parameters_res_[dict get $spec res].spice"
-    lappend lines ".include $folder/continuous/parameters_cap_[dict get $spec cap].spice"
-    foreach file [dict get $kit model_files] {
-        lappend lines ".include $folder/$file"
+    switch -- [dict get $kit style] {
+        combined {
+            set lines [list \
+                ".param MC_MM_SWITCH=$mismatch" \
+                ".param MC_PR_SWITCH=0" \
+                ".param corner_factor=1" \
+                ".param process_mc_factor=1" \
+                ".param mismatch_factor=1"]
+            lappend lines ".include $folder/continuous/parameters_fet_[dict get $spec process].spice"
+            lappend lines ".include $folder/continuous/parameters_res_[dict get $spec res].spice"
+            lappend lines ".include $folder/continuous/parameters_cap_[dict get $spec cap].spice"
+            foreach file [dict get $kit model_files] {
+                lappend lines ".include $folder/$file"
+            }
+        }
+        sections {
+            # One library section a file, its _mismatch twin for samples
+            set lines {}
+            foreach {file pattern} [dict get $kit sections] {
+                set section [string map [list %process [dict get $spec process] %res [dict get $spec res] \
+                    %cap [dict get $spec cap]] $pattern]
+                if {$mismatch} {
+                    append section _mismatch
+                }
+                lappend lines ".lib $folder/$file $section"
+            }
+        }
+        default {
+            error "kit '[dict get $kit name]' has no known model style '[dict get $kit style]'"
+        }
     }
     return $lines
+}
+
+# A transistor instance line in the kit's units, one instance of nf fingers
+proc ::gyre::kit::transistor {kit model name nets w l nf} {
+    set device [device $kit $model]
+    set unit [dict get $kit unit]
+    return "$name [join $nets] [dict get $device name] w=[::gyre::show $w]$unit l=[::gyre::show $l]$unit [dict get $device fingers]=$nf"
+}
+
+# The ngspice name of an instance's own device, for @...[gm] and the like
+proc ::gyre::kit::probe {kit model instance} {
+    return [format [dict get [device $kit $model] probe] $instance]
+}
+
+# Device keys of one kind, or of one type as well (nmos, pmos)
+proc ::gyre::kit::devices {kit kind {type {}}} {
+    set keys {}
+    dict for {key device} [dict get $kit devices] {
+        if {[dict get $device kind] eq $kind && ($type eq {} || [dict get $device type] eq $type)} {
+            lappend keys $key
+        }
+    }
+    return $keys
 }
 
 proc ::gyre::kit::temperature {kit corner} {

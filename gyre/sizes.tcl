@@ -132,8 +132,12 @@ proc ::gyre::sizes::check {kit device instance entry where} {
             }
         }
         res {
-            if {[lsearch -real [dict get $device widths] $w] < 0} {
-                error "$where: w of $instance is [::gyre::show $w] um, and this resistor comes in [join [dict get $device widths] {, }] um only"
+            if {[dict exists $device widths]} {
+                if {[lsearch -real [dict get $device widths] $w] < 0} {
+                    error "$where: w of $instance is [::gyre::show $w] um, and this resistor comes in [join [dict get $device widths] {, }] um only"
+                }
+            } elseif {$w < [dict get $device w_min] - 1e-9 || $w > [dict get $device w_max] + 1e-9} {
+                error "$where: w of $instance is [::gyre::show $w] um, outside the kit's [dict get $device w_min] to [dict get $device w_max] um"
             }
             if {$l < [dict get $device l_min] - 1e-9 || $l > [dict get $device l_max] + 1e-9} {
                 error "$where: l of $instance is [::gyre::show $l] um, outside the kit's [dict get $device l_min] to [dict get $device l_max] um"

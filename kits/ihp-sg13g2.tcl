@@ -1,0 +1,34 @@
+# IHP SG13G2 3.3 V devices, read from $PDK_ROOT/ihp-sg13g2
+# Finger and L ranges come from the model card's valid range and the kit's PCell limits, the passives'
+# ranges from the same PCell limits (cap_cmim up to 8 pF, so 73 um a side)
+dict create \
+    name ihp-sg13g2 \
+    pdk ihp-sg13g2 \
+    models libs.tech/ngspice/models \
+    init libs.tech/ngspice/.spiceinit \
+    style sections \
+    unit u \
+    vdd 3.3 \
+    grid 0.005 \
+    devices {
+        sg13_hv_nmos {kind mos type nmos name sg13_hv_nmos pins {d g s b} fingers ng probe n.%s.nsg13_hv_nmos
+                      finger_min 0.3 finger_max 10 l_min 0.45 l_max 10}
+        sg13_hv_pmos {kind mos type pmos name sg13_hv_pmos pins {d g s b} fingers ng probe n.%s.nsg13_hv_pmos
+                      finger_min 0.3 finger_max 10 l_min 0.4 l_max 10}
+        cap_cmim     {kind cap name cap_cmim pins {c0 c1} w_min 1.14 w_max 73 l_min 1.14 l_max 73}
+        rhigh        {kind res name rhigh pins {r0 r1 sub} w_min 0.5 w_max 1000 l_min 0.96 l_max 1000}
+    } \
+    corners {
+        tt_27  {process tt temp 27  res typ cap typ}
+        tt_m40 {process tt temp -40 res typ cap typ}
+        tt_125 {process tt temp 125 res typ cap typ}
+        ss_m40 {process ss temp -40 res wcs cap wcs}
+        ss_125 {process ss temp 125 res wcs cap wcs}
+        ff_m40 {process ff temp -40 res bcs cap bcs}
+        ff_125 {process ff temp 125 res bcs cap bcs}
+    } \
+    sections {
+        cornerMOShv.lib mos_%process
+        cornerRES.lib   res_%res
+        cornerCAP.lib   cap_%cap
+    }
