@@ -11,7 +11,7 @@ DECKS := $(BENCHES:%=build/benches/$(KIT)/%.spice)
 GYRE := tclsh bin/gyre
 TOOL_FILES := $(wildcard gyre/*.tcl) kits/$(KIT).tcl $(DESIGN)/topology.tcl
 
-.PHONY: all schematic netlists layout figures regions test tests signoff pending clean
+.PHONY: all schematic netlists layout figures regions tables proof test tests signoff pending pictures clean
 
 all: layout figures regions
 
@@ -39,6 +39,13 @@ figures: $(NETLIST) $(DECKS)
 regions: $(NETLIST)
 	$(GYRE) regions $(KIT) -corner tt_27
 
+# Unit-transistor tables of both kits at every L the designs use; make test checks them against fresh sweeps
+tables:
+	$(GYRE) tables
+
+proof:
+	$(GYRE) proof
+
 signoff: netlists layout
 	signoff run signoff/miller_$(KIT).toml
 
@@ -56,6 +63,12 @@ test: all
 	$(MAKE) --no-print-directory pending; \
 	tclsh tests/run.tcl || status=1; \
 	exit $$status
+
+pictures: doc/gm_id_L2.svg doc/id_L2.svg
+
+doc/gm_id_L2.svg doc/id_L2.svg &: doc/pictures.gp tables/sky130/nfet_2.csv tables/sky130/pfet_2.csv \
+		tables/ihp-sg13g2/sg13_hv_nmos_2.csv tables/ihp-sg13g2/sg13_hv_pmos_2.csv
+	gnuplot doc/pictures.gp
 
 clean:
 	rm -rf build runs

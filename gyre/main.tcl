@@ -12,7 +12,11 @@ namespace eval ::gyre {
   gyre sizes SIZES                       read and check a sizes file
   gyre schematic KIT SIZES               write the kit's xschem schematic of the amplifier
   gyre figures KIT [-corner C] [-j N]    run the benches on the netlisted amplifier, print their figures
-  gyre regions KIT [-corner C]           op-point and region of every device of the amplifier}
+  gyre regions KIT [-corner C]           op-point and region of every device of the amplifier
+  gyre characterise KIT DEVICE -l L      sweep a W/L = 1 device and write its unit table
+  gyre tables [-check 1] [-j N]          write every unit table, or compare fresh ones with the committed
+  gyre kp SOURCE TARGET                  the Kp ratio of each device pair against VGS-VTH
+  gyre proof [-j N]                      devices of other widths against the unit tables}
 }
 
 proc ::gyre::main {argv} {
@@ -24,6 +28,10 @@ proc ::gyre::main {argv} {
             schematic { cmd_schematic {*}$argv }
             figures   { cmd_figures {*}$argv }
             regions   { cmd_regions {*}$argv }
+            characterise { cmd_characterise {*}$argv }
+            tables    { cmd_tables {*}$argv }
+            kp        { cmd_kp {*}$argv }
+            proof     { cmd_proof {*}$argv }
             default   { error $usage }
         }
     } message]} {
@@ -190,4 +198,223 @@ proc ::gyre::cmd_regions {kitname args} {
     }
     puts "$short devices short of the planned region by [dict get $options margin] V at $corner (run folder [relative [dict get $report folder]])"
     return 0
+}
+
+# Unit sweeps: one request a table, the unit device W = L on one finger
+proc ::gyre::unit_request {kitname model l folder} {
+    set kit [kit::load $kitname]
+    set device [kit::device $kit $model]
+    if {[dict get $device kind] ne "mos"} {
+        error "$model of kit '$kitname' is not a transistor: the transistors are [join [kit::devices $kit mos] {, }]"
+    }
+    if {$l < [dict get $device l_min] - 1e-9 || $l > [dict get $device l_max] + 1e-9} {
+        error "L = [show $l] um lies outside the $model's [dict get $device l_min] to [dict get $device l_max] um"
+    }
+    if {$l < [dict get $device finger_min] - 1e-9 || $l > [dict get $device finger_max] + 1e-9} {
+        error "a unit device of L = [show $l] um has a finger outside the $model's [dict get $device finger_min] to [dict get $device finger_max] um"
+    }
+    return [dict create name $kitname/$model/[show $l] kit $kit model $model w $l l $l nf 1 folder $folder]
+}
+
+proc ::gyre::unit_table {request columns} {
+    set table [table::from_sweep $columns [dict get $request kit name] [dict get $request model] \
+        [dict get $request w] [dict get $request l]]
+    return $table
+}
+
+proc ::gyre::summary_line {table} {
+    set meta [dict get $table meta]
+    set fit [table::fit $table]
+    return [format "%-11s %-14s %5s %9.4f %9.4f %7.3f %10.3g %8.2f" [dict get $meta kit] [dict get $meta device] \
+        [dict get $meta l] [dict get $meta vth] [dict get $meta vth_model] [dict get $fit n] [dict get $fit i0] \
+        [table::peak_gm_id $table]]
+}
+
+proc ::gyre::summary_header {} {
+    return [format "%-11s %-14s %5s %9s %9s %7s %10s %8s" kit device "L" "VTH (V)" "model" n "I0 (A)" "gm/ID max"]
+}
+
+proc ::gyre::cmd_characterise {kitname model args} {
+    set options [options $args {l {} out {}}]
+    if {[dict get $options l] eq {}} {
+        error "give the channel length: gyre characterise $kitname $model -l L"
+    }
+    set l [number [dict get $options l]]
+    set request [unit_request $kitname $model $l [file join $::gyre::home runs characterise $kitname ${model}_[show $l]]]
+    set columns [dict get [table::sweep [list $request] 1] [dict get $request name]]
+    set table [unit_table $request $columns]
+    set out [dict get $options out]
+    if {$out eq {}} {
+        set out [table::path $kitname $model $l]
+    }
+    table::write $table $out "bin/gyre characterise $kitname $model -l [show $l]"
+    puts [summary_header]
+    puts [summary_line $table]
+    puts "wrote [relative [file normalize $out]]"
+    return 0
+}
+
+# Every table of every kit at every L the designs use. With -check the fresh tables go under runs/
+# and are compared with the committed ones, which must be exactly the expected set.
+proc ::gyre::cmd_tables {args} {
+    set options [options $args {check 0 j 0}]
+    set check [dict get $options check]
+    set requests {}
+    foreach kitname [kit::known] {
+        set kit [kit::load $kitname]
+        foreach model [kit::devices $kit mos] {
+            foreach l [table::lengths] {
+                lappend requests [unit_request $kitname $model $l [file join $::gyre::home runs tables $kitname ${model}_[show $l]]]
+            }
+        }
+    }
+    set sweeps [table::sweep $requests [dict get $options j]]
+    set problems {}
+    set expected {}
+    puts [summary_header]
+    foreach request $requests {
+        set kitname [dict get $request kit name]
+        set model [dict get $request model]
+        set l [dict get $request l]
+        set table [unit_table $request [dict get $sweeps [dict get $request name]]]
+        set committed [table::path $kitname $model $l]
+        lappend expected [file normalize $committed]
+        set command "bin/gyre characterise $kitname $model -l [show $l]"
+        if {!$check} {
+            table::write $table $committed $command
+            puts [summary_line $table]
+            continue
+        }
+        set fresh [table::write $table [file join [dict get $request folder] [file tail $committed]] $command]
+        puts [summary_line [table::read $fresh]]
+        if {[catch {table::read $committed} old]} {
+            lappend problems $old
+            continue
+        }
+        foreach difference [table::differences $old [table::read $fresh]] {
+            lappend problems "[relative $committed] is stale: $difference"
+        }
+    }
+    foreach path [glob -nocomplain -directory [file join $::gyre::home tables] */*.csv] {
+        if {[file normalize $path] ni $expected} {
+            lappend problems "[relative [file normalize $path]] is no table of a kit and L that the designs use"
+        }
+    }
+    foreach problem $problems {
+        puts "FAIL $problem"
+    }
+    if {$check} {
+        puts "[llength $requests] tables regenerated, [llength $problems] problems"
+    }
+    return [expr {[llength $problems] > 0}]
+}
+
+# The Kp ratio, target over source, of each device type and L against VGS-VTH
+proc ::gyre::cmd_kp {source target args} {
+    set options [options $args {from -0.25 to 0.5 step 0.05}]
+    set from_kit [kit::load $source]
+    set to_kit [kit::load $target]
+    set steps [expr {round(([dict get $options to] - [dict get $options from]) / [dict get $options step])}]
+    set points {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        lappend points [expr {[dict get $options from] + $k * [dict get $options step]}]
+    }
+    puts "Kp ratio, $target over $source, at VGS-VTH (mV)"
+    puts [format "%-6s %-5s" type "L"][join [lmap v $points {format %7.0f [expr {1000 * $v}]}] ""]
+    foreach type {nmos pmos} {
+        set old [lindex [kit::devices $from_kit mos $type] 0]
+        set new [lindex [kit::devices $to_kit mos $type] 0]
+        foreach l [table::lengths] {
+            set source_table [table::read [table::path $source $old $l]]
+            set target_table [table::read [table::path $target $new $l]]
+            set line [format "%-6s %-5s" $type [show $l]]
+            foreach v $points {
+                if {[catch {table::kp_ratio $target_table $source_table $v} ratio]} {
+                    append line [format %7s -]
+                } else {
+                    append line [format %7.3f $ratio]
+                }
+            }
+            puts $line
+        }
+    }
+    return 0
+}
+
+proc ::gyre::cmd_proof {args} {
+    set options [options $args {j 0}]
+    lassign [proof::run [dict get $options j]] points skipped
+    set listed [proof::listed]
+    set names [lmap point $points {dict get $point name}]
+
+    foreach reason $skipped {
+        puts "not run: $reason"
+    }
+    set failures {}
+    foreach point $points {
+        dict with point {}
+        set text [format "%-48s %10.4g A predicted %10.4g A %+7.1f %%" $name $measured $predicted [expr {100 * $error}]]
+        if {$kp ne {}} {
+            append text [format "  Kp %.3f" $kp]
+        }
+        if {$ok && $name in $listed} {
+            puts "FAIL $text: within the bar, but signoff/pending lists gyre:miss:$name; drop the row"
+            dict lappend failures stale $name
+        } elseif {$ok} {
+            puts "pass $text"
+        } elseif {$name in $listed} {
+            puts "miss $text (listed): $reason"
+        } else {
+            puts "FAIL $text: $reason"
+            dict lappend failures $kind $name
+        }
+    }
+    foreach name $listed {
+        if {$name ni $names} {
+            puts "FAIL signoff/pending lists gyre:miss:$name, which the proof has no point of"
+            dict lappend failures stale $name
+        }
+    }
+
+    puts ""
+    foreach kitname [list $proof::source $proof::target] {
+        set kit [kit::load $kitname]
+        foreach model [kit::devices $kit mos] {
+            foreach kind {same cross} {
+                set table [proof::map $points $kitname $model $kind]
+                if {$table ne {}} {
+                    puts $table
+                }
+            }
+            foreach kind {same cross} {
+                set chosen {}
+                foreach point $points {
+                    if {[dict get $point kit] eq $kitname && [dict get $point model] eq $model && [dict get $point kind] eq $kind} {
+                        lappend chosen $point
+                    }
+                }
+                if {[llength $chosen]} {
+                    set worst [proof::worst $chosen]
+                    puts [format "worst %-5s %+.1f %% at %s" $kind [expr {100 * [dict get $worst error]}] [dict get $worst name]]
+                }
+            }
+            puts ""
+        }
+    }
+
+    foreach kind {same cross} {
+        set kept [llength [lmap point $points {if {[dict get $point kind] ne $kind || ![dict get $point ok]} continue; set point}]]
+        set total [llength [lmap point $points {if {[dict get $point kind] ne $kind} continue; set point}]]
+        puts "$kind-kit points: $total, $kept within [expr {round($proof::bar * 100)}] %"
+    }
+    if {[dict exists $failures same]} {
+        puts "width proof failed: the table's prediction missed at [llength [dict get $failures same]] points that are not listed"
+    }
+    if {[dict exists $failures cross]} {
+        puts "width proof failed: the cross-kit prediction missed at [llength [dict get $failures cross]] points that are not listed"
+    }
+    if {[dict exists $failures stale]} {
+        puts "width proof failed: [llength [dict get $failures stale]] gyre:miss rows of the proof are not true"
+    }
+    return [expr {[dict size $failures] > 0}]
 }
