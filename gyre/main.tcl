@@ -225,13 +225,15 @@ proc ::gyre::unit_table {request columns} {
 proc ::gyre::summary_line {table} {
     set meta [dict get $table meta]
     set fit [table::fit $table]
-    return [format "%-11s %-14s %5s %9.4f %9.4f %7.3f %10.3g %8.2f" [dict get $meta kit] [dict get $meta device] \
+    set peak [table::peak_gm_id $table]
+    set at [lindex [table::column $table id] [lsearch -exact -real [table::column $table gm_id] $peak]]
+    return [format "%-11s %-14s %5s %9.4f %9.4f %7.3f %10.3g %9.2f %10.3g" [dict get $meta kit] [dict get $meta device] \
         [dict get $meta l] [dict get $meta vth] [dict get $meta vth_model] [dict get $fit n] [dict get $fit i0] \
-        [table::peak_gm_id $table]]
+        $peak $at]
 }
 
 proc ::gyre::summary_header {} {
-    return [format "%-11s %-14s %5s %9s %9s %7s %10s %8s" kit device "L" "VTH (V)" "model" n "I0 (A)" "gm/ID max"]
+    return [format "%-11s %-14s %5s %9s %9s %7s %10s %9s %10s" kit device "L (um)" "VTH (V)" "model" n "I0 (A)" "gm/ID max" "at ID (A)"]
 }
 
 proc ::gyre::cmd_characterise {kitname model args} {
