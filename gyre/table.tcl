@@ -43,7 +43,10 @@ proc ::gyre::table::deck {kit model w l nf} {
     set sign [expr {[dict get $device type] eq "pmos" ? -1 : 1}]
     set probe @[::gyre::kit::probe $kit $model x1]
     set vectors [list i(vd) $probe\[gm\] $probe\[gds\] $probe\[vth\]]
+    # ngspice's default abstol of 1 pA leaves sub-nA sweep points up to 1 % off an operating point at the
+    # same bias, so the sweep converges to 1e-16 A
     set body [list "* sweep of $model, W [::gyre::show $w] um, L [::gyre::show $l] um, $nf fingers" \
+        ".option abstol=1e-16 reltol=1e-6" \
         "vd d 0 [expr {$sign * $vds}]" "vg g 0 0" \
         [::gyre::kit::transistor $kit $model x1 {d g 0 0} $w $l $nf] \
         .control "save [join $vectors]" \

@@ -64,15 +64,27 @@ case table_gm_id_finite_difference {
     }
 }
 
-# One table current against a separate operating point of the same device
+# Table currents against separate operating points of the same device, every 25 mV from weak to strong
+# inversion, each solved from scratch by ngspice's default tolerances
 case table_current_against_op {
     set jobs {}
+    set points {}
+    for {set k 0} {$k <= 48} {incr k} {
+        lappend points [format %.3f [expr {0.3 + 0.025 * $k}]]
+    }
     foreach {kitname model} {sky130 pfet ihp-sg13g2 sg13_hv_nmos} {
         set kit [::gyre::kit::load $kitname]
         set sign [expr {[dict get [::gyre::kit::device $kit $model] type] eq "pmos" ? -1 : 1}]
-        set body [list "* $model, 2/2 um, at |VGS| = 1.2 V" "vd d 0 [expr {$sign * 1.65}]" "vg g 0 [expr {$sign * 1.2}]" \
-            [::gyre::kit::transistor $kit $model x1 {d g 0 0} 2 2 1] .control op "let id = abs(i(vd))" "print id" .endc .end]
-        lappend jobs [dict create name $kitname folder runs/tests/characterise/op_$kitname kit $kit figures id \
+        set body [list "* $model, 2/2 um, at |VGS| of 0.3 to 1.5 V" "vd d 0 [expr {$sign * 1.65}]" "vg g 0 0" \
+            [::gyre::kit::transistor $kit $model x1 {d g 0 0} 2 2 1] .control]
+        set names {}
+        foreach vgs $points {
+            set name id_[string map {. _} $vgs]
+            lappend body "alter vg [expr {$sign * $vgs}]" op "let $name = abs(i(vd))" "print $name"
+            lappend names $name
+        }
+        lappend body .endc .end
+        lappend jobs [dict create name $kitname folder runs/tests/characterise/op_$kitname kit $kit figures $names \
             deck [::gyre::runner::compose $kit tt_27 [join $body \n]]]
     }
     set results [::gyre::runner::run $jobs 2]
@@ -80,9 +92,11 @@ case table_current_against_op {
         set result [dict get $results $kitname]
         if {![dict get $result ok]} { error "$kitname: [dict get $result reason]" }
         set rows [dict get [::gyre::table::read [::gyre::table::path $kitname $model 2]] rows]
-        set table_id [lindex $rows [lsearch -exact -real -index 0 $rows 1.2] 1]
-        set op_id [dict get $result figures id]
-        if {abs($table_id - $op_id) > 1e-3 * $op_id} { error "$kitname $model: table $table_id A, operating point $op_id A" }
+        foreach vgs $points {
+            set table_id [lindex $rows [lsearch -exact -real -index 0 $rows $vgs] 1]
+            set op_id [dict get $result figures id_[string map {. _} $vgs]]
+            if {abs($table_id - $op_id) > 1e-3 * $op_id} { error "$kitname $model at $vgs V: table $table_id A, operating point $op_id A" }
+        }
     }
 }
 
