@@ -54,12 +54,12 @@ First review
      - A W/L = 0.5 proof device at L = 0.5 um is 0.25 um wide, under the 0.42 um minimum of both SKY130 5 V devices. IHP models a finger only up to 10 um.
      - medium
      - The kit description holds the finger range, L range and grid of every device, and the sizes parser refuses a line outside them with its line number.
-     - tests ``sizes_refuses_finger_below_min``, ``sizes_refuses_finger_below_min_nf``, ``sizes_finger_at_limits`` and the other ``sizes_refuses_*`` cases; proof widths are not built yet (``gyre:charac:width_proof``)
+     - tests ``sizes_refuses_finger_below_min``, ``sizes_refuses_finger_below_min_nf``, ``sizes_finger_at_limits`` and the other ``sizes_refuses_*`` cases; test ``proof_devices_legal`` (W/L = 0.5 at L = 0.5 um is skipped on both kits, W/L = 20 at L = 10 um on IHP takes 20 fingers of 10 um), and ``bin/gyre proof`` prints every device it skips with the reason
    * - R9
      - cap_cmim and rhigh come from cornerCAP.lib and cornerRES.lib, which the IHP kit description left out, so the source deck stops on an unknown subcircuit.
      - medium
      - The IHP kit description loads cornerMOShv.lib, cornerRES.lib and cornerCAP.lib with a section for every corner.
-     - not built yet: ``gyre:source:ihp_sizing``
+     - tests ``kit_ihp_corner_sections`` and ``kit_ihp_passives_at_corners`` (rhigh and cap_cmim held to hand values at tt_27, ss_125 and ff_m40); a deck of the whole source amplifier is not built yet (``gyre:source:ihp_sizing``)
    * - R10
      - Scored against the bare limits at schematic level, a 55.5 degree candidate is accepted and then fails after extraction.
      - medium
@@ -89,9 +89,49 @@ A second reading of the plan and the specification (the issue "Cases from a seco
      - The plan defines the Kp ratio as IHP to SKY130, while equation (2) needs SKY130 over IHP. With unit currents of 1.5 and 1.0 uA an inverted ratio gives W/L = 0.75 where 0.33 is right, and neither the characterisation proof nor the region proof notices.
      - high
      - Kp_ratio is the target kit's unit current over the source kit's, in both sections. The strong-inversion fixture tables get unequal unit currents, and W/L must come back as the source's times the gm/ID ratio.
-     - not built yet: ``gyre:charac:kp_ratio``, ``gyre:transform:boundary``
+     - characterisation half: test ``kp_ratio_direction`` (fixture tables of 1.5 and 1.0 uA give 0.667), and the ``kp_inverted`` fault, which the width proof's cross-kit points catch; transformation half not built yet: ``gyre:transform:boundary``
    * - S3
      - The lock has binding rows for the IHP amplifier, but the plan runs only the SKY130 configuration in CI, and both kits' layouts were to be written to the same path.
      - medium
      - Layouts and netlists are written under a folder of their kit (``build/layout/sky130/``). ``signoff/miller_ihp.toml`` is added and run whole in ``make test`` when the IHP layout exists.
      - not built yet: ``miller_ihp:*``
+
+Third review
+------------
+
+A third reading of the plan ("Design review of the plan", third review) ran unit sweeps of the four devices and width checks, and found that the first definitions of VTH and n broke both the width proof and the weak-inversion branch. The plan now takes VTH at a constant current density and n from a fit. The rows below are those findings with what we built and ran for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - A threshold taken from the unit and applied to every width moves with finger width on the binned SKY130 pfet (43 mV at 8 um against the 2 um unit, L = 2 um), so correct code failed the width proof at 45 of 152 points, and at +300 mV the inverted ratio happened to predict the miss.
+     - high
+     - VTH of every device, unit or not, is the |VGS| at ID L/W = 100 nA in its own sweep. The cross-kit points are taken only where the Kp ratio is at least 15 % from 1, and a point closer than that fails. The proof prints its error map over width and L.
+     - ``bin/gyre proof`` (test ``width_proof``): 138 of 148 same-kit points within 10 %, every miss at L of 1 um or below and listed; tests ``table_threshold_synthetic``, ``proof_bar``, ``proof_ratio_spread``, ``proof_worst_both_orders``; fault ``kp_inverted``
+   * - T2
+     - n from the peak of gm/ID and I0 at VGS = VTH make the IHP nmos exponential give 15.2 nA at -100 mV where its table has 33.0 nA, so a W/L = 20 weak-inversion device came back at 42.6.
+     - high
+     - n and I0 come from a least-squares fit of ln ID over -250 to -50 mV, with VT = kT/q at the sweep temperature.
+     - test ``table_fit_synthetic`` (a window whose outside is three times off must not move the fit); n of every table in ``doc/characterisation.rst``; the W/L = 20 case is not built yet (``gyre:transform:equations``, ``gyre:fault:wi_source_dropped``)
+   * - T3
+     - With the sqrt(ID) threshold VGS-VTH = 0 is not the same inversion level in the two kits, so the NMOS Kp ratio at -100 mV swung from 7.3 to 0.21 over L and an IHP device at L = 10 um could land at -3 mV on SKY130.
+     - medium
+     - The constant-current threshold of T1. At v = 0 every Kp ratio is exactly 1, and the NMOS ratio at -100 mV now runs from 2.0 to 3.3 over L.
+     - ``bin/gyre kp ihp-sg13g2 sky130``; the region proof is not built yet (``gyre:transform:region_proof``)
+   * - T4
+     - By the tool's own lookup the SKY130 block's pair and M6 sit closer to threshold than the model's vth says (M6 at -67 mV against -111 mV).
+     - medium
+     - Every region figure is to be quoted by the lookup of ID L/W in the unit table, and the report names each device short of 100 mV. The lookup (``::gyre::table::overdrive``) is built, the region report does not use it yet.
+     - test ``table_lookup_inverse`` and the ``table_refuses_inverse_*`` cases; the report is not built yet (``gyre:transform:region_proof``)
+   * - T5
+     - An IHP sketch with Rz = 2/gm6 gave 50 degrees of phase margin, and 61 degrees with 45 kOhm.
+     - medium
+     - Rz is sized at about 4 to 5/gm6 at tt_27 and held at the fast hot corner.
+     - not built yet: ``gyre:source:ihp_sizing``

@@ -216,12 +216,6 @@ proc ::gyre::unit_request {kitname model l folder} {
     return [dict create name $kitname/$model/[show $l] kit $kit model $model w $l l $l nf 1 folder $folder]
 }
 
-proc ::gyre::unit_table {request columns} {
-    set table [table::from_sweep $columns [dict get $request kit name] [dict get $request model] \
-        [dict get $request w] [dict get $request l]]
-    return $table
-}
-
 proc ::gyre::summary_line {table} {
     set meta [dict get $table meta]
     set fit [table::fit $table]
@@ -244,7 +238,7 @@ proc ::gyre::cmd_characterise {kitname model args} {
     set l [number [dict get $options l]]
     set request [unit_request $kitname $model $l [file join $::gyre::home runs characterise $kitname ${model}_[show $l]]]
     set columns [dict get [table::sweep [list $request] 1] [dict get $request name]]
-    set table [unit_table $request $columns]
+    set table [table::from_sweep $columns $kitname $model $l $l]
     set out [dict get $options out]
     if {$out eq {}} {
         set out [table::path $kitname $model $l]
@@ -278,7 +272,7 @@ proc ::gyre::cmd_tables {args} {
         set kitname [dict get $request kit name]
         set model [dict get $request model]
         set l [dict get $request l]
-        set table [unit_table $request [dict get $sweeps [dict get $request name]]]
+        set table [table::from_sweep [dict get $sweeps [dict get $request name]] $kitname $model $l $l]
         set committed [table::path $kitname $model $l]
         lappend expected [file normalize $committed]
         set command "bin/gyre characterise $kitname $model -l [show $l]"
@@ -347,34 +341,27 @@ proc ::gyre::cmd_proof {args} {
     set options [options $args {j 0}]
     lassign [proof::run [dict get $options j]] points skipped
     set listed [proof::listed]
-    set names [lmap point $points {dict get $point name}]
+    lassign [proof::judge $points $listed] verdicts failures
 
     foreach reason $skipped {
         puts "not run: $reason"
     }
-    set failures {}
     foreach point $points {
         dict with point {}
         set text [format "%-48s %10.4g A predicted %10.4g A %+7.1f %%" $name $measured $predicted [expr {100 * $error}]]
         if {$kp ne {}} {
             append text [format "  Kp %.3f" $kp]
         }
-        if {$ok && $name in $listed} {
-            puts "FAIL $text: within the bar, but signoff/pending lists gyre:miss:$name; drop the row"
-            dict lappend failures stale $name
-        } elseif {$ok} {
-            puts "pass $text"
-        } elseif {$name in $listed} {
-            puts "miss $text (listed): $reason"
-        } else {
-            puts "FAIL $text: $reason"
-            dict lappend failures $kind $name
+        switch -- [dict get $verdicts $name] {
+            pass  { puts "pass $text" }
+            miss  { puts "miss $text (listed): $reason" }
+            stale { puts "FAIL $text: within the bar, but signoff/pending lists gyre:miss:$name; drop the row" }
+            default { puts "FAIL $text: $reason" }
         }
     }
     foreach name $listed {
-        if {$name ni $names} {
+        if {![dict exists $verdicts $name]} {
             puts "FAIL signoff/pending lists gyre:miss:$name, which the proof has no point of"
-            dict lappend failures stale $name
         }
     }
 
@@ -404,10 +391,13 @@ proc ::gyre::cmd_proof {args} {
         }
     }
 
-    foreach kind {same cross} {
-        set kept [llength [lmap point $points {if {[dict get $point kind] ne $kind || ![dict get $point ok]} continue; set point}]]
-        set total [llength [lmap point $points {if {[dict get $point kind] ne $kind} continue; set point}]]
-        puts "$kind-kit points: $total, $kept within [expr {round($proof::bar * 100)}] %"
+    set counts {same {0 0} cross {0 0}}
+    foreach point $points {
+        lassign [dict get $counts [dict get $point kind]] total kept
+        dict set counts [dict get $point kind] [list [incr total] [incr kept [dict get $point ok]]]
+    }
+    dict for {kind count} $counts {
+        puts "$kind-kit points: [lindex $count 0], [lindex $count 1] within [expr {round($proof::bar * 100)}] %"
     }
     if {[dict exists $failures same]} {
         puts "width proof failed: the table's prediction missed at [llength [dict get $failures same]] points that are not listed"

@@ -115,6 +115,32 @@ proc ::gyre::proof::listed {} {
     return $names
 }
 
+# Each point against the listed misses: pass, miss (a listed miss), or a failure named by its kind
+# (same, cross), and stale for a listed point that passes or that the proof does not have
+proc ::gyre::proof::judge {points listed} {
+    set verdicts {}
+    set failures {}
+    foreach point $points {
+        set name [dict get $point name]
+        set known [expr {$name in $listed}]
+        if {[dict get $point ok]} {
+            set status [expr {$known ? "stale" : "pass"}]
+        } else {
+            set status [expr {$known ? "miss" : [dict get $point kind]}]
+        }
+        dict set verdicts $name $status
+        if {$status ni {pass miss}} {
+            dict lappend failures $status $name
+        }
+    }
+    foreach name $listed {
+        if {![dict exists $verdicts $name]} {
+            dict lappend failures stale $name
+        }
+    }
+    return [list $verdicts $failures]
+}
+
 # Simulate every proof device and judge every point. Returns {points skipped}.
 proc ::gyre::proof::run {{parallel 0}} {
     variable same

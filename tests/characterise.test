@@ -156,6 +156,20 @@ case proof_worst_both_orders {
     refused {no points} { ::gyre::proof::worst {} }
 }
 
+# Listed misses keep the proof true both ways
+case proof_judge_listed {
+    set points [list [dict create name good kind same ok 1] [dict create name bad kind cross ok 0]]
+    foreach {listed wanted} {
+        bad       {}
+        {}        {cross bad}
+        {good bad} {stale good}
+        {bad gone} {stale gone}
+    } {
+        set failures [lindex [::gyre::proof::judge $points $listed] 1]
+        if {$failures ne $wanted} { error "listed '$listed' gives '$failures', not '$wanted'" }
+    }
+}
+
 # Proof devices stay inside the kit's fingers: W/L = 0.5 at L = 0.5 um is too narrow on both kits,
 # and W/L = 20 at L = 10 um takes 20 fingers of 10 um on IHP
 case proof_devices_legal {

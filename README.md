@@ -1,6 +1,6 @@
 # gyre-shift
 
-gyre-shift moves a micropower two-stage Miller amplifier from IHP SG13G2 3.3 V devices to SKY130 5 V devices at a 3.3 V supply, and signs the moved amplifier off on SKY130. The sizes are carried across kits by the unit-transistor method of "Sizing Transformation Technique for Analog Design Migration Across Different Technologies" (section II), and `gyre`, a Tcl tool, drives ngspice, xschem, Magic and `signoff`.
+gyre-shift moves a micropower two-stage Miller amplifier from IHP SG13G2 3.3 V devices to SKY130 5 V devices at a 3.3 V supply, and signs the moved amplifier off on SKY130. The sizes are carried across kits by the unit-transistor method of "Sizing Transformation Technique for Analog Design Migration Across Different Technologies" (section II), and `gyre`, a Tcl tool, drives ngspice, xschem, Magic and `signoff`. The devices of both kits are characterised as unit transistors (`tables/`), which is the first release of the migration tool.
 
 The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followed by an NMOS common-source stage with a PMOS current-source load. Cc with a series Rz closes the Miller loop, and a diode-connected PMOS takes the reference current from the `ibias` pin and sets the tail and second-stage currents by mirror ratios. The first block is the SKY130 amplifier, sized by hand (`designs/miller_opamp/sizing_sky130.md`).
 
@@ -17,7 +17,8 @@ The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followe
 On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the image on the path, two commands do everything:
 
     make         # schematic, netlists, bench decks and layout from source, then the figures at tt_27 and the region report
-    make test    # the above, then `signoff run` whole, the open items, and the project's own tests
+    make test    # the above, then `signoff run` whole, the open items, and the project's own tests,
+                 # among them fresh sweeps of every unit table and the width proof
 
 `.ci/run` installs the Debian packages the project uses (tcl8.6, tcllib, make) and runs `make test` with an empty HOME. The last line of `make test` is the test count, `N passed, N failed`.
 
@@ -31,6 +32,12 @@ On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the imag
 | `bin/gyre schematic KIT SIZES` | writes the kit's xschem schematic of the amplifier |
 | `bin/gyre figures KIT [-corner C] [-j N]` | runs the five benches on the netlisted amplifier with our own runner |
 | `bin/gyre regions KIT [-corner C]` | op-point and region of every transistor |
+| `bin/gyre characterise KIT DEVICE -l L` | sweeps a W/L = 1 device and writes its unit table, `tables/KIT/DEVICE_L.csv` |
+| `bin/gyre tables [-check 1]` | writes every unit table (`make tables`), or compares fresh sweeps with the committed tables |
+| `bin/gyre kp SOURCE TARGET` | the Kp ratio, target over source, of each device type and L against VGS-VTH |
+| `bin/gyre proof` | the width proof: devices of other widths against the unit tables, in their own kit and across kits |
+
+The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`.
 
 A sizes file is the one source of a design's sizes. After the `kit` and `ibias` lines, a header line `instance model w l nf count` is followed by one line a device, where `w` is the width of one instance over its `nf` fingers and `count` the number of instances in parallel. A line that does not parse, or a size outside the kit's range, stops the tool with the file and line number and nothing is written.
 
@@ -41,17 +48,18 @@ The runner writes each job into its own folder under `runs/` with the kit's own 
 | folder | holds |
 |---|---|
 | gyre/, bin/ | the Tcl tool |
-| kits/ | one description a kit: devices, ranges, corners |
+| kits/ | one description a kit (sky130, ihp-sg13g2): devices, ranges, corners |
+| tables/ | unit-transistor tables, written by `bin/gyre characterise` and committed |
 | designs/miller_opamp/ | sizes files, connections, the hand-sizing note, the symbol and the generated schematics |
 | benches/ | xschem testbenches |
 | scripts/ | xschem netlisting in batch |
 | layout/ | the Magic layout generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, design review, results, CI budget |
-| tests/ | the test runner and its cases (cases/ for our own inputs, fixtures/ for files from elsewhere) |
+| tests/ | the test runner and its cases (cases/ for our own inputs, fixtures/ for files from elsewhere, faults/ for the planted bugs) |
 
 Everything built goes to `build/` and every simulation to `runs/`; neither is committed.
 
 ## Packages
 
-Every package that the statement of work names is served: ngspice, xschem, Magic, netgen and KLayout come with the machine image, tcllib from Debian, and CACE is on PyPI (it is installed by `.ci/run` once the CACE datasheets exist). OpenVAF is on the image as `openvaf-r`.
+Every package that the statement of work names is served: ngspice, xschem, Magic, netgen and KLayout come with the machine image, tcllib from Debian, and CACE is on PyPI (it is installed by `.ci/run` once the CACE datasheets exist). OpenVAF is on the image as `openvaf-r`. The pictures of the tables are drawn by `make pictures` with Debian's gnuplot-nox, which CI does not need.
