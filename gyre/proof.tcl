@@ -35,9 +35,14 @@ proc ::gyre::proof::devices {kit model l} {
             lappend skipped "$label at L = [::gyre::show $l] um: fingers of [::gyre::show $finger] um are off the $grid um grid"
             continue
         }
-        set twin [lsearch -inline -exact -index 0 [lmap other $chosen {list [list [dict get $other w] [dict get $other nf]] [dict get $other label]}] [list $w $fingers]]
+        set twin {}
+        foreach other $chosen {
+            if {[dict get $other w] == $w && [dict get $other nf] == $fingers} {
+                set twin [dict get $other label]
+            }
+        }
         if {$twin ne {}} {
-            lappend skipped "$label at L = [::gyre::show $l] um: the same device as [lindex $twin 1] ([::gyre::show $w] um on $fingers fingers)"
+            lappend skipped "$label at L = [::gyre::show $l] um: the same device as $twin ([::gyre::show $w] um on $fingers fingers)"
             continue
         }
         lappend chosen [dict create label $label w $w nf $fingers]
@@ -52,7 +57,6 @@ proc ::gyre::proof::name {kind kitname model l label v} {
 
 # One point: the device's current at its own VGS-VTH against a prediction
 proc ::gyre::proof::point {kind kitname model l label w nf v measured predicted {kp {}}} {
-    variable bar
     variable spread
     set error [expr {$measured / $predicted - 1.0}]
     set ok [within $error]
@@ -90,14 +94,8 @@ proc ::gyre::proof::worst {points} {
 }
 
 # The device's current at VGS-VTH = v, with its own threshold from its own sweep
-proc ::gyre::proof::measured {columns w l v} {
-    set vgs [dict get $columns vgs]
-    set id [dict get $columns id]
-    set threshold [::gyre::table::threshold $vgs $id $w $l]
-    set start [::gyre::table::lowest $id]
-    set overdrive [lmap value [lrange $vgs $start end] {expr {$value - $threshold}}]
-    set logs [lmap value [lrange $id $start end] {expr {log($value)}}]
-    return [expr {exp([::gyre::table::interpolate $overdrive $logs $v])}]
+proc ::gyre::proof::measured {columns kitname model w l v} {
+    return [::gyre::table::current [::gyre::table::from_sweep $columns $kitname $model $w $l] $v]
 }
 
 # Rows gyre:miss:NAME of signoff/pending
@@ -179,7 +177,7 @@ proc ::gyre::proof::run {{parallel 0}} {
         set ratio [expr {$w / $l}]
         foreach v $same {
             set predicted [expr {[::gyre::table::current $unit $v] * $ratio}]
-            lappend points [point same $kitname $model $l $label $w $nf $v [measured $columns $w $l $v] $predicted]
+            lappend points [point same $kitname $model $l $label $w $nf $v [measured $columns $kitname $model $w $l $v] $predicted]
         }
         if {$kitname ne $target} {
             continue
@@ -193,7 +191,7 @@ proc ::gyre::proof::run {{parallel 0}} {
             }
             set kp [::gyre::table::kp_ratio $unit $other $v]
             set predicted [expr {$kp * [::gyre::table::current $other $v] * $ratio}]
-            lappend points [point cross $kitname $model $l $label $w $nf $v [measured $columns $w $l $v] $predicted $kp]
+            lappend points [point cross $kitname $model $l $label $w $nf $v [measured $columns $kitname $model $w $l $v] $predicted $kp]
         }
     }
     return [list $points $skipped]
