@@ -1,43 +1,52 @@
-# gyre-shift: the SKY130 Miller amplifier from its sizes file to sign-off
+# gyre-shift: the Miller amplifier in both kits, from its sizes files to sign-off
 
-KIT := sky130
+KITS := sky130 ihp-sg13g2
 DESIGN := designs/miller_opamp
-SIZES := $(DESIGN)/$(KIT).sizes
-SCHEMATIC := $(DESIGN)/$(KIT)/miller_opamp.sch
-NETLIST := build/netlist/$(KIT)/miller_opamp.spice
-LAYOUT := build/layout/$(KIT)/miller_opamp.gds
+SIZES_sky130 := $(DESIGN)/sky130.sizes
+SIZES_ihp-sg13g2 := $(DESIGN)/ihp.sizes
 BENCHES := op ac offset psrr noise
-DECKS := $(BENCHES:%=build/benches/$(KIT)/%.spice)
+SCHEMATICS := $(KITS:%=$(DESIGN)/%/miller_opamp.sch)
+NETLISTS := $(KITS:%=build/netlist/%/miller_opamp.spice)
+DECKS := $(foreach kit,$(KITS),$(BENCHES:%=build/benches/$(kit)/%.spice))
+LAYOUT := build/layout/sky130/miller_opamp.gds
+CONFIGS := signoff/miller_sky130.toml signoff/miller_ihp.toml
 GYRE := tclsh bin/gyre
-TOOL_FILES := $(wildcard gyre/*.tcl) kits/$(KIT).tcl $(DESIGN)/topology.tcl
+TOOL_FILES := $(wildcard gyre/*.tcl) $(DESIGN)/topology.tcl
 
-.PHONY: all schematic netlists layout figures regions tables proof test tests signoff pending pictures clean
+.PHONY: all schematic netlists layout figures regions tables proof sizing test tests signoff pending pictures clean
 
 all: layout figures regions
 
-schematic: $(SCHEMATIC)
+schematic: $(SCHEMATICS)
 
-$(SCHEMATIC): $(SIZES) $(TOOL_FILES)
-	$(GYRE) schematic $(KIT) $(SIZES)
+.SECONDEXPANSION:
 
-netlists: $(NETLIST) $(DECKS)
+$(SCHEMATICS): $(DESIGN)/%/miller_opamp.sch: $$(SIZES_$$*) kits/%.tcl $(TOOL_FILES)
+	$(GYRE) schematic $* $(SIZES_$*)
 
-$(NETLIST): $(SCHEMATIC) $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
-	scripts/xschem-netlist --subckt $(KIT) $(SCHEMATIC) $@
+netlists: $(NETLISTS) $(DECKS)
 
-build/benches/$(KIT)/%.spice: benches/%.sch $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
-	scripts/xschem-netlist $(KIT) $< $@
+$(NETLISTS): build/netlist/%/miller_opamp.spice: $(DESIGN)/%/miller_opamp.sch $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
+	scripts/xschem-netlist --subckt $* $< $@
+
+# One deck a kit and bench, as build/benches/ihp-sg13g2/ac.spice
+$(DECKS): build/benches/%.spice: benches/$$(notdir $$*).sch $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
+	scripts/xschem-netlist $(patsubst %/,%,$(dir $*)) $< $@
 
 layout: $(LAYOUT)
 
-$(LAYOUT): $(SIZES) $(DESIGN)/topology.tcl layout/miller_opamp.tcl $(TOOL_FILES)
+$(LAYOUT): $(SIZES_sky130) $(DESIGN)/topology.tcl layout/miller_opamp.tcl $(TOOL_FILES) kits/sky130.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/miller_opamp.tcl
 
-figures: $(NETLIST) $(DECKS)
-	$(GYRE) figures $(KIT) -corner tt_27
+figures: $(NETLISTS) $(DECKS)
+	$(foreach kit,$(KITS),$(GYRE) figures $(kit) -corner tt_27 &&) true
 
-regions: $(NETLIST)
-	$(GYRE) regions $(KIT) -corner tt_27
+regions: $(NETLISTS)
+	$(foreach kit,$(KITS),$(GYRE) regions $(kit) -corner tt_27 &&) true
+
+# The IHP source's sizes come from its gm/ID script on the IHP tables
+sizing:
+	tclsh $(DESIGN)/size_ihp.tcl
 
 # Unit-transistor tables of both kits at every L the designs use; make test checks them against fresh sweeps
 tables:
@@ -47,7 +56,7 @@ proof:
 	$(GYRE) proof
 
 signoff: netlists layout
-	signoff run signoff/miller_$(KIT).toml
+	$(foreach config,$(CONFIGS),signoff run $(config) &&) true
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -56,10 +65,10 @@ pending:
 tests:
 	tclsh tests/run.tcl
 
-# Sign-off runs whole; its verdict and the tests both decide, and the test count is printed last
+# Sign-off runs whole for each kit; its verdicts and the tests all decide, and the test count is printed last
 test: all
 	@status=0; \
-	signoff run signoff/miller_$(KIT).toml || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; \
 	tclsh tests/run.tcl || status=1; \
 	exit $$status

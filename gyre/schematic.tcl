@@ -9,6 +9,12 @@ namespace eval ::gyre::schematic {
             mim   sky130_fd_pr/cap_mim_m3_1.sym
             xhigh sky130_fd_pr/res_xhigh_po.sym
         }
+        ihp-sg13g2 {
+            sg13_hv_nmos sg13g2_pr/sg13_hv_nmos.sym
+            sg13_hv_pmos sg13g2_pr/sg13_hv_pmos.sym
+            cap_cmim     sg13g2_pr/cap_cmim.sym
+            rhigh        sg13g2_pr/rhigh.sym
+        }
     }
 
     # Ports that are not plain inputs
@@ -88,16 +94,27 @@ proc ::gyre::schematic::compose {kit sizes topology} {
         set device [::gyre::kit::device $kit [dict get $entry model]]
         set symbol [symbol $kit [dict get $entry model]]
         set pins [dict get $symbol pins]
-        set kit_pins [dict get $device pins]
-        if {[llength $pins] != [llength $kit_pins]} {
-            error "[dict get $symbol file] has [llength $pins] pins, and [dict get $device name] has [llength $kit_pins]"
-        }
-        foreach kit_pin $kit_pins {
+        foreach kit_pin [dict get $device pins] {
             if {![dict exists $nets $instance $kit_pin]} {
                 error "the topology of [dict get $topology cell] gives no net for pin $kit_pin of $instance"
             }
         }
-        set properties [properties $device $symbol $entry]
+
+        # A pin that the kit's symbol takes as a property, such as the body of IHP's rhigh
+        set kit_pins {}
+        set extra {}
+        set by_property [expr {[dict exists $device property_pins] ? [dict get $device property_pins] : {}}]
+        foreach kit_pin [dict get $device pins] {
+            if {[dict exists $by_property $kit_pin]} {
+                lappend extra [dict get $by_property $kit_pin]=[dict get $nets $instance $kit_pin]
+            } else {
+                lappend kit_pins $kit_pin
+            }
+        }
+        if {[llength $pins] != [llength $kit_pins]} {
+            error "[dict get $symbol file] has [llength $pins] pins, and [dict get $device name] has [llength $kit_pins] drawn as pins"
+        }
+        set properties [join [list [properties $kit $device $symbol $entry] {*}$extra]]
         set count [dict get $entry count]
         for {set copy 1} {$copy <= $count} {incr copy} {
             set name $instance
@@ -146,14 +163,15 @@ proc ::gyre::schematic::symbol {kit model} {
     return [dict create path $path file $file pins $pins format $format]
 }
 
-# Instance properties: sizes, model and the kit's format line without its multiplier
-proc ::gyre::schematic::properties {device symbol entry} {
+# Instance properties: sizes, model and the kit's format line without its multiplier. The names of the
+# width, length and finger properties, and their unit, follow the kit's symbol (W=2 on SKY130, w=2u on IHP).
+proc ::gyre::schematic::properties {kit device symbol entry} {
     set format [dict get $symbol format]
     if {![regexp {(\S*)@model\M} $format -> prefix]} {
         error "[dict get $symbol file] does not take the device name from @model"
     }
     set name [dict get $device name]
-    if {[string first $prefix $name] != 0} {
+    if {$prefix ne "" && [string first $prefix $name] != 0} {
         error "[dict get $symbol file] writes devices named $prefix..., not $name"
     }
 
@@ -162,10 +180,20 @@ proc ::gyre::schematic::properties {device symbol entry} {
     regsub -all {\n\+[ \t]*(?=\n|$)} $format {} format
     set format [string trimright $format]
 
+    set unit [dict get $kit unit]
     set properties [list model=[string range $name [string length $prefix] end]]
-    lappend properties W=[decimal [dict get $entry w]] L=[decimal [dict get $entry l]]
+    foreach {key field} {w w l l} {
+        if {![regexp -nocase "\\m${key}=@(\\w+)" $format -> attribute]} {
+            error "[dict get $symbol file] has no $key=@... in its format"
+        }
+        lappend properties $attribute=[decimal [dict get $entry $field]]$unit
+    }
     if {[dict get $device kind] eq "mos"} {
-        lappend properties nf=[dict get $entry nf]
+        set fingers [dict get $device fingers]
+        if {![regexp "\\m${fingers}=@(\\w+)" $format -> attribute]} {
+            error "[dict get $symbol file] has no $fingers=@... in its format"
+        }
+        lappend properties $attribute=[dict get $entry nf]
     }
     lappend properties "format=\"$format\""
     return [join $properties]

@@ -2,6 +2,9 @@
 
 namespace eval ::gyre::sizes {
     variable header {instance model w l nf count}
+
+    # L is carried unchanged across kits and is never under 0.5 um, whatever a kit's models allow
+    variable shortest 0.5
 }
 
 # Read a sizes file into a dict: kit, ibias (A), order (instance names) and devices.
@@ -113,6 +116,10 @@ proc ::gyre::sizes::check {kit device instance entry where} {
             }
             if {$l < [dict get $device l_min] - 1e-9 || $l > [dict get $device l_max] + 1e-9} {
                 error "$where: L of $instance is [::gyre::show $l] um, outside the kit's [dict get $device l_min] to [dict get $device l_max] um"
+            }
+            variable shortest
+            if {$l < $shortest - 1e-9} {
+                error "$where: L of $instance is [::gyre::show $l] um, under the $shortest um that every L of the design keeps"
             }
             foreach {name value} [list "finger width" $finger L $l] {
                 if {abs($value / $grid - round($value / $grid)) > 1e-6} {

@@ -308,6 +308,33 @@ proc ::gyre::table::overdrive {table unit_current} {
     }
 }
 
+# The VGS-VTH at which gm/ID falls to a given value, on the falling side above the table's largest gm/ID.
+# A gm/ID above that largest value can't be reached at any bias, and is an error.
+proc ::gyre::table::overdrive_at_gm_id {table target} {
+    if {![string is double -strict $target] || $target <= 0} {
+        error "gm/ID must be a positive number, not '$target'"
+    }
+    set ratios [column $table gm_id]
+    set overdrive [column $table vgs_vth]
+    set peak [tcl::mathfunc::max {*}$ratios]
+    if {$target > $peak} {
+        error "gm/ID = [format %.2f $target] /V lies above the largest gm/ID of [describe $table], [format %.2f $peak] /V"
+    }
+    set start [lsearch -exact -real $ratios $peak]
+    for {set index $start} {$index < [llength $ratios] - 1} {incr index} {
+        set g0 [lindex $ratios $index]
+        set g1 [lindex $ratios $index+1]
+        if {$target <= $g0 && $target >= $g1} {
+            if {$g0 == $g1} {
+                return [lindex $overdrive $index]
+            }
+            set v0 [lindex $overdrive $index]
+            return [expr {$v0 + ($g0 - $target) / ($g0 - $g1) * ([lindex $overdrive $index+1] - $v0)}]
+        }
+    }
+    error "gm/ID = [format %.2f $target] /V lies below the smallest gm/ID of [describe $table], [format %.2f [lindex $ratios end]] /V"
+}
+
 # n and I0 of ID = I0 exp(v/(n VT)), least squares of ln ID over the weak-inversion window
 proc ::gyre::table::fit {table {celsius 27}} {
     variable window

@@ -9,6 +9,11 @@ case sizes_good {
     near M1.w [dict get $sizes devices M1 w] 25 0
 }
 
+case sizes_ihp_good {
+    set sizes [::gyre::sizes::read $cases/ihp_good.sizes]
+    if {[dict get $sizes order] ne {M6 Cc Rz}} { error "order is [dict get $sizes order]" }
+}
+
 case sizes_finger_at_limits {
     ::gyre::sizes::read $cases/finger_at_min.sizes
     ::gyre::sizes::read $cases/finger_at_max.sizes
@@ -32,6 +37,8 @@ foreach {name pattern} {
     no_ibias             {no ibias line}
     negative_ibias       {:2: give the reference current}
     nokit                {:1: unknown kit 'nokit': the known kits are .*sky130}
+    ihp_finger_above_max {ihp_finger_above_max.sizes:5: M6 has fingers of 10.5 um, outside the kit's 0.3 to 10 um}
+    ihp_length_below_min {ihp_length_below_min.sizes:5: L of M6 is 0.49 um, under the 0.5 um that every L of the design keeps}
 } {
     case sizes_refuses_$name [list refused $pattern [list ::gyre::sizes::read $cases/$name.sizes]]
 }
