@@ -1,11 +1,11 @@
 Unit-transistor characterisation
 ================================
 
-The migration reads every device of both kits through a unit-transistor table. A table is a sweep of one W = L device on one finger at |VDS| = 1.65 V and VSB = 0, |VGS| from 0 to 2.5 V in 5 mV steps, tt and 27 C, and it holds VGS, ID, gm, gds, gm/ID and VGS-VTH as magnitudes for both polarities. There is one table for each transistor of each kit and each L that a design uses (1, 2, 4 and 10 um today) plus 0.5 um at the short end of the range, 20 tables in all under ``tables/KIT/DEVICE_L.csv``. Each one is written by ``bin/gyre characterise KIT DEVICE -l L`` and says so in its first line. ``make tables`` writes them all, and ``make test`` sweeps them again and fails when a committed table is off a fresh one by more than 0.1 % (test ``tables_match_committed``).
+The migration reads every device of both kits through a unit-transistor table. A table is a sweep of one W = L device on one finger at \|VDS\| = 1.65 V and VSB = 0, \|VGS\| from 0 to 2.5 V in 5 mV steps, tt and 27 C, and it holds VGS, ID, gm, gds, gm/ID and VGS-VTH as magnitudes for both polarities. There is one table for each transistor of each kit and each L that a design uses (1, 2, 4 and 10 um today) plus 0.5 um at the short end of the range, 20 tables in all under ``tables/KIT/DEVICE_L.csv``. Each one is written by ``bin/gyre characterise KIT DEVICE -l L`` and says so in its first line. ``make tables`` writes them all, and ``make test`` sweeps them again and fails when a committed table is off a fresh one by more than 0.1 % (test ``tables_match_committed``).
 
-VTH is found the same way for every device of both kits, unit or not: it is the |VGS| at which ID L/W reaches 100 nA in that device's own sweep, interpolated in ln ID. At this constant current density VGS-VTH = 0 is the same inversion level in both kits, which the models' own thresholds do not give us (BSIM4 on SKY130 and PSP on IHP define vth differently). The model's vth at the same bias is written into each table beside it and is not used.
+VTH is found the same way for every device of both kits, unit or not: it is the \|VGS\| at which ID L/W reaches 100 nA in that device's own sweep, interpolated in ln ID. At this constant current density VGS-VTH = 0 is the same inversion level in both kits, which the models' own thresholds do not give us (BSIM4 on SKY130 and PSP on IHP define vth differently). The model's vth at the same bias is written into each table beside it and is not used.
 
-Note that ngspice's default abstol of 1 pA leaves sweep points below a nanoamp up to 1 % off an operating point solved at the same bias (seen on the IHP nmos at |VGS| = 0.3 V). The sweep deck therefore sets abstol to 1e-16 A, and the test ``table_current_against_op`` holds every table at L = 2 um of the SKY130 pfet and the IHP nmos to separate operating points within 0.1 %, every 25 mV from 0.3 to 1.5 V.
+Note that ngspice's default abstol of 1 pA leaves sweep points below a nanoamp up to 1 % off an operating point solved at the same bias (seen on the IHP nmos at \|VGS\| = 0.3 V). The sweep deck therefore sets abstol to 1e-16 A, and the test ``table_current_against_op`` holds every table at L = 2 um of the SKY130 pfet and the IHP nmos to separate operating points within 0.1 %, every 25 mV from 0.3 to 1.5 V.
 
 Figures
 -------
@@ -205,7 +205,7 @@ The slope factor n and the current I0 of equation (4) in "Sizing Transformation 
      - 20.88
      - 1.4e-10
 
-These reproduce the plan's scratch sweeps: |VTH| at L = 2 um of 0.77, 1.00, 0.57 and 0.69 V, and n of 2.2 to 2.4 (SKY130 nfet, 2.18 at L = 10 um), 1.85 to 2.1 (SKY130 pfet), 1.34 to 1.39 (IHP nmos) and 1.58 to 1.61 (IHP pmos). I0 lies near the 100 nA of the threshold's definition on every device, as it should when the exponential holds up to v = 0. The SKY130 nfet is the poorest in weak inversion, and its largest gm/ID at L = 4 and 10 um is a hump at 13 and 22 pA, far below any bias we use. This is why n comes from the fit and not from the peak of gm/ID. On the IHP devices the model's own gm/ID has a step of about 1 % near -240 mV (nmos) and -280 mV (pmos), visible in the picture below. It is inside the fit window but does not move n, which is fitted to ln ID.
+These reproduce the plan's scratch sweeps: \|VTH\| at L = 2 um of 0.77, 1.00, 0.57 and 0.69 V, and n of 2.2 to 2.4 (SKY130 nfet, 2.18 at L = 10 um), 1.85 to 2.1 (SKY130 pfet), 1.34 to 1.39 (IHP nmos) and 1.58 to 1.61 (IHP pmos). I0 lies near the 100 nA of the threshold's definition on every device, as it should when the exponential holds up to v = 0. The SKY130 nfet is the poorest in weak inversion, and its largest gm/ID at L = 4 and 10 um is a hump at 13 and 22 pA, far below any bias we use. This is why n comes from the fit and not from the peak of gm/ID. A first sweep with ngspice's default tolerances showed a step of about 1 % in the IHP gm/ID near -240 mV. It came from the sweep's convergence, not the model, and it is gone since the sweep converges to 1e-16 A (see above).
 
 .. image:: gm_id_L2.svg
 .. image:: id_L2.svg

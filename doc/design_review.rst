@@ -81,10 +81,10 @@ A second reading of the plan and the specification (the issue "Cases from a seco
      - fix, or reason for none
      - covered by
    * - S1
-     - The tables are taken at VSB = 0, but the input pair's well is at vdd, which adds about 0.2 V to its threshold. A pair 100 mV below its true threshold reads about 100 mV above the table's, so it is classified as strong inversion and the weak branch refuses it. The case holds on the SKY130 block at tt_27: one pair instance has a threshold of 1.195 V with its well at vdd and 1.025 V with the well on its source, and its |VGS| of 1.084 V lies between the two, so a VSB = 0 threshold reads it 59 mV above threshold where it is 111 mV below.
+     - The tables are taken at VSB = 0, but the input pair's well is at vdd, which adds about 0.2 V to its threshold. A pair 100 mV below its true threshold reads about 100 mV above the table's, so it is classified as strong inversion and the weak branch refuses it. The case holds on the SKY130 block at tt_27: one pair instance has a threshold of 1.195 V with its well at vdd and 1.025 V with the well on its source, and its \|VGS\| of 1.084 V lies between the two, so a VSB = 0 threshold reads it 59 mV above threshold where it is 111 mV below.
      - high
-     - The region report of the SKY130 block already reads the model's threshold at each device's own bias. For the migration, each device's effective VGS-VTH will be found by looking its ID*L/W up in the unit-transistor table, not from its terminal VGS, in source sizing, classification, migration and the region proof.
-     - test ``regions_pair_body_effect`` keeps the case; the fix is not built yet: ``gyre:transform:equations``, ``gyre:transform:region_proof``
+     - Each device's effective VGS-VTH is found by looking its ID L/W up in the unit-transistor table of its kit and L, not from its terminal VGS. The region report (``bin/gyre regions``) and the IHP source's sizing script do so now, and classification, migration and the region proof are to do the same.
+     - tests ``regions_pair_body_effect`` (the case) and ``regions_pair_lookup_against_terminal`` (the pair reads -124 mV by lookup where its terminal VGS reads 85 mV above the VSB = 0 threshold); the migration is not built yet: ``gyre:transform:equations``, ``gyre:transform:region_proof``
    * - S2
      - The plan defines the Kp ratio as IHP to SKY130, while equation (2) needs SKY130 over IHP. With unit currents of 1.5 and 1.0 uA an inverted ratio gives W/L = 0.75 where 0.33 is right, and neither the characterisation proof nor the region proof notices.
      - high
@@ -113,7 +113,7 @@ A third reading of the plan ("Design review of the plan", third review) ran unit
    * - T1
      - A threshold taken from the unit and applied to every width moves with finger width on the binned SKY130 pfet (43 mV at 8 um against the 2 um unit, L = 2 um), so correct code failed the width proof at 45 of 152 points, and at +300 mV the inverted ratio happened to predict the miss.
      - high
-     - VTH of every device, unit or not, is the |VGS| at ID L/W = 100 nA in its own sweep. The cross-kit points are taken only where the Kp ratio is at least 15 % from 1, and a point closer than that fails. The proof prints its error map over width and L.
+     - VTH of every device, unit or not, is the \|VGS\| at ID L/W = 100 nA in its own sweep. The cross-kit points are taken only where the Kp ratio is at least 15 % from 1, and a point closer than that fails. The proof prints its error map over width and L.
      - ``bin/gyre proof`` (test ``width_proof``): 138 of 148 same-kit points within 10 %, every miss at L of 1 um or below and listed; tests ``table_threshold_synthetic``, ``proof_bar``, ``proof_ratio_spread``, ``proof_worst_both_orders``; fault ``kp_inverted``
    * - T2
      - n from the peak of gm/ID and I0 at VGS = VTH make the IHP nmos exponential give 15.2 nA at -100 mV where its table has 33.0 nA, so a W/L = 20 weak-inversion device came back at 42.6.
@@ -128,8 +128,8 @@ A third reading of the plan ("Design review of the plan", third review) ran unit
    * - T4
      - By the tool's own lookup the SKY130 block's pair and M6 sit closer to threshold than the model's vth says (M6 at -67 mV against -111 mV).
      - medium
-     - Every region figure is to be quoted by the lookup of ID L/W in the unit table, and the report names each device short of 100 mV. The lookup (``::gyre::table::overdrive``) is built, the region report does not use it yet.
-     - test ``table_lookup_inverse`` and the ``table_refuses_inverse_*`` cases; the report is not built yet (``gyre:transform:region_proof``)
+     - Every region figure is quoted by the lookup of ID L/W in the unit table, and the report names each device short of 100 mV. On the SKY130 block that is M6 at -67 mV, which is kept as signed off and named in its results.
+     - ``bin/gyre regions sky130`` and ``bin/gyre regions ihp-sg13g2``; tests ``regions_sky130_names_m6``, ``regions_lookup_hand``, ``table_lookup_inverse`` and the ``table_refuses_inverse_*`` cases; the region proof of the migration is not built yet (``gyre:transform:region_proof``)
    * - T5
      - An IHP sketch with Rz = 2/gm6 gave 50 degrees of phase margin, and 61 degrees with 45 kOhm.
      - medium

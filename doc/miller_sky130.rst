@@ -113,36 +113,52 @@ Note that the gain row is read at 10 mHz, which is the DC gain that the specific
 Regions
 -------
 
-``bin/gyre regions sky130`` prints the op-point of every transistor at tt_27 in a unit-gain follower at 1.65 V. VGS-VTH is taken against the model's own threshold at the device's bias, so the body effect of the pair's well is included. It adds 0.17 V to the pair's threshold (1.195 V against 1.025 V with the well on the source, test ``regions_pair_body_effect``). Every device is on its planned side of threshold by more than 100 mV (``make regions`` on commit 01012d0).
+``bin/gyre regions sky130`` prints the op-point of every transistor at tt_27 in a unit-gain follower at 1.65 V. A device's region is decided by its VGS-VTH by lookup, which is the VGS-VTH at which the unit-transistor table of its own kit, model and L carries the device's ID L/W ("Unit-transistor characterisation"). Below 0 the device is in weak inversion, at 0 and above in strong inversion, and the report marks a device as short when it sits less than 100 mV inside its planned region. The report also prints VGS minus the model's own vth at the device's bias, for comparison only.
+
+The tables are swept at VSB = 0, and the lookup still holds for the input pair, whose well sits at vdd, because it compares current densities and not terminal voltages. The body effect adds 0.17 V to the pair's model threshold (1.195 V against 1.025 V with the well on the source, test ``regions_pair_body_effect``). Held against the table's own threshold of 0.997 V, the pair's VGS of 1.082 to 1.084 V (magnitudes) would read 85 to 87 mV above threshold, while its current density puts it 124 mV below (test ``regions_pair_lookup_against_terminal``).
+
+The figures below were printed by ``bin/gyre regions sky130`` at tt_27 on commit f2b6662 with the working-tree gyre/regions.tcl.
 
 .. list-table::
    :header-rows: 1
 
    * - device
      - ID (uA)
-     - VGS-VTH (mV)
+     - VGS-VTH by the model's vth (mV)
+     - VGS-VTH by lookup (mV)
      - gm/ID (1/V)
-     - region
+     - region by lookup
+     - 100 mV margin
    * - MB, MT, M7 (each unit)
      - 0.49 to 0.50
      - +239
+     - +186 to +189
      - 8.1
      - strong
+     - ok
    * - M1, M2 (each instance)
      - 0.123
-     - -112
+     - -112 to -113
+     - -124
      - 21.1
      - weak
+     - ok
    * - M3, M4 (each instance)
-     - 0.245
+     - 0.245 to 0.246
      - +176
+     - +195 to +196
      - 9.3
      - strong
+     - ok
    * - M6
      - 4.03
      - -111
+     - -67
      - 18.4
      - weak
+     - short by 33 mV
+
+M6 is the one device short of 100 mV. It is in weak inversion as planned, but only 67 mV below threshold by lookup, where the model's vth put it at -111 mV. We keep it at 132/1 um because the block is signed off with this size, and its phase margin and the layout were built around it. The report names it below its table, ``short of 100 mV: xm6 (-0.067 V)``, and still returns 0, since the report informs and ``make all`` runs it. Note that M6 has fingers of 11 um at L = 1 um, where the width proof finds wide devices 6 to 9 % off the unit table at -100 mV ("Unit-transistor characterisation", section Width proof). That moves its lookup by about 5 mV, far less than its 33 mV shortfall. Every other device is on its planned side by at least 124 mV.
 
 Our own runner
 --------------

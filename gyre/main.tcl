@@ -12,7 +12,8 @@ namespace eval ::gyre {
   gyre sizes SIZES                       read and check a sizes file
   gyre schematic KIT SIZES               write the kit's xschem schematic of the amplifier
   gyre figures KIT [-corner C] [-j N]    run the benches on the netlisted amplifier, print their figures
-  gyre regions KIT [-corner C]           op-point and region of every device of the amplifier
+  gyre regions KIT [-corner C] [-margin V] [-sizes SIZES]
+                                         op-point and region of every device, VGS-VTH by table lookup
   gyre characterise KIT DEVICE -l L      sweep a W/L = 1 device and write its unit table
   gyre tables [-check 1] [-j N]          write every unit table, or compare fresh ones with the committed
   gyre kp SOURCE TARGET                  the Kp ratio of each device pair against VGS-VTH
@@ -113,91 +114,6 @@ proc ::gyre::relative {path} {
         return [string range $path [string length $prefix] end]
     }
     return $path
-}
-
-# Op-point of every transistor in a unit-gain follower at 1.65 V. VGS-VTH uses the model's own vth at the
-# device's bias, body effect included, until the unit-transistor tables exist.
-proc ::gyre::regions {kitname corner margin} {
-    variable home
-    set kit [kit::load $kitname]
-    set topology [source [file join $home designs miller_opamp topology.tcl]]
-    set netlist [file join $home build netlist $kitname miller_opamp.spice]
-    if {![file isfile $netlist]} {
-        error "no netlist $netlist: run make first"
-    }
-    set models {}
-    dict for {model device} [dict get $kit devices] {
-        if {[dict get $device kind] eq "mos"} {
-            dict set models [string tolower [dict get $device name]] [dict get $device type]
-        }
-    }
-    set devices {}
-    foreach line [split [string tolower [slurp $netlist]] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set model [lindex $words 5]
-        if {[string match x* [lindex $words 0]] && [dict exists $models $model]} {
-            dict set devices [lindex $words 0] $model
-        }
-    }
-    if {![dict size $devices]} {
-        error "$netlist names no transistor of kit '$kitname'"
-    }
-
-    set ibias [dict get [sizes::read [file join $home designs miller_opamp $kitname.sizes]] ibias]
-    set body [list "* op-points of the amplifier" ".include $netlist" \
-        "vdd vdd 0 {vdd}" "vin inp 0 1.65" "ib ibias 0 $ibias" \
-        "xamp vdd 0 inp out out ibias miller_opamp" "cl out 0 5p" ".control" "op"]
-    set wanted {}
-    set index 0
-    dict for {instance model} $devices {
-        incr index
-        foreach parameter {id vgs vth gm} {
-            lappend body "let d${index}_$parameter = @m.xamp.$instance.m$model\[$parameter\]" "print d${index}_$parameter"
-            lappend wanted d${index}_$parameter
-        }
-    }
-    lappend body ".endc" ".end"
-    set job [dict create name regions folder [file join $home runs regions $kitname $corner] kit $kit \
-        deck [runner::compose $kit $corner [join $body \n]] figures $wanted]
-    set result [dict get [runner::run [list $job] 1] regions]
-    if {![dict get $result ok]} {
-        error "region run failed: [dict get $result reason] (see [dict get $result folder]/run.log)"
-    }
-
-    set figures [dict get $result figures]
-    set planned [dict get $topology regions]
-    set rows {}
-    set index 0
-    dict for {instance model} $devices {
-        incr index
-        foreach parameter {id vgs vth gm} {
-            set $parameter [dict get $figures d${index}_$parameter]
-        }
-        set overdrive [expr {abs($vgs) - abs($vth)}]
-        set region [expr {$overdrive < 0 ? "weak" : "strong"}]
-        set base [string toupper [lindex [split [string range $instance 1 end] _] 0]]
-        set aim [expr {[dict exists $planned $base] ? [dict get $planned $base] : "-"}]
-        lappend rows [dict create instance $instance type [dict get $models $model] id [expr {abs($id)}] \
-            vgs [expr {abs($vgs)}] vth [expr {abs($vth)}] overdrive $overdrive gm_id [expr {abs($gm / $id)}] \
-            region $region planned $aim ok [expr {$aim eq $region && abs($overdrive) >= $margin}]]
-    }
-    return [dict create rows $rows folder [dict get $result folder]]
-}
-
-proc ::gyre::cmd_regions {kitname args} {
-    set options [options $args [list corner tt_27 margin 0.1]]
-    set corner [dict get $options corner]
-    set report [regions $kitname $corner [dict get $options margin]]
-    puts [format "%-8s %-6s %9s %8s %8s %9s %7s  %-7s %-7s %s" instance type "ID (uA)" "|VGS|" "|VTH|" "VGS-VTH" gm/ID region planned margin]
-    set short 0
-    foreach row [dict get $report rows] {
-        dict with row {}
-        incr short [expr {!$ok}]
-        puts [format "%-8s %-6s %9.4f %8.3f %8.3f %+9.3f %7.2f  %-7s %-7s %s" $instance $type [expr {$id * 1e6}] \
-            $vgs $vth $overdrive $gm_id $region $planned [expr {$ok ? "ok" : "short"}]]
-    }
-    puts "$short devices short of the planned region by [dict get $options margin] V at $corner (run folder [relative [dict get $report folder]])"
-    return 0
 }
 
 # Unit sweeps: one request a table, the unit device W = L on one finger

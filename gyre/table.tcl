@@ -280,32 +280,33 @@ proc ::gyre::table::gm_id {table v} {
     return [interpolate $overdrive [column $table gm_id] $v]
 }
 
-# The VGS-VTH at which the unit current equals a device's ID L/W. Only the rising part of the table
-# above its lowest current answers, and a current outside it is an error, never a clamp.
+# The VGS-VTH at which the unit current equals a device's ID L/W. The table is walked down from its top,
+# so a flat leakage floor at the bottom of a sweep does not matter unless the current lies in it. A current
+# outside the table, or where the table does not rise, is an error, never a clamp.
 proc ::gyre::table::overdrive {table unit_current} {
     if {![string is double -strict $unit_current] || $unit_current <= 0} {
         error "ID L/W must be a positive current, not '$unit_current'"
     }
     set id [column $table id]
     set overdrive [column $table vgs_vth]
-    set start [lowest $id]
-    set low [lindex $id $start]
+    set low [lindex $id [lowest $id]]
     set high [lindex $id end]
     if {$unit_current < $low || $unit_current > $high} {
         error "ID L/W = [format %.4g $unit_current] A lies outside [describe $table] ([format %.4g $low] to [format %.4g $high] A)"
     }
-    for {set index $start} {$index < [llength $id] - 1} {incr index} {
+    for {set index [expr {[llength $id] - 2}]} {$index >= 0} {incr index -1} {
         set i0 [lindex $id $index]
         set i1 [lindex $id $index+1]
         if {$i1 <= $i0} {
-            error "[describe $table] does not rise at VGS-VTH = [format %+.4f [lindex $overdrive $index+1]] V"
+            error "ID L/W = [format %.4g $unit_current] A lies where [describe $table] does not rise (VGS-VTH = [format %+.4f [lindex $overdrive $index+1]] V)"
         }
-        if {$unit_current <= $i1} {
+        if {$unit_current >= $i0} {
             set fraction [expr {log($unit_current / $i0) / log($i1 / $i0)}]
             set v0 [lindex $overdrive $index]
             return [expr {$v0 + $fraction * ([lindex $overdrive $index+1] - $v0)}]
         }
     }
+    error "ID L/W = [format %.4g $unit_current] A lies below the rising part of [describe $table]"
 }
 
 # The VGS-VTH at which gm/ID falls to a given value, on the falling side above the table's largest gm/ID.

@@ -11,9 +11,9 @@ dict create \
     vdd 3.3 \
     grid 0.005 \
     devices {
-        sg13_hv_nmos {kind mos type nmos name sg13_hv_nmos pins {d g s b} fingers ng probe n.%s.nsg13_hv_nmos
+        sg13_hv_nmos {kind mos type nmos name sg13_hv_nmos pins {d g s b} fingers ng probe n.%s.nsg13_hv_nmos current ids
                       finger_min 0.3 finger_max 10 l_min 0.45 l_max 10}
-        sg13_hv_pmos {kind mos type pmos name sg13_hv_pmos pins {d g s b} fingers ng probe n.%s.nsg13_hv_pmos
+        sg13_hv_pmos {kind mos type pmos name sg13_hv_pmos pins {d g s b} fingers ng probe n.%s.nsg13_hv_pmos current ids
                       finger_min 0.3 finger_max 10 l_min 0.4 l_max 10}
         cap_cmim     {kind cap name cap_cmim pins {c0 c1} w_min 1.14 w_max 73 l_min 1.14 l_max 73}
         rhigh        {kind res name rhigh pins {r0 r1 sub} property_pins {sub body} w_min 0.5 w_max 1000 l_min 0.96 l_max 1000}

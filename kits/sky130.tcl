@@ -11,11 +11,11 @@ dict create \
     grid 0.005 \
     devices {
         pfet  {kind mos type pmos name sky130_fd_pr__pfet_g5v0d10v5 pins {d g s b}
-               fingers nf probe m.%s.msky130_fd_pr__pfet_g5v0d10v5
+               fingers nf probe m.%s.msky130_fd_pr__pfet_g5v0d10v5 current id
                finger_min 0.42 finger_max 1010 l_min 0.5 l_max 20.2
                width_bins {0.42 0.55 0.75 1 3 5 7 15 20 1010}}
         nfet  {kind mos type nmos name sky130_fd_pr__nfet_g5v0d10v5 pins {d g s b}
-               fingers nf probe m.%s.msky130_fd_pr__nfet_g5v0d10v5
+               fingers nf probe m.%s.msky130_fd_pr__nfet_g5v0d10v5 current id
                finger_min 0.42 finger_max 1010 l_min 0.5 l_max 20.2
                width_bins {0.42 0.55 0.75 1 3 5 7 15 20 1010}}
         mim   {kind cap name sky130_fd_pr__cap_mim_m3_1 pins {c0 c1}

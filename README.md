@@ -31,7 +31,7 @@ On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the imag
 | `bin/gyre sizes SIZES` | reads and checks a sizes file against its kit |
 | `bin/gyre schematic KIT SIZES` | writes the kit's xschem schematic of the amplifier |
 | `bin/gyre figures KIT [-corner C] [-j N]` | runs the five benches on the netlisted amplifier with our own runner |
-| `bin/gyre regions KIT [-corner C]` | op-point and region of every transistor |
+| `bin/gyre regions KIT [-corner C] [-margin V] [-sizes SIZES]` | op-point of every transistor, its VGS-VTH by lookup of its current density in the unit table, its region, and every device short of the margin (100 mV) |
 | `bin/gyre characterise KIT DEVICE -l L` | sweeps a W/L = 1 device and writes its unit table, `tables/KIT/DEVICE_L.csv` |
 | `bin/gyre tables [-check 1]` | writes every unit table (`make tables`), or compares fresh sweeps with the committed tables |
 | `bin/gyre kp SOURCE TARGET` | the Kp ratio, target over source, of each device type and L against VGS-VTH |

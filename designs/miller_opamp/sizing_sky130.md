@@ -13,7 +13,7 @@ Every PMOS current source is a copy of one unit, 2/4 um, so the mirror ratios ar
 | M7 (second-stage load) | 8 | 4.0 uA |
 | total from vdd | | 5.5 uA |
 
-The unit sits 239 mV above threshold at 0.5 uA (`bin/gyre regions sky130`), which keeps the three mirrors in strong inversion at every corner.
+The unit sits 239 mV above the model's threshold at 0.5 uA, and 189 mV above threshold by the lookup of its current density in the unit table (`bin/gyre regions sky130`, which now decides by the lookup). That keeps the three mirrors in strong inversion at every corner.
 
 ## First stage and Cc
 
@@ -23,11 +23,11 @@ The unity-gain bandwidth is gm1/(2 pi Cc). The input pair is in weak inversion, 
 
 We chose 1.5 pF, a 27.4 um square of cap_mim_m3_1 at 2 fF/um2, to leave room for the parasitics at the first-stage output.
 
-The pair devices are 4 x 25/2 um each (W/L = 50, 200 um2). At 0.5 uA that puts them 112 mV below threshold, counting the body effect of the well at vdd. The mirror M3/M4 is 2 x 1.5/10 um each (30 um2) at 176 mV above threshold. Both figures are from `bin/gyre regions sky130` at tt_27.
+The pair devices are 4 x 25/2 um each (W/L = 50, 200 um2). At 0.5 uA that puts them 112 mV below the model's threshold, counting the body effect of the well at vdd, and 124 mV below by the table lookup. The mirror M3/M4 is 2 x 1.5/10 um each (30 um2) at 176 mV above the model's threshold and 196 mV by the lookup. All four figures are from `bin/gyre regions sky130` at tt_27.
 
 ## Second stage and Rz
 
-With both gm1 and gm6 in weak inversion, the ratio of the second pole to the unity-gain frequency is about (I6/I1)(Cc/CL) = 8 x 1.5/5 = 2.4, which gives about 67 degrees before Rz and the parasitics. Sign-off's ff corners use low C and low R, so this is where the margin is smallest. M6 is 132/1 um in 12 fingers, 111 mV below threshold at 4 uA, with gm/ID of 18.4 per volt, so gm6 is about 74 uS at tt_27 (`bin/gyre regions sky130`).
+With both gm1 and gm6 in weak inversion, the ratio of the second pole to the unity-gain frequency is about (I6/I1)(Cc/CL) = 8 x 1.5/5 = 2.4, which gives about 67 degrees before Rz and the parasitics. Sign-off's ff corners use low C and low R, so this is where the margin is smallest. M6 is 132/1 um in 12 fingers, 111 mV below the model's threshold at 4 uA but only 67 mV below by the table lookup, so it is the one device short of the 100 mV margin (see `doc/miller_sky130.rst`). Its gm/ID is 18.4 per volt, so gm6 is about 74 uS at tt_27 (`bin/gyre regions sky130`).
 
 Rz is a 0.35 x 10 um res_xhigh_po of 73.5 kOhm at tt_27 and 62.5 kOhm at ff_125 with low R (tests `passives_tt_27_hand` and `corner_ff_125_matches_signoff`), that is about 5.4/gm6 at tt_27 rather than the 2/gm6 of the first sketch. The zero then moves into the left half-plane at about 1/(2 pi Cc (Rz - 1/gm6)), near 1.8 MHz, and adds phase at the crossing. At ff_125, where gm6 Rz is smallest, it is still about 3.4 if gm/ID is scaled by 300/398 K from tt_27. A longer resistor would add more phase, but it also brings down the pole of Rz with the first-stage output capacitance, so we stopped at 10 um.
 
