@@ -59,7 +59,7 @@ First review
      - cap_cmim and rhigh come from cornerCAP.lib and cornerRES.lib, which the IHP kit description left out, so the source deck stops on an unknown subcircuit.
      - medium
      - The IHP kit description loads cornerMOShv.lib, cornerRES.lib and cornerCAP.lib with a section for every corner.
-     - tests ``kit_ihp_corner_sections`` and ``kit_ihp_passives_at_corners`` (rhigh and cap_cmim held to hand values at tt_27, ss_125 and ff_m40); a deck of the whole source amplifier is not built yet (``gyre:source:ihp_sizing``)
+     - tests ``kit_ihp_corner_sections`` and ``kit_ihp_passives_at_corners`` (rhigh and cap_cmim held to hand values at tt_27, ss_125 and ff_m40); the whole source amplifier runs at all seven corners in ``signoff run signoff/miller_ihp.toml`` on its schematic
    * - R10
      - Scored against the bare limits at schematic level, a 55.5 degree candidate is accepted and then fails after extraction.
      - medium
@@ -133,5 +133,5 @@ A third reading of the plan ("Design review of the plan", third review) ran unit
    * - T5
      - An IHP sketch with Rz = 2/gm6 gave 50 degrees of phase margin, and 61 degrees with 45 kOhm.
      - medium
-     - Rz is sized at about 4 to 5/gm6 at tt_27 and held at the fast hot corner.
-     - not built yet: ``gyre:source:ihp_sizing``
+     - Rz is sized at about 4 to 5/gm6 at tt_27 and held at the fast hot corner. The IHP source takes 5/gm6 (43.6 kOhm), because its L = 10 um mirror adds a pole-zero pair near 4 MHz.
+     - ``signoff run signoff/miller_ihp.toml``: 62.8 degrees at ff_125 on the schematic (``doc/miller_ihp.rst``)

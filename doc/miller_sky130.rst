@@ -117,7 +117,7 @@ Regions
 
 The tables are swept at VSB = 0, and the lookup still holds for the input pair, whose well sits at vdd, because it compares current densities and not terminal voltages. The body effect adds 0.17 V to the pair's model threshold (1.195 V against 1.025 V with the well on the source, test ``regions_pair_body_effect``). Held against the table's own threshold of 0.997 V, the pair's VGS of 1.082 to 1.084 V (magnitudes) would read 85 to 87 mV above threshold, while its current density puts it 124 mV below (test ``regions_pair_lookup_against_terminal``).
 
-The figures below were printed by ``bin/gyre regions sky130`` at tt_27 on commit f2b6662 with the working-tree gyre/regions.tcl.
+The figures below were printed by ``bin/gyre regions sky130`` at tt_27 on commit 5444123.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 gyre-shift moves a micropower two-stage Miller amplifier from IHP SG13G2 3.3 V devices to SKY130 5 V devices at a 3.3 V supply, and signs the moved amplifier off on SKY130. The sizes are carried across kits by the unit-transistor method of "Sizing Transformation Technique for Analog Design Migration Across Different Technologies" (section II), and `gyre`, a Tcl tool, drives ngspice, xschem, Magic and `signoff`. The devices of both kits are characterised as unit transistors (`tables/`), which is the first release of the migration tool.
 
-The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followed by an NMOS common-source stage with a PMOS current-source load. Cc with a series Rz closes the Miller loop, and a diode-connected PMOS takes the reference current from the `ibias` pin and sets the tail and second-stage currents by mirror ratios. The first block is the SKY130 amplifier, sized by hand (`designs/miller_opamp/sizing_sky130.md`).
+The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followed by an NMOS common-source stage with a PMOS current-source load. Cc with a series Rz closes the Miller loop, and a diode-connected PMOS takes the reference current from the `ibias` pin and sets the tail and second-stage currents by mirror ratios. The first block is the SKY130 amplifier, sized by hand (`designs/miller_opamp/sizing_sky130.md`). The IHP source amplifier, which the migration starts from, has the same instances and is sized by gm/ID on the IHP unit-transistor tables by `designs/miller_opamp/size_ihp.tcl` (`make sizing`, `doc/miller_ihp.rst`). It has no layout yet, so `signoff/miller_ihp.toml` holds its schematic to the IHP table.
 
 | port | direction | description |
 |---|---|---|
@@ -16,13 +16,13 @@ The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followe
 
 On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the image on the path, two commands do everything:
 
-    make         # schematic, netlists, bench decks and layout from source, then the figures at tt_27 and the region report
-    make test    # the above, then `signoff run` whole, the open items, and the project's own tests,
+    make         # schematics, netlists and bench decks of both kits and the SKY130 layout from source, then the figures at tt_27 and the region reports
+    make test    # the above, then `signoff run` whole for both kits, the open items, and the project's own tests,
                  # among them fresh sweeps of every unit table and the width proof
 
 `.ci/run` installs the Debian packages the project uses (tcl8.6, tcllib, make) and runs `make test` with an empty HOME. The last line of `make test` is the test count, `N passed, N failed`.
 
-`signoff` is a tool that the project needs: it is installed on the machine and tested there, and the project only configures it (`signoff/miller_sky130.toml`). It runs the kit's DRC and LVS, extracts parasitics, runs our benches on the extracted netlist at every corner of the specification and holds each figure against the specification's table. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `make test` prints.
+`signoff` is a tool that the project needs: it is installed on the machine and tested there, and the project only configures it (`signoff/miller_sky130.toml`, `signoff/miller_ihp.toml`). It runs the kit's DRC and LVS, extracts parasitics, runs our benches on the extracted netlist at every corner of the specification and holds each figure against the specification's table. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `make test` prints.
 
 ## Tool
 
