@@ -7,17 +7,20 @@ namespace eval ::gyre {
         offset {vos_mv}
         psrr   {psrr_db}
         noise  {vn_nv}
+        slew   {sr_rise_v_us sr_fall_v_us}
     }
     variable usage {usage:
   gyre sizes SIZES                       read and check a sizes file
   gyre schematic KIT SIZES               write the kit's xschem schematic of the amplifier
-  gyre figures KIT [-corner C] [-j N]    run the benches on the netlisted amplifier, print their figures
+  gyre figures KIT [SIZES] [-corner C] [-j N]
+                                         run the benches on the netlisted amplifier, print their figures
   gyre regions KIT [-corner C] [-margin V] [-sizes SIZES]
                                          op-point and region of every device, VGS-VTH by table lookup
   gyre characterise KIT DEVICE -l L      sweep a W/L = 1 device and write its unit table
   gyre tables [-check 1] [-j N]          write every unit table, or compare fresh ones with the committed
   gyre kp SOURCE TARGET                  the Kp ratio of each device pair against VGS-VTH
-  gyre proof [-j N]                      devices of other widths against the unit tables}
+  gyre proof [-j N]                      devices of other widths against the unit tables
+  gyre migrate FROM TO SIZES [-out PATH] carry a sizes file to another kit by the unit-transistor method}
 }
 
 proc ::gyre::main {argv} {
@@ -33,6 +36,7 @@ proc ::gyre::main {argv} {
             tables    { cmd_tables {*}$argv }
             kp        { cmd_kp {*}$argv }
             proof     { cmd_proof {*}$argv }
+            migrate   { cmd_migrate {*}$argv }
             default   { error $usage }
         }
     } message]} {
@@ -64,34 +68,60 @@ proc ::gyre::cmd_sizes {path} {
 proc ::gyre::cmd_schematic {kitname path args} {
     set kit [kit::load $kitname]
     set sizes [sizes::read $path]
-    set topology [source [file join [file dirname $path] topology.tcl]]
+    set topology [source [file join $::gyre::home designs miller_opamp topology.tcl]]
     set options [options $args [list out [file join [file dirname $path] $kitname [dict get $topology cell].sch]]]
     puts "wrote [schematic::write $kit $sizes $topology [dict get $options out]]"
     return 0
 }
 
-# Bench decks netlisted by xschem, run at one corner by our own runner
-proc ::gyre::cmd_figures {kitname args} {
+# One bench deck netlisted by xschem, composed at a corner (and a mismatch seed) for the netlist of a
+# sizes file. The benches feed the reference current of the signed-off designs, so for any other sizes
+# file the bench's Ibias takes that file's ibias.
+proc ::gyre::bench_deck {kitname bench sizes_path corner {seed {}}} {
     variable home
-    variable benches
-    set options [options $args [list corner tt_27 j 0]]
     set kit [kit::load $kitname]
-    set corner [dict get $options corner]
-    set netlist [file join $home build netlist $kitname miller_opamp.spice]
+    set ibias [dict get [sizes::read $sizes_path] ibias]
+    set netlist [design_netlist $kitname $sizes_path]
     if {![file isfile $netlist]} {
         error "no netlist $netlist: run make first"
     }
+    set path [file join $home build benches $kitname $bench.spice]
+    if {![file isfile $path]} {
+        error "no bench deck $path: run make first"
+    }
+    set text [slurp $path]
+    if {![regsub -line -nocase {^(Ibias\s+\S+\s+\S+\s+)\S+\s*$} $text "\\1[show [expr {$ibias * 1e6}]]u" text]} {
+        error "$path has no Ibias line to feed [show [expr {$ibias * 1e6}]] uA"
+    }
+    return [runner::compose $kit $corner $text $seed [list $netlist]]
+}
+
+# Every bench at one corner, by our own runner, for the netlist of a sizes file
+proc ::gyre::figures {kitname corner {sizes_path {}} {parallel 0}} {
+    variable home
+    variable benches
+    set kit [kit::load $kitname]
+    if {$sizes_path eq {}} {
+        set sizes_path [design_sizes $kitname]
+    }
+    set design [file tail [file dirname [design_netlist $kitname $sizes_path]]]
     set jobs {}
     dict for {bench wanted} $benches {
-        set path [file join $home build benches $kitname $bench.spice]
-        if {![file isfile $path]} {
-            error "no bench deck $path: run make first"
-        }
-        set deck [runner::compose $kit $corner [slurp $path] {} [list $netlist]]
-        lappend jobs [dict create name $bench folder [file join $home runs figures $kitname $corner $bench] \
-            kit $kit deck $deck figures $wanted]
+        lappend jobs [dict create name $bench folder [file join $home runs figures $design $corner $bench] \
+            kit $kit deck [bench_deck $kitname $bench $sizes_path $corner] figures $wanted]
     }
-    set results [runner::run $jobs [dict get $options j]]
+    return [runner::run $jobs $parallel]
+}
+
+proc ::gyre::cmd_figures {kitname args} {
+    variable benches
+    set sizes {}
+    if {[llength $args] % 2} {
+        set args [lassign $args sizes]
+    }
+    set options [options $args [list corner tt_27 j 0]]
+    set corner [dict get $options corner]
+    set results [figures $kitname $corner $sizes [dict get $options j]]
     set failed 0
     puts [format "%-16s %12s   %s" "figure ($corner)" value "run folder"]
     dict for {bench result} $results {
@@ -325,4 +355,25 @@ proc ::gyre::cmd_proof {args} {
         puts "width proof failed: [llength [dict get $failures stale]] gyre:miss rows of the proof are not true"
     }
     return [expr {[dict size $failures] > 0}]
+}
+
+proc ::gyre::cmd_migrate {from to path args} {
+    set options [options $args [list out [file join $::gyre::home designs miller_opamp $to.migrated.sizes]]]
+    set result [migrate::run $from $to $path]
+    foreach line [migrate::report $result] {
+        puts $line
+    }
+    set out [dict get $options out]
+    file mkdir [file dirname $out]
+    set partial $out.partial
+    set channel [open $partial w]
+    puts -nonewline $channel [dict get $result text]
+    close $channel
+    if {[catch {sizes::read $partial} message]} {
+        file delete $partial
+        error "the migrated sizes do not read back: $message"
+    }
+    file rename -force $partial $out
+    puts "wrote [relative [file normalize $out]]"
+    return 0
 }

@@ -10,6 +10,17 @@ proc ::gyre::design_sizes {kitname} {
     return [file join $home designs miller_opamp [dict get $files $kitname]]
 }
 
+# The netlist of a sizes file: build/netlist/KIT/ for a kit's own design, build/netlist/NAME/ for any
+# other sizes file NAME.sizes (as sky130.migrated.sizes)
+proc ::gyre::design_netlist {kitname sizes_path} {
+    variable home
+    set name $kitname
+    if {[file normalize $sizes_path] ne [file normalize [design_sizes $kitname]]} {
+        set name [file rootname [file tail $sizes_path]]
+    }
+    return [file join $home build netlist $name miller_opamp.spice]
+}
+
 # Netlisted transistors, each with the sizes of its entry: instance -> {base model type w l nf}.
 # The netlist and the sizes file must name the same transistors with the same W, L and fingers.
 proc ::gyre::region_devices {kit sizes text {source netlist}} {
@@ -147,13 +158,18 @@ proc ::gyre::regions {kitname corner margin {paths {}}} {
         error "the margin must be a voltage of 0 or more, not '$margin'"
     }
     set kit [kit::load $kitname]
-    set paths [dict merge [dict create sizes {} netlist [file join $home build netlist $kitname miller_opamp.spice] \
-        folder [file join $home runs regions $kitname $corner]] $paths]
+    set paths [dict merge [dict create sizes {} netlist {} folder {}] $paths]
     set sizes_path [dict get $paths sizes]
     if {$sizes_path eq {}} {
         set sizes_path [design_sizes $kitname]
     }
     set netlist [dict get $paths netlist]
+    if {$netlist eq {}} {
+        set netlist [design_netlist $kitname $sizes_path]
+    }
+    if {[dict get $paths folder] eq {}} {
+        dict set paths folder [file join $home runs regions [file tail [file dirname $netlist]] $corner]
+    }
     if {![file isfile $netlist]} {
         error "no netlist $netlist: run make first"
     }
@@ -245,8 +261,54 @@ proc ::gyre::region_report {rows margin corner} {
     return $lines
 }
 
+# The region proof: each transistor of a migrated design against the same transistor of its source.
+# A device holds when every copy of it is in its source's region; its margin is that of its copy
+# nearest VGS-VTH = 0. Returns {rows changed}.
+proc ::gyre::region_proof {source_rows target_rows} {
+    foreach side {source target} {
+        set $side {}
+        foreach row [set ${side}_rows] {
+            dict lappend $side [dict get $row base] $row
+        }
+    }
+    set rows {}
+    set changed {}
+    dict for {base copies} $target {
+        if {![dict exists $source $base]} {
+            error "$base of the migrated design has no device in the source"
+        }
+        set regions [lsort -unique [lmap row [dict get $source $base] {dict get $row region}]]
+        if {[llength $regions] != 1} {
+            error "the copies of $base in the source sit in different regions ([join $regions {, }])"
+        }
+        set nearest [lindex $copies 0]
+        foreach row $copies {
+            if {abs([dict get $row lookup]) < abs([dict get $nearest lookup])} {
+                set nearest $row
+            }
+        }
+        set held [expr {[llength [lsearch -all -exact -not [lmap row $copies {dict get $row region}] $regions]] == 0}]
+        set before [dict get [lindex [dict get $source $base] 0] lookup]
+        lappend rows [dict create base $base source_region $regions source_v $before target_region [dict get $nearest region] \
+            target_v [dict get $nearest lookup] held $held]
+        if {!$held} {
+            lappend changed $base
+        }
+    }
+    dict for {base copies} $source {
+        if {![dict exists $target $base]} {
+            error "$base of the source has no device in the migrated design"
+        }
+    }
+    return [list $rows $changed]
+}
+
 proc ::gyre::cmd_regions {kitname args} {
-    set options [options $args [list corner tt_27 margin 0.1 sizes {}]]
+    set sizes {}
+    if {[llength $args] % 2} {
+        set args [lassign $args sizes]
+    }
+    set options [options $args [list corner tt_27 margin 0.1 sizes $sizes against {}]]
     set corner [dict get $options corner]
     set margin [dict get $options margin]
     set report [regions $kitname $corner $margin [dict create sizes [dict get $options sizes]]]
@@ -254,5 +316,25 @@ proc ::gyre::cmd_regions {kitname args} {
         puts $line
     }
     puts "run folder [relative [dict get $report folder]]"
+    set source [dict get $options against]
+    if {$source eq {}} {
+        return 0
+    }
+
+    # Against the source design at tt_27, where its regions were set
+    set before [regions $source tt_27 $margin]
+    lassign [region_proof [dict get $before rows] [dict get $report rows]] rows changed
+    puts "\nregion proof against the $source design at tt_27 (run folder [relative [dict get $before folder]])"
+    puts [format "%-6s %-8s %10s   %-8s %10s  %s" device source "VGS-VTH" migrated "VGS-VTH" verdict]
+    foreach row $rows {
+        dict with row {}
+        puts [format "%-6s %-8s %+10.3f   %-8s %+10.3f  %s" $base $source_region $source_v $target_region $target_v \
+            [expr {$held ? "held by [format %.0f [expr {abs($target_v) * 1000}]] mV" : "CHANGED"}]]
+    }
+    if {[llength $changed]} {
+        puts "region proof failed: [join $changed {, }] left the source's region"
+        return 1
+    }
+    puts "region proof: every device holds its source region"
     return 0
 }

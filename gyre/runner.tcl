@@ -8,7 +8,6 @@ namespace eval ::gyre::runner {
         {simulation\(s\) aborted}
         {simulation interrupted}
         {timestep too small}
-        {singular matrix}
         {no such (vector|command)}
         {unknown (subckt|model|parameter)}
         {could not find a valid modelname}
@@ -194,6 +193,13 @@ proc ::gyre::runner::judge {text wanted} {
     }
     if {$text eq ""} {
         lappend problems "ngspice printed nothing"
+    }
+
+    # A singular matrix is fatal unless gmin or source stepping then found the operating point
+    set lower [string tolower $text]
+    set singular [string first "singular matrix" $lower]
+    if {$singular >= 0 && ![regexp {(gmin|source) stepping completed} [string range $lower $singular end]]} {
+        lappend problems "ngspice: singular matrix, and no stepping found an operating point"
     }
     return [dict create ok [expr {[llength $problems] == 0}] reason [join $problems {; }] figures $figures]
 }

@@ -24,16 +24,6 @@ namespace eval ::gyre::schematic {
     variable row 160
 }
 
-# Read a sizes file and the topology beside it, and write the cell's schematic in
-# the folder named after the kit, as designs/miller_opamp/sky130/miller_opamp.sch
-proc ::gyre::schematic::make {kit_name sizes_path} {
-    set kit [::gyre::kit::load $kit_name]
-    set sizes [::gyre::sizes::read $sizes_path]
-    set topology [uplevel #0 [list source [file join [file dirname $sizes_path] topology.tcl]]]
-    set path [file join [file dirname $sizes_path] $kit_name [dict get $topology cell].sch]
-    return [write $kit $sizes $topology $path]
-}
-
 # Write the schematic of one cell to PATH, or stop with an error and write nothing
 proc ::gyre::schematic::write {kit sizes topology path} {
     set text [compose $kit $sizes $topology]

@@ -61,3 +61,11 @@ case bench_ac_unwrapped_phase {
     near ugb_khz [dict get $result figures ugb_khz] 303 4
     near pm_deg [dict get $result figures pm_deg] -23.0 1.0
 }
+
+# An output stage that sources and sinks at most 5 uA into 5 pF slews at 1 V/us both ways
+case bench_slew_limit {
+    set result [dict get [::gyre::runner::run [list [bench_job slew standin_slew]] 1] slew]
+    if {![dict get $result ok]} { error [dict get $result reason] }
+    near sr_rise_v_us [dict get $result figures sr_rise_v_us] 1.0 0.01
+    near sr_fall_v_us [dict get $result figures sr_fall_v_us] 1.0 0.01
+}

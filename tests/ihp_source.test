@@ -55,11 +55,12 @@ case table_overdrive_at_gm_id {
     refused {must be a positive number} { ::gyre::table::overdrive_at_gm_id $table -3 }
 }
 
-# Every bench feeds the reference current that every design's sizes file names
+# Every bench feeds the reference current that the sizes of both kits' signed-off designs name (signoff
+# runs the benches as drawn; our runner feeds any other sizes file its own ibias)
 case benches_ibias_match_sizes {
     foreach bench [glob benches/*.sch] {
         if {![regexp {name=Ibias value=(\S+)\}} [::gyre::slurp $bench] -> value]} { error "$bench has no Ibias" }
-        foreach path [glob designs/*/*.sizes] {
+        foreach path [list [::gyre::design_sizes sky130] [::gyre::design_sizes ihp-sg13g2]] {
             set wanted [dict get [::gyre::sizes::read $path] ibias]
             if {abs([::gyre::number $value] - $wanted) > 1e-12} { error "$bench feeds $value, $path wants $wanted A" }
         }

@@ -101,3 +101,13 @@ case runner_fingers_without_hsa {
         error "without hsa nf=4 draws $four A and four nf=1 devices $single A, too close to tell apart"
     }
 }
+
+# A singular matrix that gmin stepping resolves is a good run; one left standing is not
+case runner_singular_matrix {
+    set resolved "Warning: singular matrix:  check node xdut.nz\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nvos_mv = 1.99e-02\n"
+    set result [::gyre::runner::judge $resolved vos_mv]
+    if {![dict get $result ok]} { error "a resolved singular matrix failed: [dict get $result reason]" }
+    set standing "Warning: singular matrix:  check node xdut.nz\n\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nvos_mv = 1.99e-02\n"
+    set result [::gyre::runner::judge $standing vos_mv]
+    if {[dict get $result ok]} { error "a singular matrix with failed stepping passed" }
+}

@@ -21,18 +21,21 @@ proc signoff_sim {benches corner} {
     return $figures
 }
 
-# tt_27 figures of every bench, ours against signoff's, on the same schematic netlist
+# tt_27 figures of every bench that signoff runs, ours against signoff's, on the same schematic netlist
 case runner_matches_signoff_tt_27 {
-    set theirs [signoff_sim {op ac offset psrr noise} tt_27]
+    set signed {op ac offset psrr noise}
+    set theirs [signoff_sim $signed tt_27]
     set jobs {}
-    dict for {bench wanted} $::gyre::benches {
+    foreach bench $signed {
+        set wanted [dict get $::gyre::benches $bench]
         lappend jobs [dict create name $bench folder runs/tests/signoff/$bench kit $kit figures $wanted \
             deck [::gyre::runner::compose $kit tt_27 [::gyre::slurp build/benches/sky130/$bench.spice] {} \
                 [list build/netlist/sky130/miller_opamp.spice]]]
     }
     set ours [::gyre::runner::run $jobs]
     set compared 0
-    dict for {bench wanted} $::gyre::benches {
+    foreach bench $signed {
+        set wanted [dict get $::gyre::benches $bench]
         set result [dict get $ours $bench]
         if {![dict get $result ok]} { error "$bench: [dict get $result reason]" }
         foreach name $wanted {

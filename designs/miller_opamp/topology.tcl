@@ -3,6 +3,16 @@ dict create \
     cell miller_opamp \
     ports {vdd vss inp inn out ibias} \
     regions {MB strong MT strong M1 weak M2 weak M3 strong M4 strong M6 weak M7 strong} \
+    fed {
+        MB {reference}
+        MT {mirror MB}
+        M7 {mirror MB}
+        M1 {share MT 2}
+        M2 {share MT 2}
+        M3 {same M1}
+        M4 {same M2}
+        M6 {same M7}
+    } \
     nets {
         MB {d ibias g ibias s vdd  b vdd}
         MT {d tail  g ibias s vdd  b vdd}
