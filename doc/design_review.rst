@@ -24,7 +24,7 @@ First review
      - Equation (4) evaluated with the target kit's n and I0 alone gives the target unit current, which equation (3) divides by itself, so every weak-inversion device comes back at W = L.
      - high
      - ID_target is ID_old times the ratio of the two kits' equation (4) currents at the same VGS-VTH, then W follows from equation (3).
-     - not built yet: ``gyre:transform:equations``, ``gyre:fault:wi_source_dropped``
+     - tests ``transform_weak_fixture`` (exact exponentials give W/L = 20 back) and ``transform_weak_real_*`` (both polarities at every L of the designs, -200 to -100 mV, within 10 %); fault ``wi_source_dropped``, which takes every case back to W/L = 1
    * - R3
      - The CI budget left out the sizer. Two generations of 16 candidates at 7 corners are 448 decks, and one candidate reaching the offset row adds 280 more, which passes 60 minutes on two cores.
      - high
@@ -44,7 +44,7 @@ First review
      - In strong inversion old and new gm/ID differ by 4 to 8 %, so a swap of the two in equation (2) moves W by under 16 % and no planned check notices.
      - medium
      - A transformation case on two small fixture tables whose gm/ID differ by a factor of 1.4 at the test point.
-     - not built yet: ``gyre:transform:boundary``, ``gyre:fault:gmid_swapped``
+     - test ``transform_strong_fixture`` (ID_target 5.6 uA and W 11.2 um by hand); fault ``gmid_swapped``, which gives 2.86 uA there
    * - R7
      - The kit's spinit sets ``ngbehavior=hsa``, which bins a device by W/nf. Without it an 8 um, 4-finger pfet is binned as one 8 um device.
      - medium
@@ -84,17 +84,17 @@ A second reading of the plan and the specification (the issue "Cases from a seco
      - The tables are taken at VSB = 0, but the input pair's well is at vdd, which adds about 0.2 V to its threshold. A pair 100 mV below its true threshold reads about 100 mV above the table's, so it is classified as strong inversion and the weak branch refuses it. The case holds on the SKY130 block at tt_27: one pair instance has a threshold of 1.195 V with its well at vdd and 1.025 V with the well on its source, and its \|VGS\| of 1.084 V lies between the two, so a VSB = 0 threshold reads it 59 mV above threshold where it is 111 mV below.
      - high
      - Each device's effective VGS-VTH is found by looking its ID L/W up in the unit-transistor table of its kit and L, not from its terminal VGS. The region report (``bin/gyre regions``) and the IHP source's sizing script do so now, and classification, migration and the region proof are to do the same.
-     - tests ``regions_pair_body_effect`` (the case) and ``regions_pair_lookup_against_terminal`` (the pair reads -124 mV by lookup where its terminal VGS reads 85 mV above the VSB = 0 threshold); the migration is not built yet: ``gyre:transform:equations``, ``gyre:transform:region_proof``
+     - tests ``regions_pair_body_effect`` (the case) and ``regions_pair_lookup_against_terminal`` (the pair reads -124 mV by lookup where its terminal VGS reads 85 mV above the VSB = 0 threshold); ``bin/gyre migrate`` looks every source device up the same way, and the region proof holds the migrated design to the source by lookup (tests ``region_proof_migrated``, ``region_proof_planted``)
    * - S2
      - The plan defines the Kp ratio as IHP to SKY130, while equation (2) needs SKY130 over IHP. With unit currents of 1.5 and 1.0 uA an inverted ratio gives W/L = 0.75 where 0.33 is right, and neither the characterisation proof nor the region proof notices.
      - high
      - Kp_ratio is the target kit's unit current over the source kit's, in both sections. The strong-inversion fixture tables get unequal unit currents, and W/L must come back as the source's times the gm/ID ratio.
-     - characterisation half: test ``kp_ratio_direction`` (fixture tables of 1.5 and 1.0 uA give 0.667), and the ``kp_inverted`` fault, which the width proof's cross-kit points catch; transformation half not built yet: ``gyre:transform:boundary``
+     - characterisation half: test ``kp_ratio_direction`` (fixture tables of 1.5 and 1.0 uA give 0.667), and the ``kp_inverted`` fault, which the width proof's cross-kit points catch; transformation half: test ``transform_strong_fixture`` (W/L comes back as the source's times the gm/ID ratio of 1.4)
    * - S3
      - The lock has binding rows for the IHP amplifier, but the plan runs only the SKY130 configuration in CI, and both kits' layouts were to be written to the same path.
      - medium
-     - Layouts and netlists are written under a folder of their kit (``build/layout/sky130/``). ``signoff/miller_ihp.toml`` is added and run whole in ``make test`` when the IHP layout exists.
-     - not built yet: ``miller_ihp:*``
+     - Layouts and netlists are written under a folder of their kit (``build/layout/sky130/``, ``build/netlist/ihp-sg13g2/``). ``signoff/miller_ihp.toml`` runs whole in ``make test``, on the IHP schematic until the IHP layout exists.
+     - ``signoff run signoff/miller_ihp.toml`` in ``make test``: every binding row met on the schematic at all seven corners; the rows stay open for the missing layout (``miller_ihp:spec:*``)
 
 Third review
 ------------
@@ -119,17 +119,17 @@ A third reading of the plan ("Design review of the plan", third review) ran unit
      - n from the peak of gm/ID and I0 at VGS = VTH make the IHP nmos exponential give 15.2 nA at -100 mV where its table has 33.0 nA, so a W/L = 20 weak-inversion device came back at 42.6.
      - high
      - n and I0 come from a least-squares fit of ln ID over -250 to -50 mV, with VT = kT/q at the sweep temperature.
-     - test ``table_fit_synthetic`` (a window whose outside is three times off must not move the fit); n of every table in ``doc/characterisation.rst``; the W/L = 20 case is not built yet (``gyre:transform:equations``, ``gyre:fault:wi_source_dropped``)
+     - test ``table_fit_synthetic`` (a window whose outside is three times off must not move the fit); n of every table in ``doc/characterisation.rst``; the W/L = 20 cases ``transform_weak_fixture`` and ``transform_weak_real_*`` (18.95 to 20.60 over both polarities and L = 0.5 to 10 um); fault ``wi_source_dropped``
    * - T3
      - With the sqrt(ID) threshold VGS-VTH = 0 is not the same inversion level in the two kits, so the NMOS Kp ratio at -100 mV swung from 7.3 to 0.21 over L and an IHP device at L = 10 um could land at -3 mV on SKY130.
      - medium
      - The constant-current threshold of T1. At v = 0 every Kp ratio is exactly 1, and the NMOS ratio at -100 mV now runs from 2.0 to 3.3 over L.
-     - ``bin/gyre kp ihp-sg13g2 sky130``; the region proof is not built yet (``gyre:transform:region_proof``)
+     - ``bin/gyre kp ihp-sg13g2 sky130``; the region proof of the migration (test ``region_proof_migrated``), in which every device keeps its region by 123 mV or more
    * - T4
      - By the tool's own lookup the SKY130 block's pair and M6 sit closer to threshold than the model's vth says (M6 at -67 mV against -111 mV).
      - medium
      - Every region figure is quoted by the lookup of ID L/W in the unit table, and the report names each device short of 100 mV. On the SKY130 block that is M6 at -67 mV, which is kept as signed off and named in its results.
-     - ``bin/gyre regions sky130`` and ``bin/gyre regions ihp-sg13g2``; tests ``regions_sky130_names_m6``, ``regions_lookup_hand``, ``table_lookup_inverse`` and the ``table_refuses_inverse_*`` cases; the region proof of the migration is not built yet (``gyre:transform:region_proof``)
+     - ``bin/gyre regions sky130`` and ``bin/gyre regions ihp-sg13g2``; tests ``regions_sky130_names_m6``, ``regions_lookup_hand``, ``table_lookup_inverse`` and the ``table_refuses_inverse_*`` cases; the region proof of the migration (``doc/migration.rst``)
    * - T5
      - An IHP sketch with Rz = 2/gm6 gave 50 degrees of phase margin, and 61 degrees with 45 kOhm.
      - medium

@@ -122,7 +122,7 @@ Cc comes from the UGB target at ss_125 with high C. In weak inversion gm/ID scal
 
 The second pole is gm6 Cc/(2 pi (C1 CL + Cc (C1 + CL))), with C1 the gate of M6 taken as Cox W L (1 - 1/n). The model card's 7.43 nm oxide gives Cox = 4.65 fF/um2, so C1 is 262 fF and the hand p2 is 3.03 MHz, 2.8 times the hand UGB. Rz is 5/gm6 = 43.6 kOhm at tt_27 (rhigh, 0.5 x 13.37 um). We took 5/gm6, the top of the plan's range, because the mirror M3/M4 at L = 10 um puts a pole-zero pair near 4 MHz that costs a few degrees at ff_125 (4.5/gm6 gave 61.7 degrees there, 5/gm6 gives 62.8). A mirror at L = 4 um moves that pair up and gave 67 degrees, but its lower output resistance took the gain at ff_125 to 76.9 dB, under the 80 dB target, and its smaller gate area nearly doubled the noise. Both were runs of our runner on the schematic at all seven corners, made while iterating the script, and are not kept.
 
-The hand gain from the tables' gds is 65.4 dB for the first stage and 34.6 dB for the second, 99.9 dB in all. The tables are swept at |VDS| = 1.65 V, while M4 sits at about 0.49 V, so this reads about 6 dB high against the 94.3 dB simulated at tt_27.
+The hand gain from the tables' gds is 65.4 dB for the first stage and 34.6 dB for the second, 99.9 dB in all. The tables are swept at \|VDS\| = 1.65 V, while M4 sits at about 0.49 V, so this reads about 6 dB high against the 94.3 dB simulated at tt_27.
 
 The offset is budgeted from the kit's matching coefficients, read by the script from the kit's mismatch file: 4.5 mV um of threshold and 0.4 % um of mobility for sg13_hv_pmos, 7 mV um and 0.5 % um for sg13_hv_nmos. The pair (231 um2 a device) gives 0.30 mV of threshold sigma, and the mirror (30.7 um2) 0.48 mV referred to the input through gm3/gm1. Over both sides that is a sigma of 0.80 mV, and with the systematic term (VGS3 - VGS6) gds4/gm1 of 0.08 mV the budget is 2.5 mV.
 

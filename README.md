@@ -30,14 +30,15 @@ On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the imag
 |---|---|
 | `bin/gyre sizes SIZES` | reads and checks a sizes file against its kit |
 | `bin/gyre schematic KIT SIZES` | writes the kit's xschem schematic of the amplifier |
-| `bin/gyre figures KIT [-corner C] [-j N]` | runs the five benches on the netlisted amplifier with our own runner |
-| `bin/gyre regions KIT [-corner C] [-margin V] [-sizes SIZES]` | op-point of every transistor, its VGS-VTH by lookup of its current density in the unit table, its region, and every device short of the margin (100 mV) |
+| `bin/gyre figures KIT [SIZES] [-corner C] [-j N]` | runs the six benches on the netlisted amplifier with our own runner |
+| `bin/gyre regions KIT [SIZES] [-corner C] [-margin V] [-against KIT]` | op-point of every transistor, its VGS-VTH by lookup of its current density in the unit table, its region, and every device short of the margin (100 mV); with `-against` the region proof of a migrated design against its source (`make region-proof`) |
 | `bin/gyre characterise KIT DEVICE -l L` | sweeps a W/L = 1 device and writes its unit table, `tables/KIT/DEVICE_L.csv` |
 | `bin/gyre tables [-check 1]` | writes every unit table (`make tables`), or compares fresh sweeps with the committed tables |
 | `bin/gyre kp SOURCE TARGET` | the Kp ratio, target over source, of each device type and L against VGS-VTH |
 | `bin/gyre proof` | the width proof: devices of other widths against the unit tables, in their own kit and across kits |
+| `bin/gyre migrate FROM TO SIZES [-out PATH]` | carries a sizes file to another kit by the unit-transistor method and prints the per-device report (`make migrate`) |
 
-The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`.
+The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`, and the migration of the IHP source with its region proof and the three designs side by side (`tclsh scripts/table-one.tcl`) in `doc/migration.rst`.
 
 A sizes file is the one source of a design's sizes. After the `kit` and `ibias` lines, a header line `instance model w l nf count` is followed by one line a device, where `w` is the width of one instance over its `nf` fingers and `count` the number of instances in parallel. A line that does not parse, or a size outside the kit's range, stops the tool with the file and line number and nothing is written.
 
@@ -50,9 +51,9 @@ The runner writes each job into its own folder under `runs/` with the kit's own 
 | gyre/, bin/ | the Tcl tool |
 | kits/ | one description a kit (sky130, ihp-sg13g2): devices, ranges, corners |
 | tables/ | unit-transistor tables, written by `bin/gyre characterise` and committed |
-| designs/miller_opamp/ | sizes files, connections, the hand-sizing note, the symbol and the generated schematics |
+| designs/miller_opamp/ | sizes files (sky130, ihp and sky130.migrated), connections, the hand-sizing note and the IHP sizing script, the symbol and the generated schematics |
 | benches/ | xschem testbenches |
-| scripts/ | xschem netlisting in batch |
+| scripts/ | xschem netlisting in batch, and the side-by-side run of the three designs (`table-one.tcl`) |
 | layout/ | the Magic layout generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, design review, results, CI budget |
