@@ -66,7 +66,7 @@ case number_suffixes {
 
 # The command writes nothing when its sizes fail to read
 case schematic_writes_nothing_on_error {
-    set out /tmp/gyre-test-[pid]/miller_opamp.sch
+    set out runs/tests/sizes/refused/miller_opamp.sch
     file delete -force [file dirname $out]
     set code [catch {exec tclsh bin/gyre schematic sky130 $cases/garbled_number.sizes -out $out 2>@1} message]
     if {!$code} { error "gyre schematic accepted a garbled sizes file" }
