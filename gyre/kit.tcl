@@ -99,3 +99,25 @@ proc ::gyre::kit::devices {kit kind {type {}}} {
 proc ::gyre::kit::temperature {kit corner} {
     return [dict get $kit corners $corner temp]
 }
+
+# A width on a kit's fingers: the given finger count where each finger is legal, more or fewer where
+# not, each finger on the grid
+proc ::gyre::kit::legalise {kit model w nf} {
+    set device [device $kit $model]
+    set grid [dict get $kit grid]
+    set low [dict get $device finger_min]
+    set high [dict get $device finger_max]
+    set fingers [expr {max(1, $nf)}]
+    while {$w / $fingers > $high + 1e-9} {
+        incr fingers
+    }
+    while {$fingers > 1 && $w / $fingers < $low - 1e-9} {
+        incr fingers -1
+    }
+    set finger [expr {round($w / $fingers / $grid) * $grid}]
+    if {$finger < $low - 1e-9} {
+        error "W = [format %.3f $w] um can't be drawn on [dict get $device name]: its finger would be under the kit's $low um"
+    }
+    set drawn [expr {$finger * $fingers}]
+    return [dict create w $drawn nf $fingers rounding [expr {$drawn / $w - 1}]]
+}

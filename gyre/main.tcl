@@ -14,8 +14,9 @@ namespace eval ::gyre {
   gyre schematic KIT SIZES               write the kit's xschem schematic of the amplifier
   gyre figures KIT [SIZES] [-corner C] [-j N]
                                          run the benches on the netlisted amplifier, print their figures
-  gyre regions KIT [-corner C] [-margin V] [-sizes SIZES]
-                                         op-point and region of every device, VGS-VTH by table lookup
+  gyre regions KIT [SIZES] [-corner C] [-margin V] [-against KIT]
+                                         op-point and region of every device, VGS-VTH by table lookup;
+                                         with -against, the region proof against that kit's design
   gyre characterise KIT DEVICE -l L      sweep a W/L = 1 device and write its unit table
   gyre tables [-check 1] [-j N]          write every unit table, or compare fresh ones with the committed
   gyre kp SOURCE TARGET                  the Kp ratio of each device pair against VGS-VTH

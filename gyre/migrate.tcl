@@ -50,28 +50,6 @@ proc ::gyre::migrate::carry {name v id_old l source target} {
     return [$region $name $v $id_old $l $source $target]
 }
 
-# A width on the target kit's fingers: the source's finger count where each finger is legal, more or
-# fewer where not, each finger on the grid
-proc ::gyre::migrate::legalise {kit model w nf} {
-    set device [::gyre::kit::device $kit $model]
-    set grid [dict get $kit grid]
-    set low [dict get $device finger_min]
-    set high [dict get $device finger_max]
-    set fingers [expr {max(1, $nf)}]
-    while {$w / $fingers > $high + 1e-9} {
-        incr fingers
-    }
-    while {$fingers > 1 && $w / $fingers < $low - 1e-9} {
-        incr fingers -1
-    }
-    set finger [expr {round($w / $fingers / $grid) * $grid}]
-    if {$finger < $low - 1e-9} {
-        error "W = [format %.3f $w] um can't be drawn on [dict get $device name]: its finger would be under the kit's $low um"
-    }
-    set drawn [expr {$finger * $fingers}]
-    return [dict create w $drawn nf $fingers rounding [expr {$drawn / $w - 1}]]
-}
-
 # The value of one passive at tt_27 by simulation: Ohm for a resistor, F for a capacitor
 proc ::gyre::migrate::passive_values {kit model geometries folder} {
     variable corner
@@ -237,7 +215,7 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
         }
         lassign [classify $v] region warn
         set result [carry $name $v $id_old $l $source $target]
-        set drawn [legalise $target_kit $model [dict get $result w] [dict get $entry nf]]
+        set drawn [::gyre::kit::legalise $target_kit $model [dict get $result w] [dict get $entry nf]]
         dict set new $name [dict create model $model w [dict get $drawn w] l $l nf [dict get $drawn nf] count [dict get $entry count]]
         lappend rows [dict merge $result [dict create name $name model $model region $region warn $warn v $v \
             id_old $id_old ratio_old [expr {[dict get $entry w] / $l}] ratio_new [expr {[dict get $drawn w] / $l}] \

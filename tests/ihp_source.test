@@ -32,7 +32,7 @@ case ihp_sizes_from_script {
 
 foreach {name choice pattern} {
     gm_id_above_plateau M3.gm_id=40  {gm/ID = 40.00 /V lies above the largest gm/ID of .*sg13_hv_nmos_10.csv}
-    finger_too_narrow   MB.gm_id=1.5 {MB needs W = .* um, and a finger under the kit's 0.3 um can't be drawn}
+    finger_too_narrow   MB.gm_id=1.5 {MB: W = .* um can't be drawn on sg13_hv_pmos: its finger would be under the kit's 0.3 um}
     region_too_close    M6.v=-0.05   {M6 at VGS-VTH = -0.050 V is not weak inversion by 100 mV}
     garbled_choice      M1.v=-0.1x   {'M1.v=-0.1x' is not NAME=NUMBER}
 } {

@@ -66,12 +66,12 @@ case transform_boundary {
 # Legal fingers on SKY130: the source's count where legal, fewer where a finger would be too narrow
 case transform_legalise {
     set kit [::gyre::kit::load sky130]
-    set drawn [::gyre::migrate::legalise $kit nfet 429.7853 43]
+    set drawn [::gyre::kit::legalise $kit nfet 429.7853 43]
     if {[dict get $drawn nf] != 43} { error "43 fingers became [dict get $drawn nf]" }
     near w [dict get $drawn w] 429.785 1e-9
-    set drawn [::gyre::migrate::legalise $kit nfet 1.0 4]
+    set drawn [::gyre::kit::legalise $kit nfet 1.0 4]
     if {[dict get $drawn nf] != 2 || abs([dict get $drawn w] - 1.0) > 1e-9} { error "1 um on 4 fingers gave $drawn" }
-    refused {W = 0.300 um can't be drawn} { ::gyre::migrate::legalise $kit nfet 0.3 1 }
+    refused {W = 0.300 um can't be drawn} { ::gyre::kit::legalise $kit nfet 0.3 1 }
 }
 
 # The mirror map of the topology: MT and M7 mirror MB by count times W/L, the pair shares the tail

@@ -96,21 +96,16 @@ if {[catch {
 
     # Widths on the kit's fingers
     step "Widths W = ID L / ID_unit, on fingers of at most 10 um and on the 5 nm grid"
-    set device [::gyre::kit::device $kit sg13_hv_nmos]
-    set low [dict get $device finger_min]
-    set high [dict get $device finger_max]
     dict for {name entry} $design {
         set wanted [expr {[dict get $entry aspect] * [dict get $entry l]}]
-        set fingers [expr {max(1, int(ceil($wanted / $high - 1e-9)))}]
-        set finger [expr {round($wanted / $fingers / $grid) * $grid}]
-        if {$finger < $low - 1e-9} {
-            error "$name needs W = [format %.3f $wanted] um, and a finger under the kit's $low um can't be drawn"
+        if {[catch {::gyre::kit::legalise $kit [dict get $entry model] $wanted 1} drawn]} {
+            error "$name: $drawn"
         }
-        set drawn [expr {$finger * $fingers}]
-        dict set design $name w $finger
+        set fingers [dict get $drawn nf]
+        dict set design $name w [expr {[dict get $drawn w] / $fingers}]
         dict set design $name nf $fingers
-        puts [format "  %-3s W %8.3f um wanted, %2d x %6.3f um = %8.3f um drawn (%+.2f %%)" $name $wanted $fingers $finger \
-            $drawn [expr {100 * ($drawn / $wanted - 1)}]]
+        puts [format "  %-3s W %8.3f um wanted, %2d x %6.3f um = %8.3f um drawn (%+.2f %%)" $name $wanted $fingers \
+            [expr {[dict get $drawn w] / $fingers}] [dict get $drawn w] [expr {100 * [dict get $drawn rounding]}]]
     }
 
     # First stage, UGB and Cc
