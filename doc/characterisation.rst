@@ -5,7 +5,7 @@ The migration reads every device of both kits through a unit-transistor table. A
 
 VTH is found the same way for every device of both kits, unit or not: it is the \|VGS\| at which ID L/W reaches 100 nA in that device's own sweep, interpolated in ln ID. At this constant current density VGS-VTH = 0 is the same inversion level in both kits, which the models' own thresholds do not give us (BSIM4 on SKY130 and PSP on IHP define vth differently). The model's vth at the same bias is written into each table beside it and is not used.
 
-Note that ngspice's default abstol of 1 pA leaves sweep points below a nanoamp up to 1 % off an operating point solved at the same bias (seen on the IHP nmos at \|VGS\| = 0.3 V). The sweep deck therefore sets abstol to 1e-16 A, and the test ``table_current_against_op`` holds every table at L = 2 um of the SKY130 pfet and the IHP nmos to separate operating points within 0.1 %, every 25 mV from 0.3 to 1.5 V.
+Note that ngspice's default abstol of 1 pA leaves sweep points below a nanoamp up to 1 % off an operating point solved at the same bias (the IHP nmos table of commit be86af3 read 55.06 pA at \|VGS\| = 0.3 V where the operating point gives 55.57 pA, in test ``table_current_against_op``). The sweep deck therefore sets abstol to 1e-16 A, and the test ``table_current_against_op`` holds every table at L = 2 um of the SKY130 pfet and the IHP nmos to separate operating points within 0.1 %, every 25 mV from 0.3 to 1.5 V.
 
 Figures
 -------

@@ -44,7 +44,7 @@ First review
      - In strong inversion old and new gm/ID differ by 4 to 8 %, so a swap of the two in equation (2) moves W by under 16 % and no planned check notices.
      - medium
      - A transformation case on two small fixture tables whose gm/ID differ by a factor of 1.4 at the test point.
-     - test ``transform_strong_fixture`` (ID_target 5.6 uA and W 11.2 um by hand); fault ``gmid_swapped``, which gives 2.86 uA there
+     - test ``transform_strong_fixture`` (ID_target 5.6 uA and W 11.2 um by hand); fault ``gmid_swapped``, which gives 2.86 uA there (planted by hand in a copy of commit 32c28ea)
    * - R7
      - The kit's spinit sets ``ngbehavior=hsa``, which bins a device by W/nf. Without it an 8 um, 4-finger pfet is binned as one 8 um device.
      - medium
@@ -84,7 +84,7 @@ A second reading of the plan and the specification (the issue "Cases from a seco
      - The tables are taken at VSB = 0, but the input pair's well is at vdd, which adds about 0.2 V to its threshold. A pair 100 mV below its true threshold reads about 100 mV above the table's, so it is classified as strong inversion and the weak branch refuses it. The case holds on the SKY130 block at tt_27: one pair instance has a threshold of 1.195 V with its well at vdd and 1.025 V with the well on its source, and its \|VGS\| of 1.084 V lies between the two, so a VSB = 0 threshold reads it 59 mV above threshold where it is 111 mV below.
      - high
      - Each device's effective VGS-VTH is found by looking its ID L/W up in the unit-transistor table of its kit and L, not from its terminal VGS. The region report (``bin/gyre regions``) and the IHP source's sizing script do so now, and classification, migration and the region proof are to do the same.
-     - tests ``regions_pair_body_effect`` (the case) and ``regions_pair_lookup_against_terminal`` (the pair reads -124 mV by lookup where its terminal VGS reads 85 mV above the VSB = 0 threshold); ``bin/gyre migrate`` looks every source device up the same way, and the region proof holds the migrated design to the source by lookup (tests ``region_proof_migrated``, ``region_proof_planted``)
+     - tests ``regions_pair_body_effect`` (the case) and ``regions_pair_lookup_against_terminal`` (the pair reads -124 mV by lookup where its terminal VGS reads 85 mV above the VSB = 0 threshold, ``bin/gyre regions sky130`` on commit 5444123); ``bin/gyre migrate`` looks every source device up the same way, and the region proof holds the migrated design to the source by lookup (tests ``region_proof_migrated``, ``region_proof_planted``)
    * - S2
      - The plan defines the Kp ratio as IHP to SKY130, while equation (2) needs SKY130 over IHP. With unit currents of 1.5 and 1.0 uA an inverted ratio gives W/L = 0.75 where 0.33 is right, and neither the characterisation proof nor the region proof notices.
      - high
@@ -114,17 +114,17 @@ A third reading of the plan ("Design review of the plan", third review) ran unit
      - A threshold taken from the unit and applied to every width moves with finger width on the binned SKY130 pfet (43 mV at 8 um against the 2 um unit, L = 2 um), so correct code failed the width proof at 45 of 152 points, and at +300 mV the inverted ratio happened to predict the miss.
      - high
      - VTH of every device, unit or not, is the \|VGS\| at ID L/W = 100 nA in its own sweep. The cross-kit points are taken only where the Kp ratio is at least 15 % from 1, and a point closer than that fails. The proof prints its error map over width and L.
-     - ``bin/gyre proof`` (test ``width_proof``): 138 of 148 same-kit points within 10 %, every miss at L of 1 um or below and listed; tests ``table_threshold_synthetic``, ``proof_bar``, ``proof_ratio_spread``, ``proof_worst_both_orders``; fault ``kp_inverted``
+     - ``bin/gyre proof`` (test ``width_proof``): 138 of 148 same-kit points within 10 % on commit 7ccecb5, every miss at L of 1 um or below and listed; tests ``table_threshold_synthetic``, ``proof_bar``, ``proof_ratio_spread``, ``proof_worst_both_orders``; fault ``kp_inverted``
    * - T2
      - n from the peak of gm/ID and I0 at VGS = VTH make the IHP nmos exponential give 15.2 nA at -100 mV where its table has 33.0 nA, so a W/L = 20 weak-inversion device came back at 42.6.
      - high
      - n and I0 come from a least-squares fit of ln ID over -250 to -50 mV, with VT = kT/q at the sweep temperature.
-     - test ``table_fit_synthetic`` (a window whose outside is three times off must not move the fit); n of every table in ``doc/characterisation.rst``; the W/L = 20 cases ``transform_weak_fixture`` and ``transform_weak_real_*`` (18.95 to 20.60 over both polarities and L = 0.5 to 10 um); fault ``wi_source_dropped``
+     - test ``table_fit_synthetic`` (a window whose outside is three times off must not move the fit); n of every table in ``doc/characterisation.rst``; the W/L = 20 cases ``transform_weak_fixture`` and ``transform_weak_real_*`` (within 10 % at -200, -150 and -100 mV over both polarities and L = 0.5 to 10 um); fault ``wi_source_dropped``
    * - T3
      - With the sqrt(ID) threshold VGS-VTH = 0 is not the same inversion level in the two kits, so the NMOS Kp ratio at -100 mV swung from 7.3 to 0.21 over L and an IHP device at L = 10 um could land at -3 mV on SKY130.
      - medium
-     - The constant-current threshold of T1. At v = 0 every Kp ratio is exactly 1, and the NMOS ratio at -100 mV now runs from 2.0 to 3.3 over L.
-     - ``bin/gyre kp ihp-sg13g2 sky130``; the region proof of the migration (test ``region_proof_migrated``), in which every device keeps its region by 123 mV or more
+     - The constant-current threshold of T1. At v = 0 every Kp ratio is exactly 1, and the NMOS ratio at -100 mV now runs from 2.0 to 3.3 over L (``bin/gyre kp ihp-sg13g2 sky130`` on commit 7ccecb5).
+     - ``bin/gyre kp ihp-sg13g2 sky130``; the region proof of the migration (test ``region_proof_migrated``), in which every device keeps its region by 123 mV or more on commit 32c28ea
    * - T4
      - By the tool's own lookup the SKY130 block's pair and M6 sit closer to threshold than the model's vth says (M6 at -67 mV against -111 mV).
      - medium
@@ -133,5 +133,5 @@ A third reading of the plan ("Design review of the plan", third review) ran unit
    * - T5
      - An IHP sketch with Rz = 2/gm6 gave 50 degrees of phase margin, and 61 degrees with 45 kOhm.
      - medium
-     - Rz is sized at about 4 to 5/gm6 at tt_27 and held at the fast hot corner. The IHP source takes 5/gm6 (43.6 kOhm), because its L = 10 um mirror adds a pole-zero pair near 4 MHz.
-     - ``signoff run signoff/miller_ihp.toml``: 62.8 degrees at ff_125 on the schematic (``doc/miller_ihp.rst``)
+     - Rz is sized at about 4 to 5/gm6 at tt_27 and held at the fast hot corner. The IHP source takes 5/gm6 (43.6 kOhm, ``size_ihp.tcl`` on commit 5444123), because its L = 10 um mirror adds a pole-zero pair near 4 MHz.
+     - ``signoff run signoff/miller_ihp.toml`` on commit 5444123: 62.8 degrees at ff_125 on the schematic (``doc/miller_ihp.rst``)

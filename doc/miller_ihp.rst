@@ -120,7 +120,7 @@ The widths are put on fingers of at most 10 um on the 5 nm grid, which moves eac
 
 Cc comes from the UGB target at ss_125 with high C. In weak inversion gm/ID scales as 1/T, so gm1 falls from 11.9 uS at 27 C to 9.0 uS at 125 C, and Cc = gm1/(2 pi 650 kHz 1.1 1.15) is 1.73 pF, drawn as a 33.935 um square of cap_cmim (1.5 fF/um2 over the area and 0.04 fF/um of edge). That gives a hand UGB of 1091 kHz at tt_27 and 748 kHz at ss_125.
 
-The second pole is gm6 Cc/(2 pi (C1 CL + Cc (C1 + CL))), with C1 the gate of M6 taken as Cox W L (1 - 1/n). The model card's 7.43 nm oxide gives Cox = 4.65 fF/um2, so C1 is 262 fF and the hand p2 is 3.03 MHz, 2.8 times the hand UGB. Rz is 5/gm6 = 43.6 kOhm at tt_27 (rhigh, 0.5 x 13.37 um). We took 5/gm6, the top of the plan's range, because the mirror M3/M4 at L = 10 um puts a pole-zero pair near 4 MHz that costs a few degrees at ff_125 (4.5/gm6 gave 61.7 degrees there, 5/gm6 gives 62.8). A mirror at L = 4 um moves that pair up and gave 67 degrees, but its lower output resistance took the gain at ff_125 to 76.9 dB, under the 80 dB target, and its smaller gate area nearly doubled the noise. Both were runs of our runner on the schematic at all seven corners, made while iterating the script, and are not kept.
+The second pole is gm6 Cc/(2 pi (C1 CL + Cc (C1 + CL))), with C1 the gate of M6 taken as Cox W L (1 - 1/n). The model card's 7.43 nm oxide gives Cox = 4.65 fF/um2, so C1 is 262 fF and the hand p2 is 3.03 MHz, 2.8 times the hand UGB. Rz is 5/gm6 = 43.6 kOhm at tt_27 (rhigh, 0.5 x 13.37 um). We took 5/gm6, the top of the plan's range, because the mirror M3/M4 at L = 10 um puts a pole-zero pair near 4 MHz that costs a few degrees at ff_125 (4.5/gm6 gave 61.7 degrees there, 5/gm6 gives 62.8). A mirror at L = 4 um moves that pair up and gave 67 degrees, but its lower output resistance took the gain at ff_125 to 76.9 dB, under the 80 dB target, and its smaller gate area nearly doubled the noise. Both were runs of our runner on the schematic at all seven corners while iterating the script on the tree of commit 5823382 (``size_ihp.tcl rz_gm6=4.5``, and ``size_ihp.tcl M3.l=4 rz_gm6=4.5``, each netlisted and run by ``bin/gyre figures ihp-sg13g2 -corner C``). Their sizes are not kept.
 
 The hand gain from the tables' gds is 65.4 dB for the first stage and 34.6 dB for the second, 99.9 dB in all. The tables are swept at \|VDS\| = 1.65 V, while M4 sits at about 0.49 V, so this reads about 6 dB high against the 94.3 dB simulated at tt_27.
 
