@@ -1,70 +1,104 @@
 # gyre-shift: the Miller amplifier in both kits, from its sizes files to sign-off
 
-KITS := sky130 ihp-sg13g2
 DESIGN := designs/miller_opamp
-SIZES_sky130 := $(DESIGN)/sky130.sizes
-SIZES_ihp-sg13g2 := $(DESIGN)/ihp.sizes
 BENCHES := op ac offset psrr noise slew
-SCHEMATICS := $(KITS:%=$(DESIGN)/%/miller_opamp.sch)
-NETLISTS := $(KITS:%=build/netlist/%/miller_opamp.spice)
-DECKS := $(foreach kit,$(KITS),$(BENCHES:%=build/benches/$(kit)/%.spice))
-LAYOUT := build/layout/sky130/miller_opamp.gds
 MIGRATED := $(DESIGN)/sky130.migrated.sizes
-MIGRATED_SCHEMATIC := build/schematic/sky130.migrated/miller_opamp.sch
-MIGRATED_NETLIST := build/netlist/sky130.migrated/miller_opamp.spice
 CONFIGS := signoff/miller_sky130.toml signoff/miller_ihp.toml
 GYRE := tclsh bin/gyre
 TOOL_FILES := $(wildcard gyre/*.tcl) $(DESIGN)/topology.tcl
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematic netlists layout figures regions tables proof sizing migrate region-proof test tests signoff pending pictures clean
+.PHONY: all design design-layout schematic netlists layout figures regions tables proof sizing migrate region-proof \
+	test tests signoff pending pictures clean
 
 all: layout figures regions
 
-schematic: $(SCHEMATICS)
+# A design is named by its sizes file without .sizes, and its netlist, bench decks and layout are built
+# under that name: build/netlist/NAME/, build/benches/NAME/, build/layout/NAME/.
+# design_files NAME,SIZES,KIT,SCHEMATIC
+define design_files
+build/netlist/$(1)/miller_opamp.spice: $(4) $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
+	scripts/xschem-netlist --subckt $(3) $$< $$@
 
-.SECONDEXPANSION:
+$(BENCHES:%=build/benches/$(1)/%.spice): build/benches/$(1)/%.spice: benches/%.sch $(2) $(TOOL_FILES) scripts/xschem-netlist
+	$(GYRE) deck $(2) $$* -out $$@
 
-$(SCHEMATICS): $(DESIGN)/%/miller_opamp.sch: $$(SIZES_$$*) kits/%.tcl $(TOOL_FILES)
-	$(GYRE) schematic $* $(SIZES_$*)
+build/layout/$(1)/miller_opamp.gds: $(2) layout/miller_opamp.tcl $(TOOL_FILES) kits/$(3).tcl
+	GYRE_SIZES=$(2) GYRE_LAYOUT=build/layout/$(1) $(MAGIC) layout/miller_opamp.tcl
 
-netlists: $(NETLISTS) $(DECKS) $(MIGRATED_NETLIST)
+design-files-$(1): build/netlist/$(1)/miller_opamp.spice $(BENCHES:%=build/benches/$(1)/%.spice)
+endef
 
-$(NETLISTS): build/netlist/%/miller_opamp.spice: $(DESIGN)/%/miller_opamp.sch $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
-	scripts/xschem-netlist --subckt $* $< $@
+# Designs of each kit, whose schematics are committed, and the migrated design, typed out under build/
+$(DESIGN)/sky130/miller_opamp.sch: $(DESIGN)/sky130.sizes kits/sky130.tcl $(TOOL_FILES)
+	$(GYRE) schematic sky130 $(DESIGN)/sky130.sizes -out $@
 
-# One deck a kit and bench, as build/benches/ihp-sg13g2/ac.spice
-$(DECKS): build/benches/%.spice: benches/$$(notdir $$*).sch $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
-	scripts/xschem-netlist $(patsubst %/,%,$(dir $*)) $< $@
+$(DESIGN)/ihp-sg13g2/miller_opamp.sch: $(DESIGN)/ihp.sizes kits/ihp-sg13g2.tcl $(TOOL_FILES)
+	$(GYRE) schematic ihp-sg13g2 $(DESIGN)/ihp.sizes -out $@
 
-# The migrated design is typed out and netlisted under build/ only; its sizes file is committed
-$(MIGRATED_SCHEMATIC): $(MIGRATED) kits/sky130.tcl $(TOOL_FILES)
+build/schematic/sky130.migrated/miller_opamp.sch: $(MIGRATED) kits/sky130.tcl $(TOOL_FILES)
 	$(GYRE) schematic sky130 $(MIGRATED) -out $@
 
-$(MIGRATED_NETLIST): $(MIGRATED_SCHEMATIC) $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
-	scripts/xschem-netlist --subckt sky130 $< $@
+$(eval $(call design_files,sky130,$(DESIGN)/sky130.sizes,sky130,$(DESIGN)/sky130/miller_opamp.sch))
+$(eval $(call design_files,ihp,$(DESIGN)/ihp.sizes,ihp-sg13g2,$(DESIGN)/ihp-sg13g2/miller_opamp.sch))
+$(eval $(call design_files,sky130.migrated,$(MIGRATED),sky130,build/schematic/sky130.migrated/miller_opamp.sch))
+OWN_DESIGNS := sky130 ihp sky130.migrated
+.PHONY: $(OWN_DESIGNS:%=design-files-%)
 
-layout: $(LAYOUT)
+# Any other sizes file, as make design SIZES=path/amp.sizes; its schematic goes to build/schematic/amp/
+ifneq ($(SIZES),)
+NAME := $(basename $(notdir $(SIZES)))
+ifeq ($(filter $(abspath $(SIZES)),$(abspath $(wildcard designs/*/*.sizes))),)
+ifneq ($(filter $(NAME),$(basename $(notdir $(wildcard designs/*/*.sizes)))),)
+$(error $(SIZES): the design name '$(NAME)' belongs to a sizes file under designs/; give the file another name)
+endif
+KIT := $(shell sed -n 's/^[[:space:]]*kit[[:space:]][[:space:]]*\([^[:space:]\#]*\).*/\1/p' $(SIZES) 2>/dev/null)
+ifeq ($(KIT),)
+$(error $(SIZES): no such sizes file, or no kit line in it)
+endif
+build/schematic/$(NAME)/miller_opamp.sch: $(SIZES) kits/$(KIT).tcl $(TOOL_FILES)
+	$(GYRE) schematic $(KIT) $(SIZES) -out $@
 
-$(LAYOUT): $(SIZES_sky130) $(DESIGN)/topology.tcl layout/miller_opamp.tcl $(TOOL_FILES) kits/sky130.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/miller_opamp.tcl
+$(eval $(call design_files,$(NAME),$(SIZES),$(KIT),build/schematic/$(NAME)/miller_opamp.sch))
+endif
+endif
 
-figures: $(NETLISTS) $(DECKS) $(MIGRATED_NETLIST)
-	$(foreach kit,$(KITS),$(GYRE) figures $(kit) -corner tt_27 &&) true
+design:
+ifeq ($(SIZES),)
+	@echo "make design: give the sizes file, as make design SIZES=path/amp.sizes" >&2; exit 1
+else
+	@$(MAKE) --no-print-directory design-files-$(NAME)
+endif
+
+design-layout: design
+	@$(MAKE) --no-print-directory build/layout/$(NAME)/miller_opamp.gds
+
+schematic: $(DESIGN)/sky130/miller_opamp.sch $(DESIGN)/ihp-sg13g2/miller_opamp.sch
+
+netlists: $(OWN_DESIGNS:%=design-files-%)
+
+layout: build/layout/sky130/miller_opamp.gds
+
+figures: netlists
+	$(GYRE) figures sky130 -corner tt_27
+	$(GYRE) figures ihp-sg13g2 -corner tt_27
 	$(GYRE) figures sky130 $(MIGRATED) -corner tt_27
 
-regions: $(NETLISTS) $(MIGRATED_NETLIST)
-	$(foreach kit,$(KITS),$(GYRE) regions $(kit) -corner tt_27 &&) true
+regions: netlists
+	$(GYRE) regions sky130 -corner tt_27
+	$(GYRE) regions ihp-sg13g2 -corner tt_27
 
 # The IHP source's sizes come from its gm/ID script on the IHP tables
 sizing:
 	tclsh $(DESIGN)/size_ihp.tcl
 
 # The IHP source carried to SKY130 by the unit-transistor method, and its region proof
-migrate:
-	$(GYRE) migrate ihp-sg13g2 sky130 $(SIZES_ihp-sg13g2)
+migrate: netlists
+	$(GYRE) migrate ihp-sg13g2 sky130 $(DESIGN)/ihp.sizes
 
-region-proof: $(NETLISTS) $(MIGRATED_NETLIST)
-	$(GYRE) regions sky130 $(MIGRATED) -against ihp-sg13g2
+# The migrated sizes name their source, which the proof reads
+region-proof: netlists
+	$(GYRE) regions sky130 $(MIGRATED)
 
 # Unit-transistor tables of both kits at every L the designs use; make test checks them against fresh sweeps
 tables:

@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 160 0 0 1 {name=l6 lab=out}
 C {devices/vsource.sym} -400 300 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -400 270 0 1 {name=l7 lab=vdd}
 C {devices/gnd.sym} -400 330 0 0 {name=l8 lab=GND}
-C {devices/isource.sym} -280 300 0 0 {name=Ibias value=0.5u}
+C {devices/isource.sym} -280 300 0 0 {name=Ibias value=\{ibias\}}
 C {devices/lab_pin.sym} -280 270 0 1 {name=l9 lab=ibias}
 C {devices/gnd.sym} -280 330 0 0 {name=l10 lab=GND}
 C {devices/vsource.sym} -160 300 0 0 {name=Vin value="dc 1.65 ac 1"}

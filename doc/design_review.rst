@@ -93,7 +93,7 @@ A second reading of the plan and the specification (the issue "Cases from a seco
    * - S3
      - The lock has binding rows for the IHP amplifier, but the plan runs only the SKY130 configuration in CI, and both kits' layouts were to be written to the same path.
      - medium
-     - Layouts and netlists are written under a folder of their kit (``build/layout/sky130/``, ``build/netlist/ihp-sg13g2/``). ``signoff/miller_ihp.toml`` runs whole in ``make test``, on the IHP schematic until the IHP layout exists.
+     - Layouts, netlists and decks are written under a folder of their design, named after its sizes file (``build/layout/sky130/``, ``build/netlist/ihp/``), so two kits never share one. ``signoff/miller_ihp.toml`` runs whole in ``make test``, on the IHP schematic until the IHP layout exists.
      - ``signoff run signoff/miller_ihp.toml`` in ``make test``: every binding row met on the schematic at all seven corners; the rows stay open for the missing layout (``miller_ihp:spec:*``)
 
 Third review
@@ -135,3 +135,43 @@ A third reading of the plan ("Design review of the plan", third review) ran unit
      - medium
      - Rz is sized at about 4 to 5/gm6 at tt_27 and held at the fast hot corner. The IHP source takes 5/gm6 (43.6 kOhm, ``size_ihp.tcl`` on commit 5444123), because its L = 10 um mirror adds a pole-zero pair near 4 MHz.
      - ``signoff run signoff/miller_ihp.toml`` on commit 5444123: 62.8 degrees at ff_125 on the schematic (``doc/miller_ihp.rst``)
+
+Probes of the built tool, and the fourth review's U5
+----------------------------------------------------
+
+The tool as built on commit 5340f1f was tried with a second IHP source amplifier, written as a sizes file as a new user would, and its tests were scored by a draw of 40 one-line mutants (the design review of the plan, "Probes of the built tool"). The fourth review added U5, which bears on the same files. Probe P3 belongs to the boundary work that follows and is not answered here. Each test below was run on the repaired tree and, with the new cases copied in, on commit 5340f1f, where every one failed except ``sizes_ibias_at_limits``, which holds the two ends of the range that must still be accepted, and the two cases written to kill a mutant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - P1
+     - The region proof compared every migrated file with ``designs/miller_opamp/ihp.sizes``. A copy of the IHP source with M6 narrowed to 20/0.5 um sits at +0.1 mV by lookup (strong), and its migration puts M6 at -19.6 mV (weak). ``bin/gyre regions sky130 MIGRATED -against ihp-sg13g2`` held it against the project's source, where M6 is at -110 mV, printed "held by 20 mV" and exited 0.
+     - high
+     - ``gyre migrate`` writes a ``source`` line naming its source sizes file, and the proof reads the source from there or from ``-against SOURCE_SIZES``. A kit after ``-against`` is refused with a message that says what to give, and so is a migrated file whose recorded source is missing.
+     - tests ``region_proof_source_pair`` (the pair fails and names M6 at +0.1 and -19.6 mV), ``region_proof_migrated``, ``region_proof_against_sizes``, ``region_proof_refuses_kit``, ``region_proof_refuses_missing_source``, ``region_proof_refuses_missing_file``, ``migrate_records_source``
+   * - P2
+     - Every bench fed a literal 0.5 uA. A signoff configuration pointed at the migrated design (0.5888 uA) ran it at 0.5 uA, giving Iq 5.57 instead of 6.56 uA and UGB 612 instead of 725 kHz at ss_125, and every row still read as met.
+     - high
+     - The benches feed ``{ibias}``, and ``bin/gyre deck`` writes each design's decks into ``build/benches/NAME/`` with the reference current of its sizes file. ``make design SIZES=path`` builds the schematic, netlist and decks of any sizes file. ``bin/gyre figures`` refuses a deck whose Ibias is not the sizes file's.
+     - tests ``benches_ibias_from_design``, ``design_decks_own_ibias`` (a 0.6 uA design gets six decks at 0.6 uA, ``bin/gyre figures`` agrees with ``signoff sim`` on those decks within 0.1 %, and Iq is 1.2 times the block's), ``signoff_decks_feed_their_design``, ``figures_refuse_stale_deck``, ``deck_refusals``
+   * - U5
+     - A trial sign-off of another SKY130 design would have read ``build/benches/sky130/`` at the block's 0.5 uA, and ``bin/gyre schematic`` would have written its schematic over ``designs/miller_opamp/sky130/``.
+     - medium
+     - Netlists, decks and layouts are keyed by the design's name, which is its sizes file's name (``build/netlist/sky130.migrated/``). A design other than a kit's committed one gets its schematic under ``build/schematic/NAME/``. A sizes file elsewhere that takes the name of one under ``designs/`` is refused by ``gyre`` and by ``make``. Each signoff configuration names its design in ``[vars]``, so ``-D design=NAME`` signs off another.
+     - tests ``design_names``, ``schematic_other_design_under_build``, ``signoff_decks_feed_their_design`` (every configuration as written, and the SKY130 one with ``design = sky130.migrated``)
+   * - P4
+     - Two mutants survived the draw: ``error`` replaced by ``return`` where ``::gyre::migrate::passive`` finds a resistor longer than the kit allows, and ``gyre regions KIT`` without ``-against`` exiting 1.
+     - medium
+     - One case each. Both mutants were planted by hand in a copy of the repaired tree, and each failed its case.
+     - tests ``migrate_passive_out_of_range`` (1 GOhm of res_xhigh_po is refused, 100 kOhm is drawn within 0.2 %), ``regions_report_exit_status``
+   * - P5
+     - ``ibias 0.5`` was read as 0.5 A. A device at L = 3 um passed ``gyre sizes`` and stopped ``gyre migrate`` later with "no such table". ``gyre migrate sky130 ihp-sg13g2`` ran and wrote a file while ``signoff/pending`` called the reverse migration unbuilt.
+     - medium
+     - A reference current outside 10 nA to 100 uA is refused with its line number. ``gyre sizes``, ``gyre regions`` and ``gyre migrate`` name the lengths that have tables and the ``bin/gyre characterise`` command that adds one, and the migration loads every table before it runs anything. The pending row now names what is open of the reverse direction.
+     - tests ``sizes_refuses_ibias_no_unit``, ``sizes_refuses_ibias_below_min``, ``sizes_refuses_ibias_above_max``, ``sizes_ibias_at_limits``, ``sizes_command_names_missing_table``, ``regions_missing_table``, ``migrate_refuses_missing_table``, ``migrate_reverse_runs``; row ``gyre:next:reverse_migration``

@@ -1,7 +1,7 @@
 IHP source amplifier
 ====================
 
-The IHP amplifier is the client's design as the migration starts from it: the two-stage Miller amplifier of the SKY130 block, with the same topology and instance names (``designs/miller_opamp/topology.tcl``), on sg13_hv_nmos and sg13_hv_pmos at a 3.3 V supply. We size it ourselves by gm/ID on the IHP unit-transistor tables, in ``designs/miller_opamp/size_ihp.tcl``, which writes ``designs/miller_opamp/ihp.sizes`` (``make sizing``). The schematic is typed out from the sizes by ``bin/gyre schematic ihp-sg13g2 designs/miller_opamp/ihp.sizes`` with the kit's own symbols, and the five benches are netlisted for the kit into ``build/benches/ihp-sg13g2/``. Every L is 0.5 um or more, because L carries over to SKY130 unchanged.
+The IHP amplifier is the client's design as the migration starts from it: the two-stage Miller amplifier of the SKY130 block, with the same topology and instance names (``designs/miller_opamp/topology.tcl``), on sg13_hv_nmos and sg13_hv_pmos at a 3.3 V supply. We size it ourselves by gm/ID on the IHP unit-transistor tables, in ``designs/miller_opamp/size_ihp.tcl``, which writes ``designs/miller_opamp/ihp.sizes`` (``make sizing``). The schematic is typed out from the sizes by ``bin/gyre schematic ihp-sg13g2 designs/miller_opamp/ihp.sizes`` with the kit's own symbols, and the benches are netlisted for the kit into ``build/benches/ihp/``, each fed the 0.5 uA reference current of ``ihp.sizes``. Every L is 0.5 um or more, because L carries over to SKY130 unchanged.
 
 .. list-table::
    :header-rows: 1

@@ -11,12 +11,13 @@ namespace eval ::gyre {
     }
     variable usage {usage:
   gyre sizes SIZES                       read and check a sizes file
-  gyre schematic KIT SIZES               write the kit's xschem schematic of the amplifier
+  gyre schematic KIT SIZES [-out PATH]   write the kit's xschem schematic of the amplifier
+  gyre deck SIZES BENCH [-out PATH]      netlist one bench for a design, fed the design's reference current
   gyre figures KIT [SIZES] [-corner C] [-j N]
                                          run the benches on the netlisted amplifier, print their figures
-  gyre regions KIT [SIZES] [-corner C] [-margin V] [-against KIT]
+  gyre regions KIT [SIZES] [-corner C] [-margin V] [-against SOURCE_SIZES]
                                          op-point and region of every device, VGS-VTH by table lookup;
-                                         with -against, the region proof against that kit's design
+                                         for a migrated design, the region proof against its source
   gyre characterise KIT DEVICE -l L      sweep a W/L = 1 device and write its unit table
   gyre tables [-check 1] [-j N]          write every unit table, or compare fresh ones with the committed
   gyre kp SOURCE TARGET                  the Kp ratio of each device pair against VGS-VTH
@@ -31,6 +32,7 @@ proc ::gyre::main {argv} {
         switch -- $command {
             sizes     { cmd_sizes {*}$argv }
             schematic { cmd_schematic {*}$argv }
+            deck      { cmd_deck {*}$argv }
             figures   { cmd_figures {*}$argv }
             regions   { cmd_regions {*}$argv }
             characterise { cmd_characterise {*}$argv }
@@ -60,9 +62,29 @@ proc ::gyre::options {argv defaults} {
     return $options
 }
 
+# A sizes file read against its kit, and every transistor's L against the kit's unit tables, which the
+# region report and the migration need
 proc ::gyre::cmd_sizes {path} {
     set sizes [sizes::read $path]
-    puts "$path: kit [dict get $sizes kit], [llength [dict get $sizes order]] devices, ibias [dict get $sizes ibias] A"
+    set kitname [dict get $sizes kit]
+    set kit [kit::load $kitname]
+    puts "$path: kit $kitname, [llength [dict get $sizes order]] devices, ibias [show [expr {[dict get $sizes ibias] * 1e6}]] uA"
+    if {[dict get $sizes source] ne {}} {
+        puts "migrated from [sizes::record [dict get $sizes source]]"
+    }
+    set missing {}
+    foreach instance [dict get $sizes order] {
+        set entry [dict get $sizes devices $instance]
+        if {[dict get [kit::device $kit [dict get $entry model]] kind] ne "mos"} {
+            continue
+        }
+        if {[catch {table::load $kitname [dict get $entry model] [dict get $entry l]} message]} {
+            lappend missing "$instance: $message"
+        }
+    }
+    if {[llength $missing]} {
+        error "[join $missing "\n"]\nthe schematic and the benches can be built, but gyre regions and gyre migrate need these tables"
+    }
     return 0
 }
 
@@ -70,29 +92,82 @@ proc ::gyre::cmd_schematic {kitname path args} {
     set kit [kit::load $kitname]
     set sizes [sizes::read $path]
     set topology [source [file join $::gyre::home designs miller_opamp topology.tcl]]
-    set options [options $args [list out [file join [file dirname $path] $kitname [dict get $topology cell].sch]]]
-    puts "wrote [schematic::write $kit $sizes $topology [dict get $options out]]"
+    set options [options $args [list out [design::schematic $path]]]
+    puts "wrote [relative [file normalize [schematic::write $kit $sizes $topology [dict get $options out]]]]"
     return 0
 }
 
-# One bench deck netlisted by xschem, composed at a corner (and a mismatch seed) for the netlist of a
-# sizes file. The benches feed the reference current of the signed-off designs, so for any other sizes
-# file the bench's Ibias takes that file's ibias.
-proc ::gyre::bench_deck {kitname bench sizes_path corner {seed {}}} {
+proc ::gyre::cmd_deck {path bench args} {
+    set options [options $args [list out [design::deck $path $bench]]]
+    puts "wrote [relative [file normalize [write_deck $path $bench [dict get $options out]]]]"
+    return 0
+}
+
+# A design's deck of one bench: the bench netlisted by xschem for the design's kit, its reference
+# current the design's own
+proc ::gyre::write_deck {sizes_path bench out} {
     variable home
-    set kit [kit::load $kitname]
-    set ibias [dict get [sizes::read $sizes_path] ibias]
-    set netlist [design_netlist $kitname $sizes_path]
-    if {![file isfile $netlist]} {
-        error "no netlist $netlist: run make first"
+    variable benches
+    if {![dict exists $benches $bench]} {
+        error "no bench '$bench': the benches are [join [dict keys $benches] {, }]"
     }
-    set path [file join $home build benches $kitname $bench.spice]
+    set sizes [sizes::read $sizes_path]
+    set schematic [file join $home benches $bench.sch]
+    set netlisted $out.netlisted
+    file mkdir [file dirname $out]
+    if {[catch {exec [file join $home scripts xschem-netlist] [dict get $sizes kit] $schematic $netlisted 2>@1} message]} {
+        error "netlisting $bench failed: $message"
+    }
+    set text [slurp $netlisted]
+    file delete $netlisted
+    runner::write $out.partial [feed_ibias $text [dict get $sizes ibias] [relative $schematic]]
+    file rename -force $out.partial $out
+    return $out
+}
+
+# A netlisted bench with its {ibias} placeholder replaced by a current in A
+proc ::gyre::feed_ibias {text ibias source} {
+    set value [show [expr {$ibias * 1e6}]]u
+    set count [regsub -all -line -nocase {^(Ibias[ \t]+\S+[ \t]+\S+[ \t]+)\{ibias\}[ \t]*$} $text "\\1$value" text]
+    if {$count != 1} {
+        error "$source must feed its Ibias source exactly once from {ibias}, and its netlist has $count such lines"
+    }
+    return $text
+}
+
+# The reference current that a deck's Ibias line feeds, in A
+proc ::gyre::deck_ibias {text source} {
+    set values [regexp -all -inline -line -nocase {^Ibias[ \t]+\S+[ \t]+\S+[ \t]+(\S+)[ \t]*$} $text]
+    if {[llength $values] != 2} {
+        error "$source has [expr {[llength $values] / 2}] Ibias lines, not one"
+    }
+    if {[catch {number [lindex $values 1]} value]} {
+        error "$source feeds Ibias '[lindex $values 1]', which is not a number"
+    }
+    return $value
+}
+
+# One bench deck of a design composed at a corner (and a mismatch seed), with the design's netlist.
+# A deck whose Ibias is not the sizes file's is stale and refused.
+proc ::gyre::bench_deck {kitname bench sizes_path corner {seed {}}} {
+    set kit [kit::load $kitname]
+    set sizes [sizes::read $sizes_path]
+    if {[dict get $sizes kit] ne $kitname} {
+        error "$sizes_path is sized for kit '[dict get $sizes kit]', not '$kitname'"
+    }
+    set netlist [design::netlist $sizes_path]
+    if {![file isfile $netlist]} {
+        error "no netlist [relative $netlist]: [design::hint $sizes_path]"
+    }
+    set path [design::deck $sizes_path $bench]
     if {![file isfile $path]} {
-        error "no bench deck $path: run make first"
+        error "no bench deck [relative $path]: [design::hint $sizes_path]"
     }
     set text [slurp $path]
-    if {![regsub -line -nocase {^(Ibias\s+\S+\s+\S+\s+)\S+\s*$} $text "\\1[show [expr {$ibias * 1e6}]]u" text]} {
-        error "$path has no Ibias line to feed [show [expr {$ibias * 1e6}]] uA"
+    set fed [deck_ibias $text [relative $path]]
+    set wanted [dict get $sizes ibias]
+    if {abs($fed - $wanted) > 1e-9 * $wanted} {
+        error "[relative $path] feeds Ibias [show [expr {$fed * 1e6}]] uA, and $sizes_path gives [show [expr {$wanted * 1e6}]] uA: [design::hint $sizes_path]"
     }
     return [runner::compose $kit $corner $text $seed [list $netlist]]
 }
@@ -103,9 +178,9 @@ proc ::gyre::figures {kitname corner {sizes_path {}} {parallel 0}} {
     variable benches
     set kit [kit::load $kitname]
     if {$sizes_path eq {}} {
-        set sizes_path [design_sizes $kitname]
+        set sizes_path [design::sizes $kitname]
     }
-    set design [file tail [file dirname [design_netlist $kitname $sizes_path]]]
+    set design [design::name $sizes_path]
     set jobs {}
     dict for {bench wanted} $benches {
         lappend jobs [dict create name $bench folder [file join $home runs figures $design $corner $bench] \

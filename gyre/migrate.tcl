@@ -189,6 +189,23 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
     set topology [source [file join $::gyre::home designs miller_opamp topology.tcl]]
     set fed [dict get $topology fed]
 
+    # Both kits' tables first, so that a missing one stops the migration before any run
+    set tables {}
+    foreach name [dict get $sizes order] {
+        set entry [dict get $sizes devices $name]
+        set device [::gyre::kit::device $source_kit [dict get $entry model]]
+        if {[dict get $device kind] ne "mos"} {
+            continue
+        }
+        set model [lindex [::gyre::kit::devices $target_kit mos [dict get $device type]] 0]
+        foreach side {source target} kitname [list $from $to] device_model [list [dict get $entry model] $model] {
+            if {[catch {::gyre::table::load $kitname $device_model [dict get $entry l]} table]} {
+                error "$name: $table"
+            }
+            dict set tables $name $side $table
+        }
+    }
+
     # Source op-point at tt_27, each device's current averaged over its copies
     set report [::gyre::regions $from tt_27 0 [dict create sizes $path folder [file join $folder source]]]
     set currents {}
@@ -208,8 +225,8 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
         set l [dict get $entry l]
         set values [dict get $currents $name]
         set id_old [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-        set source [::gyre::table::read [::gyre::table::path $from [dict get $entry model] $l]]
-        set target [::gyre::table::read [::gyre::table::path $to $model $l]]
+        set source [dict get $tables $name source]
+        set target [dict get $tables $name target]
         if {[catch {::gyre::table::overdrive $source [expr {$id_old * $l / [dict get $entry w]}]} v]} {
             error "$name: $v"
         }
@@ -263,11 +280,13 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
             w [dict get $drawn w] l [dict get $drawn l] count [dict get $drawn count]]
     }
 
-    set lines [list "# written by bin/gyre migrate $from $to $path" "kit $to" "ibias [format %.4g [expr {$ibias * 1e6}]]u" \
-        [format "%-9s %-6s %-9s %-6s %-3s %s" instance model w l nf count]]
+    set width [tcl::mathfunc::max 6 {*}[lmap name [dict keys $new] {string length [dict get $new $name model]}]]
+    set lines [list "# written by bin/gyre migrate $from $to $path" "kit $to" "source [::gyre::sizes::record $path]" \
+        "ibias [format %.4g [expr {$ibias * 1e6}]]u" \
+        [format "%-9s %-*s %-9s %-6s %-3s %s" instance $width model w l nf count]]
     foreach name [dict get $sizes order] {
         set entry [dict get $new $name]
-        lappend lines [format "%-9s %-6s %-9s %-6s %-3d %d" $name [dict get $entry model] [::gyre::show [dict get $entry w]] \
+        lappend lines [format "%-9s %-*s %-9s %-6s %-3d %d" $name $width [dict get $entry model] [::gyre::show [dict get $entry w]] \
             [::gyre::show [dict get $entry l]] [dict get $entry nf] [dict get $entry count]]
     }
     return [dict create rows $rows passives $passives ibias $ibias text [join $lines \n]\n]

@@ -1,26 +1,5 @@
 # Op-point and region of every transistor of the amplifier, in either kit
 
-# The design's own sizes file of a kit
-proc ::gyre::design_sizes {kitname} {
-    variable home
-    set files {sky130 sky130.sizes ihp-sg13g2 ihp.sizes}
-    if {![dict exists $files $kitname]} {
-        error "the amplifier has no sizes file for kit '$kitname': it has them for [join [dict keys $files] {, }]"
-    }
-    return [file join $home designs miller_opamp [dict get $files $kitname]]
-}
-
-# The netlist of a sizes file: build/netlist/KIT/ for a kit's own design, build/netlist/NAME/ for any
-# other sizes file NAME.sizes (as sky130.migrated.sizes)
-proc ::gyre::design_netlist {kitname sizes_path} {
-    variable home
-    set name $kitname
-    if {[file normalize $sizes_path] ne [file normalize [design_sizes $kitname]]} {
-        set name [file rootname [file tail $sizes_path]]
-    }
-    return [file join $home build netlist $name miller_opamp.spice]
-}
-
 # Netlisted transistors, each with the sizes of its entry: instance -> {base model type w l nf}.
 # The netlist and the sizes file must name the same transistors with the same W, L and fingers.
 proc ::gyre::region_devices {kit sizes text {source netlist}} {
@@ -161,17 +140,17 @@ proc ::gyre::regions {kitname corner margin {paths {}}} {
     set paths [dict merge [dict create sizes {} netlist {} folder {}] $paths]
     set sizes_path [dict get $paths sizes]
     if {$sizes_path eq {}} {
-        set sizes_path [design_sizes $kitname]
+        set sizes_path [design::sizes $kitname]
     }
     set netlist [dict get $paths netlist]
     if {$netlist eq {}} {
-        set netlist [design_netlist $kitname $sizes_path]
+        set netlist [design::netlist $sizes_path]
     }
     if {[dict get $paths folder] eq {}} {
         dict set paths folder [file join $home runs regions [file tail [file dirname $netlist]] $corner]
     }
     if {![file isfile $netlist]} {
-        error "no netlist $netlist: run make first"
+        error "no netlist [relative [file normalize $netlist]]: [design::hint $sizes_path]"
     }
     set sizes [sizes::read $sizes_path]
     if {[dict get $sizes kit] ne $kitname} {
@@ -185,7 +164,7 @@ proc ::gyre::regions {kitname corner margin {paths {}}} {
     dict for {instance device} $devices {
         set path [table::path $kitname [dict get $device model] [dict get $device l]]
         if {![dict exists $tables $path]} {
-            if {[catch {table::read $path} table]} {
+            if {[catch {table::load $kitname [dict get $device model] [dict get $device l]} table]} {
                 error "$instance: $table"
             }
             dict set tables $path $table
@@ -303,36 +282,65 @@ proc ::gyre::region_proof {source_rows target_rows} {
     return [list $rows $changed]
 }
 
+# The source of a region proof: -against SOURCE_SIZES, or else the source that a migrated sizes file
+# records. Empty for a design that is not migrated.
+proc ::gyre::proof_source {sizes_path against} {
+    if {$against ne {}} {
+        if {$against in [kit::known]} {
+            error "-against takes the source's sizes file, not a kit: give -against SOURCE_SIZES, or leave it out for a sizes file written by gyre migrate, which names its source"
+        }
+        if {![file isfile $against]} {
+            error "-against $against: no such sizes file"
+        }
+        return $against
+    }
+    set recorded [dict get [sizes::read $sizes_path] source]
+    if {$recorded ne {} && ![file isfile $recorded]} {
+        error "$sizes_path was migrated from [sizes::record $recorded], which is missing: give the source as -against SOURCE_SIZES"
+    }
+    return $recorded
+}
+
 proc ::gyre::cmd_regions {kitname args} {
     set sizes {}
     if {[llength $args] % 2} {
         set args [lassign $args sizes]
     }
-    set options [options $args [list corner tt_27 margin 0.1 sizes $sizes against {}]]
+    set options [options $args [list corner tt_27 margin 0.1 against {}]]
     set corner [dict get $options corner]
     set margin [dict get $options margin]
-    set report [regions $kitname $corner $margin [dict create sizes [dict get $options sizes]]]
+    if {$sizes eq {}} {
+        set sizes [design::sizes $kitname]
+    }
+    set source [proof_source $sizes [dict get $options against]]
+    set report [regions $kitname $corner $margin [dict create sizes $sizes]]
     foreach line [region_report [dict get $report rows] $margin $corner] {
         puts $line
     }
     puts "run folder [relative [dict get $report folder]]"
-    set source [dict get $options against]
     if {$source eq {}} {
         return 0
     }
 
     # Against the source design at tt_27, where its regions were set
-    set before [regions $source tt_27 $margin]
+    set source_kit [dict get [sizes::read $source] kit]
+    set before [regions $source_kit tt_27 $margin [dict create sizes $source]]
     lassign [region_proof [dict get $before rows] [dict get $report rows]] rows changed
-    puts "\nregion proof against the $source design at tt_27 (run folder [relative [dict get $before folder]])"
-    puts [format "%-6s %-8s %10s   %-8s %10s  %s" device source "VGS-VTH" migrated "VGS-VTH" verdict]
+    puts "\nregion proof against [sizes::record $source] ($source_kit) at tt_27 (run folder [relative [dict get $before folder]])"
+    puts [format "%-6s %-8s %12s   %-8s %12s  %s" device source "VGS-VTH (mV)" migrated "VGS-VTH (mV)" verdict]
+    set moved {}
     foreach row $rows {
         dict with row {}
-        puts [format "%-6s %-8s %+10.3f   %-8s %+10.3f  %s" $base $source_region $source_v $target_region $target_v \
+        puts [format "%-6s %-8s %+12.1f   %-8s %+12.1f  %s" $base $source_region [expr {$source_v * 1e3}] $target_region \
+            [expr {$target_v * 1e3}] \
             [expr {$held ? "held by [format %.0f [expr {abs($target_v) * 1000}]] mV" : "CHANGED"}]]
+        if {!$held} {
+            lappend moved [format "%s (%s at %+.1f mV in the source, %s at %+.1f mV migrated)" $base $source_region \
+                [expr {$source_v * 1e3}] $target_region [expr {$target_v * 1e3}]]
+        }
     }
     if {[llength $changed]} {
-        puts "region proof failed: [join $changed {, }] left the source's region"
+        puts "region proof failed: [join $moved {, }] left the source's region"
         return 1
     }
     puts "region proof: every device holds its source region"

@@ -5,19 +5,24 @@ namespace eval ::gyre::sizes {
 
     # L is carried unchanged across kits and is never under 0.5 um, whatever a kit's models allow
     variable shortest 0.5
+
+    # A reference current outside this range is taken for a slip of the unit (0.5 read as 0.5 A)
+    variable ibias_range {10e-9 100e-6}
 }
 
-# Read a sizes file into a dict: kit, ibias (A), order (instance names) and devices.
-# Every problem stops the read with FILE:LINE and nothing is returned.
+# Read a sizes file into a dict: kit, ibias (A), source (the sizes file a migrated design was carried
+# from, or empty), order (instance names) and devices. Every problem stops the read with FILE:LINE and
+# nothing is returned.
 proc ::gyre::sizes::read {path} {
     variable header
+    variable ibias_range
     if {![file isfile $path]} {
         error "$path: no such sizes file"
     }
     set text [::gyre::slurp $path]
 
     set kit {}
-    set sizes [dict create file $path ibias {} order {} devices {}]
+    set sizes [dict create file $path ibias {} source {} order {} devices {}]
     set seen_header 0
     set number 0
     foreach line [split $text \n] {
@@ -46,7 +51,17 @@ proc ::gyre::sizes::read {path} {
                 if {[llength $words] != 2 || [catch {::gyre::number [lindex $words 1]} value] || $value <= 0} {
                     error "$where: give the reference current as 'ibias CURRENT', a positive number such as 0.5u"
                 }
+                lassign $ibias_range low high
+                if {$value < $low * (1 - 1e-9) || $value > $high * (1 + 1e-9)} {
+                    error "$where: a reference current of [format %.6g $value] A lies outside 10 nA to 100 uA; give it with its unit, as 0.5u"
+                }
                 dict set sizes ibias $value
+            }
+            source {
+                if {[llength $words] != 2 || [dict get $sizes source] ne {}} {
+                    error "$where: give the source sizes file once, as 'source PATH'"
+                }
+                dict set sizes source [resolve [lindex $words 1]]
             }
             instance {
                 if {$words ne $header} {
@@ -100,6 +115,20 @@ proc ::gyre::sizes::read {path} {
         error "$path: no devices"
     }
     return $sizes
+}
+
+# A path as a sizes file records it: relative to the project's root, or absolute outside it
+proc ::gyre::sizes::record {path} {
+    set path [file normalize $path]
+    set root [file normalize $::gyre::home]/
+    if {[string first $root $path] == 0} {
+        return [string range $path [string length $root] end]
+    }
+    return $path
+}
+
+proc ::gyre::sizes::resolve {path} {
+    return [file normalize [file join $::gyre::home $path]]
 }
 
 # One device line against the kit's ranges

@@ -190,6 +190,30 @@ proc ::gyre::table::write {table path command} {
     return $path
 }
 
+# The lengths at which a kit's device has a committed unit table
+proc ::gyre::table::tabulated {kitname model} {
+    set lengths {}
+    foreach path [glob -nocomplain -directory [file join $::gyre::home tables $kitname] ${model}_*.csv] {
+        set text [string range [file rootname [file tail $path]] [string length ${model}_] end]
+        if {[string is double -strict $text]} {
+            lappend lengths $text
+        }
+    }
+    return [lsort -real $lengths]
+}
+
+# The unit table of a kit's device at one L, or an error that names the lengths there are and the
+# command that adds another
+proc ::gyre::table::load {kitname model l} {
+    set path [path $kitname $model $l]
+    if {![file isfile $path]} {
+        set lengths [tabulated $kitname $model]
+        set have [expr {[llength $lengths] ? "L = [join $lengths {, }] um" : "no L at all"}]
+        error "$model of kit '$kitname' has no unit table at L = [::gyre::show $l] um (it has $have); add one with bin/gyre characterise $kitname $model -l [::gyre::show $l]"
+    }
+    return [read $path]
+}
+
 # Read a table; every problem stops the read with FILE:LINE
 proc ::gyre::table::read {path} {
     variable columns

@@ -3,7 +3,16 @@
 namespace eval layout {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable top miller_opamp
+
+    # The signed-off block unless make names another design (GYRE_SIZES, GYRE_LAYOUT)
+    variable sizes_path [file join $root designs miller_opamp sky130.sizes]
     variable output [file join $root build layout sky130]
+    if {[info exists ::env(GYRE_SIZES)]} {
+        set sizes_path [file normalize $::env(GYRE_SIZES)]
+    }
+    if {[info exists ::env(GYRE_LAYOUT)]} {
+        set output [file normalize $::env(GYRE_LAYOUT)]
+    }
     variable cells {}
     variable shapes
     variable vias {}
@@ -869,13 +878,17 @@ proc layout::build {} {
     variable output
     variable pitch
     variable cells
+    variable sizes_path
 
     # Magic would otherwise write crash backups outside build/ during a long run
     crashbackups stop
 
     lappend ::auto_path $root
     package require gyre
-    set sizes [::gyre::sizes::read [file join $root designs miller_opamp sky130.sizes]]
+    set sizes [::gyre::sizes::read $sizes_path]
+    if {[dict get $sizes kit] ne "sky130"} {
+        error "$sizes_path is sized for kit '[dict get $sizes kit]', and this generator draws sky130 only"
+    }
     set topology [source [file join $root designs miller_opamp topology.tcl]]
     set kit [::gyre::kit::load [dict get $sizes kit]]
 

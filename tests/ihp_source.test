@@ -55,18 +55,6 @@ case table_overdrive_at_gm_id {
     refused {must be a positive number} { ::gyre::table::overdrive_at_gm_id $table -3 }
 }
 
-# Every bench feeds the reference current that the sizes of both kits' signed-off designs name (signoff
-# runs the benches as drawn; our runner feeds any other sizes file its own ibias)
-case benches_ibias_match_sizes {
-    foreach bench [glob benches/*.sch] {
-        if {![regexp {name=Ibias value=(\S+)\}} [::gyre::slurp $bench] -> value]} { error "$bench has no Ibias" }
-        foreach path [list [::gyre::design_sizes sky130] [::gyre::design_sizes ihp-sg13g2]] {
-            set wanted [dict get [::gyre::sizes::read $path] ibias]
-            if {abs([::gyre::number $value] - $wanted) > 1e-12} { error "$bench feeds $value, $path wants $wanted A" }
-        }
-    }
-}
-
 # Hand figures of the script against simulation at tt_27, each close enough to catch a factor of 2:
 # UGB from the ac bench, I6 from the op-point and the offset sigma from 40 mismatch samples. The second
 # pole is read from the second stage alone (M6, the M7 units and their bias diode, Cc, and Rz set to 1/gm6
@@ -76,16 +64,17 @@ case ihp_sizing_hand_against_simulation {
     lassign [size_ihp runs/tests/ihp/hand.sizes] code output
     if {$code} { error $output }
     set hand [hand_figures $output]
-    set netlist [file normalize build/netlist/ihp-sg13g2/miller_opamp.spice]
+    set netlist [file normalize build/netlist/ihp/miller_opamp.spice]
+    set ibias [dict get [::gyre::sizes::read designs/miller_opamp/ihp.sizes] ibias]
 
     set jobs [list [dict create name ac folder runs/tests/ihp/ac kit $::ihp figures {ugb_khz} \
-        deck [::gyre::runner::compose $::ihp tt_27 [::gyre::slurp build/benches/ihp-sg13g2/ac.spice] {} [list $netlist]]]]
+        deck [::gyre::runner::compose $::ihp tt_27 [::gyre::slurp build/benches/ihp/ac.spice] {} [list $netlist]]]]
     for {set seed 1} {$seed <= 40} {incr seed} {
         lappend jobs [dict create name offset$seed folder runs/tests/ihp/offset$seed kit $::ihp figures {vos_mv} \
-            deck [::gyre::runner::compose $::ihp tt_27 [::gyre::slurp build/benches/ihp-sg13g2/offset.spice] $seed [list $netlist]]]
+            deck [::gyre::runner::compose $::ihp tt_27 [::gyre::slurp build/benches/ihp/offset.spice] $seed [list $netlist]]]
     }
     set m6 @[::gyre::kit::probe $::ihp sg13_hv_nmos xamp.xm6]
-    set body [list "* operating point of M6" ".include $netlist" "vdd vdd 0 3.3" "vin inp 0 1.65" "ib ibias 0 0.5u" \
+    set body [list "* operating point of M6" ".include $netlist" "vdd vdd 0 3.3" "vin inp 0 1.65" "ib ibias 0 $ibias" \
         "xamp vdd 0 inp out out ibias miller_opamp" "cl out 0 5p" .control op \
         "let i6_ua = abs($m6\[ids\]) * 1e6" "let gm6_us = $m6\[gm\] * 1e6" "let vn1 = v(xamp.n1)" "print i6_ua gm6_us vn1" .endc]
     lappend jobs [dict create name op folder runs/tests/ihp/op kit $::ihp figures {i6_ua gm6_us vn1} \
@@ -117,7 +106,7 @@ case ihp_sizing_hand_against_simulation {
         }
     }
     if {[llength $lines] != 12} { error "found [llength $lines] lines of the second stage in $netlist, not 12" }
-    set body [list "* second stage of the IHP amplifier" {*}$lines "vdd vdd 0 3.3" "ib ibias 0 0.5u" \
+    set body [list "* second stage of the IHP amplifier" {*}$lines "vdd vdd 0 3.3" "ib ibias 0 $ibias" \
         "vhold hold 0 [dict get $results op figures vn1]" "rhold hold n1 10meg" "vin inp 0 dc 0 ac 1" "gin 0 n1 inp 0 1u" \
         "cl out 0 5p" .control "ac dec 200 10 1g" "let phase = 180 / pi * cph(-v(out))" \
         "meas ac p2_hz when phase=-135 fall=1" "let p2_khz = p2_hz / 1e3" "print p2_khz" .endc]

@@ -59,25 +59,127 @@ case migrate_device_against_hand {
     near "mim density (fF/um2)" [expr {[dict get $cc value_new] / [dict get $cc w] ** 2 * 1e15}] 2.0 0.05
 }
 
-# The region proof of the real migration: every device keeps its source region
+# Build the schematic, netlist and decks of a sizes file as a user would, by make
+proc make_design {sizes} {
+    if {[catch {exec make -s design SIZES=$sizes 2>@1} output]} {
+        error "make design SIZES=$sizes failed: $output"
+    }
+}
+
+proc regions_command {args} {
+    set code [catch {exec tclsh bin/gyre regions {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+# The region proof of the real migration reads its source from the migrated file: every device keeps
+# its source region
 case region_proof_migrated {
-    set code [catch {exec tclsh bin/gyre regions sky130 designs/miller_opamp/sky130.migrated.sizes -against ihp-sg13g2 2>@1} output]
+    lassign [regions_command sky130 designs/miller_opamp/sky130.migrated.sizes] code output
     set shown 0
     foreach line [split $output \n] {
         if {[string match "region proof*" $line]} { set shown 1 }
         if {$shown} { puts "  $line" }
     }
     if {$code} { error [lindex [split $output \n] end] }
+    if {![string match "*region proof against designs/miller_opamp/ihp.sizes (ihp-sg13g2)*" $output]} {
+        error "the proof did not name the recorded source: $output"
+    }
+    if {![string match "*region proof: every device holds its source region" $output]} { error [lindex [split $output \n] end] }
+}
+
+# The same pair with the source given on the command line
+case region_proof_against_sizes {
+    lassign [regions_command sky130 designs/miller_opamp/sky130.migrated.sizes -against designs/miller_opamp/ihp.sizes] code output
+    if {$code || ![string match "*every device holds its source region" $output]} { error [lindex [split $output \n] end] }
+}
+
+# Probe P1: a source whose M6 sits at +0.1 mV by lookup (strong), migrated to weak inversion. Against the
+# project's own source the pair read as holding; against its own source it must fail and name M6.
+case region_proof_source_pair {
+    make_design tests/cases/sizes/ihp_m6_boundary.sizes
+    make_design tests/cases/sizes/ihp_m6_boundary.migrated.sizes
+    lassign [regions_command sky130 tests/cases/sizes/ihp_m6_boundary.migrated.sizes] code output
+    if {!$code} { error "the proof passed a migration in which M6 left strong inversion" }
+    set pattern {region proof failed: M6 \(strong at \+0\.[0-9] mV in the source, weak at -[0-9]+\.[0-9] mV migrated\) left}
+    if {![regexp -- $pattern $output]} { error [lindex [split $output \n] end] }
+    if {![string match "*against tests/cases/sizes/ihp_m6_boundary.sizes (ihp-sg13g2)*" $output]} { error "the proof read another source" }
 }
 
 # A planted sizes case in which M6 leaves weak inversion must fail the proof
 case region_proof_planted {
     set case tests/cases/sizes/migrated_m6_strong.sizes
-    set schematic runs/tests/migrate/planted/miller_opamp.sch
-    set netlist [::gyre::design_netlist sky130 $case]
-    exec tclsh bin/gyre schematic sky130 $case -out $schematic
-    exec scripts/xschem-netlist --subckt sky130 $schematic $netlist
-    set code [catch {exec tclsh bin/gyre regions sky130 $case -against ihp-sg13g2 2>@1} output]
+    make_design $case
+    lassign [regions_command sky130 $case] code output
     if {!$code} { error "the proof passed a migration in which M6 is strong" }
-    if {![string match "*region proof failed: M6 left the source's region*" $output]} { error [lindex [split $output \n] end] }
+    if {![regexp {region proof failed: M6 \(weak at -[0-9.]+ mV in the source, strong at \+[0-9.]+ mV migrated\) left} $output]} {
+        error [lindex [split $output \n] end]
+    }
+}
+
+# A kit given for the source, a recorded source that is missing, and -against a file that is missing are
+# refused before anything runs
+foreach {name arguments pattern} {
+    kit            {sky130 designs/miller_opamp/sky130.migrated.sizes -against ihp-sg13g2}
+                   {-against takes the source's sizes file, not a kit: give -against SOURCE_SIZES}
+    missing_source {sky130 tests/cases/sizes/missing_source.migrated.sizes}
+                   {missing_source.migrated.sizes was migrated from tests/cases/sizes/absent.sizes, which is missing: give the source as -against SOURCE_SIZES}
+    missing_file   {sky130 designs/miller_opamp/sky130.migrated.sizes -against tests/cases/sizes/absent.sizes}
+                   {-against tests/cases/sizes/absent.sizes: no such sizes file}
+} {
+    case region_proof_refuses_$name [list apply {{arguments pattern} {
+        lassign [regions_command {*}$arguments] code output
+        if {!$code} { error "accepted: $output" }
+        if {[string first $pattern $output] < 0} { error "the message lacks '$pattern': $output" }
+        if {[string match "*run folder*" $output]} { error "the op-point was run before the refusal" }
+    }} $arguments $pattern]
+}
+
+# Without -against, a design that is not migrated gets its region report alone, and exit 0
+case regions_report_exit_status {
+    lassign [regions_command sky130] code output
+    if {$code} { error "exit $code: [lindex [split $output \n] end]" }
+    if {![string match "*short of 100 mV: *run folder runs/regions/sky130/tt_27" $output]} { error [lindex [split $output \n] end] }
+    if {[string match "*region proof*" $output]} { error "a proof ran for a design that records no source" }
+}
+
+# The migrated file names its source, as the project's root sees it
+case migrate_records_source {
+    set sizes [::gyre::sizes::read designs/miller_opamp/sky130.migrated.sizes]
+    if {[dict get $sizes source] ne [file normalize designs/miller_opamp/ihp.sizes]} { error "source [dict get $sizes source]" }
+    if {[::gyre::sizes::record /elsewhere/amp.sizes] ne "/elsewhere/amp.sizes"} { error "a path outside the project is not kept whole" }
+    if {[::gyre::sizes::record [file join $::gyre::home tests x.sizes]] ne "tests/x.sizes"} { error "a path inside the project is not made relative" }
+}
+
+# Probe P4: 1 GOhm of res_xhigh_po needs l far past the kit's 100 um, and must be refused, not drawn
+case migrate_passive_out_of_range {
+    set kit [::gyre::kit::load sky130]
+    refused {^1e\+09 Ohm needs l = [0-9.]+ um of sky130_fd_pr__res_xhigh_po, outside the kit's 0.5 to 100 um$} {
+        ::gyre::migrate::passive $kit xhigh 1e9 0.35 runs/tests/migrate/passive
+    }
+    set drawn [::gyre::migrate::passive $kit xhigh 1e5 0.35 runs/tests/migrate/passive]
+    near "100 kOhm drawn" [dict get $drawn value] 1e5 [expr {0.002 * 1e5}]
+}
+
+# Probe P5: a length with no unit table stops the migration before any run, naming the tabulated
+# lengths and the command that adds one
+case migrate_refuses_missing_table {
+    set out runs/tests/migrate/three.sizes
+    file delete -force $out runs/migrate
+    lassign [migrate_command ihp-sg13g2 sky130 tests/cases/sizes/ihp_length_3.sizes -out $out] code output
+    if {!$code} { error "accepted: $output" }
+    set wanted "M6: sg13_hv_nmos of kit 'ihp-sg13g2' has no unit table at L = 3 um (it has L = 0.5, 1, 2, 4, 10 um); add one with bin/gyre characterise ihp-sg13g2 sg13_hv_nmos -l 3"
+    if {[string first $wanted $output] < 0} { error "the message lacks '$wanted': $output" }
+    if {[file exists $out] || [file exists runs/migrate]} { error "something was written or run" }
+}
+
+# The reverse direction carries the SKY130 block to IHP and records its source; its proof and sign-off
+# stay open in signoff/pending
+case migrate_reverse_runs {
+    set out runs/tests/migrate/reverse.sizes
+    lassign [migrate_command sky130 ihp-sg13g2 designs/miller_opamp/sky130.sizes -out $out] code output
+    if {$code} { error $output }
+    set sizes [::gyre::sizes::read $out]
+    if {[dict get $sizes kit] ne "ihp-sg13g2" || [dict get $sizes source] ne [file normalize designs/miller_opamp/sky130.sizes]} {
+        error "wrote kit [dict get $sizes kit], source [dict get $sizes source]"
+    }
 }

@@ -244,10 +244,12 @@ case regions_netlist_against_sizes {
 }
 
 case regions_design_sizes {
-    if {[::gyre::design_sizes sky130] ne [file join $::gyre::home designs miller_opamp sky130.sizes]} { error "sky130: [::gyre::design_sizes sky130]" }
-    if {[::gyre::design_sizes ihp-sg13g2] ne [file join $::gyre::home designs miller_opamp ihp.sizes]} { error "ihp-sg13g2: [::gyre::design_sizes ihp-sg13g2]" }
-    refused {no sizes file for kit 'nokit'} { ::gyre::design_sizes nokit }
-    refused {no netlist runs/tests/regions/none.spice} { ::gyre::regions sky130 tt_27 0.1 {netlist runs/tests/regions/none.spice} }
+    if {[::gyre::design::sizes sky130] ne [file join $::gyre::home designs miller_opamp sky130.sizes]} { error "sky130: [::gyre::design::sizes sky130]" }
+    if {[::gyre::design::sizes ihp-sg13g2] ne [file join $::gyre::home designs miller_opamp ihp.sizes]} { error "ihp-sg13g2: [::gyre::design::sizes ihp-sg13g2]" }
+    refused {no sizes file for kit 'nokit'} { ::gyre::design::sizes nokit }
+    refused {no netlist runs/tests/regions/none.spice: run make design SIZES=designs/miller_opamp/sky130.sizes first} {
+        ::gyre::regions sky130 tt_27 0.1 {netlist runs/tests/regions/none.spice}
+    }
     file mkdir runs/tests/regions
     ::gyre::runner::write runs/tests/regions/empty.spice ""
     refused {is sized for kit 'sky130', not 'ihp-sg13g2'} {
@@ -261,7 +263,7 @@ case regions_missing_table {
     file mkdir $folder
     ::gyre::runner::write $folder/three.sizes "kit sky130\nibias 0.5u\ninstance model w l nf count\nM6 nfet 132 3 12 1\n"
     ::gyre::runner::write $folder/three.spice ".subckt miller_opamp vdd vss inp inn out ibias\nXM6 out n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=3 W=132 nf=12\n.ends\n"
-    refused {^xm6: .*tables/sky130/nfet_3.csv: no such table} {
+    refused {^xm6: nfet of kit 'sky130' has no unit table at L = 3 um \(it has L = 0.5, 1, 2, 4, 10 um\); add one with bin/gyre characterise sky130 nfet -l 3$} {
         ::gyre::regions sky130 tt_27 0.1 [list sizes $folder/three.sizes netlist $folder/three.spice folder $folder/run]
     }
     if {[file exists $folder/run]} { error "the op-point was run" }

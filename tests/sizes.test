@@ -36,11 +36,32 @@ foreach {name pattern} {
     no_header            {:3: the kit line and the header line must come before}
     no_ibias             {no ibias line}
     negative_ibias       {:2: give the reference current}
+    ibias_no_unit        {ibias_no_unit.sizes:2: a reference current of 0.5 A lies outside 10 nA to 100 uA; give it with its unit, as 0.5u}
+    ibias_below_min      {ibias_below_min.sizes:2: a reference current of 9.99e-09 A lies outside 10 nA to 100 uA}
+    ibias_above_max      {ibias_above_max.sizes:2: a reference current of 0.00010001 A lies outside 10 nA to 100 uA}
+    source_twice         {source_twice.sizes:3: give the source sizes file once, as 'source PATH'}
     nokit                {:1: unknown kit 'nokit': the known kits are .*sky130}
     ihp_finger_above_max {ihp_finger_above_max.sizes:5: M6 has fingers of 10.5 um, outside the kit's 0.3 to 10 um}
     ihp_length_below_min {ihp_length_below_min.sizes:5: L of M6 is 0.49 um, under the 0.5 um that every L of the design keeps}
 } {
     case sizes_refuses_$name [list refused $pattern [list ::gyre::sizes::read $cases/$name.sizes]]
+}
+
+# Probe P5: the reference current's range holds at both ends
+case sizes_ibias_at_limits {
+    near "10 nA" [dict get [::gyre::sizes::read $cases/ibias_at_min.sizes] ibias] 10e-9 1e-18
+    near "100 uA" [dict get [::gyre::sizes::read $cases/ibias_at_max.sizes] ibias] 100e-6 1e-15
+}
+
+# Probe P5: gyre sizes names a length that has no unit table, the lengths there are, and the command
+# that adds one; a file whose every L is tabulated passes
+case sizes_command_names_missing_table {
+    set code [catch {exec tclsh bin/gyre sizes $cases/length_3.sizes 2>@1} output]
+    if {!$code} { error "gyre sizes passed an L with no table: $output" }
+    set wanted "M6: nfet of kit 'sky130' has no unit table at L = 3 um (it has L = 0.5, 1, 2, 4, 10 um); add one with bin/gyre characterise sky130 nfet -l 3"
+    if {[string first $wanted $output] < 0} { error "the message lacks '$wanted': $output" }
+    if {[catch {exec tclsh bin/gyre sizes designs/miller_opamp/sky130.migrated.sizes 2>@1} output]} { error $output }
+    if {![string match "*migrated from designs/miller_opamp/ihp.sizes*" $output]} { error "the source is not named: $output" }
 }
 
 case sizes_missing_file {

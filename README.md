@@ -10,7 +10,7 @@ The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followe
 | vss | ground | 0 V |
 | inp, inn | input | common mode 1.65 V in every bench |
 | out | output | drives 5 pF |
-| ibias | input | 0.5 uA reference current, sunk to vss by the bench |
+| ibias | input | reference current, sunk to vss by the bench: the design's own, from its sizes file (0.5 uA for the SKY130 block) |
 
 ## Set-up and use
 
@@ -20,18 +20,21 @@ On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the imag
     make test    # the above, then `signoff run` whole for both kits, the open items, and the project's own tests,
                  # among them fresh sweeps of every unit table and the width proof
 
+Any other sizes file gets the same treatment by name. `make design SIZES=path/amp.sizes` types out its schematic under `build/schematic/amp/`, netlists it into `build/netlist/amp/` and writes the six bench decks into `build/benches/amp/`, each fed the file's own reference current, after which `bin/gyre figures` and `bin/gyre regions` run on it. `make design-layout SIZES=path/amp.sizes` adds a SKY130 layout under `build/layout/amp/`. A file elsewhere may not take the name of a sizes file under `designs/` (a second `sky130.sizes`, say), because its build would land on the block's.
+
 `.ci/run` installs the Debian packages the project uses (tcl8.6, tcllib, make) and runs `make test` with an empty HOME. The last line of `make test` is the test count, `N passed, N failed`.
 
-`signoff` is a tool that the project needs: it is installed on the machine and tested there, and the project only configures it (`signoff/miller_sky130.toml`, `signoff/miller_ihp.toml`). It runs the kit's DRC and LVS, extracts parasitics, runs our benches on the extracted netlist at every corner of the specification and holds each figure against the specification's table. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `make test` prints.
+`signoff` is a tool that the project needs: it is installed on the machine and tested there, and the project only configures it (`signoff/miller_sky130.toml`, `signoff/miller_ihp.toml`). It runs the kit's DRC and LVS, extracts parasitics, runs our benches on the extracted netlist at every corner of the specification and holds each figure against the specification's table. Each configuration names its design in `[vars]`, so `signoff run signoff/miller_sky130.toml -D design=sky130.migrated` runs the same checks on the files built for another SKY130 design. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `make test` prints.
 
 ## Tool
 
 | command | does |
 |---|---|
 | `bin/gyre sizes SIZES` | reads and checks a sizes file against its kit |
-| `bin/gyre schematic KIT SIZES` | writes the kit's xschem schematic of the amplifier |
+| `bin/gyre schematic KIT SIZES [-out PATH]` | writes the kit's xschem schematic of the amplifier: a committed design's beside its sizes, any other under `build/schematic/NAME/` |
+| `bin/gyre deck SIZES BENCH [-out PATH]` | netlists one bench for the design's kit into `build/benches/NAME/`, fed the design's reference current |
 | `bin/gyre figures KIT [SIZES] [-corner C] [-j N]` | runs the six benches on the netlisted amplifier with our own runner |
-| `bin/gyre regions KIT [SIZES] [-corner C] [-margin V] [-against KIT]` | op-point of every transistor, its VGS-VTH by lookup of its current density in the unit table, its region, and every device short of the margin (100 mV); with `-against` the region proof of a migrated design against its source (`make region-proof`) |
+| `bin/gyre regions KIT [SIZES] [-corner C] [-margin V] [-against SOURCE_SIZES]` | op-point of every transistor, its VGS-VTH by lookup of its current density in the unit table, its region, and every device short of the margin (100 mV); for a migrated design, the region proof against the source that its sizes file records, or against `-against SOURCE_SIZES` (`make region-proof`) |
 | `bin/gyre characterise KIT DEVICE -l L` | sweeps a W/L = 1 device and writes its unit table, `tables/KIT/DEVICE_L.csv` |
 | `bin/gyre tables [-check 1]` | writes every unit table (`make tables`), or compares fresh sweeps with the committed tables |
 | `bin/gyre kp SOURCE TARGET` | the Kp ratio, target over source, of each device type and L against VGS-VTH |
@@ -40,7 +43,7 @@ On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the imag
 
 The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`, and the migration of the IHP source with its region proof and the three designs side by side (`tclsh scripts/table-one.tcl`) in `doc/migration.rst`.
 
-A sizes file is the one source of a design's sizes. After the `kit` and `ibias` lines, a header line `instance model w l nf count` is followed by one line a device, where `w` is the width of one instance over its `nf` fingers and `count` the number of instances in parallel. A line that does not parse, or a size outside the kit's range, stops the tool with the file and line number and nothing is written.
+A sizes file is the one source of a design's sizes, and its name without `.sizes` is the design's name. After the `kit` and `ibias` lines (a reference current from 10 nA to 100 uA, with its unit, as `0.5u`), and a `source` line in a file that `gyre migrate` wrote, a header line `instance model w l nf count` is followed by one line a device, where `w` is the width of one instance over its `nf` fingers and `count` the number of instances in parallel. A line that does not parse, or a size outside the kit's range, stops the tool with the file and line number and nothing is written. The `source` line holds the path of the sizes file that the design was migrated from, relative to the project's root when it lies inside it, and the region proof reads its source from there. `bin/gyre sizes` also checks that every transistor's L has a unit table in its kit, because the region report and the migration look devices up in them; a missing one is named with the lengths that have tables and the `bin/gyre characterise` command that adds one.
 
 The runner writes each job into its own folder under `runs/` with the kit's own init file as `.spiceinit`, runs ngspice in batch with one thread, and runs at most as many jobs at once as there are cores. A job fails on a non-zero exit, an error line, a failed measure, or a figure it can't read.
 
