@@ -30,7 +30,11 @@ C {devices/lab_pin.sym} 420 330 0 1 {name=l16 lab=inn}
 C {devices/capa.sym} 540 300 0 0 {name=Cloop value=1 format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 540 270 0 1 {name=l17 lab=inn}
 C {devices/gnd.sym} 540 330 0 0 {name=l18 lab=GND}
-C {devices/code_shown.sym} -400 450 0 0 {name=measures only_toplevel=true value=".control
+C {devices/code_shown.sym} -400 450 0 0 {name=measures only_toplevel=true value="* out is started at its follower level to keep ngspice out of gmin stepping, where the SKY130 xhigh_po body can overflow.
+* reltol is tightened because at the default the solve from the nodeset can stop up to 0.4 % off in the small-signal figures.
+.nodeset v(out)=1.65
+.option reltol=1e-4
+.control
 ac dec 40 10m 1g
 let gain = db(v(out))
 let phase = 180 / pi * cph(v(out))

@@ -24,7 +24,11 @@ C {devices/gnd.sym} -160 330 0 0 {name=l12 lab=GND}
 C {devices/capa.sym} 300 300 0 0 {name=Cload value=5p format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 300 270 0 1 {name=l13 lab=out}
 C {devices/gnd.sym} 300 330 0 0 {name=l14 lab=GND}
-C {devices/code_shown.sym} -400 450 0 0 {name=measures only_toplevel=true value=".control
+C {devices/code_shown.sym} -400 450 0 0 {name=measures only_toplevel=true value="* out is started at its follower level to keep ngspice out of gmin stepping, where the SKY130 xhigh_po body can overflow.
+* reltol is tightened because at the default the solve from the nodeset can stop up to 0.4 % off in the small-signal figures.
+.nodeset v(out)=1.65
+.option reltol=1e-4
+.control
 noise v(out) vin lin 1 1k 1k
 setplot noise1
 let vn_nv = inoise_spectrum * 1e9

@@ -24,7 +24,9 @@ C {devices/gnd.sym} -160 330 0 0 {name=l12 lab=GND}
 C {devices/capa.sym} 300 300 0 0 {name=Cload value=5p format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 300 270 0 1 {name=l13 lab=out}
 C {devices/gnd.sym} 300 330 0 0 {name=l14 lab=GND}
-C {devices/code_shown.sym} -400 450 0 0 {name=measures only_toplevel=true value=".control
+C {devices/code_shown.sym} -400 450 0 0 {name=measures only_toplevel=true value="* out is started where the step begins to keep ngspice out of gmin stepping
+.nodeset v(out)=1.15
+.control
 tran 5n 42u
 meas tran rise_low when v(out)=1.35 rise=1
 meas tran rise_high when v(out)=1.95 rise=1

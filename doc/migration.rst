@@ -142,7 +142,7 @@ Region proof
 
 ``bin/gyre regions sky130 designs/miller_opamp/sky130.migrated.sizes`` (``make region-proof``, and test ``region_proof_migrated`` in ``make test``) simulates the migrated amplifier on SKY130 at tt_27, looks each device's VGS-VTH up in the SKY130 table of its L, and holds its region against its source's by the same lookup. The source is the sizes file that the migrated file names on its ``source`` line, which ``gyre migrate`` writes, or the file given as ``-against SOURCE_SIZES``. A kit name after ``-against`` is refused, and so is a migrated file whose recorded source is missing. A device holds when every copy of it stays in the source's region.
 
-The first version of the proof compared every migrated file with ``designs/miller_opamp/ihp.sizes``, whatever it had been migrated from. Test ``region_proof_source_pair`` keeps the case that showed it: a copy of the IHP source with M6 narrowed to 20/0.5 um sits at +0.1 mV by lookup (strong), its migration puts M6 at -19.6 mV (weak), and the proof must fail and name M6 with both figures. Against the project's own source that pair read as holding. The proof also fails on a planted sizes file in which M6 is cut to 2/0.5 um and lands at +168 mV (test ``region_proof_planted``). On commit 32c28ea every device of the project's migration held:
+The first version of the proof compared every migrated file with ``designs/miller_opamp/ihp.sizes``, whatever it had been migrated from. Test ``region_proof_source_pair`` keeps the case that showed it: a copy of the IHP source with M6 narrowed to 20/0.5 um sits at +0.1 mV by lookup (strong), its migration puts M6 at -19.6 mV (weak), and the proof must fail and name M6 with both figures (``bin/gyre regions sky130 tests/cases/sizes/ihp_m6_boundary.migrated.sizes`` on commit 02ebd16). Against the project's own source that pair read as holding by 20 mV. The proof also fails on a planted sizes file in which M6 is cut to 2/0.5 um and lands at +168 mV (test ``region_proof_planted``). On commit 32c28ea every device of the project's migration held:
 
 .. list-table::
    :header-rows: 1

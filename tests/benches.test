@@ -69,3 +69,22 @@ case bench_slew_limit {
     near sr_rise_v_us [dict get $result figures sr_rise_v_us] 1.0 0.01
     near sr_fall_v_us [dict get $result figures sr_fall_v_us] 1.0 0.01
 }
+
+# Probe P6: mismatch samples of the probe's migrated design that once overflowed in the Rz body source
+# during gmin stepping. With the output started at its follower level they must converge with no ngspice
+# error line.
+case bench_offset_samples_converge {
+    set kit [::gyre::kit::load sky130]
+    set jobs {}
+    foreach {sizes corner seed} {tests/cases/sizes/probe_migrated_0u5.sizes tt_27 19  tests/cases/sizes/probe_migrated.sizes ss_125 141} {
+        if {[catch {exec make -s design SIZES=$sizes 2>@1} output]} { error "make design SIZES=$sizes: $output" }
+        set name [::gyre::design::name $sizes]_$corner
+        lappend jobs [dict create name $name folder runs/tests/benches/converge/$name kit $kit figures vos_mv \
+            deck [::gyre::bench_deck sky130 offset $sizes $corner $seed]]
+    }
+    dict for {name result} [::gyre::runner::run $jobs 2] {
+        if {![dict get $result ok]} { error "$name: [dict get $result reason]" }
+        set log [::gyre::slurp [file join [dict get $result folder] run.log]]
+        if {[regexp -nocase -line {^.*(gmin stepping|out of range).*$} $log line]} { error "$name: $line" }
+    }
+}
