@@ -189,8 +189,9 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
     set topology [source [file join $::gyre::home designs miller_opamp topology.tcl]]
     set fed [dict get $topology fed]
 
-    # Both kits' tables first, so that a missing one stops the migration before any run
-    set tables {}
+    # Each transistor's target model and both kits' tables first, so that a missing table stops the
+    # migration before any run
+    set transistors {}
     foreach name [dict get $sizes order] {
         set entry [dict get $sizes devices $name]
         set device [::gyre::kit::device $source_kit [dict get $entry model]]
@@ -198,12 +199,14 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
             continue
         }
         set model [lindex [::gyre::kit::devices $target_kit mos [dict get $device type]] 0]
-        foreach side {source target} kitname [list $from $to] device_model [list [dict get $entry model] $model] {
+        set tables {}
+        foreach kitname [list $from $to] device_model [list [dict get $entry model] $model] {
             if {[catch {::gyre::table::load $kitname $device_model [dict get $entry l]} table]} {
                 error "$name: $table"
             }
-            dict set tables $name $side $table
+            lappend tables $table
         }
+        dict set transistors $name [list $model {*}$tables]
     }
 
     # Source op-point at tt_27, each device's current averaged over its copies
@@ -215,18 +218,12 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
 
     set rows {}
     set new {}
-    foreach name [dict get $sizes order] {
+    dict for {name tables} $transistors {
         set entry [dict get $sizes devices $name]
-        set device [::gyre::kit::device $source_kit [dict get $entry model]]
-        if {[dict get $device kind] ne "mos"} {
-            continue
-        }
-        set model [lindex [::gyre::kit::devices $target_kit mos [dict get $device type]] 0]
+        lassign $tables model source target
         set l [dict get $entry l]
         set values [dict get $currents $name]
         set id_old [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-        set source [dict get $tables $name source]
-        set target [dict get $tables $name target]
         if {[catch {::gyre::table::overdrive $source [expr {$id_old * $l / [dict get $entry w]}]} v]} {
             error "$name: $v"
         }
