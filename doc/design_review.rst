@@ -176,7 +176,7 @@ The tool as built on commit 5340f1f was tried with a second IHP source amplifier
      - A reference current outside 10 nA to 100 uA is refused with its line number. ``gyre sizes``, ``gyre regions`` and ``gyre migrate`` name the lengths that have tables and the ``bin/gyre characterise`` command that adds one, and the migration loads every table before it runs anything. The pending row now names what is open of the reverse direction.
      - tests ``sizes_refuses_ibias_no_unit``, ``sizes_refuses_ibias_below_min``, ``sizes_refuses_ibias_above_max``, ``sizes_ibias_at_limits``, ``sizes_command_names_missing_table``, ``regions_missing_table``, ``migrate_refuses_missing_table``, ``migrate_reverse_runs``; row ``gyre:next:reverse_migration``
    * - P6
-     - The migrated design at 0.5 uA, offset sample 19 at tt_27: ngspice fell back to dynamic gmin stepping, printed ``Error: 5.73158e+218, 2 out of range for ^`` in the body source of the kit's Rz, then converged by true gmin stepping, and the run counted as no value. At seeds 1 to 40 and seven corners, 660 of 1,120 offset runs of the four designs went through gmin stepping, and a second overflow turned up at seed 141, ss_125, 0.5888 uA.
+     - The migrated design at 0.5 uA, offset sample 19 at tt_27: ngspice fell back to dynamic gmin stepping, printed ``Error: 5.73158e+218, 2 out of range for ^`` in the body source of the kit's Rz, then converged by true gmin stepping, and the run counted as no value. At seeds 1 to 40 and seven corners, 660 of 1,120 offset runs of the four designs (the block, the IHP source, and the migrated design at 0.5 and 0.5888 uA) went through gmin stepping (a sweep of the offset bench by our runner on commit 5340f1f, outside CI, its script not kept), and a second overflow turned up at seed 141, ss_125, 0.5888 uA.
      - medium
-     - Every bench starts ``out`` at its follower level (``.nodeset v(out)=1.65``, 1.15 V in the slew bench), the one node whose level is the same in both kits, and the operating point is solved at ``reltol=1e-4``, because a solve from the nodeset otherwise stopped up to 0.4 % off in phase margin. After the change no run of those 1,120, or of 4,480 more at seeds 41 to 200, printed an error, and 91 of the 1,120 still stepped. Every figure of the SKY130 block and the IHP source moved by under 0.04 % at the seven corners.
+     - Every bench starts ``out`` at its follower level (``.nodeset v(out)=1.65``, 1.15 V in the slew bench), the one node whose level is the same in both kits, and the operating point is solved at ``reltol=1e-4``, because a solve from the nodeset otherwise stopped up to 0.4 % off in phase margin. After the change the same sweep found no run of those 1,120, or of 4,480 more at seeds 41 to 200, that printed an error, and 91 of the 1,120 still stepped. Every figure of the SKY130 block and the IHP source moved by under 0.04 % at the seven corners (``bin/gyre figures`` at each corner, before and after).
      - test ``bench_offset_samples_converge`` (both samples, no error and no gmin stepping; it fails on the benches without the nodeset); ``signoff run signoff/miller_sky130.toml`` before and after, compared in "SKY130 Miller amplifier", section Our own runner

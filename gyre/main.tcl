@@ -70,7 +70,7 @@ proc ::gyre::cmd_sizes {path} {
     set kit [kit::load $kitname]
     puts "$path: kit $kitname, [llength [dict get $sizes order]] devices, ibias [show [expr {[dict get $sizes ibias] * 1e6}]] uA"
     if {[dict get $sizes source] ne {}} {
-        puts "migrated from [sizes::record [dict get $sizes source]]"
+        puts "migrated from [relative [file normalize [dict get $sizes source]]]"
     }
     set missing {}
     foreach instance [dict get $sizes order] {

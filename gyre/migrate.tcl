@@ -278,7 +278,7 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
     }
 
     set width [tcl::mathfunc::max 6 {*}[lmap name [dict keys $new] {string length [dict get $new $name model]}]]
-    set lines [list "# written by bin/gyre migrate $from $to $path" "kit $to" "source [::gyre::sizes::record $path]" \
+    set lines [list "# written by bin/gyre migrate $from $to $path" "kit $to" "source [::gyre::relative [file normalize $path]]" \
         "ibias [format %.4g [expr {$ibias * 1e6}]]u" \
         [format "%-9s %-*s %-9s %-6s %-3s %s" instance $width model w l nf count]]
     foreach name [dict get $sizes order] {

@@ -296,7 +296,7 @@ proc ::gyre::proof_source {sizes_path against} {
     }
     set recorded [dict get [sizes::read $sizes_path] source]
     if {$recorded ne {} && ![file isfile $recorded]} {
-        error "$sizes_path was migrated from [sizes::record $recorded], which is missing: give the source as -against SOURCE_SIZES"
+        error "$sizes_path was migrated from [relative [file normalize $recorded]], which is missing: give the source as -against SOURCE_SIZES"
     }
     return $recorded
 }
@@ -326,7 +326,7 @@ proc ::gyre::cmd_regions {kitname args} {
     set source_kit [dict get [sizes::read $source] kit]
     set before [regions $source_kit tt_27 $margin [dict create sizes $source]]
     lassign [region_proof [dict get $before rows] [dict get $report rows]] rows changed
-    puts "\nregion proof against [sizes::record $source] ($source_kit) at tt_27 (run folder [relative [dict get $before folder]])"
+    puts "\nregion proof against [relative [file normalize $source]] ($source_kit) at tt_27 (run folder [relative [dict get $before folder]])"
     puts [format "%-6s %-8s %12s   %-8s %12s  %s" device source "VGS-VTH (mV)" migrated "VGS-VTH (mV)" verdict]
     set moved {}
     foreach row $rows {

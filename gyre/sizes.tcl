@@ -117,16 +117,7 @@ proc ::gyre::sizes::read {path} {
     return $sizes
 }
 
-# A path as a sizes file records it: relative to the project's root, or absolute outside it
-proc ::gyre::sizes::record {path} {
-    set path [file normalize $path]
-    set root [file normalize $::gyre::home]/
-    if {[string first $root $path] == 0} {
-        return [string range $path [string length $root] end]
-    }
-    return $path
-}
-
+# A recorded path is relative to the project's root, or absolute outside it (as ::gyre::relative writes it)
 proc ::gyre::sizes::resolve {path} {
     return [file normalize [file join $::gyre::home $path]]
 }

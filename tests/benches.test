@@ -77,7 +77,7 @@ case bench_offset_samples_converge {
     set kit [::gyre::kit::load sky130]
     set jobs {}
     foreach {sizes corner seed} {tests/cases/sizes/probe_migrated_0u5.sizes tt_27 19  tests/cases/sizes/probe_migrated.sizes ss_125 141} {
-        if {[catch {exec make -s design SIZES=$sizes 2>@1} output]} { error "make design SIZES=$sizes: $output" }
+        make_design $sizes
         set name [::gyre::design::name $sizes]_$corner
         lappend jobs [dict create name $name folder runs/tests/benches/converge/$name kit $kit figures vos_mv \
             deck [::gyre::bench_deck sky130 offset $sizes $corner $seed]]

@@ -4,12 +4,6 @@
 set cases tests/cases/sizes
 file mkdir runs/tests/designs
 
-proc make_design {sizes} {
-    if {[catch {exec make -s design SIZES=$sizes 2>@1} output]} {
-        error "make design SIZES=$sizes failed: $output"
-    }
-}
-
 # Names and the paths built from them
 case design_names {
     foreach {path name} {designs/miller_opamp/sky130.sizes sky130  designs/miller_opamp/ihp.sizes ihp
@@ -126,21 +120,13 @@ case design_decks_own_ibias {
     }
 
     set ours [::gyre::figures sky130 tt_27 $sizes]
-    set code [catch {exec signoff sim signoff/miller_sky130.toml op ac -D design=ibias_0u6 --corner tt_27 --schematic --samples 0 2>@1} text]
-    set theirs {}
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) tt_27: (.*)$} $line -> bench values]} {
-            foreach pair [split $values ,] {
-                if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} { dict set theirs $bench.$name $value }
-            }
-        }
-    }
+    set theirs [signoff_sim {op ac} tt_27 -D design=ibias_0u6]
     foreach figure {op.iq_ua ac.gain_db ac.ugb_khz ac.pm_deg} {
         lassign [split $figure .] bench name
         if {![dict get $ours $bench ok]} { error "$bench: [dict get $ours $bench reason]" }
-        if {![dict exists $theirs $figure]} { error "signoff sim printed no $figure:\n$text" }
+        if {![dict exists $theirs $bench $name]} { error "signoff sim printed no $figure: $theirs" }
         set mine [dict get $ours $bench figures $name]
-        set other [dict get $theirs $figure]
+        set other [dict get $theirs $bench $name]
         if {abs($mine - $other) > 0.001 * abs($other)} { error "$figure: gyre figures $mine, signoff $other" }
     }
 

@@ -59,13 +59,6 @@ case migrate_device_against_hand {
     near "mim density (fF/um2)" [expr {[dict get $cc value_new] / [dict get $cc w] ** 2 * 1e15}] 2.0 0.05
 }
 
-# Build the schematic, netlist and decks of a sizes file as a user would, by make
-proc make_design {sizes} {
-    if {[catch {exec make -s design SIZES=$sizes 2>@1} output]} {
-        error "make design SIZES=$sizes failed: $output"
-    }
-}
-
 proc regions_command {args} {
     set code [catch {exec tclsh bin/gyre regions {*}$args 2>@1} output]
     return [list $code $output]
@@ -146,8 +139,8 @@ case regions_report_exit_status {
 case migrate_records_source {
     set sizes [::gyre::sizes::read designs/miller_opamp/sky130.migrated.sizes]
     if {[dict get $sizes source] ne [file normalize designs/miller_opamp/ihp.sizes]} { error "source [dict get $sizes source]" }
-    if {[::gyre::sizes::record /elsewhere/amp.sizes] ne "/elsewhere/amp.sizes"} { error "a path outside the project is not kept whole" }
-    if {[::gyre::sizes::record [file join $::gyre::home tests x.sizes]] ne "tests/x.sizes"} { error "a path inside the project is not made relative" }
+    if {[::gyre::sizes::resolve /elsewhere/amp.sizes] ne "/elsewhere/amp.sizes"} { error "an absolute source is not kept whole" }
+    if {[::gyre::sizes::resolve tests/x.sizes] ne [file join $::gyre::home tests x.sizes]} { error "a relative source is not read from the project's root" }
 }
 
 # Probe P4: 1 GOhm of res_xhigh_po needs l far past the kit's 100 um, and must be refused, not drawn

@@ -57,6 +57,33 @@ proc near {name value expected tolerance} {
     }
 }
 
+# The schematic, netlist and decks of a sizes file, built by make as a user would
+proc make_design {sizes} {
+    if {[catch {exec make -s design SIZES=$sizes 2>@1} output]} {
+        error "make design SIZES=$sizes failed: $output"
+    }
+}
+
+# The figures that 'signoff sim' prints on the schematic, as bench -> name -> value; more options
+# (-D design=NAME) may follow the corner
+proc signoff_sim {benches corner args} {
+    set code [catch {exec signoff sim signoff/miller_sky130.toml {*}$benches --corner $corner --schematic --samples 0 {*}$args 2>@1} text]
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp "^(\\w+) $corner: (.*)\$" $line -> bench values]} {
+            foreach pair [split $values ,] {
+                if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
+                    dict set figures $bench $name $value
+                }
+            }
+        }
+    }
+    if {![dict size $figures]} {
+        error "signoff sim printed no figures:\n$text"
+    }
+    return $figures
+}
+
 set only [lindex $argv 0]
 foreach file [lsort [glob -directory [file join $root tests] *.test]] {
     if {$only ne "" && ![string match *$only* [file tail $file]]} {

@@ -2,25 +2,6 @@
 
 set kit [::gyre::kit::load sky130]
 
-# The figures that 'signoff sim' prints, as bench -> name -> value
-proc signoff_sim {benches corner} {
-    set code [catch {exec signoff sim signoff/miller_sky130.toml {*}$benches --corner $corner --schematic --samples 0 2>@1} text]
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp "^(\\w+) $corner: (.*)\$" $line -> bench values]} {
-            foreach pair [split $values ,] {
-                if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
-                    dict set figures $bench $name $value
-                }
-            }
-        }
-    }
-    if {![dict size $figures]} {
-        error "signoff sim printed no figures:\n$text"
-    }
-    return $figures
-}
-
 # tt_27 figures of every bench that signoff runs, ours against signoff's, on the same schematic netlist
 case runner_matches_signoff_tt_27 {
     set signed {op ac offset psrr noise}
