@@ -14,11 +14,16 @@ proc ::gyre::migrate::classify {v} {
     return [list [expr {$v < 0 ? "weak" : "strong"}] [expr {abs($v) < $warning}]]
 }
 
-# Equations (1) to (3) at VGS-VTH = v
+# Equations (1) to (3) at VGS-VTH = v. The branch refuses a device in weak inversion; the equations
+# alone (strong_equations) also serve for the other-branch width printed near the boundary.
 proc ::gyre::migrate::strong {name v id_old l source target} {
     if {$v < 0} {
         error "$name at VGS-VTH = [format %+.4f $v] V is in weak inversion, and the strong-inversion branch refuses it"
     }
+    return [strong_equations $v $id_old $l $source $target]
+}
+
+proc ::gyre::migrate::strong_equations {v id_old l source target} {
     set kp [::gyre::table::kp_ratio $target $source $v]
     set gm_id_old [::gyre::table::gm_id $source $v]
     set gm_id_new [::gyre::table::gm_id $target $v]
@@ -33,6 +38,10 @@ proc ::gyre::migrate::weak {name v id_old l source target} {
     if {$v >= 0} {
         error "$name at VGS-VTH = [format %+.4f $v] V is in strong inversion, and the weak-inversion branch refuses it"
     }
+    return [weak_equations $v $id_old $l $source $target]
+}
+
+proc ::gyre::migrate::weak_equations {v id_old l source target} {
     set vt [::gyre::table::thermal 27]
     set old [::gyre::table::fit $source]
     set new [::gyre::table::fit $target]
@@ -43,6 +52,30 @@ proc ::gyre::migrate::weak {name v id_old l source target} {
     return [dict create branch weak kp [::gyre::table::kp_ratio $target $source $v] \
         gm_id_old [::gyre::table::gm_id $source $v] gm_id_new [::gyre::table::gm_id $target $v] \
         n_old [dict get $old n] n_new [dict get $new n] id_target $id_target unit $unit w [expr {$id_target / $unit * $l}]]
+}
+
+# The width, in um, that the branch a device did not take would give it: printed for a device within
+# 50 mV of the boundary, where the two branches part (doc/migration.rst, "The boundary")
+proc ::gyre::migrate::other_width {v id_old l source target} {
+    set region [lindex [classify $v] 0]
+    set other [expr {$region eq "weak" ? "strong" : "weak"}]
+    return [list $other [dict get [${other}_equations $v $id_old $l $source $target] w]]
+}
+
+# Devices whose region by lookup is not the one the topology aims them at, as one message, or nothing
+proc ::gyre::migrate::off_aim {aims looked} {
+    set wrong {}
+    dict for {name v} $looked {
+        if {![dict exists $aims $name]} {
+            lappend wrong "the topology aims $name at no region"
+            continue
+        }
+        set region [lindex [classify $v] 0]
+        if {$region ne [dict get $aims $name]} {
+            lappend wrong "$name sits at VGS-VTH = [format %+.1f [expr {$v * 1e3}]] mV by lookup, in $region inversion, where the topology aims it at [dict get $aims $name] inversion"
+        }
+    }
+    return [join $wrong "; "]
 }
 
 proc ::gyre::migrate::carry {name v id_old l source target} {
@@ -216,22 +249,43 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
         dict lappend currents [dict get $row base] [dict get $row id]
     }
 
+    # Each device's VGS-VTH by lookup, held against the region that the topology aims it at
+    set looked {}
+    set drawn_currents {}
+    dict for {name tables} $transistors {
+        set entry [dict get $sizes devices $name]
+        set source [lindex $tables 1]
+        set values [dict get $currents $name]
+        set id_old [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        if {[catch {::gyre::table::overdrive $source [expr {$id_old * [dict get $entry l] / [dict get $entry w]}]} v]} {
+            error "$name: $v"
+        }
+        dict set looked $name $v
+        dict set drawn_currents $name $id_old
+    }
+    set wrong [off_aim [dict get $topology regions] $looked]
+    if {$wrong ne {}} {
+        error "$path: $wrong; nothing written"
+    }
+
     set rows {}
     set new {}
     dict for {name tables} $transistors {
         set entry [dict get $sizes devices $name]
         lassign $tables model source target
         set l [dict get $entry l]
-        set values [dict get $currents $name]
-        set id_old [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-        if {[catch {::gyre::table::overdrive $source [expr {$id_old * $l / [dict get $entry w]}]} v]} {
-            error "$name: $v"
-        }
+        set id_old [dict get $drawn_currents $name]
+        set v [dict get $looked $name]
         lassign [classify $v] region warn
         set result [carry $name $v $id_old $l $source $target]
+        if {$warn} {
+            lassign [other_width $v $id_old $l $source $target] other other_w
+            dict set result other_branch $other
+            dict set result other_w $other_w
+        }
         set drawn [::gyre::kit::legalise $target_kit $model [dict get $result w] [dict get $entry nf]]
         dict set new $name [dict create model $model w [dict get $drawn w] l $l nf [dict get $drawn nf] count [dict get $entry count]]
-        lappend rows [dict merge $result [dict create name $name model $model region $region warn $warn v $v \
+        lappend rows [dict merge $result [dict create name $name model $model region $region warn $warn v $v l $l \
             id_old $id_old ratio_old [expr {[dict get $entry w] / $l}] ratio_new [expr {[dict get $drawn w] / $l}] \
             w [dict get $drawn w] nf [dict get $drawn nf] rounding [dict get $drawn rounding] count [dict get $entry count]]]
     }
@@ -296,10 +350,14 @@ proc ::gyre::migrate::report {result} {
     lappend lines [format "%-4s %-6s %8s %7s %7s %7s %9s %10s %8s %8s %7s %8s %8s" "" "" "(mV)" "" "(1/V)" "(1/V)" "(uA)" "(uA)" "" "" "(%)" "(uA)" "(%)"]
     foreach row [dict get $result rows] {
         dict with row {}
-        set flag [expr {$warn ? " (within 50 mV of 0)" : ""}]
-        lappend lines [format "%-4s %-6s %+8.1f %7.3f %7.2f %7.2f %9.4f %10.4f %8.2f %8.2f %+7.2f %8.4f %+8.1f%s" $name $region \
+        lappend lines [format "%-4s %-6s %+8.1f %7.3f %7.2f %7.2f %9.4f %10.4f %8.2f %8.2f %+7.2f %8.4f %+8.1f" $name $region \
             [expr {$v * 1e3}] $kp $gm_id_old $gm_id_new [expr {$id_old * 1e6}] [expr {$id_target * 1e6}] $ratio_old $ratio_new \
-            [expr {$rounding * 100}] [expr {$mirror_current / $count * 1e6}] [expr {$mirror_error * 100}] $flag]
+            [expr {$rounding * 100}] [expr {$mirror_current / $count * 1e6}] [expr {$mirror_error * 100}]]
+        if {$warn} {
+            set chosen [expr {[dict get $row w] / (1 + $rounding)}]
+            lappend lines [format "     within 50 mV of 0: W %.3f um by the %s branch, %.3f um (W/L %.2f, %.2f times) by the %s branch" \
+                $chosen $region $other_w [expr {$other_w / [dict get $row l]}] [expr {$other_w / $chosen}] $other_branch]
+        }
     }
     foreach passive [dict get $result passives] {
         dict with passive {}

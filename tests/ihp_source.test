@@ -101,7 +101,7 @@ case ihp_sizing_hand_against_simulation {
     foreach line [split [::gyre::slurp $netlist] \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -regexp -- [lindex $words 0] {
-            {^X(MB|M6|M7_[0-9]+|Cc)$} { lappend lines [string map {" vss " " 0 "} "$line "] }
+            {^X(MB|M6|M7_[0-9]+|Cc)$} { lappend lines [regsub -all {\mvss\M} $line 0] }
             {^XRz$} { lappend lines "Rz [lindex $words 1] [lindex $words 2] [format %.1f [expr {1e6 / [dict get $results op figures gm6_us]}]]" }
         }
     }
@@ -114,5 +114,7 @@ case ihp_sizing_hand_against_simulation {
         figures p2_khz deck [::gyre::runner::compose $::ihp tt_27 [join $body \n]]]] 1] pole]
     if {![dict get $result ok]} { error "pole: [dict get $result reason]" }
     set p2 [dict get $result figures p2_khz]
+    puts [format "  UGB %.4g kHz hand, %.4g simulated; I6 %.4g uA, %.4g; offset sigma %.3g mV, %.3g (mean %.3g); p2 %.4g kHz, %.4g" \
+        [dict get $hand ugb_khz] $ugb [dict get $hand i6_ua] $i6 [dict get $hand sigma_mv] $sigma $mean [dict get $hand p2_khz] $p2]
     if {abs($p2 / [dict get $hand p2_khz] - 1) > 0.3} { error "second pole $p2 kHz, hand [dict get $hand p2_khz] kHz" }
 }

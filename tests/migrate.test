@@ -56,7 +56,7 @@ case migrate_device_against_hand {
     # Passives keep their values: cap_mim_m3_1 at about 2 fF/um2
     set cc [lindex [lsearch -inline -index 1 [lmap passive [dict get $result passives] {list $passive [dict get $passive name]}] Cc] 0]
     near "Cc kept" [expr {[dict get $cc value_new] / [dict get $cc value_old]}] 1.0 0.005
-    near "mim density (fF/um2)" [expr {[dict get $cc value_new] / [dict get $cc w] ** 2 * 1e15}] 2.0 0.05
+    near "mim density (fF/um2)" [expr {[dict get $cc value_new] / ([dict get $cc count] * [dict get $cc w] ** 2) * 1e15}] 2.0 0.05
 }
 
 proc regions_command {args} {
@@ -175,4 +175,43 @@ case migrate_reverse_runs {
     if {[dict get $sizes kit] ne "ihp-sg13g2" || [dict get $sizes source] ne [file normalize designs/miller_opamp/sky130.sizes]} {
         error "wrote kit [dict get $sizes kit], source [dict get $sizes source]"
     }
+}
+
+# Probe P3: a source M6 at +0.1 mV by lookup sits in strong inversion where the topology aims it at weak,
+# and the migration refuses it by name, with its VGS-VTH and the aimed region, and writes nothing
+case migrate_refuses_off_aim {
+    make_design tests/cases/sizes/ihp_m6_boundary.sizes
+    set out runs/tests/migrate/off_aim.sizes
+    file delete -force $out
+    lassign [migrate_command ihp-sg13g2 sky130 tests/cases/sizes/ihp_m6_boundary.sizes -out $out] code output
+    if {!$code} { error "accepted: $output" }
+    set wanted "M6 sits at VGS-VTH = +0.1 mV by lookup, in strong inversion, where the topology aims it at weak inversion; nothing written"
+    if {[string first $wanted $output] < 0} { error "the message lacks '$wanted': $output" }
+    if {[file exists $out] || [file exists $out.partial]} { error "wrote $out" }
+}
+
+# Within 50 mV of the boundary the report prints the other branch's width under the device: M6 at
+# -49 mV by lookup gets the line, at -51 mV it does not. Each case is held to its VGS-VTH first, so
+# that a drift of the op-point can't make the pair test nothing.
+foreach {name v line} {minus49 -49.0 1 minus51 -51.0 0} {
+    case migrate_boundary_line_$name [list apply {{name v line} {
+        set sizes tests/cases/sizes/ihp_m6_$name.sizes
+        make_design $sizes
+        lassign [migrate_command ihp-sg13g2 sky130 $sizes -out runs/tests/migrate/$name.sizes] code output
+        if {$code} { error $output }
+        set lines [split $output \n]
+        set at [lsearch -regexp $lines {^M6 }]
+        if {$at < 0} { error "no row of M6: $output" }
+        set words [regexp -all -inline {\S+} [lindex $lines $at]]
+        if {[lindex $words 1] ne "weak" || [lindex $words 2] != $v} { error "M6 sits at [lindex $words 2] mV ([lindex $words 1]), not $v" }
+        set next [lindex $lines $at+1]
+        set printed [regexp {^\s+within 50 mV of 0: W ([0-9.]+) um by the weak branch, ([0-9.]+) um \(W/L [0-9.]+, ([0-9.]+) times\) by the strong branch$} \
+            $next -> chosen other times]
+        if {$printed != $line} { error "the other-branch line is [expr {$printed ? "printed" : "missing"}] at $v mV: $next" }
+        set others [llength [lsearch -all -regexp $lines {within 50 mV}]]
+        if {$others != $line} { error "$others other-branch lines, not $line" }
+        if {$printed} {
+            near "times" $times [expr {$other / $chosen}] 0.01
+        }
+    }} $name $v $line]
 }

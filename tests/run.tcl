@@ -5,22 +5,26 @@ lappend auto_path $root
 package require gyre
 cd $root
 
-set passed 0
-set failed 0
-set misses {}
-set listed {}
+# The runner's counts and the listed misses live in their own namespace, because every case runs in
+# the global scope and may set a variable of any name there
+namespace eval ::runner {
+    variable passed 0
+    variable failed 0
+    variable misses {}
+    variable listed {}
+}
 
 # Listed misses
 if {[file isfile signoff/pending]} {
     foreach line [split [::gyre::slurp signoff/pending] \n] {
         if {[regexp {^gyre:miss:(\S+)} $line -> name] && $name ne "*"} {
-            lappend listed $name
+            lappend ::runner::listed $name
         }
     }
 }
 
 proc case {name script} {
-    global passed failed misses listed
+    namespace upvar ::runner passed passed failed failed misses misses listed listed
     set started [clock milliseconds]
     set code [catch {uplevel #0 $script} message]
     set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
@@ -91,13 +95,13 @@ foreach file [lsort [glob -directory [file join $root tests] *.test]] {
     }
     puts "# [file tail $file]"
     if {[catch {source $file} message]} {
-        incr failed
+        incr ::runner::failed
         puts "FAIL [file tail $file]: $message"
     }
 }
 
-if {[llength $misses]} {
-    puts "[llength $misses] listed misses: [join $misses {, }]"
+if {[llength $::runner::misses]} {
+    puts "[llength $::runner::misses] listed misses: [join $::runner::misses {, }]"
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+puts "$::runner::passed passed, $::runner::failed failed"
+exit [expr {$::runner::failed > 0}]

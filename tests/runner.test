@@ -111,3 +111,13 @@ case runner_singular_matrix {
     set result [::gyre::runner::judge $standing vos_mv]
     if {[dict get $result ok]} { error "a singular matrix with failed stepping passed" }
 }
+
+# The test runner keeps its counts and listed misses in its own namespace, away from the global scope
+# where every case runs: proof_judge_listed sets a global 'listed', which once made a listed miss of a
+# later file count as a failure
+case test_runner_state_apart {
+    foreach name {passed failed misses listed} {
+        if {![info exists ::runner::$name]} { error "the runner keeps no ::runner::$name" }
+    }
+    if {"transform_boundary_continuity" ni $::runner::listed} { error "the runner's list of misses lacks a row of signoff/pending" }
+}

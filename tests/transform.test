@@ -63,6 +63,47 @@ case transform_boundary {
     }
 }
 
+# Probe P3: the two branches must meet at the boundary. One IHP nmos at L = 1 um, W/L 40 in the source,
+# is carried to SKY130 at -1 mV by the weak branch and at +1 mV by the strong branch; the two widths
+# must agree within 10 %. They do not on the method as written (W/L 34.0 against 56.4), because the
+# strong branch scales by (gm/ID)old/(gm/ID)new, near n_new/n_old there: a listed miss.
+case transform_boundary_continuity {
+    set source [::gyre::table::read [::gyre::table::path ihp-sg13g2 sg13_hv_nmos 1]]
+    set target [::gyre::table::read [::gyre::table::path sky130 nfet 1]]
+    set below [dict get [::gyre::migrate::weak M -0.001 [expr {40 * [::gyre::table::current $source -0.001]}] 1 $source $target] w]
+    set above [dict get [::gyre::migrate::strong M 0.001 [expr {40 * [::gyre::table::current $source 0.001]}] 1 $source $target] w]
+    set factor [expr {max($below, $above) / min($below, $above)}]
+    if {$factor > 1.1} {
+        error [format "W/L %.1f at -1 mV (weak) against %.1f at +1 mV (strong), a factor of %.2f" $below $above $factor]
+    }
+}
+
+# The other branch's width, which the report prints within 50 mV, is that branch's equations at the
+# same VGS-VTH, on either side
+case transform_other_width {
+    set source [::gyre::table::read [::gyre::table::path ihp-sg13g2 sg13_hv_nmos 1]]
+    set target [::gyre::table::read [::gyre::table::path sky130 nfet 1]]
+    foreach {v branch} {-0.02 strong 0.02 weak} {
+        lassign [::gyre::migrate::other_width $v 1e-6 2 $source $target] other w
+        if {$other ne $branch} { error "at $v V the other branch is $other" }
+        near "W by the $branch branch at $v V" $w [dict get [::gyre::migrate::${branch}_equations $v 1e-6 2 $source $target] w] 1e-12
+    }
+}
+
+# Probe P3: the region by lookup against the topology's aim, just past the boundary on each side, both
+# devices named when both are off; a device that the topology aims nowhere is refused too
+case transform_off_aim {
+    set aims {M1 weak M3 strong}
+    if {[::gyre::migrate::off_aim $aims {M1 -0.0001 M3 0.0}] ne ""} { error "devices on their aim were refused" }
+    set wrong [::gyre::migrate::off_aim $aims {M1 0.0001 M3 0.2}]
+    if {$wrong ne "M1 sits at VGS-VTH = +0.1 mV by lookup, in strong inversion, where the topology aims it at weak inversion"} { error $wrong }
+    set wrong [::gyre::migrate::off_aim $aims {M1 -0.2 M3 -0.0001}]
+    if {![string match "M3 sits at VGS-VTH = -0.1 mV by lookup, in weak inversion, where the topology aims it at strong inversion" $wrong]} { error $wrong }
+    set both [::gyre::migrate::off_aim $aims {M3 -0.05 M1 0.05}]
+    if {![string match "M3 sits*strong inversion; M1 sits*weak inversion" $both]} { error $both }
+    if {[::gyre::migrate::off_aim $aims {M9 -0.2}] ne "the topology aims M9 at no region"} { error "M9 passed" }
+}
+
 # Legal fingers on SKY130: the source's count where legal, fewer where a finger would be too narrow
 case transform_legalise {
     set kit [::gyre::kit::load sky130]

@@ -18,10 +18,10 @@ set choices {
     MT.count 2
     M7.count 8
     M1.l 2     M1.v -0.12
-    M3.l 10    M3.gm_id 9.0
-    M6.l 0.5   M6.v -0.11
+    M3.l 10    M3.gm_id 7.0
+    M6.l 1     M6.v -0.102
     cload      5e-12
-    cc_margin  1.15
+    cc_margin  1.05
     rz_gm6     5.0
     rz_w       0.5
 }

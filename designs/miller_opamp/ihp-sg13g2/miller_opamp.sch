@@ -36,17 +36,17 @@ C {devices/lab_pin.sym} 20 510 0 1 {name=l17 lab=n1}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l18 lab=inp}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=M3 model=sg13_hv_nmos w=3.07u l=10u ng=1 format="@spiceprefix@name @pinlist @model w=@w  l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=M3 model=sg13_hv_nmos w=1.585u l=10u ng=1 format="@spiceprefix@name @pinlist @model w=@w  l=@l ng=@ng"}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l21 lab=nmir}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l22 lab=nmir}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M4 model=sg13_hv_nmos w=3.07u l=10u ng=1 format="@spiceprefix@name @pinlist @model w=@w  l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M4 model=sg13_hv_nmos w=1.585u l=10u ng=1 format="@spiceprefix@name @pinlist @model w=@w  l=@l ng=@ng"}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l25 lab=n1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l26 lab=nmir}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=M6 model=sg13_hv_nmos w=430u l=0.5u ng=43 format="@spiceprefix@name @pinlist @model w=@w  l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=M6 model=sg13_hv_nmos w=682.755u l=1u ng=69 format="@spiceprefix@name @pinlist @model w=@w  l=@l ng=@ng"}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l29 lab=out}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l30 lab=n1}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l31 lab=vss}
@@ -91,9 +91,9 @@ C {devices/lab_pin.sym} 2120 1150 0 1 {name=l61 lab=out}
 C {devices/lab_pin.sym} 2080 1120 0 0 {name=l62 lab=ibias}
 C {devices/lab_pin.sym} 2120 1090 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 2120 1120 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=Cc model=cap_cmim w=33.935u l=33.935u format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=Cc model=cap_cmim w=35.52u l=35.52u format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 0 1250 0 1 {name=l65 lab=nz}
 C {devices/lab_pin.sym} 0 1310 0 1 {name=l66 lab=out}
-C {sg13g2_pr/rhigh.sym} 0 1440 0 0 {name=Rz model=rhigh w=0.5u l=13.37u format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b" body=vss}
+C {sg13g2_pr/rhigh.sym} 0 1440 0 0 {name=Rz model=rhigh w=0.5u l=13.23u format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b" body=vss}
 C {devices/lab_pin.sym} 0 1410 0 1 {name=l67 lab=n1}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l68 lab=nz}
