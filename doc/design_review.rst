@@ -139,7 +139,7 @@ A third reading of the plan ("Design review of the plan", third review) ran unit
 Probes of the built tool, and the fourth review's U5
 ----------------------------------------------------
 
-The tool as built on commit 5340f1f was tried with a second IHP source amplifier, written as a sizes file as a new user would, and its tests were scored by a draw of 40 one-line mutants (the design review of the plan, "Probes of the built tool"). The fourth review added U5, which bears on the same files. Probe P3 belongs to the boundary work that follows and is not answered here. Each test below was run on the repaired tree and, with the new cases copied in, on commit 5340f1f, where every one failed except ``sizes_ibias_at_limits``, which holds the two ends of the range that must still be accepted, and the two cases written to kill a mutant.
+The tool as built on commit 5340f1f was tried with a second IHP source amplifier, written as a sizes file as a new user would, and its tests were scored by a draw of 40 one-line mutants (the design review of the plan, "Probes of the built tool"). The fourth review added U5, which bears on the same files. Probe P3 belongs to the boundary work and is answered in the next section, with the fourth review's U1. Each test below was run on the repaired tree and, with the new cases copied in, on commit 5340f1f, where every one failed except ``sizes_ibias_at_limits``, which holds the two ends of the range that must still be accepted, and the two cases written to kill a mutant.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +180,28 @@ The tool as built on commit 5340f1f was tried with a second IHP source amplifier
      - medium
      - Every bench starts ``out`` at its follower level (``.nodeset v(out)=1.65``, 1.15 V in the slew bench), the one node whose level is the same in both kits, and the operating point is solved at ``reltol=1e-4``, because a solve from the nodeset otherwise stopped up to 0.4 % off in phase margin. After the change the same sweep found no run of those 1,120, or of 4,480 more at seeds 41 to 200, that printed an error, and 91 of the 1,120 still stepped. Every figure of the SKY130 block and the IHP source moved by under 0.04 % at the seven corners (``bin/gyre figures`` at each corner, before and after).
      - test ``bench_offset_samples_converge`` (both samples, no error and no gmin stepping; it fails on the benches without the nodeset); ``signoff run signoff/miller_sky130.toml`` before and after, compared in "SKY130 Miller amplifier", section Our own runner
+
+The fourth review's U1 and probe P3
+-----------------------------------
+
+U1 (the fourth review of the plan) and probe P3 (the design review of the plan, "Probes of the built tool") bear on the IHP source and the boundary between the two branches of the migration. Each test named below ran on commit e87ce75 in ``tclsh tests/run.tcl``. The P3 cases were also copied onto a worktree of commit 27cae3c, where ``migrate_refuses_off_aim`` failed (the migration wrote a file), ``migrate_boundary_line_minus49`` failed (no other-branch line), ``transform_off_aim`` and ``transform_other_width`` failed (no such procedures), ``migrate_boundary_line_minus51`` passed, as it must on a tool that prints no line at all, and ``transform_boundary_continuity`` failed on both trees with the same factor of 1.66.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - U1
+     - The IHP source had M6 at L = 0.5 um, and L is kept across kits. Fourteen width-and-current variants of the migrated design stayed at or below 69 dB at the worst corner, so a search that keeps L could not reach the 80 dB target.
+     - high
+     - ``designs/miller_opamp/size_ihp.tcl`` sizes M6 at L = 1 um and -102 mV by lookup, the mirror at gm/ID 7, Cc at 1.05 times the UGB target and Rz at 5/gm6. The source meets every row and every design target on its schematic at all seven corners, with PM 60.3 degrees at ff_125 and UGB 656 kHz at ss_125 the closest. The migrated design's gain at ff_125 rose from 60.6 to 81.0 dB; its phase margin there fell to 52.8 degrees, under the 55 degree limit, which ``doc/migration.rst`` (section Table I) explains and the search of release 3 is to recover.
+     - ``signoff run signoff/miller_ihp.toml`` on commit e87ce75 (every row "met on the schematic"); ``tclsh scripts/table-one.tcl`` on the same commit; tests ``ihp_sizes_from_script``, ``ihp_sizing_hand_against_simulation``, ``migrated_sizes_from_tool``, ``region_proof_migrated``
+   * - P3
+     - The branches jump at the boundary: an IHP nmos at L = 1 um of W/L 40 comes out at 34.0 at -1 mV and 56.4 at +1 mV. A source M6 at +0.1 mV went through the strong branch with a warning only, because the region by lookup was never held against the region that the topology aims the device at.
+     - medium
+     - ``gyre migrate`` refuses a device whose region by lookup is not its aimed region, naming it with its VGS-VTH and the aimed region, and writes nothing. Within 50 mV of 0 the report prints the other branch's width under the device's row. The jump itself is the method as written and stays: the continuity case is kept and listed as ``gyre:miss:transform_boundary_continuity`` (a factor of 1.66), and ``doc/migration.rst`` (section The boundary) says what it means for a device in moderate inversion.
+     - tests ``migrate_refuses_off_aim`` (M6 at +0.1 mV, aimed weak, refused), ``migrate_boundary_line_minus49`` (the line at -49.0 mV), ``migrate_boundary_line_minus51`` (none at -51.0 mV), ``transform_off_aim``, ``transform_other_width``, ``transform_boundary_continuity`` (listed miss)

@@ -1,7 +1,7 @@
 IHP source amplifier
 ====================
 
-The IHP amplifier is the client's design as the migration starts from it: the two-stage Miller amplifier of the SKY130 block, with the same topology and instance names (``designs/miller_opamp/topology.tcl``), on sg13_hv_nmos and sg13_hv_pmos at a 3.3 V supply. We size it ourselves by gm/ID on the IHP unit-transistor tables, in ``designs/miller_opamp/size_ihp.tcl``, which writes ``designs/miller_opamp/ihp.sizes`` (``make sizing``). The schematic is typed out from the sizes by ``bin/gyre schematic ihp-sg13g2 designs/miller_opamp/ihp.sizes`` with the kit's own symbols, and the benches are netlisted for the kit into ``build/benches/ihp/``, each fed the 0.5 uA reference current of ``ihp.sizes``. Every L is 0.5 um or more, because L carries over to SKY130 unchanged.
+The IHP amplifier is the client's design as the migration starts from it: the two-stage Miller amplifier of the SKY130 block, with the same topology and instance names (``designs/miller_opamp/topology.tcl``), on sg13_hv_nmos and sg13_hv_pmos at a 3.3 V supply. We size it ourselves by gm/ID on the IHP unit-transistor tables, in ``designs/miller_opamp/size_ihp.tcl``, which writes ``designs/miller_opamp/ihp.sizes`` (``make sizing``). The schematic is typed out from the sizes by ``bin/gyre schematic ihp-sg13g2 designs/miller_opamp/ihp.sizes`` with the kit's own symbols, and the benches are netlisted for the kit into ``build/benches/ihp/``, each fed the 0.5 uA reference current of ``ihp.sizes``. Every L is 1 um or more, because L carries over to SKY130 unchanged: MB, MT and M7 at 4 um, the pair at 2 um, the mirror at 10 um and M6 at 1 um, the L set of the signed-off SKY130 block. M6 was at 0.5 um until the fourth review (U1) found that the SKY130 nfet's output resistance there held the migrated design's gain at or below 69 dB at the worst corner in fourteen width-and-current variants, so a search that keeps L could not be expected to reach the 80 dB target.
 
 .. list-table::
    :header-rows: 1
@@ -36,16 +36,16 @@ The IHP amplifier is the client's design as the migration starts from it: the tw
      - weak
    * - M3, M4
      - sg13_hv_nmos
-     - 3.07
+     - 1.585
      - 10
      - 1
      - 1
      - strong
    * - M6
      - sg13_hv_nmos
-     - 430
-     - 0.5
-     - 43
+     - 682.755
+     - 1
+     - 69
      - 1
      - weak
    * - M7
@@ -57,15 +57,15 @@ The IHP amplifier is the client's design as the migration starts from it: the tw
      - strong
    * - Cc
      - cap_cmim
-     - 33.935
-     - 33.935
+     - 35.52
+     - 35.52
      - 
      - 1
      - 
    * - Rz
      - rhigh
      - 0.5
-     - 13.37
+     - 13.23
      - 
      - 1
      - 
@@ -75,7 +75,7 @@ As on SKY130, every PMOS current source is a copy of one unit (MB), so the tail 
 Sizing
 ------
 
-The script starts from the design targets of the plan's budget table (80 dB, 60 degrees at ff_125 with low C, 650 kHz at ss_125 with high C, 6 uA, and 8 mV of abs(mean) plus 3 sigma of offset). Each transistor is set by its VGS-VTH or its gm/ID, read on the unit table of its own L, and its width follows as W = ID L / ID_unit(VGS-VTH). The weak-inversion devices are set by VGS-VTH, because their gm/ID is nearly flat there and says little about the bias. The script refuses a choice that leaves a device within 100 mV of VGS-VTH = 0 or on the wrong side, a gm/ID above a table's largest, and a width that needs a finger under the kit's 0.3 um, and it writes nothing then. The steps below are its output on commit 5444123 (``tclsh designs/miller_opamp/size_ihp.tcl``).
+The script starts from the design targets of the plan's budget table (80 dB, 60 degrees at ff_125 with low C, 650 kHz at ss_125 with high C, 6 uA, and 8 mV of abs(mean) plus 3 sigma of offset). Each transistor is set by its VGS-VTH or its gm/ID, read on the unit table of its own L, and its width follows as W = ID L / ID_unit(VGS-VTH). The weak-inversion devices are set by VGS-VTH, because their gm/ID is nearly flat there and says little about the bias. The script refuses a choice that leaves a device within 100 mV of VGS-VTH = 0 or on the wrong side, a gm/ID above a table's largest, and a width that needs a finger under the kit's 0.3 um, and it writes nothing then. The steps below are its output on commit e87ce75 (``make sizing``).
 
 .. list-table::
    :header-rows: 1
@@ -102,34 +102,78 @@ The script starts from the design targets of the plan's budget table (80 dB, 60 
      - 8.66e-9
      - 57.7
    * - M3, M4
-     - gm/ID 9.0
-     - +201
-     - 9.00
+     - gm/ID 7.0
+     - +285
+     - 7.00
      - 0.5
-     - 1.63e-6
-     - 0.31
+     - 3.16e-6
+     - 0.16
    * - M6
      - VGS-VTH
-     - -110
-     - 28.67
+     - -102
+     - 28.97
      - 4.0
-     - 4.65e-9
-     - 860
+     - 5.86e-9
+     - 683
 
-The widths are put on fingers of at most 10 um on the 5 nm grid, which moves each by under 0.1 %. M6 is the large one: at 110 mV below threshold the IHP nmos carries only 4.65 nA a square at L = 0.5 um, so 4 uA takes 430 um in 43 fingers.
+The widths are put on fingers of at most 10 um on the 5 nm grid, which moves each by under 0.1 %. M6 is the large one: at 102 mV below threshold the IHP nmos carries only 5.86 nA a square at L = 1 um, so 4 uA takes 683 um in 69 fingers. M6 is set 2 mV past the 100 mV margin, the least that the script allows with room for the lookup, because its gate loads n1 and every millivolt further into weak inversion widens it by about 3 % (1/(n VT) at n = 1.34) for under 1 % more gm. The mirror M3/M4 is set at gm/ID 7 (+285 mV) rather than the 9 of the first sizing: its gate area halves (15.8 um2 a device), which moves the mirror's pole-zero pair up and buys the phase margin at ff_125 that the wider M6 took away.
 
-Cc comes from the UGB target at ss_125 with high C. In weak inversion gm/ID scales as 1/T, so gm1 falls from 11.9 uS at 27 C to 9.0 uS at 125 C, and Cc = gm1/(2 pi 650 kHz 1.1 1.15) is 1.73 pF, drawn as a 33.935 um square of cap_cmim (1.5 fF/um2 over the area and 0.04 fF/um of edge). That gives a hand UGB of 1091 kHz at tt_27 and 748 kHz at ss_125.
+Cc comes from the UGB target at ss_125 with high C. In weak inversion gm/ID scales as 1/T, so gm1 falls from 11.9 uS at 27 C to 9.0 uS at 125 C, and Cc = gm1/(2 pi 650 kHz 1.1 1.05) is 1.90 pF, drawn as a 35.52 um square of cap_cmim (1.5 fF/um2 over the area and 0.04 fF/um of edge). That gives a hand UGB of 996 kHz at tt_27 and 683 kHz at ss_125. The 5 % over the target (15 % in the first sizing) is what is left once phase margin at ff_125 is held at 60 degrees: each step of Cc trades UGB at ss_125 against phase margin at ff_125 (table below).
 
-The second pole is gm6 Cc/(2 pi (C1 CL + Cc (C1 + CL))), with C1 the gate of M6 taken as Cox W L (1 - 1/n). The model card's 7.43 nm oxide gives Cox = 4.65 fF/um2, so C1 is 262 fF and the hand p2 is 3.03 MHz, 2.8 times the hand UGB. Rz is 5/gm6 = 43.6 kOhm at tt_27 (rhigh, 0.5 x 13.37 um). We took 5/gm6, the top of the plan's range, because the mirror M3/M4 at L = 10 um puts a pole-zero pair near 4 MHz that costs a few degrees at ff_125 (4.5/gm6 gave 61.7 degrees there, 5/gm6 gives 62.8). A mirror at L = 4 um moves that pair up and gave 67 degrees, but its lower output resistance took the gain at ff_125 to 76.9 dB, under the 80 dB target, and its smaller gate area nearly doubled the noise. Both were runs of our runner on the schematic at all seven corners while iterating the script on the tree of commit 5823382 (``size_ihp.tcl rz_gm6=4.5``, and ``size_ihp.tcl M3.l=4 rz_gm6=4.5``, each netlisted and run by ``bin/gyre figures ihp-sg13g2 -corner C``). Their sizes are not kept.
+The second pole is gm6 Cc/(2 pi (C1 CL + Cc (C1 + CL))), with C1 the gate of M6 taken as Cox W L (1 - 1/n). The model card's 7.43 nm oxide gives Cox = 4.65 fF/um2, and with n = 1.34 of the L = 1 um table C1 is 802 fF, three times the 262 fF of M6 at L = 0.5 um. The hand p2 is 2.33 MHz, 2.3 times the hand UGB. Rz is 5/gm6 = 43.2 kOhm at tt_27 (rhigh, 0.5 x 13.23 um), the top of the plan's range of 4 to 5/gm6, because every step down in Rz cost phase margin at ff_125.
 
-The hand gain from the tables' gds is 65.4 dB for the first stage and 34.6 dB for the second, 99.9 dB in all. The tables are swept at \|VDS\| = 1.65 V, while M4 sits at about 0.49 V, so this reads about 6 dB high against the 94.3 dB simulated at tt_27.
+The choices were found by runs of our runner on the schematic at all seven corners on commit 27cae3c: each sizes file was written by ``tclsh designs/miller_opamp/size_ihp.tcl -out=PATH`` with the choices named (``M6.l=1 M6.v=-0.10 cc_margin=1.05 M3.gm_id=7``, say), built by ``make design SIZES=PATH`` and run by ``bin/gyre figures ihp-sg13g2 PATH -corner C``. Their sizes are not kept. The worst corner of each figure is ss_125 for UGB and ff_125 for phase margin and gain.
 
-The offset is budgeted from the kit's matching coefficients, read by the script from the kit's mismatch file: 4.5 mV um of threshold and 0.4 % um of mobility for sg13_hv_pmos, 7 mV um and 0.5 % um for sg13_hv_nmos. The pair (231 um2 a device) gives 0.30 mV of threshold sigma, and the mirror (30.7 um2) 0.48 mV referred to the input through gm3/gm1. Over both sides that is a sigma of 0.80 mV, and with the systematic term (VGS3 - VGS6) gds4/gm1 of 0.08 mV the budget is 2.5 mV.
+.. list-table::
+   :header-rows: 1
+
+   * - choices (others as committed)
+     - UGB at ss_125 (kHz)
+     - PM at ff_125 (deg)
+     - gain at ff_125 (dB)
+   * - M6 at L = 1 um and -110 mV, first sizing's Cc and mirror
+     - 683
+     - 53.9
+     - 91.3
+   * - M6 at -100 mV, first sizing's Cc and mirror
+     - 706
+     - 56.2
+     - 93.2
+   * - M6 at -100 mV, Cc at 1.05, mirror at gm/ID 9
+     - 659
+     - 59.2
+     - 93.2
+   * - the same with Rz = 4.5/gm6
+     - 652
+     - 58.3
+     - 93.2
+   * - M6 at -100 mV, Cc at 1.05, mirror at gm/ID 8
+     - 660
+     - 60.0
+     - 89.6
+   * - M6 at -100 mV, Cc at 1.05, mirror at gm/ID 7
+     - 660
+     - 60.8
+     - 84.3
+   * - M6 at -100 mV, Cc at 1.05, mirror at gm/ID 6.5
+     - 658
+     - 61.2
+     - 80.9
+   * - as committed: M6 at -102 mV, Cc at 1.05, mirror at gm/ID 7
+     - 656
+     - 60.3
+     - 83.8
+
+M6 at -100 mV by the script read -99.99 mV by the region report's lookup, short of the margin by a rounding, so the committed choice is -102 mV. A mirror at higher overdrive buys phase margin and costs gain: M4's drain sits at M6's gate, about 0.49 V, which comes ever closer to M4's saturation voltage as its overdrive grows, so its output resistance falls. gm/ID 7 keeps 3.8 dB over the 80 dB target at ff_125.
+
+The hand gain from the tables' gds is 66.2 dB for the first stage and 44.3 dB for the second, 110.5 dB in all. The tables are swept at \|VDS\| = 1.65 V, while M4 sits at about 0.49 V, so this reads about 7 dB high against the 103.2 dB simulated at tt_27. The second stage gains 10 dB on the first sizing with M6 at L = 1 um.
+
+The offset is budgeted from the kit's matching coefficients, read by the script from the kit's mismatch file: 4.5 mV um of threshold and 0.4 % um of mobility for sg13_hv_pmos, 7 mV um and 0.5 % um for sg13_hv_nmos. The pair (231 um2 a device) gives 0.30 mV of threshold sigma, and the mirror (15.8 um2) 0.52 mV referred to the input through gm3/gm1. Over both sides that is a sigma of 0.85 mV, and with the systematic term (VGS3 - VGS6) gds4/gm1 of 0.09 mV the budget is 2.6 mV.
 
 Hand figures against simulation
 -------------------------------
 
-Test ``ihp_sizing_hand_against_simulation`` holds four of the script's hand figures to simulation at tt_27, each close enough to catch a factor of 2. The figures below are from its run on commit 5444123.
+Test ``ihp_sizing_hand_against_simulation`` holds four of the script's hand figures to simulation at tt_27, each close enough to catch a factor of 2, and prints both. The figures below are from its run on commit e87ce75 (``tclsh tests/run.tcl ihp_source``).
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +184,8 @@ Test ``ihp_sizing_hand_against_simulation`` holds four of the script's hand figu
      - how
      - bar
    * - UGB
-     - 1091 kHz
-     - 1091 kHz
+     - 996 kHz
+     - 991 kHz
      - the ac bench
      - 15 %
    * - I6
@@ -150,22 +194,22 @@ Test ``ihp_sizing_hand_against_simulation`` holds four of the script's hand figu
      - op-point of M6
      - 5 %
    * - offset sigma
-     - 0.80 mV
-     - 0.79 mV
-     - 40 mismatch samples of the offset bench (mean -0.43 mV)
+     - 0.85 mV
+     - 0.82 mV
+     - 40 mismatch samples of the offset bench (mean -0.52 mV)
      - 40 %
    * - second pole
-     - 3.03 MHz
-     - 3.73 MHz
+     - 2.33 MHz
+     - 1.97 MHz
      - the second stage alone, Rz = 1/gm6, driven at n1
      - 30 %
 
-The second pole is read from the second stage on its own (M6, the M7 units with their bias diode, Cc, and Rz set to 1/gm6 so that no zero is left), driven by a current into n1 with n1 held at its op-point through 10 MOhm. The open-loop phase of the whole amplifier can't give p2: with Rz = 1/gm6 it passed -135 degrees at 1.6 MHz in a scratch run, because the mirror's pole-zero pair adds its own lag there (by hand about 11 degrees, with the pole near 4 MHz and the zero at twice that). The real pole lies 23 % above the hand figure, so the gate capacitance of M6 is a little under Cox W L (1 - 1/n). The test also checks that the committed sizes file is exactly what the script writes (``ihp_sizes_from_script``).
+The second pole is read from the second stage on its own (M6, the M7 units with their bias diode, Cc, and Rz set to 1/gm6 so that no zero is left), driven by a current into n1 with n1 held at its op-point through 10 MOhm. The open-loop phase of the whole amplifier can't give p2: with Rz = 1/gm6 it passed -135 degrees at 1.6 MHz in a scratch run, because the mirror's pole-zero pair adds its own lag there (by hand about 11 degrees, with the pole near 4 MHz and the zero at twice that). The real pole lies 15 % under the hand figure, so the load at n1 is a little over Cox W L (1 - 1/n); the overlap of M6's 69 fingers adds to it. Until commit e87ce75 the test copied M6 into this bench with its body on a node of its own (one " vss " of two was replaced by ground), so the gate saw the bulk through the junctions only and the pole read high: 3.73 MHz against a hand 3.03 MHz on the first sizing, and 3.48 against 2.33 MHz on this one. With the body grounded the pole is 1.97 MHz. The test also checks that the committed sizes file is exactly what the script writes (``ihp_sizes_from_script``).
 
 Results on the schematic
 ------------------------
 
-The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` holds its schematic to the locked IHP table and fails each binding row only for the missing layout. Every row reads "met on the schematic" at all seven corners. The figures are from that run on commit 5444123 (``build/signoff/miller_ihp/spec/values.csv``), and our own runner (``bin/gyre figures ihp-sg13g2 -corner C``) gives the same values.
+The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` holds its schematic to the locked IHP table and fails each binding row only for the missing layout. Every row reads "met on the schematic" at all seven corners, with 40 offset samples at each. The figures are from that run on commit e87ce75 (``build/signoff/miller_ihp/spec/values.csv``), and our own runner (``tclsh scripts/table-one.tcl`` on the same commit) gives the same values for every figure it shares.
 
 .. list-table::
    :header-rows: 1
@@ -178,17 +222,17 @@ The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` hol
    * - DC gain
      - at least 60 dB
      - 80 dB
-     - 82.0 dB
+     - 83.8 dB
      - ff_125
    * - phase margin
      - at least 55 deg
      - 60 deg
-     - 62.8 deg
+     - 60.3 deg
      - ff_125
    * - UGB
      - at least 500 kHz
      - 650 kHz
-     - 728 kHz
+     - 656 kHz
      - ss_125
    * - total quiescent current
      - at most 8 uA
@@ -198,17 +242,17 @@ The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` hol
    * - offset, mean minus 3 sigma of 40 samples
      - within 12 mV
      - 8 mV
-     - -3.26 mV
+     - -3.80 mV
      - ff_125
    * - PSRR at 1 kHz (stretch)
      - at least 50 dB
      - 
-     - 97.1 dB
-     - ff_m40
+     - 95.3 dB
+     - tt_m40
    * - noise at 1 kHz (stretch)
      - 
      - 
-     - 67 to 117 nV/rtHz
+     - 69 to 121 nV/rtHz
      - ff_m40 to ss_125
 
 .. list-table:: Per corner, same run
@@ -223,68 +267,68 @@ The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` hol
      - PSRR (dB)
      - noise (nV/rtHz)
    * - tt_27
-     - 94.3
-     - 78.7
-     - 1091
+     - 103.2
+     - 75.2
+     - 991
      - 5.508
-     - -2.80 / +1.95
-     - 99.2
-     - 88.2
-   * - tt_m40
-     - 96.1
-     - 86.2
-     - 1561
-     - 5.507
-     - -2.58 / +1.88
-     - 97.7
-     - 69.2
-   * - tt_125
-     - 88.3
-     - 69.7
-     - 781
-     - 5.512
-     - -3.11 / +1.88
-     - 107.9
-     - 114.0
-   * - ss_m40
-     - 96.8
-     - 94.0
-     - 1722
-     - 5.506
-     - -2.55 / +1.89
-     - 98.3
-     - 71.1
-   * - ss_125
+     - -2.98 / +1.95
+     - 96.7
      - 91.3
-     - 76.2
-     - 728
-     - 5.511
-     - -3.03 / +1.94
-     - 106.4
-     - 116.9
-   * - ff_m40
+   * - tt_m40
+     - 105.6
+     - 81.3
+     - 1458
+     - 5.507
+     - -2.72 / +1.90
      - 95.3
-     - 76.0
-     - 1532
+     - 71.3
+   * - tt_125
+     - 90.3
+     - 66.8
+     - 697
+     - 5.512
+     - -3.52 / +1.69
+     - 123.0
+     - 117.9
+   * - ss_m40
+     - 106.2
+     - 85.8
+     - 1687
+     - 5.506
+     - -2.70 / +1.89
+     - 95.3
+     - 73.2
+   * - ss_125
+     - 94.7
+     - 73.1
+     - 656
+     - 5.511
+     - -3.39 / +1.79
+     - 110.4
+     - 121.1
+   * - ff_m40
+     - 104.9
+     - 72.3
+     - 1400
      - 5.508
-     - -2.62 / +1.86
-     - 97.1
-     - 67.4
+     - -2.74 / +1.90
+     - 95.3
+     - 69.4
    * - ff_125
-     - 82.0
-     - 62.8
-     - 843
+     - 83.8
+     - 60.3
+     - 742
      - 5.514
-     - -3.26 / +1.74
-     - 115.3
-     - 111.0
+     - -3.80 / +1.42
+     - 101.5
+     - 114.4
 
-Phase margin at ff_125 is again the binding figure, with 2.8 degrees over the target before any parasitic. The layout (release 8 of the plan) must keep the wiring at n1 and out small to hold it.
+Phase margin at ff_125 and UGB at ss_125 are the binding figures, 0.3 degrees and 6 kHz over their targets before any parasitic. The two trade against each other through Cc, so the layout (release 8 of the plan) must keep the wiring at n1 and out small to hold both. Against the first sizing (M6 at L = 0.5 um, on commit 5444123) the gain at ff_125 rose from 82.0 to 83.8 dB and at tt_27 from 94.3 to 103.2 dB, and the phase margin at ff_125 fell from 62.8 to 60.3 degrees.
 
 Regions
 -------
 
-``bin/gyre regions ihp-sg13g2`` reads each device's VGS-VTH by looking its ID L/W up in the IHP table of its L, as on SKY130. At tt_27 on commit 5444123 every device is on its planned side by at least 110 mV, and the report ends ``short of 100 mV: none``.
+``bin/gyre regions ihp-sg13g2`` reads each device's VGS-VTH by looking its ID L/W up in the IHP table of its L, as on SKY130. At tt_27 on commit e87ce75 every device is on its planned side by at least 102 mV, and the report ends ``short of 100 mV: none``.
 
 .. list-table::
    :header-rows: 1
@@ -304,25 +348,25 @@ Regions
      - strong
      - 101 mV
    * - M1, M2
-     - 0.499 to 0.501
+     - 0.498 to 0.501
      - -84
      - -120
      - 25.6
      - weak
      - 20 mV
    * - M3, M4
-     - 0.499 to 0.501
-     - +198
-     - +201 to +202
-     - 8.84
+     - 0.498 to 0.501
+     - +288
+     - +284 to +285
+     - 6.77
      - strong
-     - 101 mV
+     - 184 mV
    * - M6
      - 4.009
-     - -134
-     - -110
-     - 28.5
+     - -119
+     - -102
+     - 28.7
      - weak
-     - 10 mV
+     - 2 mV
 
-The lookups land on the script's choices within 2 mV, which also checks the unit-transistor method on this circuit. The pair shows the body effect of its well at vdd: the model's vth puts it only 84 mV below threshold, while its current density puts it 120 mV below. M6 has the least room, 10 mV over the margin. Its fingers of 10 um at L = 0.5 um lie where the width proof finds the IHP nmos 11 % above the unit table at -100 mV, which moves the lookup by about 4 mV (n VT ln 1.11), still inside the margin.
+The lookups land on the script's choices within 1 mV, which also checks the unit-transistor method on this circuit. The pair shows the body effect of its well at vdd: the model's vth puts it only 84 mV below threshold, while its current density puts it 120 mV below. M6 has the least room, 2 mV over the margin, by the choice explained under Sizing. Its fingers of 9.9 um at L = 1 um lie where the width proof finds a 20 um IHP nmos on two fingers 13.5 % above the unit table at -100 mV. A device that draws more than the unit table says reads closer to the boundary by lookup, here by about 4 mV (n VT ln 1.135), so against a table of its own finger width M6 would sit about 4 mV further from it. The boundary is 102 mV away either way, and the migration's refusal of a device off its aimed region (``doc/migration.rst``, section The boundary) would stop a source whose M6 had crossed it.

@@ -39,7 +39,7 @@ Any other sizes file gets the same treatment by name. `make design SIZES=path/am
 | `bin/gyre tables [-check 1]` | writes every unit table (`make tables`), or compares fresh sweeps with the committed tables |
 | `bin/gyre kp SOURCE TARGET` | the Kp ratio, target over source, of each device type and L against VGS-VTH |
 | `bin/gyre proof` | the width proof: devices of other widths against the unit tables, in their own kit and across kits |
-| `bin/gyre migrate FROM TO SIZES [-out PATH]` | carries a sizes file to another kit by the unit-transistor method and prints the per-device report (`make migrate`) |
+| `bin/gyre migrate FROM TO SIZES [-out PATH]` | carries a sizes file to another kit by the unit-transistor method and prints the per-device report (`make migrate`), with the other branch's width for a device within 50 mV of threshold; a device whose region by lookup is not the one the topology aims it at stops it, and nothing is written |
 
 The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`, and the migration of the IHP source with its region proof and the three designs side by side (`tclsh scripts/table-one.tcl`) in `doc/migration.rst`.
 
