@@ -1,7 +1,7 @@
 # gyre-shift: the Miller amplifier in both kits, from its sizes files to sign-off
 
 DESIGN := designs/miller_opamp
-BENCHES := op ac offset psrr noise slew
+BENCHES := op ac offset psrr noise slew cmrr swing
 MIGRATED := $(DESIGN)/sky130.migrated.sizes
 CONFIGS := signoff/miller_sky130.toml signoff/miller_ihp.toml
 GYRE := tclsh bin/gyre

@@ -159,7 +159,7 @@ The tool as built on commit 5340f1f was tried with a second IHP source amplifier
      - Every bench fed a literal 0.5 uA. A signoff configuration pointed at the migrated design (0.5888 uA) ran it at 0.5 uA, giving Iq 5.57 instead of 6.56 uA and UGB 612 instead of 725 kHz at ss_125, and every row still read as met.
      - high
      - The benches feed ``{ibias}``, and ``bin/gyre deck`` writes each design's decks into ``build/benches/NAME/`` with the reference current of its sizes file. ``make design SIZES=path`` builds the schematic, netlist and decks of any sizes file. ``bin/gyre figures`` refuses a deck whose Ibias is not the sizes file's.
-     - tests ``benches_ibias_from_design``, ``design_decks_own_ibias`` (a 0.6 uA design gets six decks at 0.6 uA, ``bin/gyre figures`` agrees with ``signoff sim`` on those decks within 0.1 %, and Iq is 1.2 times the block's), ``signoff_decks_feed_their_design``, ``figures_refuse_stale_deck``, ``deck_refusals``
+     - tests ``benches_ibias_from_design``, ``design_decks_own_ibias`` (a 0.6 uA design gets a deck of every bench at 0.6 uA, ``bin/gyre figures`` agrees with ``signoff sim`` on those decks within 0.1 %, and Iq is 1.2 times the block's), ``signoff_decks_feed_their_design``, ``figures_refuse_stale_deck``, ``deck_refusals``
    * - U5
      - A trial sign-off of another SKY130 design would have read ``build/benches/sky130/`` at the block's 0.5 uA, and ``bin/gyre schematic`` would have written its schematic over ``designs/miller_opamp/sky130/``.
      - medium

@@ -165,4 +165,4 @@ Our own runner
 
 Every design gets its own bench decks, ``build/benches/NAME/``, netlisted by ``bin/gyre deck`` from the xschem benches with the reference current of its sizes file in place of the benches' ``{ibias}``, so the block runs at 0.5 uA and the migrated design at 0.5888 uA in our runner and in ``signoff`` alike. Each bench starts the output at the level the follower must reach (``.nodeset v(out)=1.65``, 1.15 V in the slew bench) and solves its operating point at ``reltol=1e-4``. Without the nodeset, about half of the mismatch samples fell back to gmin stepping, and in two of them (the probe's migrated design, sample 19 at tt_27 at 0.5 uA and sample 141 at ss_125 at 0.5888 uA) the kit resistor's body source overflowed there and ngspice printed an error that voids the run (test ``bench_offset_samples_converge``). ``out`` is the one level that is the same in both kits and keeps its name after extraction. The tighter reltol is needed because a solve started from the nodeset can otherwise stop up to 0.4 % off in phase margin. With both, every figure of the block and of the IHP source at the seven corners moved by under 0.04 % against the benches without them (``bin/gyre figures`` at each corner with the benches of commit 5340f1f and with the nodeset added, the largest move being the offset at tt_m40, -1.4467 to -1.4472 mV).
 
-``make`` prints the figures of the five benches at tt_27 from our runner, on the schematic netlist. The test ``runner_matches_signoff_tt_27`` runs the same decks through ``signoff sim --schematic`` and holds all seven figures to 0.2 %. The test ``corner_ff_125_matches_signoff`` runs Cc, Rz and a bias PMOS under our ff_125 header and under the header of signoff's own ff_125 deck and finds them equal to 0.1 % (Cc is 1.34 pF there, against 1.52 pF at tt_27).
+``make`` prints the figures of the eight benches at tt_27 from our runner, on the schematic netlist. The test ``runner_matches_signoff_tt_27`` runs the decks of the five benches that sign-off runs through ``signoff sim --schematic`` and holds all ten of their figures to 0.2 %. The test ``corner_ff_125_matches_signoff`` runs Cc, Rz and a bias PMOS under our ff_125 header and under the header of signoff's own ff_125 deck and finds them equal to 0.1 % (Cc is 1.34 pF there, against 1.52 pF at tt_27).

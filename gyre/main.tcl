@@ -3,11 +3,13 @@
 namespace eval ::gyre {
     variable benches {
         op     {iq_ua}
-        ac     {gain_db ugb_khz pm_deg}
+        ac     {gain_db ugb_khz pm_deg gain_margin_db f180_khz}
         offset {vos_mv}
         psrr   {psrr_db}
-        noise  {vn_nv}
+        noise  {vn_nv vn_10khz_nv}
         slew   {sr_rise_v_us sr_fall_v_us}
+        cmrr   {cmrr_db cmrr_dc_db}
+        swing  {swing_low_v swing_high_v}
     }
     variable usage {usage:
   gyre sizes SIZES                       read and check a sizes file

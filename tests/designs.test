@@ -114,7 +114,8 @@ case design_decks_own_ibias {
     set sizes $::cases/ibias_0u6.sizes
     make_design $sizes
     set decks [glob build/benches/ibias_0u6/*.spice]
-    if {[llength $decks] != 6} { error "[llength $decks] decks" }
+    set names [lsort [lmap deck $decks {file rootname [file tail $deck]}]]
+    if {$names ne [lsort [dict keys $::gyre::benches]]} { error "decks of [join $names {, }], and gyre knows [join [dict keys $::gyre::benches] {, }]" }
     foreach deck $decks {
         near "Ibias of $deck" [::gyre::deck_ibias [::gyre::slurp $deck] $deck] 0.6e-6 1e-15
     }
@@ -159,7 +160,7 @@ case figures_refuse_stale_deck {
 
 # gyre deck refuses a bench it does not know, and a netlisted bench that feeds Ibias no {ibias} or twice
 case deck_refusals {
-    refused {no bench 'dc': the benches are op, ac, offset, psrr, noise, slew} {
+    refused {no bench 'dc': the benches are op, ac, offset, psrr, noise, slew, cmrr, swing} {
         ::gyre::write_deck designs/miller_opamp/sky130.sizes dc runs/tests/designs/dc.spice
     }
     if {[::gyre::feed_ibias "* bench\nIbias ibias GND {ibias}\n" 0.5888e-6 made-up] ne "* bench\nIbias ibias GND 0.5888u\n"} {

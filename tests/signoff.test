@@ -28,7 +28,7 @@ case runner_matches_signoff_tt_27 {
             incr compared
         }
     }
-    if {$compared != 7} { error "compared $compared figures, not 7" }
+    if {$compared != 10} { error "compared $compared figures, not 10" }
 }
 
 # ff_125 composed by us and by signoff: Cc, Rz and a pfet current agree

@@ -20,7 +20,7 @@ On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the imag
     make test    # the above, then `signoff run` whole for both kits, the open items, and the project's own tests,
                  # among them fresh sweeps of every unit table and the width proof
 
-Any other sizes file gets the same treatment by name. `make design SIZES=path/amp.sizes` types out its schematic under `build/schematic/amp/`, netlists it into `build/netlist/amp/` and writes the six bench decks into `build/benches/amp/`, each fed the file's own reference current, after which `bin/gyre figures` and `bin/gyre regions` run on it. `make design-layout SIZES=path/amp.sizes` adds a SKY130 layout under `build/layout/amp/`. A file elsewhere may not take the name of a sizes file under `designs/` (a second `sky130.sizes`, say), because its build would land on the block's.
+Any other sizes file gets the same treatment by name. `make design SIZES=path/amp.sizes` types out its schematic under `build/schematic/amp/`, netlists it into `build/netlist/amp/` and writes the eight bench decks into `build/benches/amp/`, each fed the file's own reference current, after which `bin/gyre figures` and `bin/gyre regions` run on it. `make design-layout SIZES=path/amp.sizes` adds a SKY130 layout under `build/layout/amp/`. A file elsewhere may not take the name of a sizes file under `designs/` (a second `sky130.sizes`, say), because its build would land on the block's.
 
 `.ci/run` installs the Debian packages the project uses (tcl8.6, tcllib, make) and runs `make test` with an empty HOME. The last line of `make test` is the test count, `N passed, N failed`.
 
@@ -33,7 +33,7 @@ Any other sizes file gets the same treatment by name. `make design SIZES=path/am
 | `bin/gyre sizes SIZES` | reads and checks a sizes file against its kit |
 | `bin/gyre schematic KIT SIZES [-out PATH]` | writes the kit's xschem schematic of the amplifier: a committed design's beside its sizes, any other under `build/schematic/NAME/` |
 | `bin/gyre deck SIZES BENCH [-out PATH]` | netlists one bench for the design's kit into `build/benches/NAME/`, fed the design's reference current |
-| `bin/gyre figures KIT [SIZES] [-corner C] [-j N]` | runs the six benches on the netlisted amplifier with our own runner |
+| `bin/gyre figures KIT [SIZES] [-corner C] [-j N]` | runs the eight benches on the netlisted amplifier with our own runner |
 | `bin/gyre regions KIT [SIZES] [-corner C] [-margin V] [-against SOURCE_SIZES]` | op-point of every transistor, its VGS-VTH by lookup of its current density in the unit table, its region, and every device short of the margin (100 mV); for a migrated design, the region proof against the source that its sizes file records, or against `-against SOURCE_SIZES` (`make region-proof`) |
 | `bin/gyre characterise KIT DEVICE -l L` | sweeps a W/L = 1 device and writes its unit table, `tables/KIT/DEVICE_L.csv` |
 | `bin/gyre tables [-check 1]` | writes every unit table (`make tables`), or compares fresh sweeps with the committed tables |
