@@ -7,9 +7,14 @@ CONFIGS := signoff/miller_sky130.toml signoff/miller_ihp.toml
 GYRE := tclsh bin/gyre
 TOOL_FILES := $(wildcard gyre/*.tcl) $(DESIGN)/topology.tcl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VENV := build/venv
+CACE := $(VENV)/bin/cace
+DATASHEETS := cace/miller_sky130.yaml cace/miller_ihp.yaml cace/miller_sky130_migrated.yaml
+RCX := cace/miller_sky130.yaml
+DOC :=
 
 .PHONY: all design design-layout schematic netlists layout figures regions tables proof sizing migrate region-proof \
-	test tests signoff pending pictures clean
+	test tests signoff pending pictures clean cace datasheets templates
 
 all: layout figures regions
 
@@ -118,11 +123,29 @@ tests:
 	tclsh tests/run.tcl
 
 # Sign-off runs whole for each kit; its verdicts and the tests all decide, and the test count is printed last
-test: all
+test: all $(CACE)
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory datasheets || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	tclsh tests/run.tcl || status=1; \
+	exit $$status
+
+# CACE in a venv of its own, and the datasheets: every datasheet on its schematic, the block also on the
+# netlist that CACE extracts from its layout. DOC=doc/datasheets copies each markdown datasheet there.
+$(CACE):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q cace==2.13.0
+
+cace: $(CACE)
+
+templates:
+	tclsh cace/generate.tcl
+
+datasheets: netlists layout $(CACE)
+	@status=0; \
+	for sheet in $(DATASHEETS); do $(GYRE) datasheet $$sheet $(if $(DOC),-doc $(DOC)) || status=1; done; \
+	for sheet in $(RCX); do $(GYRE) datasheet $$sheet -source rcx $(if $(DOC),-doc $(DOC)) || status=1; done; \
 	exit $$status
 
 pictures: doc/gm_id_L2.svg doc/id_L2.svg

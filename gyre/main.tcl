@@ -24,7 +24,9 @@ namespace eval ::gyre {
   gyre tables [-check 1] [-j N]          write every unit table, or compare fresh ones with the committed
   gyre kp SOURCE TARGET                  the Kp ratio of each device pair against VGS-VTH
   gyre proof [-j N]                      devices of other widths against the unit tables
-  gyre migrate FROM TO SIZES [-out PATH] carry a sizes file to another kit by the unit-transistor method}
+  gyre migrate FROM TO SIZES [-out PATH] carry a sizes file to another kit by the unit-transistor method
+  gyre datasheet DATASHEET [-source schematic|rcx] [-j N] [-doc FOLDER]
+                                         run a CACE datasheet and judge its rows against signoff/pending}
 }
 
 proc ::gyre::main {argv} {
@@ -42,6 +44,7 @@ proc ::gyre::main {argv} {
             kp        { cmd_kp {*}$argv }
             proof     { cmd_proof {*}$argv }
             migrate   { cmd_migrate {*}$argv }
+            datasheet { cmd_datasheet {*}$argv }
             default   { error $usage }
         }
     } message]} {

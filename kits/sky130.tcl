@@ -39,4 +39,11 @@ dict create \
         continuous/models_diodes.spice
         continuous/models_resistors.spice
         continuous/models_capacitors.spice
-    }
+    } \
+    extracted_files {
+        corners/%process.spice
+        corners/%process/specialized_cells.spice
+        rescap/res_%res__cap_%cap.spice
+        rescap/res_%res__cap_%cap__lin.spice
+    } \
+    extracted_names {nom typical high high low low}

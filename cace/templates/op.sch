@@ -1,0 +1,44 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Supply current of the unity-gain follower at 1.65 V, bias reference included} -400 -260 0 0 0.4 0.4 {}
+C {miller_opamp.sym} 0 0 0 0 {name=Xdut}
+C {devices/lab_pin.sym} 0 -100 0 1 {name=l1 lab=vdd}
+C {devices/gnd.sym} 0 100 0 0 {name=l2 lab=GND}
+C {devices/lab_pin.sym} -40 100 0 0 {name=l3 lab=ibias}
+C {devices/lab_pin.sym} -120 -40 0 0 {name=l4 lab=inp}
+C {devices/lab_pin.sym} -120 40 0 0 {name=l5 lab=out}
+C {devices/lab_pin.sym} 160 0 0 1 {name=l6 lab=out}
+C {devices/vsource.sym} -400 300 0 0 {name=Vdd value=\{vdd\}}
+C {devices/lab_pin.sym} -400 270 0 1 {name=l7 lab=vdd}
+C {devices/gnd.sym} -400 330 0 0 {name=l8 lab=GND}
+C {devices/isource.sym} -280 300 0 0 {name=Ibias value=CACE\{Ibias\}}
+C {devices/lab_pin.sym} -280 270 0 1 {name=l9 lab=ibias}
+C {devices/gnd.sym} -280 330 0 0 {name=l10 lab=GND}
+C {devices/vsource.sym} -160 300 0 0 {name=Vin value=1.65}
+C {devices/lab_pin.sym} -160 270 0 1 {name=l11 lab=inp}
+C {devices/gnd.sym} -160 330 0 0 {name=l12 lab=GND}
+C {devices/capa.sym} 300 300 0 0 {name=Cload value=CACE\{Cload\} format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 300 270 0 1 {name=l13 lab=out}
+C {devices/gnd.sym} 300 330 0 0 {name=l14 lab=GND}
+C {devices/code_shown.sym} -400 450 0 0 {name=measures only_toplevel=true value="* out is started at its follower level to keep ngspice out of gmin stepping, where the SKY130 xhigh_po body can overflow.
+* reltol is tightened because at the default the solve from the nodeset can stop up to 0.4 % off in the small-signal figures.
+.nodeset v(out)=1.65
+.option reltol=1e-4
+.control
+op
+let iq_ua = -i(vdd) * 1e6
+print iq_ua
+let cace_iq = iq_ua * 1e-6
+echo $&cace_iq > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc"}
+C {devices/code_shown.sym} -400 -500 0 0 {name=setup only_toplevel=false value="* typed out from benches/op.sch by tclsh cace/generate.tcl
+* CACE\{filename\}_CACE\{N\}, corner CACE\{corner\} at CACE\{temperature\} C
+.lib CACE\{root\}/build/cace/CACE\{PDK\}/corners.lib CACE\{corner\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{Vvdd\}
+.option seed=1
+.include CACE\{DUT_path\}"}

@@ -1,0 +1,324 @@
+# CACE datasheets: the folders CACE wants, its run, and our verdict on what it printed
+
+namespace eval ::gyre::datasheet {
+    # The venv that .ci/run and make install CACE into
+    variable cace [file join $::gyre::home build venv bin cace]
+    variable sources {schematic rcx}
+    variable plots {pm_vs_corner ugb_vs_corner offset_histogram}
+}
+
+# The datasheet, with the sizes file that its first line names
+proc ::gyre::datasheet::read {path} {
+    if {![file isfile $path]} {
+        error "$path: no such datasheet"
+    }
+    set text [::gyre::slurp $path]
+    if {![regexp {^# gyre: sizes (\S+)\n} $text -> sizes]} {
+        error "$path: the first line must be '# gyre: sizes PATH', naming the design's sizes file"
+    }
+    package require yaml
+    if {[catch {::yaml::yaml2dict -stream $text} sheet]} {
+        error "$path: not YAML that can be read: $sheet"
+    }
+    foreach key {name PDK paths parameters} {
+        if {![dict exists $sheet $key]} {
+            error "$path: no '$key'"
+        }
+    }
+    foreach key {schematic netlist runs documentation templates} {
+        if {![dict exists $sheet paths $key]} {
+            error "$path: no path '$key'"
+        }
+    }
+    return [dict create sheet $sheet sizes [::gyre::sizes::resolve $sizes]]
+}
+
+# Every result that the datasheet holds a spec for, as {parameter result} pairs
+proc ::gyre::datasheet::results {sheet} {
+    set pairs {}
+    dict for {parameter body} [dict get $sheet parameters] {
+        if {![dict exists $body spec]} {
+            error "parameter $parameter has no spec"
+        }
+        foreach result [dict keys [dict get $body spec]] {
+            lappend pairs [list $parameter $result]
+        }
+    }
+    return $pairs
+}
+
+# The corner library and the init file of a kit, as signoff composes its corners: tt with nominal
+# passives, ss with high R and C, ff with low, each also with mismatch (_mm) for the offset samples
+proc ::gyre::datasheet::corners {kitname folder} {
+    set kit [::gyre::kit::load $kitname]
+    file mkdir $folder
+    set lines [list "* Corners of $kitname for the CACE templates, written by bin/gyre datasheet"]
+    foreach {section corner} {tt tt_27 ss ss_125 ff ff_125} {
+        foreach mismatch {0 1} {
+            set name [expr {$mismatch ? "${section}_mm" : $section}]
+            lappend lines ".lib $name" {*}[::gyre::kit::models $kit $corner $mismatch] {*}[extracted $kit $corner] ".endl $name" ""
+        }
+    }
+    ::gyre::runner::write [file join $folder corners.lib] [join $lines \n]
+    set init [::gyre::slurp [file join [dict get $kit root] [dict get $kit init]]]
+    ::gyre::runner::write [file join $folder spiceinit] "$init\nset num_threads=1\n"
+}
+
+# The kit's files that an extracted netlist also needs, where the kit names them (the fixed-width
+# resistors that Magic extracts on SKY130), composed as signoff composes them
+proc ::gyre::datasheet::extracted {kit corner} {
+    if {![dict exists $kit extracted_files]} {
+        return {}
+    }
+    set spec [dict get $kit corners $corner]
+    set names [dict get $kit extracted_names]
+    set map [list %process [dict get $spec process] %res [dict get $names [dict get $spec res]] \
+        %cap [dict get $names [dict get $spec cap]]]
+    set folder [file join [dict get $kit root] [dict get $kit models]]
+    return [lmap file [dict get $kit extracted_files] {string cat ".include " [file join $folder [string map $map $file]]}]
+}
+
+# The cells of summary.md's table: result -> {parameter status min typ max}
+proc ::gyre::datasheet::summary {path} {
+    if {![file isfile $path]} {
+        error "CACE wrote no summary ($path)"
+    }
+    set rows {}
+    foreach line [split [::gyre::slurp $path] \n] {
+        if {![string match |* $line] || [string match {*Parameter*Tool*Result*} $line] || [string match {| :--*} $line]} {
+            continue
+        }
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim [string map [list \u200b ""] $cell]}]
+        if {[llength $cells] != 10} {
+            error "$path: a row of [llength $cells] cells, not 10: $line"
+        }
+        lassign $cells display tool result min_limit min_value typ_target typ_value max_limit max_value status
+        dict set rows $result [dict create display $display status [lindex $status 0] min $min_value typ $typ_value max $max_value]
+    }
+    return $rows
+}
+
+# Every data file of a run with its conditions: one row a data file
+proc ::gyre::datasheet::collect {run sheet} {
+    package require yaml
+    set rows {}
+    dict for {parameter body} [dict get $sheet parameters] {
+        if {![dict exists $body tool ngspice]} {
+            continue
+        }
+        set variables [lmap name [dict get $body tool ngspice variables] {expr {$name eq "null" ? [continue] : $name}}]
+        set folder [file join $run parameters $parameter]
+        set files [lsort -dictionary [glob -nocomplain -directory $folder -type f */*.data */*/*.data]]
+        if {![llength $files]} {
+            error "parameter $parameter: CACE left no data file under $folder"
+        }
+        foreach file $files {
+            set values [regexp -all -inline {\S+} [::gyre::slurp $file]]
+            if {[llength $values] != [llength $variables]} {
+                error "$file: [llength $values] values where the template writes [llength $variables] ([join $variables {, }])"
+            }
+            foreach value $values {
+                if {![string is double -strict $value]} {
+                    error "$file: '$value' is not a number"
+                }
+            }
+            set conditions [::yaml::yaml2dict -file [file join [file dirname $file] conditions.yaml]]
+            set row [dict create parameter $parameter]
+            foreach key {corner temperature iterations} {
+                if {[dict exists $conditions $key]} {
+                    dict set row $key [dict get $conditions $key]
+                }
+            }
+            foreach name $variables value $values {
+                dict set row $name $value
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# The DUT netlist that CACE wrote keeps the symbol's port order, which CACE itself does not check
+proc ::gyre::datasheet::ports {netlist} {
+    if {![file isfile $netlist]} {
+        error "CACE wrote no netlist of the amplifier ($netlist)"
+    }
+    set ports [dict get [source [file join $::gyre::home designs miller_opamp topology.tcl]] ports]
+    if {![regexp -line {^\.subckt\s+miller_opamp\s+(.*)$} [::gyre::slurp $netlist] -> found]} {
+        error "$netlist has no .subckt miller_opamp"
+    }
+    if {[regexp -all -inline {\S+} $found] ne $ports} {
+        error "$netlist: ports '[string trim $found]', where the symbol has '$ports'"
+    }
+}
+
+# The project's verdict on a run: every result of the spec has a row, a Fail is allowed only where
+# signoff/pending lists it, and anything else fails
+proc ::gyre::datasheet::judge {name source sheet rows listed {skipped {}}} {
+    set failures {}
+    set lines {}
+    foreach pair [results $sheet] {
+        lassign $pair parameter result
+        set key cace_${name}_${source}_$result
+        if {![dict exists $rows $result]} {
+            lappend failures "$parameter/$result: no row in CACE's summary"
+            continue
+        }
+        set row [dict get $rows $result]
+        set status [dict get $row status]
+        set shown [format "%-8s %-10s %-14s min %-14s typ %-14s max %-14s" $status $parameter $result \
+            [dict get $row min] [dict get $row typ] [dict get $row max]]
+        if {$parameter in $skipped} {
+            if {$status ne "Skip"} {
+                lappend failures "$parameter/$result: $status, where it was left out of this run"
+            }
+            append shown " (a layout figure, not run on the schematic)"
+        } elseif {$status eq "Pass" && $key in $listed} {
+            lappend failures "$parameter/$result passes, but signoff/pending lists gyre:miss:$key; drop the row"
+        } elseif {$status eq "Fail" && $key in $listed} {
+            append shown " (listed: gyre:miss:$key)"
+        } elseif {$status ne "Pass"} {
+            lappend failures "$parameter/$result: $status"
+        }
+        lappend lines $shown
+    }
+    return [list $lines $failures]
+}
+
+proc ::gyre::datasheet::listed {} {
+    set names {}
+    set path [file join $::gyre::home signoff pending]
+    if {![file isfile $path]} {
+        error "no signoff/pending"
+    }
+    foreach line [split [::gyre::slurp $path] \n] {
+        if {[regexp {^gyre:miss:(\S+)} $line -> name]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+proc ::gyre::datasheet::run {path source jobs doc} {
+    variable cace
+    variable sources
+    if {$source ni $sources} {
+        error "-source takes [join $sources { or }], not '$source'"
+    }
+    lassign [dict values [read $path]] sheet sizes
+    set name [file rootname [file tail $path]]
+    set kitname [dict get [::gyre::sizes::read $sizes] kit]
+    set kit [::gyre::kit::load $kitname]
+    if {[file tail [dict get $kit root]] ne [dict get $sheet PDK]} {
+        error "$path names PDK [dict get $sheet PDK], but [::gyre::relative $sizes] is sized for kit '$kitname'"
+    }
+    set root [file normalize [file join [file dirname $path] [dict get $sheet paths root]]]
+    if {$root ne $::gyre::home} {
+        error "$path: its root must be the project's ([::gyre::relative $root] is not)"
+    }
+    if {![file executable $cace]} {
+        error "no CACE at [::gyre::relative $cace]: run make cace"
+    }
+
+    # CACE wants the design's schematic and symbol side by side
+    set schematic [::gyre::design::schematic $sizes]
+    if {![file isfile $schematic]} {
+        error "no schematic [::gyre::relative $schematic]: [::gyre::design::hint $sizes]"
+    }
+    set folder [file join $root [dict get $sheet paths schematic]]
+    file delete -force $folder [file join $root [dict get $sheet paths netlist]]
+    file mkdir $folder
+    file copy $schematic [file join $folder miller_opamp.sch]
+    file copy [file join $root designs miller_opamp miller_opamp.sym] [file join $folder miller_opamp.sym]
+    if {$source eq "rcx"} {
+        if {![dict exists $sheet paths layout]} {
+            error "$path has no layout path, so it can't run on the extracted netlist"
+        }
+        set gds [file join $root [dict get $sheet paths layout] miller_opamp.gds]
+        if {![file isfile $gds]} {
+            error "no layout [::gyre::relative $gds]: run make design-layout SIZES=[::gyre::relative $sizes]"
+        }
+    }
+    corners $kitname [file join $root build cace [dict get $sheet PDK]]
+
+    # Each source runs in a folder of its own, emptied first, because CACE names its run folders by
+    # the second and a second run in the same second would land in the first one's folder
+    set runs [file join $root build cace $name runs-$source]
+    set docs [file join $root [dict get $sheet paths documentation]]
+    file delete -force $runs [file join $docs miller_opamp_$source.md] [file join $docs miller_opamp $source]
+    set log [file join $root build cace $name $source.log]
+    file mkdir [file dirname $log]
+    set command [list $cace $path -s $source -j $jobs --no-progress-bar --nofail --run-path $runs]
+    set skipped {}
+    if {[dict exists $sheet parameters area] && $source eq "schematic"} {
+        lappend skipped area
+        lappend command -sp area
+    }
+    if {[catch {exec {*}$command >$log 2>@1} message]} {
+        error "CACE stopped: $message (see [::gyre::relative $log])"
+    }
+    set folders [glob -nocomplain -directory $runs -type d RUN_*]
+    if {[llength $folders] != 1} {
+        error "CACE left [llength $folders] run folders in [::gyre::relative $runs], not one"
+    }
+    set run [lindex $folders 0]
+
+    ports [file join $root [dict get $sheet paths netlist] schematic miller_opamp.spice]
+    set figures [collect $run $sheet]
+    set table [file join $root build cace $name $source.tsv]
+    set columns {}
+    foreach row $figures {
+        foreach key [dict keys $row] {
+            if {$key ni $columns} {
+                lappend columns $key
+            }
+        }
+    }
+    set lines [list [join $columns \t]]
+    foreach row $figures {
+        lappend lines [join [lmap key $columns {expr {[dict exists $row $key] ? [dict get $row $key] : "-"}}] \t]
+    }
+    ::gyre::runner::write $table [join $lines \n]\n
+
+    lassign [judge $name $source $sheet [summary [file join $run summary.md]] [listed] $skipped] shown failures
+    puts "datasheet [::gyre::relative $path], $source netlist, CACE run [::gyre::relative $run]"
+    foreach line $shown {
+        puts "  $line"
+    }
+    puts "figures of every run: [::gyre::relative $table]"
+    if {$doc ne ""} {
+        copy_doc $path $name $source $docs $doc
+    }
+    if {[llength $failures]} {
+        error "datasheet $name ($source) failed: [join $failures {; }]"
+    }
+    return 0
+}
+
+# CACE's markdown datasheet and our plots, under doc/, saying what made them
+proc ::gyre::datasheet::copy_doc {path name source docs target} {
+    variable plots
+    set markdown [file join $docs miller_opamp_$source.md]
+    if {![file isfile $markdown]} {
+        error "CACE wrote no datasheet [::gyre::relative $markdown]"
+    }
+    if {[catch {exec git -C $::gyre::home describe --always --dirty} commit]} {
+        error "can't name the commit: $commit"
+    }
+    file mkdir [file join $target $name $source]
+    set text [::gyre::slurp $markdown]
+    set text [string map [list "(./miller_opamp/$source/" "(./$name/$source/"] $text]
+    set header "<!-- Made by bin/gyre datasheet [::gyre::relative [file normalize $path]] -source $source on commit $commit; CACE 2.13.0 wrote the rest. -->\n"
+    ::gyre::runner::write [file join $target ${name}_$source.md] $header$text
+    foreach plot $plots {
+        set file [file join $docs miller_opamp $source $plot.png]
+        if {[file isfile $file]} {
+            file copy -force $file [file join $target $name $source $plot.png]
+        }
+    }
+}
+
+proc ::gyre::cmd_datasheet {path args} {
+    set options [options $args [list source schematic j [runner::cores] doc ""]]
+    return [datasheet::run $path [dict get $options source] [dict get $options j] [dict get $options doc]]
+}
