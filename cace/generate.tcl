@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Types out the CACE templates from the benches and the datasheets from the locked limits. Usage:
-# tclsh cace/generate.tcl [-out FOLDER] [DATASHEET ...], where DATASHEET is one of the names below; with
-# none, every template and datasheet is written beside this script.
+# tclsh cace/generate.tcl [-out FOLDER] [DATASHEET ...] [-sizes PATH ...], where DATASHEET is one of the
+# names below and -sizes adds a datasheet for any other sizes file, named after its design and held to
+# its kit's limits; with neither, every template and committed datasheet is written beside this script.
 
 set home [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $home
@@ -36,12 +37,12 @@ set names {
     ac.gain_db         {"DC gain" "Open-loop gain at 10 mHz"}
     ac.ugb_khz         {UGB "Open-loop unity-gain frequency"}
     ac.pm_deg          {"Phase margin" "Open-loop phase margin at unity gain"}
-    ac.gm_db           {"Gain margin" "Minus the open-loop gain where the phase first falls through -180 degrees"}
+    ac.gain_margin_db  {"Gain margin" "Minus the open-loop gain where the phase first falls through -180 degrees"}
     ac.f180_khz        {"Phase crossing" "Frequency where the open-loop phase first falls through -180 degrees"}
     offset.vos_mv      {"Offset sample" "Input-referred offset of one mismatch sample in unity-gain feedback"}
     psrr.psrr_db       {"PSRR at 1 kHz" "Supply rejection at 1 kHz"}
     noise.vn_nv        {"Noise at 1 kHz" "Input-referred noise density at 1 kHz"}
-    noise.vn10k_nv     {"Noise at 10 kHz" "Input-referred noise density at 10 kHz"}
+    noise.vn_10khz_nv  {"Noise at 10 kHz" "Input-referred noise density at 10 kHz"}
     slew.sr_rise_v_us  {"Slew rate rising" "1 V step in unity gain, 20 to 80 %"}
     slew.sr_fall_v_us  {"Slew rate falling" "1 V step in unity gain, 80 to 20 %"}
     cmrr.cmrr_db       {"CMRR at 1 kHz" "Differential over common-mode gain at 1 kHz"}
@@ -57,10 +58,20 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     set argument [lindex $argv $index]
     if {$argument eq "-out"} {
         set output [file normalize [lindex $argv [incr index]]]
+    } elseif {$argument eq "-sizes"} {
+        set path [lindex $argv [incr index]]
+        if {[catch {::gyre::sizes::read $path} sizes]} {
+            puts stderr "generate: $sizes"
+            exit 2
+        }
+        set limits [dict get {sky130 signoff/miller_sky130.limits.toml ihp-sg13g2 signoff/miller_ihp.limits.toml} [dict get $sizes kit]]
+        set name [string map {. _} [::gyre::design::name $path]]
+        dict set datasheets $name [list [::gyre::relative [file normalize $path]] $limits "The Miller amplifier sized by $path"]
+        lappend wanted $name
     } elseif {[dict exists $datasheets $argument]} {
         lappend wanted $argument
     } else {
-        puts stderr "generate: '$argument' is neither -out FOLDER nor one of [join [dict keys $datasheets] {, }]"
+        puts stderr "generate: '$argument' is neither -out FOLDER, -sizes PATH nor one of [join [dict keys $datasheets] {, }]"
         exit 2
     }
 }
@@ -144,6 +155,17 @@ proc limits {path} {
     return $rows
 }
 
+# The project's root as seen from the folder the datasheets go to
+proc root {} {
+    set from [file split $::output]
+    set home [file split $::home]
+    if {[lrange $from 0 [llength $home]-1] ne $home} {
+        return $::home
+    }
+    set depth [expr {[llength $from] - [llength $home]}]
+    return [expr {$depth ? [join [lrepeat $depth ..] /] : "."}]
+}
+
 proc quote {text} {
     return "\"[string map {\" \\\"} $text]\""
 }
@@ -186,7 +208,7 @@ proc datasheet {name sizes_path limits_path description} {
         "# Written by tclsh cace/generate.tcl from $sizes_path and $limits_path; run by bin/gyre datasheet" \
         "name: miller_opamp" "description: [quote $description]" "PDK: $pdk" "cace_format: 5.2" "" \
         "authorship:" "  designer: gyre-shift" "  license: Apache 2.0" "" \
-        "paths:" "  root: .." "  schematic: $build/xschem" "  netlist: $build/netlist" "  runs: $build/runs" \
+        "paths:" "  root: [root]" "  schematic: $build/xschem" "  netlist: $build/netlist" "  runs: $build/runs" \
         "  documentation: $build/docs" "  templates: cace/templates" "  scripts: cace/scripts"]
     if {[dict exists $limits miller_opamp.area_um2] && [dict get $kit name] eq "sky130" && $design eq "sky130"} {
         lappend lines "  layout: build/layout/$design"
@@ -256,4 +278,4 @@ foreach name $wanted {
     lassign [dict get $datasheets $name] sizes limits description
     write [file join $output $name.yaml] [datasheet $name $sizes $limits $description]
 }
-puts "wrote [llength [dict keys $::gyre::benches]] templates and [llength $wanted] datasheets under [::gyre::relative $output]"
+puts "wrote [llength [dict keys $::gyre::benches]] templates and [llength $wanted] datasheet[expr {[llength $wanted] == 1 ? "" : "s"}] under [::gyre::relative $output]"

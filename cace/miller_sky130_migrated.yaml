@@ -124,12 +124,32 @@ parameters:
           value: any
         typical:
           value: any
+      gain_margin:
+        display: "Gain margin"
+        description: "Minus the open-loop gain where the phase first falls through -180 degrees"
+        unit: "dB"
+        minimum:
+          value: any
+        maximum:
+          value: any
+        typical:
+          value: any
+      f180:
+        display: "Phase crossing"
+        description: "Frequency where the open-loop phase first falls through -180 degrees"
+        unit: "kHz"
+        minimum:
+          value: any
+        maximum:
+          value: any
+        typical:
+          value: any
     tool:
       ngspice:
         template: ac.sch
         format: ascii
         suffix: .data
-        variables: [gain, ugb, pm]
+        variables: [gain, ugb, pm, gain_margin, f180]
         spiceinit_path: build/cace/sky130A/spiceinit
     plot:
       pm_vs_corner:
@@ -220,12 +240,22 @@ parameters:
           value: any
         typical:
           value: any
+      vn_10khz:
+        display: "Noise at 10 kHz"
+        description: "Input-referred noise density at 10 kHz"
+        unit: "nV/√Hz"
+        minimum:
+          value: any
+        maximum:
+          value: any
+        typical:
+          value: any
     tool:
       ngspice:
         template: noise.sch
         format: ascii
         suffix: .data
-        variables: [vn]
+        variables: [vn, vn_10khz]
         spiceinit_path: build/cace/sky130A/spiceinit
   slew:
     display: "Slew bench"
@@ -256,4 +286,64 @@ parameters:
         format: ascii
         suffix: .data
         variables: [sr_rise, sr_fall]
+        spiceinit_path: build/cace/sky130A/spiceinit
+  cmrr:
+    display: "Cmrr bench"
+    spec:
+      cmrr:
+        display: "CMRR at 1 kHz"
+        description: "Differential over common-mode gain at 1 kHz"
+        unit: "dB"
+        minimum:
+          value: any
+        maximum:
+          value: any
+        typical:
+          value: any
+      cmrr_dc:
+        display: "CMRR at 10 mHz"
+        description: "Differential over common-mode gain at 10 mHz"
+        unit: "dB"
+        minimum:
+          value: any
+        maximum:
+          value: any
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: cmrr.sch
+        format: ascii
+        suffix: .data
+        variables: [cmrr, cmrr_dc]
+        spiceinit_path: build/cace/sky130A/spiceinit
+  swing:
+    display: "Swing bench"
+    spec:
+      swing_low:
+        display: "Output swing, low end"
+        description: "Lowest output with the open-loop gain within 6 dB of its value at mid-supply"
+        unit: "V"
+        minimum:
+          value: any
+        maximum:
+          value: any
+        typical:
+          value: any
+      swing_high:
+        display: "Output swing, high end"
+        description: "Highest output with the open-loop gain within 6 dB of its value at mid-supply"
+        unit: "V"
+        minimum:
+          value: any
+        maximum:
+          value: any
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: swing.sch
+        format: ascii
+        suffix: .data
+        variables: [swing_low, swing_high]
         spiceinit_path: build/cace/sky130A/spiceinit

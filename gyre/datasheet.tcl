@@ -5,6 +5,10 @@ namespace eval ::gyre::datasheet {
     variable cace [file join $::gyre::home build venv bin cace]
     variable sources {schematic rcx}
     variable plots {pm_vs_corner ugb_vs_corner offset_histogram}
+    # Parameters left out of a source. Area is a layout figure. On the R-C netlist that CACE extracts
+    # (about 15,000 lines for the block) one slew transient takes 110 s of a core and the swing bench
+    # steps tens of op-points, so both run on the schematic only.
+    variable left_out {schematic {area} rcx {slew swing}}
 }
 
 # The datasheet, with the sizes file that its first line names
@@ -99,14 +103,14 @@ proc ::gyre::datasheet::summary {path} {
 }
 
 # Every data file of a run with its conditions: one row a data file
-proc ::gyre::datasheet::collect {run sheet} {
+proc ::gyre::datasheet::collect {run sheet {skipped {}}} {
     package require yaml
     set rows {}
     dict for {parameter body} [dict get $sheet parameters] {
-        if {![dict exists $body tool ngspice]} {
+        if {![dict exists $body tool ngspice] || $parameter in $skipped} {
             continue
         }
-        set variables [lmap name [dict get $body tool ngspice variables] {expr {$name eq "null" ? [continue] : $name}}]
+        set variables [dict get $body tool ngspice variables]
         set folder [file join $run parameters $parameter]
         set files [lsort -dictionary [glob -nocomplain -directory $folder -type f */*.data */*/*.data]]
         if {![llength $files]} {
@@ -130,7 +134,9 @@ proc ::gyre::datasheet::collect {run sheet} {
                 }
             }
             foreach name $variables value $values {
-                dict set row $name $value
+                if {$name ne "null"} {
+                    dict set row $name $value
+                }
             }
             lappend rows $row
         }
@@ -172,7 +178,7 @@ proc ::gyre::datasheet::judge {name source sheet rows listed {skipped {}}} {
             if {$status ne "Skip"} {
                 lappend failures "$parameter/$result: $status, where it was left out of this run"
             }
-            append shown " (a layout figure, not run on the schematic)"
+            append shown " (left out of the $source run)"
         } elseif {$status eq "Pass" && $key in $listed} {
             lappend failures "$parameter/$result passes, but signoff/pending lists gyre:miss:$key; drop the row"
         } elseif {$status eq "Fail" && $key in $listed} {
@@ -249,10 +255,12 @@ proc ::gyre::datasheet::run {path source jobs doc} {
     set log [file join $root build cace $name $source.log]
     file mkdir [file dirname $log]
     set command [list $cace $path -s $source -j $jobs --no-progress-bar --nofail --run-path $runs]
-    set skipped {}
-    if {[dict exists $sheet parameters area] && $source eq "schematic"} {
-        lappend skipped area
-        lappend command -sp area
+    variable left_out
+    set skipped [lmap parameter [dict get $left_out $source] {
+        expr {[dict exists $sheet parameters $parameter] ? $parameter : [continue]}
+    }]
+    if {[llength $skipped]} {
+        lappend command -sp {*}$skipped
     }
     if {[catch {exec {*}$command >$log 2>@1} message]} {
         error "CACE stopped: $message (see [::gyre::relative $log])"
@@ -264,7 +272,7 @@ proc ::gyre::datasheet::run {path source jobs doc} {
     set run [lindex $folders 0]
 
     ports [file join $root [dict get $sheet paths netlist] schematic miller_opamp.spice]
-    set figures [collect $run $sheet]
+    set figures [collect $run $sheet $skipped]
     set table [file join $root build cace $name $source.tsv]
     set columns {}
     foreach row $figures {

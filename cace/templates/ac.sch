@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Open-loop gain and phase, with the loop opened for AC by 1 GH from out to inn and 1 F to ground} -400 -260 0 0 0.4 0.4 {}
+T {Open-loop gain and phase, phase margin and gain margin, with the loop opened for AC by 1 GH from out to inn and 1 F to ground} -400 -260 0 0 0.4 0.4 {}
 C {miller_opamp.sym} 0 0 0 0 {name=Xdut}
 C {devices/lab_pin.sym} 0 -100 0 1 {name=l1 lab=vdd}
 C {devices/gnd.sym} 0 100 0 0 {name=l2 lab=GND}
@@ -44,11 +44,17 @@ meas ac ugb_hz when gain=0 fall=1
 meas ac phase_ugb find phase when gain=0 fall=1
 let ugb_khz = ugb_hz / 1e3
 let pm_deg = 180 + phase_ugb
-print ugb_khz pm_deg
+meas ac f180_hz when phase=-180 fall=1
+meas ac gain_f180 find gain when phase=-180 fall=1
+let f180_khz = f180_hz / 1e3
+let gain_margin_db = -gain_f180
+print ugb_khz pm_deg gain_margin_db f180_khz
 let cace_gain = gain_db * 1
 let cace_ugb = ugb_khz * 1e3
 let cace_pm = pm_deg * 1
-echo $&cace_gain $&cace_ugb $&cace_pm > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let cace_gain_margin = gain_margin_db * 1
+let cace_f180 = f180_khz * 1e3
+echo $&cace_gain $&cace_ugb $&cace_pm $&cace_gain_margin $&cace_f180 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}
 C {devices/code_shown.sym} -400 -500 0 0 {name=setup only_toplevel=false value="* typed out from benches/ac.sch by tclsh cace/generate.tcl
 * CACE\{filename\}_CACE\{N\}, corner CACE\{corner\} at CACE\{temperature\} C

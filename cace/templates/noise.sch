@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Input-referred noise density at 1 kHz of the unity-gain follower} -400 -260 0 0 0.4 0.4 {}
+T {Input-referred noise density at 1 kHz and 10 kHz of the unity-gain follower} -400 -260 0 0 0.4 0.4 {}
 C {miller_opamp.sym} 0 0 0 0 {name=Xdut}
 C {devices/lab_pin.sym} 0 -100 0 1 {name=l1 lab=vdd}
 C {devices/gnd.sym} 0 100 0 0 {name=l2 lab=GND}
@@ -29,12 +29,14 @@ C {devices/code_shown.sym} -400 450 0 0 {name=measures only_toplevel=true value=
 .nodeset v(out)=1.65
 .option reltol=1e-4
 .control
-noise v(out) vin lin 1 1k 1k
+noise v(out) vin dec 1 1k 10k
 setplot noise1
-let vn_nv = inoise_spectrum * 1e9
-print vn_nv
+let vn_nv = inoise_spectrum[0] * 1e9
+let vn_10khz_nv = inoise_spectrum[1] * 1e9
+print vn_nv vn_10khz_nv
 let cace_vn = vn_nv * 1e-9
-echo $&cace_vn > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let cace_vn_10khz = vn_10khz_nv * 1e-9
+echo $&cace_vn $&cace_vn_10khz > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}
 C {devices/code_shown.sym} -400 -500 0 0 {name=setup only_toplevel=false value="* typed out from benches/noise.sch by tclsh cace/generate.tcl
 * CACE\{filename\}_CACE\{N\}, corner CACE\{corner\} at CACE\{temperature\} C

@@ -1,0 +1,92 @@
+CACE datasheets
+===============
+
+Each amplifier has a CACE datasheet, as the client's flow expects: ``cace/miller_sky130.yaml`` for the signed-off SKY130 block, ``cace/miller_ihp.yaml`` for the IHP source and ``cace/miller_sky130_migrated.yaml`` for the migrated design. ``make datasheets`` runs all three on their schematics and the block also on the netlist that CACE extracts from the layout that ``make`` builds (``-source rcx``). ``make test`` runs them whole, so a row that fails fails CI unless ``signoff/pending`` lists it. CACE 2.13.0 comes from PyPI into ``build/venv/`` (``make cace``).
+
+How they are made
+-----------------
+
+The datasheets and their templates are typed out by ``tclsh cace/generate.tcl`` (``make templates``) and committed beside it, so a bench is written once. Each template is the bench of the same name under ``benches/`` with CACE's placeholders for the reference current and the load, a setup block that loads the corner and the amplifier's netlist, and its figures written to CACE's data file in SI units. The limits come from the locked limits of each kit (``signoff/miller_sky130.limits.toml``, ``signoff/miller_ihp.limits.toml``) and the reference current from the design's sizes file. ``tclsh cace/generate.tcl -sizes PATH`` writes a datasheet for any other sizes file, named after its design and held to its kit's limits.
+
+``bin/gyre datasheet DATASHEET`` copies the design's schematic and the amplifier symbol side by side where CACE wants them, writes the kit's corner library and init file under ``build/cace/PDK/``, runs CACE, and then judges what CACE printed by our own rules (below). It writes every figure of every run, with its corner, temperature and sample, to ``build/cace/NAME/SOURCE.tsv``. With ``-doc doc/datasheets`` it also copies CACE's markdown datasheet and its plots there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - supply
+     - 3.3 V
+   * - load
+     - 5 pF
+   * - reference current
+     - the design's own (0.5 uA for the block and the IHP source, 0.5888 uA for the migrated design)
+   * - MOS corner
+     - tt, ss and ff, with the passives paired as signoff pairs them: nominal at tt, high R and C at ss, low R and C at ff
+   * - temperature
+     - -40, 27 and 125 C, crossed with the corner: nine sets, which include signoff's seven
+   * - offset samples
+     - 40 at each set, seeds 1 to 40
+
+The rows are the five of the specification with its limits, the three stretch rows, and the rows an op-amp datasheet carries beside them, measured with no limit. The benches and their hand checks are described in "SKY130 Miller amplifier", section Rows outside sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - results
+     - limit
+   * - op
+     - Iq
+     - at most 8 uA
+   * - ac
+     - DC gain, UGB, phase margin; gain margin and the phase crossing
+     - at least 60 dB, 500 kHz and 55 degrees; none
+   * - offset
+     - the 40 samples, and abs(mean) plus 3 sigma of them
+     - the latter within 12 mV
+   * - psrr
+     - PSRR at 1 kHz (stretch)
+     - at least 50 dB
+   * - noise
+     - noise at 1 kHz (stretch) and at 10 kHz
+     - none
+   * - slew
+     - slew rate rising and falling, 1 V step, 20 to 80 %
+     - none
+   * - cmrr
+     - CMRR at 1 kHz and at 10 mHz
+     - none
+   * - swing
+     - output swing, the range over which the open-loop gain stays within 6 dB of its value at mid-supply
+     - none
+   * - area (block, extracted run only)
+     - bounding box of the layout (stretch), by CACE's magic_area
+     - none
+
+The offset samples run with CACE's ``iterations`` condition as the seed (``.option seed=CACE[floor(CACE{iterations})]``), collated over the 40 runs of each set, and the user script ``cace/scripts/offset.py`` reduces them to abs(mean) plus 3 sigma. The script refuses a set with a sample missing, a sample that is not a finite number, or seeds other than 1 to 40.
+
+The verdict
+-----------
+
+CACE runs with ``--nofail``, so that it always writes its markdown datasheet, and ``bin/gyre datasheet`` decides. Every result of the datasheet's spec must have a row in CACE's summary. A row passes on "Pass". A "Fail" passes only where ``signoff/pending`` lists it as ``gyre:miss:cace_NAME_SOURCE_RESULT``, and a listed row that passes fails, so that the row is dropped. Anything else ("Error", "Skip" on a parameter that ran, or no row) fails. Every data file must hold exactly as many numbers as the template writes, and CACE's netlist of the amplifier must keep the symbol's port order. Parameters left out of a source are named and must read "Skip": area on the schematic, and slew and swing on the extracted netlist, where one slew transient takes 110 s of a core on CACE's R-C netlist of about 15,000 lines (the tt_27 slew deck of a CACE run, rerun by ngspice on one core outside CI).
+
+CACE behaviours we work round
+-----------------------------
+
+We patch nothing in the installed package. Each of these is handled in our own files.
+
+- CACE's corner names alone don't pair the passives with the process. The kit's combined library at ss keeps nominal R and C. Our corner library (``build/cace/PDK/corners.lib``, written from the kit descriptions by the same code as our runner's decks) holds one section a MOS corner with its paired passives, and a ``_mm`` twin with mismatch for the offset samples. On SKY130 it also includes the kit's corner and rescap files that signoff includes, which define the fixed-width resistor (``sky130_fd_pr__res_xhigh_po_0p35``) that Magic extracts from our layout.
+- CACE names a run folder by the second, so two runs that start in the same second share one. Each source of each datasheet runs in a folder of its own (``--run-path``), emptied first.
+- ``CACE{random}`` follows the clock, so the seeds come from the iteration number. A ``step: linear`` condition gives floats ("4.0"), hence ``floor()``.
+- CACE scales a limit by the prefix of its unit (500 kHz becomes 500000) and compares it with the raw result, so the templates write SI values. Its CSV summary keeps three decimals, which is 0.000 for a current in A, so ``bin/gyre datasheet`` reads the data files themselves.
+- A histogram's axis takes the unit of its variable but the data are not scaled, so the offset script also returns the samples in mV for the histogram.
+- A measure that fails leaves a short data file, and CACE then reads the next column into the missing one's place. CACE does report an error for the parameter, and our count of the values stops the run too (test ``datasheet_template_no_value``).
+- The "typical" column is the median over every run, not the value at tt_27.
+- CACE does not check the port order of the schematic netlist it writes against the symbol, which ``scripts/xschem-netlist`` does for our own netlists.
+- CACE writes its markdown datasheet only when every row passes, unless ``--nofail`` is given.
+
+Checks
+------
+
+Tests in ``tests/datasheets.test`` hold CACE to our own runs. ``datasheet_NAME_against_figures`` holds CACE's gain, UGB, phase margin and Iq at tt_27 on each design's schematic to ``bin/gyre figures`` within 0.5 %. ``datasheet_miller_ihp_offset_against_signoff`` holds CACE's offset at ss_125 to signoff's on the IHP schematic, and ``datasheet_miller_sky130_offset_against_signoff`` the block's on CACE's extracted netlist to signoff's on its own, each within the sigma of the 40 samples. ``datasheet_row_must_fail`` runs ``make datasheets`` on a copy of the IHP datasheet with its gain limit at 110 dB (``tests/cases/cace/ihp_gain_past.yaml``), which must fail, and ``datasheet_template_no_value`` a template whose UGB measure never triggers, which must be an error. The offset script and our reading of CACE's summary and data files have cases of their own.

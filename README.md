@@ -17,8 +17,8 @@ The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followe
 On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the image on the path, two commands do everything:
 
     make         # schematics, netlists and bench decks of both kits and the SKY130 layout from source, then the figures at tt_27 and the region reports
-    make test    # the above, then `signoff run` whole for both kits, the open items, and the project's own tests,
-                 # among them fresh sweeps of every unit table and the width proof
+    make test    # the above, then `signoff run` whole for both kits, the CACE datasheets, the open items, and the
+                 # project's own tests, among them fresh sweeps of every unit table and the width proof
 
 Any other sizes file gets the same treatment by name. `make design SIZES=path/amp.sizes` types out its schematic under `build/schematic/amp/`, netlists it into `build/netlist/amp/` and writes the eight bench decks into `build/benches/amp/`, each fed the file's own reference current, after which `bin/gyre figures` and `bin/gyre regions` run on it. `make design-layout SIZES=path/amp.sizes` adds a SKY130 layout under `build/layout/amp/`. A file elsewhere may not take the name of a sizes file under `designs/` (a second `sky130.sizes`, say), because its build would land on the block's.
 
@@ -40,6 +40,7 @@ Any other sizes file gets the same treatment by name. `make design SIZES=path/am
 | `bin/gyre kp SOURCE TARGET` | the Kp ratio, target over source, of each device type and L against VGS-VTH |
 | `bin/gyre proof` | the width proof: devices of other widths against the unit tables, in their own kit and across kits |
 | `bin/gyre migrate FROM TO SIZES [-out PATH]` | carries a sizes file to another kit by the unit-transistor method and prints the per-device report (`make migrate`), with the other branch's width for a device within 50 mV of threshold; a device whose region by lookup is not the one the topology aims it at stops it, and nothing is written |
+| `bin/gyre datasheet DATASHEET [-source schematic\|rcx] [-j N] [-doc FOLDER]` | runs a CACE datasheet (`cace/*.yaml`) and judges every row: a failing row fails unless `signoff/pending` lists it (`make datasheets`, `doc/datasheets.rst`) |
 
 The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`, and the migration of the IHP source with its region proof and the three designs side by side (`tclsh scripts/table-one.tcl`) in `doc/migration.rst`.
 
@@ -58,6 +59,7 @@ The runner writes each job into its own folder under `runs/` with the kit's own 
 | benches/ | xschem testbenches |
 | scripts/ | xschem netlisting in batch, and the side-by-side run of the three designs (`table-one.tcl`) |
 | layout/ | the Magic layout generator |
+| cace/ | the CACE datasheets and templates, typed out by `cace/generate.tcl` from the benches and the locked limits, and CACE's offset script |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, design review, results, CI budget |
 | tests/ | the test runner and its cases (cases/ for our own inputs, fixtures/ for files from elsewhere, faults/ for the planted bugs) |
@@ -66,4 +68,4 @@ Everything built goes to `build/` and every simulation to `runs/`; neither is co
 
 ## Packages
 
-Every package that the statement of work names is served: ngspice, xschem, Magic, netgen and KLayout come with the machine image, tcllib from Debian, and CACE is on PyPI (it is installed by `.ci/run` once the CACE datasheets exist). OpenVAF is on the image as `openvaf-r`. The pictures of the tables are drawn by `make pictures` with Debian's gnuplot-nox, which CI does not need.
+Every package that the statement of work names is served: ngspice, xschem, Magic, netgen and KLayout come with the machine image, tcllib from Debian, and CACE 2.13.0 comes from PyPI into a venv under `build/venv/` (`make cace`, which `make test` and so `.ci/run` call; Debian's python3-venv is installed for it). OpenVAF is on the image as `openvaf-r`. The pictures of the tables are drawn by `make pictures` with Debian's gnuplot-nox, which CI does not need.
