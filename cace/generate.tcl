@@ -64,7 +64,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
             puts stderr "generate: $sizes"
             exit 2
         }
-        set limits [dict get {sky130 signoff/miller_sky130.limits.toml ihp-sg13g2 signoff/miller_ihp.limits.toml} [dict get $sizes kit]]
+        set limits [::gyre::relative [::gyre::limits_file [dict get $sizes kit]]]
         set name [string map {. _} [::gyre::design::name $path]]
         dict set datasheets $name [list [::gyre::relative [file normalize $path]] $limits "The Miller amplifier sized by $path"]
         lappend wanted $name
@@ -137,19 +137,10 @@ proc template {bench figures} {
     return "[string trimright $text \n]\nC {devices/code_shown.sym} -400 -500 0 0 {name=setup only_toplevel=false value=\"$header\n$setup\"}\n"
 }
 
-# The locked limits of a kit: figure -> {min max unit stretch name}
+# The locked limits of a kit: figure -> row
 proc limits {path} {
     set rows {}
-    foreach block [lrange [split [string map {{[[spec]]} \x01} [::gyre::slurp $path]] \x01] 1 end] {
-        set row {}
-        foreach key {name figure min max unit stretch statistic} {
-            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\n\]*)\"?\\s*\$" $block -> value]} {
-                dict set row $key $value
-            }
-        }
-        if {![dict exists $row figure]} {
-            error "$path: a spec block without a figure"
-        }
+    foreach row [::gyre::limits $path] {
         dict set rows [dict get $row figure] $row
     }
     return $rows

@@ -144,6 +144,46 @@ proc ::gyre::datasheet::collect {run sheet {skipped {}}} {
     return $rows
 }
 
+# Where each result is least and greatest over the runs: result -> {least {value corner} greatest
+# {value corner}}, with corners named as signoff names them (ss_125, tt_m40). The offset is reduced
+# from its samples here too, abs(mean) plus 3 sigma a set, as a second reading of the user script.
+proc ::gyre::datasheet::extremes {figures} {
+    set sets {}
+    set found {}
+    foreach row $figures {
+        set temperature [dict get $row temperature]
+        set corner [dict get $row corner]_[expr {$temperature < 0 ? "m[expr {-$temperature}]" : $temperature}]
+        dict for {name value} $row {
+            if {$name in {parameter corner temperature iterations}} {
+                continue
+            }
+            if {$name eq "vos" && [dict exists $row iterations]} {
+                dict lappend sets $corner $value
+            }
+            foreach {side test} {least < greatest >} {
+                if {![dict exists $found $name $side] || [expr "\$value $test [lindex [dict get $found $name $side] 0]"]} {
+                    dict set found $name $side [list $value $corner]
+                }
+            }
+        }
+    }
+    dict for {corner samples} $sets {
+        set count [llength $samples]
+        if {$count < 2} {
+            error "$corner has $count offset sample"
+        }
+        set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+        set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap x $samples {expr {($x - $mean) ** 2}}]] / ($count - 1))}]
+        set value [expr {abs($mean) + 3 * $sigma}]
+        foreach {side test} {least < greatest >} {
+            if {![dict exists $found offset $side] || [expr "\$value $test [lindex [dict get $found offset $side] 0]"]} {
+                dict set found offset $side [list $value $corner]
+            }
+        }
+    }
+    return $found
+}
+
 # The DUT netlist that CACE wrote keeps the symbol's port order, which CACE itself does not check
 proc ::gyre::datasheet::ports {netlist} {
     if {![file isfile $netlist]} {
@@ -292,6 +332,19 @@ proc ::gyre::datasheet::run {path source jobs doc} {
     puts "datasheet [::gyre::relative $path], $source netlist, CACE run [::gyre::relative $run]"
     foreach line $shown {
         puts "  $line"
+    }
+    puts "  where each result is least and greatest (SI units):"
+    set extremes [extremes $figures]
+    set summary [summary [file join $run summary.md]]
+    if {[dict exists $extremes offset] && [dict exists $summary offset]} {
+        set shown_max [dict get $summary offset max]
+        set ours [lindex [dict get $extremes offset greatest] 0]
+        if {![regexp {^([-0-9.eE+]+) mV$} $shown_max -> cace] || abs($cace - $ours * 1e3) > 6e-4} {
+            lappend failures "offset: CACE's script shows '$shown_max' at worst, the samples give [format %.4f [expr {$ours * 1e3}]] mV"
+        }
+    }
+    dict for {name sides} $extremes {
+        puts [format "    %-12s least %-12.5g at %-7s greatest %-12.5g at %s" $name {*}[dict get $sides least] {*}[dict get $sides greatest]]
     }
     puts "figures of every run: [::gyre::relative $table]"
     if {$doc ne ""} {

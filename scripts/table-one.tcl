@@ -15,23 +15,6 @@ set designs [list \
 set corners {tt_27 tt_m40 tt_125 ss_m40 ss_125 ff_m40 ff_125}
 set samples 40
 
-# Binding rows of the locked SKY130 limits: name, figure, min, max
-proc limits {path} {
-    set rows {}
-    foreach block [lrange [split [string map {{[[spec]]} \x01} [::gyre::slurp $path]] \x01] 1 end] {
-        set row {}
-        foreach key {name figure min max stretch} {
-            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\n\]*)\"?\\s*\$" $block -> value]} {
-                dict set row $key $value
-            }
-        }
-        if {![dict exists $row stretch]} {
-            lappend rows $row
-        }
-    }
-    return $rows
-}
-
 set figures {}
 foreach {label kitname sizes} $designs {
     set kit [::gyre::kit::load $kitname]
@@ -100,7 +83,7 @@ foreach {label kitname sizes} $designs {
 }
 
 puts "\nSKY130 migrated against the binding rows of signoff/miller_sky130.limits.toml, on the schematic:"
-foreach row [limits signoff/miller_sky130.limits.toml] {
+foreach row [lmap row [::gyre::limits signoff/miller_sky130.limits.toml] {expr {[dict exists $row stretch] ? [continue] : $row}}] {
     set figure [dict get $row figure]
     if {$figure eq "offset.vos_mv"} {
         set low [lindex [worst $figures "SKY130 migrated" offset.low least] 0]

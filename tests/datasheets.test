@@ -243,3 +243,20 @@ foreach {name source config} {miller_ihp schematic miller_ihp miller_sky130 rcx 
         if {abs($cace - $signoff) > $sigma} { error "CACE $cace mV against signoff $signoff mV, more than sigma $sigma mV apart" }
     }} $name $source $config]
 }
+
+# Least and greatest with their corners, in both orders of the runs, and the offset of each set reduced
+# from its samples: +1 and -1 mV twenty times each about a mean of 2 mV is 5.0382 mV
+case datasheet_extremes {
+    set low {parameter ac corner ss temperature 125 pm 61.2}
+    set high {parameter ac corner ff temperature -40 pm 72.5}
+    foreach runs [list [list $low $high] [list $high $low]] {
+        set found [::gyre::datasheet::extremes $runs]
+        if {[dict get $found pm least] ne {61.2 ss_125} || [dict get $found pm greatest] ne {72.5 ff_m40}} { error "found $found" }
+    }
+    set samples {}
+    for {set seed 1} {$seed <= 40} {incr seed} {
+        lappend samples [dict create parameter offset corner tt temperature 27 iterations $seed vos [expr {$seed <= 20 ? 3e-3 : 1e-3}]]
+    }
+    near "offset of the set (V)" [lindex [dict get [::gyre::datasheet::extremes $samples] offset greatest] 0] 5.0382e-3 1e-7
+    refused {tt_27 has 1 offset sample} { ::gyre::datasheet::extremes [lrange $samples 0 0] }
+}

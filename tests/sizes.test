@@ -94,3 +94,20 @@ case schematic_writes_nothing_on_error {
     if {[file exists $out]} { error "gyre schematic wrote $out on error" }
     if {![string match *garbled_number.sizes:4:* $message]} { error "the error does not name the line: $message" }
 }
+
+# The locked limits as the datasheets and the search read them; a garbled limit, a block without a
+# figure, a file without blocks and a missing file are refused
+case limits_read {
+    set rows [::gyre::limits signoff/miller_sky130.limits.toml]
+    set gain [lsearch -inline -index 1 [lmap row $rows {list $row [dict get $row name]}] dc_gain]
+    if {[dict get [lindex $gain 0] min] != 60 || [dict get [lindex $gain 0] figure] ne "ac.gain_db"} { error "dc_gain read as $gain" }
+    foreach {path pattern} {
+        tests/cases/limits/garbled_min.toml {min of dc_gain is '6O', not a number}
+        tests/cases/limits/no_figure.toml {a \[\[spec\]\] block without a name or a figure}
+        tests/cases/limits/no_spec.toml {has no \[\[spec\]\] block}
+        tests/cases/limits/absent.toml {no limits file}
+    } {
+        refused $pattern [list ::gyre::limits $path]
+    }
+    refused {kit 'nokit' has no limits file} { ::gyre::limits_file nokit }
+}

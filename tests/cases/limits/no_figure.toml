@@ -1,0 +1,4 @@
+# case: a [[spec]] block without a figure
+[[spec]]
+name = "dc_gain"
+min = 60

@@ -1,0 +1,2 @@
+# case: a limits file with no [[spec]] block
+kind = "analog"
