@@ -14,7 +14,7 @@ RCX := cace/miller_sky130.yaml
 DOC :=
 
 .PHONY: all design design-layout schematic netlists layout figures regions tables proof sizing migrate region-proof \
-	test tests signoff pending pictures clean cace datasheets templates
+	test tests signoff pending pictures clean cace datasheets templates study
 
 all: layout figures regions
 
@@ -147,6 +147,17 @@ datasheets: netlists layout $(CACE)
 	for sheet in $(DATASHEETS); do $(GYRE) datasheet $$sheet $(if $(DOC),-doc $(DOC)) || status=1; done; \
 	for sheet in $(RCX); do $(GYRE) datasheet $$sheet -source rcx $(if $(DOC),-doc $(DOC)) || status=1; done; \
 	exit $$status
+
+# The search study of release 3, outside CI: both starts at seeds 1 to 3 from the migrated sizes (make -j 6
+# study). Each run stops at its first candidate that meets every design target, but the migrated start at
+# seed 1 goes on for 40 generations and hands its best candidate over.
+STUDY := migrated_1 migrated_2 migrated_3 random_1 random_2 random_3
+
+study: $(STUDY:%=study-%)
+
+$(STUDY:%=study-%): study-%: netlists
+	$(GYRE) search sky130 $(MIGRATED) -start $(word 1,$(subst _, ,$*)) -seed $(word 2,$(subst _, ,$*)) -j 1 \
+		-log doc/search/$*.tsv $(if $(filter migrated_1,$*),-out $(DESIGN)/sky130.searched.sizes,-stop targets)
 
 pictures: doc/gm_id_L2.svg doc/id_L2.svg
 

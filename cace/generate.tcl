@@ -21,13 +21,13 @@ set datasheets {
 
 # A bench figure's unit suffix: the unit CACE shows, and the factor to SI that the template applies
 set units {
-    _v_us {V/µs 1e6}
+    _v_us {V/\u00b5s 1e6}
     _khz  {kHz 1e3}
     _db   {dB 1}
-    _deg  {° 1}
-    _ua   {µA 1e-6}
+    _deg  {\u00b0 1}
+    _ua   {\u00b5A 1e-6}
     _mv   {mV 1e-3}
-    _nv   {nV/√Hz 1e-9}
+    _nv   {nV/\u221aHz 1e-9}
     _v    {V 1}
 }
 
@@ -216,7 +216,7 @@ proc datasheet {name sizes_path limits_path description} {
         "  Ibias:" "    description: Reference current of the design" "    display: Ibias" "    unit: A" \
         "    typical: [format %.6g [dict get $sizes ibias]]" \
         "  Cload:" "    description: Load capacitance" "    display: CL" "    unit: F" "    typical: 5e-12" \
-        "  temperature:" "    description: Ambient temperature" "    display: Temp" "    unit: °C" \
+        "  temperature:" "    description: Ambient temperature" "    display: Temp" "    unit: \u00b0C" \
         "    enumerate: \[-40, 27, 125\]" \
         "  corner:" "    description: MOS corner, with high R and C at ss and low R and C at ff" "    display: Corner" \
         "    enumerate: \[tt, ss, ff\]"
@@ -256,7 +256,7 @@ proc datasheet {name sizes_path limits_path description} {
     }
     if {[dict exists $limits miller_opamp.area_um2] && [dict get $kit name] eq "sky130" && $design eq "sky130"} {
         lappend lines "  area:" "    display: Area" "    spec:" "      area:" "        display: Area" \
-            "        description: \"Bounding box of the layout\"" "        unit: µm²" "        maximum:" "          value: any" \
+            "        description: \"Bounding box of the layout\"" "        unit: \u00b5m\u00b2" "        maximum:" "          value: any" \
             "    tool: magic_area"
     }
     return [join $lines \n]\n

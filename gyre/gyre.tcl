@@ -2,6 +2,10 @@
 package require Tcl 8.6
 package provide gyre 0.1
 
+# Files are read as UTF-8 whatever the locale: CACE's summaries hold micro and degree signs and zero-width spaces, and CI
+# runs with no locale at all
+encoding system utf-8
+
 namespace eval ::gyre {
     variable home [file dirname [file dirname [file normalize [info script]]]]
 }
@@ -13,6 +17,6 @@ proc ::gyre::slurp {path} {
     return $text
 }
 
-foreach part {number kit sizes design limits runner schematic table proof migrate main regions datasheet} {
+foreach part {number kit sizes design limits runner schematic table proof migrate main regions datasheet search} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -26,7 +26,10 @@ namespace eval ::gyre {
   gyre proof [-j N]                      devices of other widths against the unit tables
   gyre migrate FROM TO SIZES [-out PATH] carry a sizes file to another kit by the unit-transistor method
   gyre datasheet DATASHEET [-source schematic|rcx] [-j N] [-doc FOLDER]
-                                         run a CACE datasheet and judge its rows against signoff/pending}
+                                         run a CACE datasheet and judge its rows against signoff/pending
+  gyre search KIT SIZES -start migrated|random -seed N [-population M] [-generations G] [-corners LIST]
+                       [-stop never|limits|targets] [-out PATH]
+                                         size the design by the evolutionary sizer, from SIZES or at random}
 }
 
 proc ::gyre::main {argv} {
@@ -45,6 +48,7 @@ proc ::gyre::main {argv} {
             proof     { cmd_proof {*}$argv }
             migrate   { cmd_migrate {*}$argv }
             datasheet { cmd_datasheet {*}$argv }
+            search    { cmd_search {*}$argv }
             default   { error $usage }
         }
     } message]} {

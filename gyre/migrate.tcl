@@ -123,8 +123,13 @@ proc ::gyre::migrate::passive_values {kit model geometries folder} {
 # source's, its length from two simulated lengths (R is linear in l); a square capacitor, its side from
 # two simulated sides (C = a s^2 + b s), split into copies where one square would pass the kit's largest
 proc ::gyre::migrate::passive {kit model value source_w folder} {
+    return [draw $kit [fit $kit $model $source_w $folder] $value $folder]
+}
+
+# The two simulated sizes of a passive that its drawing is solved from: a resistor at its width, 10
+# and 20 um long; a capacitor as squares of 10 and 20 um
+proc ::gyre::migrate::fit {kit model source_w folder} {
     set device [::gyre::kit::device $kit $model]
-    set grid [dict get $kit grid]
     if {[dict get $device kind] eq "res"} {
         if {[dict exists $device widths]} {
             set w [lindex [lsort -real -index 1 [lmap width [dict get $device widths] {list $width [expr {abs($width - $source_w)}]}]] 0 0]
@@ -132,18 +137,32 @@ proc ::gyre::migrate::passive {kit model value source_w folder} {
             set w [expr {min(max($source_w, [dict get $device w_min]), [dict get $device w_max])}]
         }
         lassign [passive_values $kit $model [list [list $w 10] [list $w 20]] $folder] r10 r20
-        set l [expr {10 + ($value - $r10) * 10 / ($r20 - $r10)}]
+        return [dict create model $model kind res w $w r10 $r10 r20 $r20]
+    }
+    lassign [passive_values $kit $model [list [list 10 10] [list 20 20]] $folder] c10 c20
+    set b [expr {(4 * $c10 - $c20) / 20.0}]
+    return [dict create model $model kind cap a [expr {($c10 - 10 * $b) / 100.0}] b $b]
+}
+
+# A passive's geometry for a value, from its fit; with a folder, its drawn value by simulation
+proc ::gyre::migrate::draw {kit fit value {folder {}}} {
+    set model [dict get $fit model]
+    set device [::gyre::kit::device $kit $model]
+    set grid [dict get $kit grid]
+    if {[dict get $fit kind] eq "res"} {
+        set w [dict get $fit w]
+        set r10 [dict get $fit r10]
+        set l [expr {10 + ($value - $r10) * 10 / ([dict get $fit r20] - $r10)}]
         set l [expr {round($l / $grid) * $grid}]
         if {$l < [dict get $device l_min] - 1e-9 || $l > [dict get $device l_max] + 1e-9} {
             error "[format %.4g $value] Ohm needs l = [::gyre::show $l] um of [dict get $device name], outside the kit's [dict get $device l_min] to [dict get $device l_max] um"
         }
-        set drawn [lindex [passive_values $kit $model [list [list $w $l]] $folder] 0]
+        set drawn [expr {$folder eq {} ? {} : [lindex [passive_values $kit $model [list [list $w $l]] $folder] 0]}]
         return [dict create w $w l $l count 1 value $drawn]
     }
+    set a [dict get $fit a]
+    set b [dict get $fit b]
     set side_max [expr {min([dict get $device w_max], [dict get $device l_max])}]
-    lassign [passive_values $kit $model [list [list 10 10] [list 20 20]] $folder] c10 c20
-    set b [expr {(4 * $c10 - $c20) / 20.0}]
-    set a [expr {($c10 - 10 * $b) / 100.0}]
     set largest [expr {$a * $side_max ** 2 + $b * $side_max}]
     set count [expr {int(ceil($value / $largest - 1e-9))}]
     set share [expr {$value / $count}]
@@ -152,7 +171,7 @@ proc ::gyre::migrate::passive {kit model value source_w folder} {
     if {$side < [dict get $device w_min] - 1e-9} {
         error "[format %.4g $value] F needs a [::gyre::show $side] um square of [dict get $device name], under the kit's [dict get $device w_min] um"
     }
-    set drawn [expr {$count * [lindex [passive_values $kit $model [list [list $side $side]] $folder] 0]}]
+    set drawn [expr {$folder eq {} ? {} : $count * [lindex [passive_values $kit $model [list [list $side $side]] $folder] 0]}]
     return [dict create w $side l $side count $count value $drawn]
 }
 

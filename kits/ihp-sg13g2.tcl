@@ -31,4 +31,5 @@ dict create \
         cornerMOShv.lib mos_%process
         cornerRES.lib   res_%res
         cornerCAP.lib   cap_%cap
-    }
+    } \
+    search_box {w_over_l_max 1000 cc {0.3e-12 5e-12} rz {5e3 500e3} ibias {0.2e-6 2e-6}}

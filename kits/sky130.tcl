@@ -46,4 +46,5 @@ dict create \
         rescap/res_%res__cap_%cap.spice
         rescap/res_%res__cap_%cap__lin.spice
     } \
-    extracted_names {nom typical high high low low}
+    extracted_names {nom typical high high low low} \
+    search_box {w_over_l_max 1000 cc {0.3e-12 5e-12} rz {5e3 500e3} ibias {0.2e-6 2e-6}}

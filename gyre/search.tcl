@@ -1,0 +1,516 @@
+# Release 3: a (mu + lambda) evolutionary sizer over the free sizes of a design. Every L, count and
+# model stays as the start's sizes file has it; the widths, Cc, Rz and the reference current move on a
+# log scale inside the kit's search box.
+
+namespace eval ::gyre::search {
+    variable parents 4
+    variable children 16
+    variable generations 40
+    variable step 0.05
+    variable step_min 0.002
+    variable step_max 0.3
+    # The plan's design targets at the worst corner
+    variable targets {gain_db {min 80} pm_deg {min 60} ugb_khz {min 650} iq_ua {max 6} offset_mv {max 8}}
+    variable large 1e9
+    # Matched devices move together
+    variable follows {M2 M1 M4 M3}
+}
+
+# The free variables of a start: name, low and high end of the box, and the start's value
+proc ::gyre::search::variables {kit sizes} {
+    variable follows
+    if {![dict exists $kit search_box]} {
+        error "kit '[dict get $kit name]' has no search box"
+    }
+    set box [dict get $kit search_box]
+    set variables {}
+    foreach name [dict get $sizes order] {
+        if {[dict exists $follows $name]} {
+            continue
+        }
+        set entry [dict get $sizes devices $name]
+        set device [::gyre::kit::device $kit [dict get $entry model]]
+        switch -- [dict get $device kind] {
+            mos {
+                set low [dict get $device finger_min]
+                set high [expr {[dict get $box w_over_l_max] * [dict get $entry l]}]
+                set value [dict get $entry w]
+            }
+            cap { lassign [dict get $box cc] low high; set value {} }
+            res { lassign [dict get $box rz] low high; set value {} }
+        }
+        lappend variables [dict create name $name kind [dict get $device kind] low $low high $high value $value]
+    }
+    lassign [dict get $box ibias] low high
+    lappend variables [dict create name ibias kind current low $low high $high value [dict get $sizes ibias]]
+    return $variables
+}
+
+# A value on the box's log scale, 0 at the low end and 1 at the high end, and back
+proc ::gyre::search::unit {variable value} {
+    return [expr {log($value / [dict get $variable low]) / log([dict get $variable high] / [dict get $variable low])}]
+}
+
+proc ::gyre::search::value {variable u} {
+    return [expr {[dict get $variable low] * exp($u * log([dict get $variable high] / [dict get $variable low]))}]
+}
+
+proc ::gyre::search::clip {u} {
+    return [expr {min(1.0, max(0.0, $u))}]
+}
+
+# A normal draw from Tcl's generator, which srand seeds once a run
+proc ::gyre::search::normal {} {
+    set u1 [expr {1.0 - rand()}]
+    set u2 [expr {rand()}]
+    return [expr {sqrt(-2.0 * log($u1)) * cos(2.0 * acos(-1) * $u2)}]
+}
+
+# Self-adaptive log-normal mutation: the step first, then every coordinate, clipped to the box
+proc ::gyre::search::mutate {individual} {
+    variable step_min
+    variable step_max
+    set coordinates [dict get $individual u]
+    set tau [expr {1.0 / sqrt([llength $coordinates])}]
+    set step [expr {min($step_max, max($step_min, [dict get $individual step] * exp($tau * [normal])))}]
+    set moved [lmap u $coordinates {clip [expr {$u + $step * [normal]}]}]
+    return [dict create u $moved step $step]
+}
+
+# The sizes of an individual: every L, count and model of the start, widths legalised on fingers near the
+# start's finger width, passives drawn from their fits
+proc ::gyre::search::sizes {kit start variables fits individual} {
+    variable follows
+    set sizes $start
+    dict set sizes source {}
+    foreach variable $variables u [dict get $individual u] {
+        set name [dict get $variable name]
+        set value [value $variable $u]
+        switch -- [dict get $variable kind] {
+            current {
+                dict set sizes ibias $value
+            }
+            mos {
+                foreach device [concat $name [lmap {other leader} $follows {expr {$leader eq $name ? $other : [continue]}}]] {
+                    set entry [dict get $start devices $device]
+                    set finger [expr {[dict get $entry w] / [dict get $entry nf]}]
+                    set drawn [::gyre::kit::legalise $kit [dict get $entry model] $value [expr {max(1, round($value / $finger))}]]
+                    dict set sizes devices $device w [dict get $drawn w]
+                    dict set sizes devices $device nf [dict get $drawn nf]
+                }
+            }
+            cap - res {
+                set drawn [::gyre::migrate::draw $kit [dict get $fits $name] $value]
+                foreach key {w l count} {
+                    dict set sizes devices $name $key [dict get $drawn $key]
+                }
+            }
+        }
+    }
+    return $sizes
+}
+
+# A sizes dict as a sizes file
+proc ::gyre::search::text {sizes header} {
+    set lines [list "# $header" "kit [dict get $sizes kit]" "ibias [format %.4g [expr {[dict get $sizes ibias] * 1e6}]]u" \
+        [format "%-9s %-6s %-9s %-6s %-3s %s" instance model w l nf count]]
+    foreach name [dict get $sizes order] {
+        set entry [dict get $sizes devices $name]
+        lappend lines [format "%-9s %-6s %-9s %-6s %-3d %d" $name [dict get $entry model] [::gyre::show [dict get $entry w]] \
+            [::gyre::show [dict get $entry l]] [dict get $entry nf] [dict get $entry count]]
+    }
+    return [join $lines \n]\n
+}
+
+# The verdict on a candidate's figures at its corners: the summed violation of the rows except offset,
+# the offset's, the distance to the design targets, and the worst of each figure
+proc ::gyre::search::judge {rows results} {
+    variable targets
+    variable large
+    set worst {}
+    foreach corner [dict keys $results] {
+        set result [dict get $results $corner]
+        if {![dict get $result ok]} {
+            return [dict create estimated 0 violation $large offset_violation $large distance $large worst {} \
+                reason "$corner: [dict get $result reason]"]
+        }
+        dict for {figure value} [dict get $result figures] {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                return [dict create estimated 0 violation $large offset_violation $large distance $large worst {} \
+                    reason "$corner: $figure is '$value', not a number"]
+            }
+            if {![dict exists $worst $figure]} {
+                dict set worst $figure [dict create least $value greatest $value]
+            } else {
+                dict set worst $figure least [expr {min([dict get $worst $figure least], $value)}]
+                dict set worst $figure greatest [expr {max([dict get $worst $figure greatest], $value)}]
+            }
+        }
+    }
+    set violation 0.0
+    set offset_violation 0.0
+    foreach row $rows {
+        set figure [dict get $row figure]
+        if {![dict exists $worst $figure]} {
+            return [dict create estimated 0 violation $large offset_violation $large distance $large worst {} \
+                reason "no figure $figure"]
+        }
+        set shortfall 0.0
+        if {[dict exists $row min]} {
+            set limit [dict get $row min]
+            set shortfall [expr {max(0.0, ($limit - [dict get $worst $figure least]) / abs(double($limit)))}]
+        }
+        if {[dict exists $row max]} {
+            set limit [dict get $row max]
+            set shortfall [expr {$shortfall + max(0.0, ([dict get $worst $figure greatest] - $limit) / abs(double($limit)))}]
+        }
+        if {$figure eq "offset_mv"} {
+            set offset_violation [expr {$offset_violation + $shortfall}]
+        } else {
+            set violation [expr {$violation + $shortfall}]
+        }
+    }
+    set distance 0.0
+    dict for {figure target} $targets {
+        lassign $target sense limit
+        set value [dict get $worst $figure [expr {$sense eq "min" ? "least" : "greatest"}]]
+        set miss [expr {$sense eq "min" ? $limit - $value : $value - $limit}]
+        set distance [expr {$distance + max(0.0, $miss / abs(double($limit)))}]
+    }
+    return [dict create estimated 1 violation $violation offset_violation $offset_violation distance $distance \
+        worst $worst reason {}]
+}
+
+# The binding rows of a kit's limits, as the search reads them: figure, min, max; offset as one
+# ceiling on abs(mean) plus 3 sigma
+proc ::gyre::search::rows {kitname} {
+    set rows {}
+    foreach row [::gyre::limits [::gyre::limits_file $kitname]] {
+        if {[dict exists $row stretch]} {
+            continue
+        }
+        set figure [lindex [split [dict get $row figure] .] end]
+        if {[dict exists $row statistic]} {
+            lappend rows [dict create figure offset_mv max [dict get $row max]]
+        } else {
+            lappend rows [dict merge [dict create figure $figure] [dict filter $row key min max]]
+        }
+    }
+    return $rows
+}
+
+proc ::gyre::search::meets_limits {verdict} {
+    return [expr {[dict get $verdict estimated] && [dict get $verdict violation] == 0 && [dict get $verdict offset_violation] == 0}]
+}
+
+proc ::gyre::search::meets_targets {verdict} {
+    return [expr {[meets_limits $verdict] && [dict get $verdict distance] == 0}]
+}
+
+# Ranking in tiers, for lsort -command: an estimated offset first, then the summed violation of the
+# rows except offset, then the offset's, then among those that meet every limit the distance to the
+# targets, and last Iq
+proc ::gyre::search::compare {a b} {
+    set va [dict get $a verdict]
+    set vb [dict get $b verdict]
+    if {[dict get $va estimated] != [dict get $vb estimated]} {
+        return [expr {[dict get $va estimated] ? -1 : 1}]
+    }
+    foreach key {violation offset_violation} {
+        if {[dict get $va $key] != [dict get $vb $key]} {
+            return [expr {[dict get $va $key] < [dict get $vb $key] ? -1 : 1}]
+        }
+    }
+    if {![meets_limits $va]} {
+        return 0
+    }
+    if {[dict get $va distance] != [dict get $vb distance]} {
+        return [expr {[dict get $va distance] < [dict get $vb distance] ? -1 : 1}]
+    }
+    set ia [dict get $va worst iq_ua greatest]
+    set ib [dict get $vb worst iq_ua greatest]
+    return [expr {$ia < $ib ? -1 : ($ia > $ib ? 1 : 0)}]
+}
+
+# One log line of a candidate
+proc ::gyre::search::line {candidate variables} {
+    set verdict [dict get $candidate verdict]
+    set values [lmap variable $variables u [dict get $candidate u] {format %.4g [value $variable $u]}]
+    set figures {}
+    foreach {figure side} {gain_db least pm_deg least ugb_khz least iq_ua greatest offset_mv greatest} {
+        lappend figures [expr {[dict exists $verdict worst $figure] ? [format %.4g [dict get $verdict worst $figure $side]] : "-"}]
+    }
+    return [join [list [dict get $candidate count] [dict get $candidate generation] {*}$values {*}$figures \
+        [format %.4g [dict get $verdict violation]] [format %.4g [dict get $verdict offset_violation]] \
+        [format %.4g [dict get $verdict distance]] [meets_limits $verdict] [meets_targets $verdict]] \t]
+}
+
+proc ::gyre::search::header {variables} {
+    return [join [list count generation {*}[lmap variable $variables {dict get $variable name}] gain_db pm_deg ugb_khz \
+        iq_ua offset_mv violation offset_violation distance limits targets] \t]
+}
+
+# The whole search. options: start (migrated or random), seed, parents, children, generations, corners,
+# folder, stop (never, limits or targets), scorer (a command prefix called with sizes, folder and corners)
+proc ::gyre::search::run {kitname start_path options} {
+    variable step
+    set kit [::gyre::kit::load $kitname]
+    set start [::gyre::sizes::read $start_path]
+    if {[dict get $start kit] ne $kitname} {
+        error "$start_path is sized for kit '[dict get $start kit]', not '$kitname'"
+    }
+    set how [dict get $options start]
+    if {$how ni {migrated random}} {
+        error "-start takes migrated or random, not '$how'"
+    }
+    set seed [dict get $options seed]
+    if {![string is integer -strict $seed] || $seed < 0} {
+        error "-seed takes a whole number, not '$seed'"
+    }
+    foreach key {parents children generations} {
+        if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 1} {
+            error "-$key takes a whole number of at least 1, not '[dict get $options $key]'"
+        }
+    }
+    set rows [rows $kitname]
+    set variables [variables $kit $start]
+    set folder [dict get $options folder]
+    file delete -force $folder
+    file mkdir $folder
+
+    # Passives are drawn from two simulated sizes each, once a run, unless the caller brings the fits
+    set fits [expr {[dict exists $options fits] ? [dict get $options fits] : {}}]
+    foreach variable $variables {
+        if {[dict exists $fits [dict get $variable name]]} {
+            continue
+        }
+        if {[dict get $variable kind] in {cap res}} {
+            set name [dict get $variable name]
+            set entry [dict get $start devices $name]
+            dict set fits $name [::gyre::migrate::fit $kit [dict get $entry model] [dict get $entry w] [file join $folder passives]]
+        }
+    }
+
+    expr {srand($seed)}
+    set first {}
+    if {$how eq "migrated"} {
+        set origin [dict create u {} step $step]
+        foreach variable $variables {
+            set value [dict get $variable value]
+            if {$value eq {}} {
+                set entry [dict get $start devices [dict get $variable name]]
+                set value [passive_value $kit $entry [dict get $fits [dict get $variable name]]]
+            }
+            if {$value < [dict get $variable low] * (1 - 1e-9) || $value > [dict get $variable high] * (1 + 1e-9)} {
+                error "$start_path: [dict get $variable name] at [format %.4g $value] lies outside the box, [format %.4g [dict get $variable low]] to [format %.4g [dict get $variable high]]"
+            }
+            dict lappend origin u [clip [unit $variable $value]]
+        }
+        lappend first $origin
+        while {[llength $first] < [dict get $options parents]} {
+            lappend first [mutate $origin]
+        }
+    } else {
+        while {[llength $first] < [dict get $options parents]} {
+            lappend first [dict create u [lmap variable $variables {expr {rand()}}] step $step]
+        }
+    }
+
+    set log [open [file join $folder log.tsv] w]
+    puts $log "# bin/gyre search $kitname [::gyre::relative [file normalize $start_path]] -start $how -seed $seed -parents [dict get $options parents] -children [dict get $options children] -generations [dict get $options generations] -corners [join [dict get $options corners] ,]"
+    puts $log [header $variables]
+    set count 0
+    set first_limits {}
+    set first_targets {}
+    set evaluate [list apply {{individual generation} {
+        upvar 1 count count kit kit start start variables variables fits fits options options folder folder rows rows log log \
+            first_limits first_limits first_targets first_targets
+        incr count
+        set candidate [dict merge $individual [dict create count $count generation $generation]]
+        set place [file join $folder candidates $count]
+        if {[catch {::gyre::search::sizes $kit $start $variables $fits $individual} sizes]} {
+            set results [dict create [lindex [dict get $options corners] 0] [dict create ok 0 reason $sizes]]
+        } else {
+            dict set candidate sizes $sizes
+            set results [{*}[dict get $options scorer] $sizes $place [dict get $options corners]]
+        }
+        set verdict [::gyre::search::judge $rows $results]
+        dict set candidate verdict $verdict
+        if {$first_limits eq {} && [::gyre::search::meets_limits $verdict]} {
+            set first_limits $count
+        }
+        if {$first_targets eq {} && [::gyre::search::meets_targets $verdict]} {
+            set first_targets $count
+        }
+        puts $log [::gyre::search::line $candidate $variables]
+        flush $log
+        return $candidate
+    }}]
+    set population [lmap individual $first {{*}$evaluate $individual 0}]
+    set all $population
+    set stop [dict get $options stop]
+    set population [lrange [lsort -command ::gyre::search::compare $population] 0 [dict get $options parents]-1]
+    for {set generation 1} {$generation <= [dict get $options generations]} {incr generation} {
+        if {($stop eq "limits" && $first_limits ne {}) || ($stop eq "targets" && $first_targets ne {})} {
+            break
+        }
+        set offspring {}
+        for {set index 0} {$index < [dict get $options children]} {incr index} {
+            set parent [lindex $population [expr {int(rand() * [llength $population])}]]
+            lappend offspring [{*}$evaluate [mutate $parent] $generation]
+        }
+        lappend all {*}$offspring
+        set population [lrange [lsort -command ::gyre::search::compare [concat $population $offspring]] 0 [dict get $options parents]-1]
+    }
+    set ranked [lsort -command ::gyre::search::compare $all]
+    puts $log "# simulated $count; first meeting every limit [expr {$first_limits eq {} ? "none" : $first_limits}]; first meeting every target [expr {$first_targets eq {} ? "none" : $first_targets}]; best violation [format %.4g [dict get [lindex $ranked 0] verdict violation]]"
+    close $log
+    return [dict create count $count first_limits $first_limits first_targets $first_targets ranked $ranked \
+        variables $variables log [file join $folder log.tsv]]
+}
+
+# The value of a start's passive, from its geometry and fit
+proc ::gyre::search::passive_value {kit entry fit} {
+    if {[dict get $fit kind] eq "res"} {
+        set r10 [dict get $fit r10]
+        return [expr {$r10 + ([dict get $entry l] - 10) * ([dict get $fit r20] - $r10) / 10.0}]
+    }
+    set side [dict get $entry w]
+    return [expr {[dict get $entry count] * ([dict get $fit a] * $side * $side + [dict get $fit b] * $side)}]
+}
+
+# gyre search KIT SIZES -start migrated|random -seed N [-population M] [-generations G] [-corners LIST]
+# [-stop never|limits|targets] [-out PATH]
+proc ::gyre::cmd_search {kitname path args} {
+    set options [options $args [list start {} seed {} population 16 generations 40 \
+        corners tt_27,tt_m40,tt_125,ss_m40,ss_125,ff_m40,ff_125 stop never out {} log {} j 0]]
+    if {![file isfile $path]} {
+        error "$path: no such sizes file"
+    }
+    ::gyre::kit::load $kitname
+    set population [dict get $options population]
+    if {![string is integer -strict $population] || $population < 1} {
+        error "-population takes a whole number of at least 1, not '$population'"
+    }
+    set stop [dict get $options stop]
+    if {$stop ni {never limits targets}} {
+        error "-stop takes never, limits or targets, not '$stop'"
+    }
+    set corners [split [dict get $options corners] ,]
+    set design [design::name $path]
+    set folder [file join $::gyre::home runs search "${design}_[dict get $options start]_[dict get $options seed]"]
+    set result [search::run $kitname $path [dict create start [dict get $options start] seed [dict get $options seed] \
+        parents [expr {min(4, $population)}] children $population generations [dict get $options generations] \
+        corners $corners folder $folder stop $stop scorer [list ::gyre::search::score [dict get $options j]]]]
+    puts "simulated [dict get $result count] candidates; first meeting every limit: [search::shown [dict get $result first_limits]]; first meeting every design target: [search::shown [dict get $result first_targets]]"
+    puts "log [relative [dict get $result log]]"
+    if {[dict get $options log] ne {}} {
+        search::brief [dict get $result log] [dict get $options log]
+        puts "short log [relative [file normalize [dict get $options log]]]"
+    }
+    if {[dict get $options out] ne {}} {
+        search::hand_over $kitname $path $result $options
+    }
+    return 0
+}
+
+proc ::gyre::search::shown {count} {
+    return [expr {$count eq {} ? "none" : "candidate $count"}]
+}
+
+# abs(mean) plus 3 sigma of 40 mismatch samples of the offset bench at every corner of the kit, by our
+# runner, for a design that make has built: corner -> mV
+proc ::gyre::search::offset_samples {kitname path folder} {
+    set kit [::gyre::kit::load $kitname]
+    set found {}
+    foreach corner [dict keys [dict get $kit corners]] {
+        set jobs {}
+        for {set seed 1} {$seed <= 40} {incr seed} {
+            lappend jobs [dict create name $seed folder [file join $folder $corner $seed] kit $kit figures vos_mv \
+                deck [::gyre::bench_deck $kitname offset $path $corner $seed]]
+        }
+        set values {}
+        dict for {seed result} [::gyre::runner::run $jobs] {
+            if {![dict get $result ok]} {
+                error "offset sample $seed at $corner: [dict get $result reason]"
+            }
+            lappend values [dict get $result figures vos_mv]
+        }
+        set mean [expr {[tcl::mathop::+ {*}$values] / 40.0}]
+        set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap value $values {expr {($value - $mean) ** 2}}]] / 39.0)}]
+        dict set found $corner [expr {abs($mean) + 3 * $sigma}]
+    }
+    return $found
+}
+
+# The best candidate that meets every design target and keeps its offset within the target over 40
+# samples at every corner goes to PATH; a miss sends the next-ranked one through the same check
+proc ::gyre::search::hand_over {kitname start_path result options} {
+    variable targets
+    set start [::gyre::sizes::read $start_path]
+    set out [dict get $options out]
+    set command "bin/gyre search $kitname [::gyre::relative [file normalize $start_path]] -start [dict get $options start] -seed [dict get $options seed] -population [dict get $options population] -generations [dict get $options generations] -stop [dict get $options stop]"
+    set ceiling [lindex [dict get $targets offset_mv] 1]
+    foreach candidate [dict get $result ranked] {
+        if {![meets_targets [dict get $candidate verdict]]} {
+            continue
+        }
+        set count [dict get $candidate count]
+        set name "searched_[dict get $options start]_[dict get $options seed]_$count"
+        set folder [file join [file dirname [dict get $result log]] handover]
+        set path [file join $folder $name.sizes]
+        file mkdir $folder
+        ::gyre::runner::write $path [text [dict get $candidate sizes] "candidate $count of $command"]
+        if {[catch {exec make -s -C $::gyre::home design SIZES=[file normalize $path] 2>@1} message]} {
+            error "make design for candidate $count: $message"
+        }
+        set offsets [offset_samples $kitname $path [file join $folder $name]]
+        set worst [lindex [lsort -real -stride 2 -index 1 -decreasing $offsets] 0 1]
+        set corner [lindex [lsort -real -stride 2 -index 1 -decreasing $offsets] 0]
+        puts "candidate $count: offset over 40 samples [format %.2f $worst] mV at $corner (target $ceiling mV)"
+        if {$worst > $ceiling} {
+            continue
+        }
+        set header "written by $command; candidate $count, offset [format %.2f $worst] mV at $corner over 40 samples"
+        set text [text [dict get $candidate sizes] $header]
+        if {[dict get $start source] ne {}} {
+            set lines [split $text \n]
+            set text [join [linsert $lines 2 "source [::gyre::relative [dict get $start source]]"] \n]
+        }
+        ::gyre::runner::write $out $text
+        puts "wrote [::gyre::relative [file normalize $out]]"
+        return $count
+    }
+    puts "no candidate met every design target with its offset over 40 samples; nothing written"
+    return {}
+}
+
+# The short log of a run, one line a candidate: count, generation, the three tiers, whether it meets
+# every limit and every target, and its worst Iq
+proc ::gyre::search::brief {log path} {
+    set lines [split [string trim [::gyre::slurp $log]] \n]
+    if {[catch {exec git -C $::gyre::home describe --always --dirty} commit]} {
+        error "can't name the commit: $commit"
+    }
+    set header [lindex $lines 0]
+    set columns [split [lindex $lines 1] \t]
+    set keep {count generation violation offset_violation distance limits targets iq_ua}
+    set indices [lmap name $keep {
+        set index [lsearch -exact $columns $name]
+        if {$index < 0} {
+            error "$log has no column $name"
+        }
+        set index
+    }]
+    set out [list "$header, on commit $commit; short log written by gyre search -log" [join $keep \t]]
+    foreach line [lrange $lines 2 end] {
+        if {[string match #* $line]} {
+            lappend out $line
+            continue
+        }
+        set fields [split $line \t]
+        lappend out [join [lmap index $indices {lindex $fields $index}] \t]
+    }
+    file mkdir [file dirname $path]
+    ::gyre::runner::write $path [join $out \n]\n
+}

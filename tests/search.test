@@ -1,0 +1,191 @@
+# The evolutionary sizer: its ranking, its box, its verdict on figures, and its loop on an analytic
+# stand-in score with a known optimum, without ngspice
+
+file mkdir runs/tests/search
+set sky130 [::gyre::kit::load sky130]
+set rows [::gyre::search::rows sky130]
+
+# Figures at one corner that meet every limit and every target
+proc good_figures {args} {
+    return [dict merge {iq_ua 5.5 gain_db 85 ugb_khz 700 pm_deg 62 offset_mv 6} $args]
+}
+
+proc candidate {figures {estimated 1}} {
+    set verdict [::gyre::search::judge $::rows [dict create tt_27 [dict create ok 1 figures $figures]]]
+    if {!$estimated} {
+        dict set verdict estimated 0
+    }
+    return [dict create verdict $verdict]
+}
+
+proc ranks_first {a b} {
+    foreach {first second} [list $a $b $b $a] sign {-1 1} {
+        if {[::gyre::search::compare $first $second] != $sign} { return 0 }
+    }
+    return 1
+}
+
+# Ranking pairs in both orders
+case search_ranking_pairs {
+    set feasible [candidate [good_figures]]
+    set infeasible [candidate [good_figures gain_db 58]]
+    if {![ranks_first $feasible $infeasible]} { error "an infeasible candidate outranked a feasible one" }
+    if {![ranks_first [candidate [good_figures pm_deg 54]] [candidate [good_figures pm_deg 50]]]} {
+        error "of two infeasible candidates the larger violation ranked first"
+    }
+    if {![ranks_first [candidate [good_figures gain_db 81]] [candidate [good_figures gain_db 78]]]} {
+        error "of two feasible candidates the one further from the targets ranked first"
+    }
+    if {![ranks_first [candidate [good_figures iq_ua 5.0]] [candidate [good_figures iq_ua 5.5]]]} {
+        error "of two that meet every target the larger Iq ranked first"
+    }
+    if {![ranks_first [candidate [good_figures offset_mv 11.9]] [candidate [good_figures offset_mv 12.5]]]} {
+        error "an offset over its limit outranked one under it"
+    }
+    # Unmeasured offset: a candidate with no estimate never outranks one with, whatever its other rows
+    set unmeasured [candidate [good_figures] 0]
+    set measured [candidate [good_figures gain_db 59.7 offset_mv 12.6]]
+    if {![ranks_first $measured $unmeasured]} { error "a candidate whose offset was not estimated outranked one whose was" }
+}
+
+# 59.99 dB misses the 60 dB limit and 60.00 dB meets it
+case search_gain_at_limit {
+    set below [dict get [candidate [good_figures gain_db 59.99]] verdict]
+    set at [dict get [candidate [good_figures gain_db 60.00]] verdict]
+    if {[::gyre::search::meets_limits $below] || [dict get $below violation] <= 0} { error "59.99 dB met the limit" }
+    if {![::gyre::search::meets_limits $at] || [dict get $at violation] != 0} { error "60.00 dB missed the limit" }
+    near "violation at 59.99 dB" [dict get $below violation] [expr {0.01 / 60}] 1e-12
+}
+
+# The worst corner decides, whichever order the corners come in
+case search_worst_corner_both_orders {
+    set low [dict create ok 1 figures [good_figures pm_deg 54]]
+    set high [dict create ok 1 figures [good_figures pm_deg 70]]
+    foreach results [list [dict create ss_125 $low ff_125 $high] [dict create ff_125 $high ss_125 $low]] {
+        set verdict [::gyre::search::judge $::rows $results]
+        near "worst phase margin" [dict get $verdict worst pm_deg least] 54 0
+        near "violation" [dict get $verdict violation] [expr {1.0 / 55}] 1e-12
+    }
+}
+
+# A failed corner, a garbled figure and a missing figure make the candidate infeasible with the largest
+# violation, and no figure of it is read
+case search_failed_deck {
+    foreach results [list \
+        [dict create tt_27 [dict create ok 1 figures [good_figures]] ff_125 [dict create ok 0 reason "measure failed"]] \
+        [dict create tt_27 [dict create ok 1 figures [good_figures gain_db nan]]] \
+        [dict create tt_27 [dict create ok 1 figures [good_figures gain_db 8x5]]] \
+        [dict create tt_27 [dict create ok 1 figures [dict remove [good_figures] pm_deg]]]] {
+        set verdict [::gyre::search::judge $::rows $results]
+        if {[dict get $verdict estimated] || [dict get $verdict violation] != $::gyre::search::large || [dict get $verdict worst] ne {}} {
+            error "read as figures: $verdict"
+        }
+        if {![ranks_first [candidate [good_figures gain_db 20]] [dict create verdict $verdict]]} { error "a failed candidate outranked a bad one" }
+    }
+}
+
+# Steps past the box are clipped to its ends, and the ends give the box's sizes
+case search_step_clipped {
+    if {[::gyre::search::clip 1.3] != 1.0 || [::gyre::search::clip -0.2] != 0.0 || [::gyre::search::clip 0.4] != 0.4} { error "clip" }
+    expr {srand(7)}
+    set individual [dict create u [lrepeat 9 0.999] step 0.3]
+    for {set index 0} {$index < 50} {incr index} {
+        set individual [::gyre::search::mutate $individual]
+        foreach u [dict get $individual u] {
+            if {$u < 0 || $u > 1} { error "coordinate $u left the box" }
+        }
+        if {[dict get $individual step] > $::gyre::search::step_max || [dict get $individual step] < $::gyre::search::step_min} {
+            error "step [dict get $individual step] left its range"
+        }
+    }
+    set start [::gyre::sizes::read designs/miller_opamp/sky130.sizes]
+    set variables [::gyre::search::variables $::sky130 $start]
+    set m6 [lsearch -exact [lmap variable $variables {dict get $variable name}] M6]
+    near "M6 at the top of the box (um)" [::gyre::search::value [lindex $variables $m6] 1.0] 1000.0 1e-9
+    near "M6 at the bottom (um)" [::gyre::search::value [lindex $variables $m6] 0.0] 0.42 1e-12
+}
+
+# Both designs the search may start from lie inside the box
+case search_box_holds_designs {
+    foreach path {designs/miller_opamp/sky130.sizes designs/miller_opamp/sky130.migrated.sizes} {
+        set start [::gyre::sizes::read $path]
+        foreach variable [::gyre::search::variables $::sky130 $start] {
+            set value [dict get $variable value]
+            if {$value eq {}} {
+                set entry [dict get $start devices [dict get $variable name]]
+                set fit [::gyre::migrate::fit $::sky130 [dict get $entry model] [dict get $entry w] runs/tests/search/fits]
+                set value [::gyre::search::passive_value $::sky130 $entry $fit]
+            }
+            if {$value < [dict get $variable low] || $value > [dict get $variable high]} {
+                error "$path: [dict get $variable name] at [format %.4g $value] lies outside [dict get $variable low] to [dict get $variable high]"
+            }
+        }
+    }
+}
+
+# A stand-in score with a known optimum: every figure is best at one point of the box and meets its
+# target within a squared distance of 0.05 of it
+set standin_fits {Cc {model mim kind cap a 2e-15 b 1e-16} Rz {model xhigh kind res w 0.35 r10 60000 r20 120000}}
+proc standin {sizes folder corners} {
+    set start [::gyre::sizes::read designs/miller_opamp/sky130.sizes]
+    set distance 0.0
+    set index 0
+    foreach variable [::gyre::search::variables $::sky130 $start] {
+        set name [dict get $variable name]
+        if {$name eq "ibias"} {
+            set value [dict get $sizes ibias]
+        } elseif {[dict get $variable kind] eq "mos"} {
+            set value [dict get $sizes devices $name w]
+        } else {
+            set value [::gyre::search::passive_value $::sky130 [dict get $sizes devices $name] [dict get $::standin_fits $name]]
+        }
+        set u [::gyre::search::unit $variable $value]
+        set distance [expr {$distance + ($u - (0.3 + 0.04 * $index)) ** 2}]
+        incr index
+    }
+    set figures [dict create gain_db [expr {100 - 400 * $distance}] pm_deg [expr {75 - 300 * $distance}] \
+        ugb_khz [expr {900 - 5000 * $distance}] iq_ua [expr {4 + 40 * $distance}] offset_mv [expr {5 + 60 * $distance}]]
+    return [dict create tt_27 [dict create ok 1 figures $figures]]
+}
+
+proc standin_run {start seed folder {generations 25}} {
+    return [::gyre::search::run sky130 designs/miller_opamp/sky130.sizes [dict create start $start seed $seed parents 4 \
+        children 16 generations $generations corners tt_27 folder $folder stop targets scorer standin fits $::standin_fits]]
+}
+
+# Both starts reach the stand-in's targets within 25 generations at three seeds
+case search_standin_optimum {
+    foreach start {migrated random} {
+        foreach seed {1 2 3} {
+            set result [standin_run $start $seed runs/tests/search/standin_${start}_$seed]
+            if {[dict get $result first_targets] eq {}} { error "$start seed $seed met no target in 25 generations" }
+            puts "  $start seed $seed: first meeting every limit [dict get $result first_limits], every target [dict get $result first_targets]"
+        }
+    }
+}
+
+# One seed gives one history; another seed another
+case search_same_seed_same_log {
+    standin_run random 5 runs/tests/search/again_a 3
+    standin_run random 5 runs/tests/search/again_b 3
+    standin_run random 6 runs/tests/search/again_c 3
+    set a [::gyre::slurp runs/tests/search/again_a/log.tsv]
+    if {$a ne [::gyre::slurp runs/tests/search/again_b/log.tsv]} { error "seed 5 gave two histories" }
+    if {[lrange [split $a \n] 1 end] eq [lrange [split [::gyre::slurp runs/tests/search/again_c/log.tsv] \n] 1 end]} {
+        error "seeds 5 and 6 gave the same history"
+    }
+}
+
+# Refusals before anything runs
+case search_refusals {
+    foreach {arguments pattern} {
+        {sky130 designs/miller_opamp/sky130.sizes -start best -seed 1} {-start takes migrated or random, not 'best'}
+        {sky130 designs/miller_opamp/sky130.sizes -start random -seed 1.5} {-seed takes a whole number, not '1.5'}
+        {sky130 designs/miller_opamp/ihp.sizes -start migrated -seed 1} {ihp.sizes is sized for kit 'ihp-sg13g2', not 'sky130'}
+        {nokit designs/miller_opamp/sky130.sizes -start migrated -seed 1} {unknown kit 'nokit'}
+        {sky130 designs/miller_opamp/sky130.sizes -start random -seed 1 -population 0} {-population takes a whole number of at least 1}
+    } {
+        set code [catch {exec tclsh bin/gyre search {*}$arguments 2>@1} output]
+        if {!$code || ![string match "*$pattern*" $output]} { error "$arguments: $output" }
+    }
+}
