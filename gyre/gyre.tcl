@@ -13,6 +13,6 @@ proc ::gyre::slurp {path} {
     return $text
 }
 
-foreach part {number kit sizes design runner schematic table proof migrate main regions datasheet} {
+foreach part {number kit sizes design runner schematic figures table proof migrate main regions datasheet} {
     source [file join [file dirname [info script]] $part.tcl]
 }
