@@ -51,8 +51,8 @@ proc ::gyre::runner::compose {kit corner text {seed {}} {includes {}}} {
     return [join [list $title {*}$lines {*}$body] \n]\n
 }
 
-# Write a job's folder: the deck, the kit's own init file, the seed
-proc ::gyre::runner::prepare {folder kit deck} {
+# Write a job's folder: the deck, the kit's own init file, and any further files the deck reads
+proc ::gyre::runner::prepare {folder kit deck {files {}}} {
     file delete -force $folder
     file mkdir $folder
     set init [file join [dict get $kit root] [dict get $kit init]]
@@ -63,6 +63,9 @@ proc ::gyre::runner::prepare {folder kit deck} {
     append text "\nset num_threads=1\n"
     write [file join $folder .spiceinit] $text
     write [file join $folder deck.sp] $deck
+    dict for {name text} $files {
+        write [file join $folder $name] $text
+    }
 }
 
 proc ::gyre::runner::write {path text} {
@@ -71,8 +74,10 @@ proc ::gyre::runner::write {path text} {
     close $channel
 }
 
-# Run jobs, at most 'jobs' at once. Each job is a dict: name, folder, kit, deck (text), figures (names that must be printed).
-# Returns name -> {ok 0|1 reason TEXT figures DICT folder PATH}.
+# Run jobs, at most 'jobs' at once. Each job is a dict: name, folder, kit, deck (text), figures (names that must be printed),
+# and optionally files (name -> text, written beside the deck).
+# Returns name -> {ok 0|1 reason TEXT figures DICT folder PATH status TEXT}, where status is empty unless ngspice exited
+# with an error code.
 proc ::gyre::runner::run {jobs {parallel 0}} {
     variable results
     variable running
@@ -99,11 +104,13 @@ proc ::gyre::runner::run {jobs {parallel 0}} {
 proc ::gyre::runner::start {job} {
     variable running
     set folder [file normalize [dict get $job folder]]
-    prepare $folder [dict get $job kit] [dict get $job deck]
+    set files [expr {[dict exists $job files] ? [dict get $job files] : {}}]
+    prepare $folder [dict get $job kit] [dict get $job deck] $files
     set pdk [dict get $job kit pdk]
 
-    # Each child gets PDK and a single thread; the parent's environment is left as it was
-    set command [list env OMP_NUM_THREADS=1 PDK=$pdk SPICE_USERINIT_DIR=$folder ngspice -b deck.sp 2>@1]
+    # Each child gets PDK and a single thread; the parent's environment is left as it was.
+    # stdout is line-buffered so that the log keeps ngspice's errors in order with what it prints.
+    set command [list env OMP_NUM_THREADS=1 PDK=$pdk SPICE_USERINIT_DIR=$folder stdbuf -oL ngspice -b deck.sp 2>@1]
     set here [pwd]
     cd $folder
     if {[catch {open |$command r} channel]} {
@@ -150,6 +157,7 @@ proc ::gyre::runner::finish {job text status} {
         dict set result reason $status
     }
     dict set result folder [file normalize [dict get $job folder]]
+    dict set result status $status
     set results([dict get $job name]) $result
 }
 

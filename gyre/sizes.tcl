@@ -175,3 +175,28 @@ proc ::gyre::sizes::check {kit device instance entry where} {
         }
     }
 }
+
+# The text of a sizes file for a sizes dict, as sizes::read returns it. The reference current is written
+# to 1 pA, the resolution at which a bench deck is fed it.
+proc ::gyre::sizes::text {sizes {comment {}}} {
+    variable header
+    set lines {}
+    if {$comment ne {}} {
+        lappend lines "# $comment"
+    }
+    lappend lines "kit [dict get $sizes kit]"
+    if {[dict exists $sizes source] && [dict get $sizes source] ne {}} {
+        lappend lines "source [::gyre::relative [file normalize [dict get $sizes source]]]"
+    }
+    lappend lines "ibias [::gyre::show [expr {[dict get $sizes ibias] * 1e6}]]u"
+    set width [tcl::mathfunc::max 6 {*}[lmap instance [dict get $sizes order] {
+        string length [dict get $sizes devices $instance model]
+    }]]
+    lappend lines [format "%-9s %-*s %-10s %-7s %-3s %s" {*}[linsert $header 1 $width]]
+    foreach instance [dict get $sizes order] {
+        set entry [dict get $sizes devices $instance]
+        lappend lines [format "%-9s %-*s %-10s %-7s %-3d %d" $instance $width [dict get $entry model] \
+            [::gyre::show [dict get $entry w]] [::gyre::show [dict get $entry l]] [dict get $entry nf] [dict get $entry count]]
+    }
+    return [join $lines \n]\n
+}

@@ -1,6 +1,7 @@
 # IHP SG13G2 3.3 V devices, read from $PDK_ROOT/ihp-sg13g2
 # Finger and L ranges come from the model card's valid range and the kit's PCell limits, the passives'
-# ranges from the same PCell limits (cap_cmim up to 8 pF, so 73 um a side)
+# ranges from the same PCell limits (cap_cmim up to 8 pF, so 73 um a side). Matching names the parameters that
+# give one device's VT sigma (V) and mobility sigma (relative) at 1 um2.
 dict create \
     name ihp-sg13g2 \
     pdk ihp-sg13g2 \
@@ -31,4 +32,9 @@ dict create \
         cornerMOShv.lib mos_%process
         cornerRES.lib   res_%res
         cornerCAP.lib   cap_%cap
+    } \
+    matching {
+        file sg13g2_moshv_mismatch.lib
+        sg13_hv_pmos {vt sg13g2_hv_pmos_delvto_mm beta sg13g2_hv_pmos_factuo_mm}
+        sg13_hv_nmos {vt sg13g2_hv_nmos_delvto_mm beta sg13g2_hv_nmos_factuo_mm}
     }

@@ -1,5 +1,6 @@
 # SKY130 5 V devices at a 3.3 V supply, read from $PDK_ROOT/sky130A
-# Finger and L ranges come from the model bins, the passives' ranges from the kit's Magic generators
+# Finger and L ranges come from the model bins, the passives' ranges from the kit's Magic generators.
+# Matching names the parameters that give one device's VT sigma at 1 um2, in V.
 dict create \
     name sky130 \
     pdk sky130A \
@@ -46,4 +47,9 @@ dict create \
         rescap/res_%res__cap_%cap.spice
         rescap/res_%res__cap_%cap__lin.spice
     } \
-    extracted_names {nom typical high high low low}
+    extracted_names {nom typical high high low low} \
+    matching {
+        file continuous/models_global.spice
+        pfet {vt sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5}
+        nfet {vt sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5}
+    }

@@ -46,7 +46,9 @@ The unit-transistor tables, the Kp ratio, the slope factor n and the width proof
 
 A sizes file is the one source of a design's sizes, and its name without `.sizes` is the design's name. After the `kit` and `ibias` lines (a reference current from 10 nA to 100 uA, with its unit, as `0.5u`), and a `source` line in a file that `gyre migrate` wrote, a header line `instance model w l nf count` is followed by one line a device, where `w` is the width of one instance over its `nf` fingers and `count` the number of instances in parallel. A line that does not parse, or a size outside the kit's range, stops the tool with the file and line number and nothing is written. The `source` line holds the path of the sizes file that the design was migrated from, relative to the project's root when it lies inside it, and the region proof reads its source from there. `bin/gyre sizes` also checks that every transistor's L has a unit table in its kit, because the region report and the migration look devices up in them; a missing one is named with the lengths that have tables and the `bin/gyre characterise` command that adds one.
 
-The runner writes each job into its own folder under `runs/` with the kit's own init file as `.spiceinit`, runs ngspice in batch with one thread, and runs at most as many jobs at once as there are cores. A job fails on a non-zero exit, an error line, a failed measure, or a figure it can't read.
+The runner writes each job into its own folder under `runs/` with the kit's own init file as `.spiceinit`, runs ngspice in batch with one thread, and runs at most as many jobs at once as there are cores. A job fails on a non-zero exit, an error line, a failed measure, or a figure it can't read. ngspice's output is kept line-buffered, so that its error lines stay in order with what it prints.
+
+The sizer scores each candidate with `::gyre::figures::score`. The candidate's sizes are written as a sizes file in its own folder, typed out and netlisted exactly as `make design` would do it, and the op, ac and offset benches are run at the corners asked for. The corners of one process share one ngspice session, in which the temperature is set before each bench runs, so seven corners cost three sessions. The log of a session is cut at markers that name bench and corner, and the runner's rules are applied to each piece, so a failure voids its own corner, or every corner of the session when the whole run failed. The offset at each corner is estimated as the simulated systematic offset plus three sigma of the pair and the mirror, the mirror's share referred to the input by gm3/gm1 from the op-point. The matching coefficients are read from the kit's model files, which each kit description names.
 
 ## Repository
 
