@@ -82,7 +82,6 @@ proc ::gyre::search::mutate {individual} {
 proc ::gyre::search::sizes {kit start variables fits individual} {
     variable follows
     set sizes $start
-    dict set sizes source {}
     foreach variable $variables u [dict get $individual u] {
         set name [dict get $variable name]
         set value [value $variable $u]
@@ -108,18 +107,6 @@ proc ::gyre::search::sizes {kit start variables fits individual} {
         }
     }
     return $sizes
-}
-
-# A sizes dict as a sizes file
-proc ::gyre::search::text {sizes header} {
-    set lines [list "# $header" "kit [dict get $sizes kit]" "ibias [format %.4g [expr {[dict get $sizes ibias] * 1e6}]]u" \
-        [format "%-9s %-6s %-9s %-6s %-3s %s" instance model w l nf count]]
-    foreach name [dict get $sizes order] {
-        set entry [dict get $sizes devices $name]
-        lappend lines [format "%-9s %-6s %-9s %-6s %-3d %d" $name [dict get $entry model] [::gyre::show [dict get $entry w]] \
-            [::gyre::show [dict get $entry l]] [dict get $entry nf] [dict get $entry count]]
-    }
-    return [join $lines \n]\n
 }
 
 # The verdict on a candidate's figures at its corners: the summed violation of the rows except offset,
@@ -418,29 +405,20 @@ proc ::gyre::search::shown {count} {
     return [expr {$count eq {} ? "none" : "candidate $count"}]
 }
 
-# abs(mean) plus 3 sigma of 40 mismatch samples of the offset bench at every corner of the kit, by our
-# runner, for a design that make has built: corner -> mV
-proc ::gyre::search::offset_samples {kitname path folder} {
-    set kit [::gyre::kit::load $kitname]
-    set found {}
-    foreach corner [dict keys [dict get $kit corners]] {
-        set jobs {}
-        for {set seed 1} {$seed <= 40} {incr seed} {
-            lappend jobs [dict create name $seed folder [file join $folder $corner $seed] kit $kit figures vos_mv \
-                deck [::gyre::bench_deck $kitname offset $path $corner $seed]]
+# The scorer of the search: the candidate's figures at the corners asked for, with the offset estimate
+# as its offset figure
+proc ::gyre::search::score {parallel sizes folder corners} {
+    set results {}
+    dict for {corner result} [::gyre::figures::score [dict get $sizes kit] $sizes $folder $corners $parallel] {
+        if {![dict get $result ok]} {
+            dict set results $corner [dict create ok 0 reason [dict get $result reason]]
+            continue
         }
-        set values {}
-        dict for {seed result} [::gyre::runner::run $jobs] {
-            if {![dict get $result ok]} {
-                error "offset sample $seed at $corner: [dict get $result reason]"
-            }
-            lappend values [dict get $result figures vos_mv]
-        }
-        set mean [expr {[tcl::mathop::+ {*}$values] / 40.0}]
-        set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap value $values {expr {($value - $mean) ** 2}}]] / 39.0)}]
-        dict set found $corner [expr {abs($mean) + 3 * $sigma}]
+        set figures [dict filter [dict get $result figures] key iq_ua gain_db ugb_khz pm_deg]
+        dict set figures offset_mv [dict get $result offset estimate_mv]
+        dict set results $corner [dict create ok 1 figures $figures]
     }
-    return $found
+    return $results
 }
 
 # The best candidate that meets every design target and keeps its offset within the target over 40
@@ -456,28 +434,25 @@ proc ::gyre::search::hand_over {kitname start_path result options} {
             continue
         }
         set count [dict get $candidate count]
-        set name "searched_[dict get $options start]_[dict get $options seed]_$count"
-        set folder [file join [file dirname [dict get $result log]] handover]
-        set path [file join $folder $name.sizes]
-        file mkdir $folder
-        ::gyre::runner::write $path [text [dict get $candidate sizes] "candidate $count of $command"]
-        if {[catch {exec make -s -C $::gyre::home design SIZES=[file normalize $path] 2>@1} message]} {
-            error "make design for candidate $count: $message"
+        set folder [file join [file dirname [dict get $result log]] candidates $count]
+        set kit [::gyre::kit::load $kitname]
+        set worst {}
+        foreach corner [dict keys [dict get $kit corners]] {
+            set samples [::gyre::figures::samples $kitname $folder $corner 40]
+            if {![dict get $samples ok]} {
+                error "candidate $count, offset samples at $corner: [dict get $samples reason]"
+            }
+            if {$worst eq {} || [dict get $samples worst_mv] > [lindex $worst 0]} {
+                set worst [list [dict get $samples worst_mv] $corner]
+            }
         }
-        set offsets [offset_samples $kitname $path [file join $folder $name]]
-        set worst [lindex [lsort -real -stride 2 -index 1 -decreasing $offsets] 0 1]
-        set corner [lindex [lsort -real -stride 2 -index 1 -decreasing $offsets] 0]
-        puts "candidate $count: offset over 40 samples [format %.2f $worst] mV at $corner (target $ceiling mV)"
-        if {$worst > $ceiling} {
+        lassign $worst offset corner
+        puts "candidate $count: offset over 40 samples [format %.2f $offset] mV at $corner (target $ceiling mV)"
+        if {$offset > $ceiling} {
             continue
         }
-        set header "written by $command; candidate $count, offset [format %.2f $worst] mV at $corner over 40 samples"
-        set text [text [dict get $candidate sizes] $header]
-        if {[dict get $start source] ne {}} {
-            set lines [split $text \n]
-            set text [join [linsert $lines 2 "source [::gyre::relative [dict get $start source]]"] \n]
-        }
-        ::gyre::runner::write $out $text
+        set header "written by $command; candidate $count, offset [format %.2f $offset] mV at $corner over 40 samples"
+        ::gyre::runner::write $out [::gyre::sizes::text [dict get $candidate sizes] $header]
         puts "wrote [::gyre::relative [file normalize $out]]"
         return $count
     }
