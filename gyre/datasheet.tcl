@@ -343,8 +343,8 @@ proc ::gyre::datasheet::run {path source jobs doc} {
             lappend failures "offset: CACE's script shows '$shown_max' at worst, the samples give [format %.4f [expr {$ours * 1e3}]] mV"
         }
     }
-    dict for {name sides} $extremes {
-        puts [format "    %-12s least %-12.5g at %-7s greatest %-12.5g at %s" $name {*}[dict get $sides least] {*}[dict get $sides greatest]]
+    dict for {result sides} $extremes {
+        puts [format "    %-12s least %-12.5g at %-7s greatest %-12.5g at %s" $result {*}[dict get $sides least] {*}[dict get $sides greatest]]
     }
     puts "figures of every run: [::gyre::relative $table]"
     if {$doc ne ""} {

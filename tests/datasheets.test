@@ -260,3 +260,16 @@ case datasheet_extremes {
     near "offset of the set (V)" [lindex [dict get [::gyre::datasheet::extremes $samples] offset greatest] 0] 5.0382e-3 1e-7
     refused {tt_27 has 1 offset sample} { ::gyre::datasheet::extremes [lrange $samples 0 0] }
 }
+
+# -doc copies CACE's markdown under the datasheet's own name, with the line that says what made it
+case datasheet_doc_named_after_sheet {
+    set folder runs/tests/cace/doc
+    file delete -force $folder
+    catch {exec tclsh bin/gyre datasheet tests/cases/cace/ihp_gain_past.yaml -doc $folder 2>@1} output
+    set path $folder/ihp_gain_past_schematic.md
+    if {![file isfile $path]} { error "no $path: [glob -nocomplain -directory $folder *]" }
+    set first [lindex [split [::gyre::slurp $path] \n] 0]
+    if {![string match "<!-- Made by bin/gyre datasheet tests/cases/cace/ihp_gain_past.yaml -source schematic on commit *; CACE 2.13.0 wrote the rest. -->" $first]} {
+        error "first line: $first"
+    }
+}

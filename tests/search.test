@@ -189,3 +189,28 @@ case search_refusals {
         if {!$code || ![string match "*$pattern*" $output]} { error "$arguments: $output" }
     }
 }
+
+# The short form that CI runs: both starts from the migrated design, four children a generation for two
+# generations at tt_27 and ff_125, scored by ngspice with the offset estimate and no Monte Carlo. It asserts
+# that the loop runs and that one seed gives one log, and nothing about reaching the limits.
+foreach start {migrated random} {
+    case search_short_form_$start [list apply {{start} {
+        set logs {}
+        foreach pass {1 2} {
+            set code [catch {exec tclsh bin/gyre search sky130 designs/miller_opamp/sky130.migrated.sizes -start $start -seed 1 \
+                -population 4 -generations 2 -corners tt_27,ff_125 2>@1} output]
+            if {$code} { error "pass $pass: $output" }
+            puts "  pass $pass: [lindex [split $output \n] 0]"
+            set log runs/search/sky130.migrated_${start}_1/log.tsv
+            lappend logs [::gyre::slurp $log]
+            file copy -force $log runs/tests/search/short_${start}_$pass.tsv
+        }
+        if {[lindex $logs 0] ne [lindex $logs 1]} { error "seed 1 gave two logs (runs/tests/search/short_${start}_*.tsv)" }
+        set lines [lmap line [split [string trim [lindex $logs 0]] \n] {expr {[string match #* $line] ? [continue] : $line}}]
+        if {[llength $lines] != 13} { error "[llength $lines] log lines, not a header and 12 candidates" }
+        foreach line [lrange $lines 1 end] {
+            set fields [split $line \t]
+            if {[lindex $fields 12] eq "-"} { error "a candidate with no figures: $line" }
+        }
+    }} $start]
+}
