@@ -3,6 +3,7 @@
 DESIGN := designs/miller_opamp
 BENCHES := op ac offset psrr noise slew cmrr swing
 MIGRATED := $(DESIGN)/sky130.migrated.sizes
+SEARCHED := $(DESIGN)/sky130.searched.sizes
 CONFIGS := signoff/miller_sky130.toml signoff/miller_ihp.toml
 GYRE := tclsh bin/gyre
 TOOL_FILES := $(wildcard gyre/*.tcl) $(DESIGN)/topology.tcl
@@ -34,7 +35,8 @@ build/layout/$(1)/miller_opamp.gds: $(2) layout/miller_opamp.tcl $(TOOL_FILES) k
 design-files-$(1): build/netlist/$(1)/miller_opamp.spice $(BENCHES:%=build/benches/$(1)/%.spice)
 endef
 
-# Designs of each kit, whose schematics are committed, and the migrated design, typed out under build/
+# Designs of each kit, whose schematics are committed, and the migrated and searched designs, typed out
+# under build/
 $(DESIGN)/sky130/miller_opamp.sch: $(DESIGN)/sky130.sizes kits/sky130.tcl $(TOOL_FILES)
 	$(GYRE) schematic sky130 $(DESIGN)/sky130.sizes -out $@
 
@@ -44,10 +46,14 @@ $(DESIGN)/ihp-sg13g2/miller_opamp.sch: $(DESIGN)/ihp.sizes kits/ihp-sg13g2.tcl $
 build/schematic/sky130.migrated/miller_opamp.sch: $(MIGRATED) kits/sky130.tcl $(TOOL_FILES)
 	$(GYRE) schematic sky130 $(MIGRATED) -out $@
 
+build/schematic/sky130.searched/miller_opamp.sch: $(SEARCHED) kits/sky130.tcl $(TOOL_FILES)
+	$(GYRE) schematic sky130 $(SEARCHED) -out $@
+
 $(eval $(call design_files,sky130,$(DESIGN)/sky130.sizes,sky130,$(DESIGN)/sky130/miller_opamp.sch))
 $(eval $(call design_files,ihp,$(DESIGN)/ihp.sizes,ihp-sg13g2,$(DESIGN)/ihp-sg13g2/miller_opamp.sch))
 $(eval $(call design_files,sky130.migrated,$(MIGRATED),sky130,build/schematic/sky130.migrated/miller_opamp.sch))
-OWN_DESIGNS := sky130 ihp sky130.migrated
+$(eval $(call design_files,sky130.searched,$(SEARCHED),sky130,build/schematic/sky130.searched/miller_opamp.sch))
+OWN_DESIGNS := sky130 ihp sky130.migrated sky130.searched
 .PHONY: $(OWN_DESIGNS:%=design-files-%)
 
 # Any other sizes file, as make design SIZES=path/amp.sizes; its schematic goes to build/schematic/amp/

@@ -205,3 +205,33 @@ U1 (the fourth review of the plan) and probe P3 (the design review of the plan, 
      - medium
      - ``gyre migrate`` refuses a device whose region by lookup is not its aimed region, naming it with its VGS-VTH and the aimed region, and writes nothing. Within 50 mV of 0 the report prints the other branch's width under the device's row. The jump itself is the method as written and stays: the continuity case is kept and listed as ``gyre:miss:transform_boundary_continuity`` (a factor of 1.66), and ``doc/migration.rst`` (section The boundary) says what it means for a device in moderate inversion.
      - tests ``migrate_refuses_off_aim`` (M6 at +0.1 mV, aimed weak, refused), ``migrate_boundary_line_minus49`` (the line at -49.0 mV), ``migrate_boundary_line_minus51`` (none at -51.0 mV), ``transform_off_aim``, ``transform_other_width``, ``transform_boundary_continuity`` (listed miss)
+
+The fourth review's U2 to U4: the search
+----------------------------------------
+
+U2 to U4 (the fourth review of the plan) bear on the box, the count and the ranking of the evolutionary sizer of release 3 (``doc/search.rst``). Each test named below ran in ``tclsh tests/run.tcl`` on the commit that built the sizer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - U2
+     - The first box held W/L from 0.1 to 300, which left out the migrated M6 (W/L 860) and let a third of random draws ask for fingers under the kit's minimum.
+     - medium
+     - The box is the kit description's (``search_box``): each transistor's W from the kit's smallest legal finger to W/L = 1000, Cc 0.3 to 5 pF, Rz 5 to 500 kOhm and the reference 0.2 to 2 uA, on a log scale, the same for both starts. Widths are put on fingers near the start's finger width by the kit's legaliser, and a step past the box is clipped to its end.
+     - tests ``search_box_holds_designs`` (the block and the migrated design lie inside), ``search_step_clipped``
+   * - U3
+     - The migrated design met every limit already, so "first generation that meets" was 0 and the ratio of the starts divided by zero. The paper counts iterations of a neural-network-assisted search.
+     - medium
+     - The study counts candidates simulated, the first population included, until the first that meets every limit and the first that meets every design target, and prints the paper's Table II beside them as a different measure. The ratios gate nothing.
+     - the study's table in ``doc/search.rst``; test ``search_study_counts`` holds the table to the committed logs
+   * - U4
+     - A child with no offset run outranked a parent with one, and 40 samples at seven corners for every feasible child would have cost about 100 core-hours a study.
+     - medium
+     - Ranking in tiers, and a candidate whose offset has not been estimated never outranks one whose has. During the search the offset is the simulated systematic offset plus three times the Pelgrom sigma of the pair and the mirror, held to 40 samples at one point; the 40 samples at seven corners run only for the candidate to be handed over, and a miss sends the next-ranked one through.
+     - tests ``search_ranking_pairs`` (each pair in both orders, an unmeasured offset among them), ``search_gain_at_limit``, ``search_failed_deck``, ``score_offset_estimate_block`` and ``score_offset_estimate_ihp_mirror`` (the estimate against 40 samples, within 25 %)

@@ -44,7 +44,7 @@ proc ::gyre::netlist_bench {kitname bench scratch} {
 
 # A netlisted bench with its {ibias} placeholder replaced by a current in A
 proc ::gyre::feed_ibias {text ibias source} {
-    set value [show [expr {$ibias * 1e6}]]u
+    set value [format %.12g [expr {$ibias * 1e6}]]u
     set count [regsub -all -line -nocase {^(Ibias[ \t]+\S+[ \t]+\S+[ \t]+)\{ibias\}[ \t]*$} $text "\\1$value" text]
     if {$count != 1} {
         error "$source must feed its Ibias source exactly once from {ibias}, and its netlist has $count such lines"

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# The three designs side by side in the shape of Table I of the reference paper, by our own runner on the
+# The four designs side by side in the shape of Table I of the reference paper, by our own runner on the
 # schematic at all seven corners, with 40 mismatch samples of the offset bench at each, and each binding
-# row of the SKY130 limits held against the migrated design. Usage: tclsh scripts/table-one.tcl
+# row of the SKY130 limits held against the migrated and the searched designs. Usage: tclsh scripts/table-one.tcl
 
 set home [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $home
@@ -11,7 +11,8 @@ cd $home
 set designs [list \
     "IHP source"      ihp-sg13g2 designs/miller_opamp/ihp.sizes \
     "SKY130 migrated" sky130     designs/miller_opamp/sky130.migrated.sizes \
-    "SKY130 by hand"  sky130     designs/miller_opamp/sky130.sizes]
+    "SKY130 by hand"  sky130     designs/miller_opamp/sky130.sizes \
+    "SKY130 searched" sky130     designs/miller_opamp/sky130.searched.sizes]
 set corners {tt_27 tt_m40 tt_125 ss_m40 ss_125 ff_m40 ff_125}
 set samples 40
 
@@ -82,25 +83,27 @@ foreach {label kitname sizes} $designs {
     puts $extreme
 }
 
-puts "\nSKY130 migrated against the binding rows of signoff/miller_sky130.limits.toml, on the schematic:"
-foreach row [lmap row [::gyre::limits signoff/miller_sky130.limits.toml] {expr {[dict exists $row stretch] ? [continue] : $row}}] {
-    set figure [dict get $row figure]
-    if {$figure eq "offset.vos_mv"} {
-        set low [lindex [worst $figures "SKY130 migrated" offset.low least] 0]
-        set high [lindex [worst $figures "SKY130 migrated" offset.high greatest] 0]
-        set met [expr {$low >= [dict get $row min] && $high <= [dict get $row max]}]
-        puts [format "  %-22s %s (mean -/+ 3 sigma from %.3f to %.3f mV)" [dict get $row name] [expr {$met ? "met" : "missed"}] $low $high]
-        continue
-    }
-    set met 1
-    set values {}
-    foreach corner $corners {
-        set value [dict get $figures "SKY130 migrated" $corner $figure]
-        lappend values $value
-        if {([dict exists $row min] && $value < [dict get $row min]) || ([dict exists $row max] && $value > [dict get $row max])} {
-            set met 0
+foreach label {"SKY130 migrated" "SKY130 searched"} {
+    puts "\n$label against the binding rows of signoff/miller_sky130.limits.toml, on the schematic:"
+    foreach row [lmap row [::gyre::limits signoff/miller_sky130.limits.toml] {expr {[dict exists $row stretch] ? [continue] : $row}}] {
+        set figure [dict get $row figure]
+        if {$figure eq "offset.vos_mv"} {
+            set low [lindex [worst $figures $label offset.low least] 0]
+            set high [lindex [worst $figures $label offset.high greatest] 0]
+            set met [expr {$low >= [dict get $row min] && $high <= [dict get $row max]}]
+            puts [format "  %-22s %s (mean -/+ 3 sigma from %.3f to %.3f mV)" [dict get $row name] [expr {$met ? "met" : "missed"}] $low $high]
+            continue
         }
+        set met 1
+        set values {}
+        foreach corner $corners {
+            set value [dict get $figures $label $corner $figure]
+            lappend values $value
+            if {([dict exists $row min] && $value < [dict get $row min]) || ([dict exists $row max] && $value > [dict get $row max])} {
+                set met 0
+            }
+        }
+        puts [format "  %-22s %s (%.4g to %.4g)" [dict get $row name] [expr {$met ? "met" : "missed"}] \
+            [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
     }
-    puts [format "  %-22s %s (%.4g to %.4g)" [dict get $row name] [expr {$met ? "met" : "missed"}] \
-        [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }

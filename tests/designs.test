@@ -171,3 +171,13 @@ case deck_refusals {
     }
     refused {and its netlist has 2 such lines} { ::gyre::feed_ibias "* bench\nIbias a GND {ibias}\nIbias b GND {ibias}\n" 0.6e-6 made-up }
 }
+
+# A reference current finer than 1 pA reaches the deck whole, so that the deck is never refused as stale
+# for a rounding of its own (0.5888123 uA once became 0.588812 uA and was refused)
+case deck_ibias_full_precision {
+    foreach ibias {0.5888123e-6 0.5e-6 1.23456789e-7} {
+        set deck [::gyre::feed_ibias "* bench\nIbias ibias GND {ibias}\n" $ibias case]
+        set fed [::gyre::deck_ibias $deck case]
+        if {abs($fed / $ibias - 1) > 1e-12} { error "$ibias A fed as $fed A" }
+    }
+}

@@ -214,3 +214,31 @@ foreach start {migrated random} {
         }
     }} $start]
 }
+
+# The study's table holds the counts that its committed short logs give: for each run, the candidates
+# simulated, the first that met every limit and the first that met every design target
+case search_study_counts {
+    set text [::gyre::slurp doc/search.rst]
+    if {![regexp {\.\. list-table:: The study\n(.*?)\n\n(?=\S)} $text -> table]} { error "doc/search.rst has no table 'The study'" }
+    set cells [lmap line [split $table \n] {expr {[regexp {^\s+(?:\* )?- (.*)$} $line -> cell] ? [string trim $cell] : [continue]}}]
+    set columns 7
+    set rows [lrange [lmap {a b c d e f g} $cells {list $a $b $c $d $e $f $g}] 1 end]
+    if {[llength $rows] != 6} { error "[llength $rows] runs in the table, not 6" }
+    foreach row $rows {
+        lassign $row start seed simulated limits targets
+        set path doc/search/${start}_$seed.tsv
+        set count 0
+        set first_limits none
+        set first_targets none
+        foreach line [split [string trim [::gyre::slurp $path]] \n] {
+            set fields [split $line \t]
+            if {[string match #* $line] || [lindex $fields 0] eq "count"} { continue }
+            incr count
+            if {$first_limits eq "none" && [lindex $fields 5] == 1} { set first_limits [lindex $fields 0] }
+            if {$first_targets eq "none" && [lindex $fields 6] == 1} { set first_targets [lindex $fields 0] }
+        }
+        foreach {name table log} [list simulated $simulated $count limits $limits $first_limits targets $targets $first_targets] {
+            if {$table ne $log} { error "$start seed $seed: the table gives $name $table, the log $log" }
+        }
+    }
+}

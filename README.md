@@ -41,6 +41,7 @@ Any other sizes file gets the same treatment by name. `make design SIZES=path/am
 | `bin/gyre proof` | the width proof: devices of other widths against the unit tables, in their own kit and across kits |
 | `bin/gyre migrate FROM TO SIZES [-out PATH]` | carries a sizes file to another kit by the unit-transistor method and prints the per-device report (`make migrate`), with the other branch's width for a device within 50 mV of threshold; a device whose region by lookup is not the one the topology aims it at stops it, and nothing is written |
 | `bin/gyre datasheet DATASHEET [-source schematic\|rcx] [-j N] [-doc FOLDER]` | runs a CACE datasheet (`cace/*.yaml`) and judges every row: a failing row fails unless `signoff/pending` lists it (`make datasheets`, `doc/datasheets.rst`) |
+| `bin/gyre search KIT SIZES -start migrated\|random -seed N [-population M] [-generations G] [-corners LIST] [-stop never\|limits\|targets] [-out PATH] [-log PATH]` | the evolutionary sizer of release 3 over the widths, Cc, Rz and reference current of SIZES, every L kept; its log goes to `runs/search/`, a short one to `-log`, and with `-out` the best candidate that meets every design target and keeps its offset there over 40 samples at seven corners is written (`make study`, `doc/search.rst`) |
 
 The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`, and the migration of the IHP source with its region proof and the three designs side by side (`tclsh scripts/table-one.tcl`) in `doc/migration.rst`.
 
