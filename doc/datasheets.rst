@@ -86,6 +86,99 @@ We patch nothing in the installed package. Each of these is handled in our own f
 - CACE does not check the port order of the schematic netlist it writes against the symbol, which ``scripts/xschem-netlist`` does for our own netlists.
 - CACE writes its markdown datasheet only when every row passes, unless ``--nofail`` is given.
 
+Results
+-------
+
+``make datasheets DOC=doc/datasheets`` on commit 8feea25 wrote the markdown datasheets under ``doc/datasheets/`` (``miller_sky130_schematic.md``, ``miller_sky130_rcx.md``, ``miller_ihp_schematic.md``, ``miller_sky130_migrated_schematic.md``), each with its plots of phase margin and UGB against corner and its offset histogram. Every row passed but the migrated design's phase margin, which is listed. The worst of each result over the nine sets, with its corner, is what ``bin/gyre datasheet`` printed in that run; the corners at 27 C outside signoff's seven (ss_27, ff_27) were never the worst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - result
+     - block, schematic
+     - block, extracted by CACE
+     - IHP source
+     - migrated design
+   * - Iq, greatest
+     - 5.565 uA (ss_125)
+     - 5.565 uA (ss_125)
+     - 5.514 uA (ff_125)
+     - 6.551 uA (ss_125)
+   * - DC gain, least
+     - 86.19 dB (ss_125)
+     - 86.19 dB (ss_125)
+     - 83.78 dB (ff_125)
+     - 80.96 dB (ff_125)
+   * - UGB, least
+     - 814 kHz (ss_125)
+     - 769 kHz (ss_125)
+     - 656 kHz (ss_125)
+     - 644 kHz (ss_125)
+   * - phase margin, least
+     - 64.22 deg (ff_125)
+     - 61.28 deg (ff_125)
+     - 60.34 deg (ff_125)
+     - 52.78 deg (ff_125), the listed miss
+   * - offset, abs(mean) plus 3 sigma, greatest
+     - 7.78 mV (ss_125)
+     - 7.22 mV (ss_125)
+     - 3.80 mV (ff_125)
+     - 11.31 mV (ss_125)
+   * - PSRR at 1 kHz, least
+     - 74.5 dB (ss_125)
+     - 74.5 dB (ss_125)
+     - 95.3 dB (tt_m40)
+     - 70.0 dB (ss_125)
+   * - noise at 1 kHz, greatest
+     - 128.7 nV/rtHz (tt_125)
+     - 128.7 nV/rtHz (tt_125)
+     - 121.1 nV/rtHz (ss_125)
+     - 121.3 nV/rtHz (tt_125)
+   * - noise at 10 kHz, greatest
+     - 79.9 nV/rtHz (tt_125)
+     - 79.9 nV/rtHz (tt_125)
+     - 74.3 nV/rtHz (ss_125)
+     - 69.1 nV/rtHz (tt_125)
+   * - gain margin, least
+     - 17.7 dB (ss_m40)
+     - 16.9 dB (ss_m40)
+     - 15.1 dB (ss_m40)
+     - 15.7 dB (ss_m40)
+   * - CMRR at 1 kHz, least
+     - 68.4 dB (ff_125)
+     - 68.4 dB (ff_125)
+     - 89.7 dB (ss_125)
+     - 64.0 dB (ff_125)
+   * - slew rate rising, least
+     - 0.505 V/us (ss_125)
+     - not run
+     - 0.410 V/us (ss_125)
+     - 0.443 V/us (ss_125)
+   * - slew rate falling, least
+     - 0.568 V/us (ss_125)
+     - not run
+     - 0.439 V/us (ss_m40)
+     - 0.504 V/us (ss_m40)
+   * - output swing, low end, greatest
+     - 0.501 V (ss_125)
+     - not run
+     - 0.209 V (ss_125)
+     - 0.488 V (ss_125)
+   * - output swing, high end, least
+     - 2.881 V (ss_125)
+     - not run
+     - 2.994 V (ff_125)
+     - 2.873 V (ss_125)
+   * - area (stretch)
+     - not run
+     - 5045 um2
+     - no layout
+     - no layout
+
+At tt_27 CACE and ``bin/gyre figures`` agree on gain, UGB, phase margin and Iq to every digit both print, for all three schematics (tests ``datasheet_*_against_figures``). CACE's offset at ss_125 equals signoff's, 3.393 mV on the IHP schematic and 7.223 mV on the block's extracted netlists, against sample sigmas of 0.87 and 1.24 mV, because both run seeds 1 to 40 on the same composition of the corner. The phase margin after CACE's extraction, 61.3 degrees at ff_125, sits 0.4 degrees under signoff's own extracted figure of 61.7 degrees, and the UGB 0.4 % under.
+
+In CI the datasheets take 13 min 44 s on two cores of the 17 min 12 s of ``make test`` (commit c4321fd): the block's schematic 2 min 55 s, the IHP source 50 s, the migrated design 2 min 37 s and the block's extracted netlist 7 min 22 s.
+
 Checks
 ------
 

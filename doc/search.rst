@@ -104,3 +104,152 @@ The study
 The migrated design itself misses one limit (phase margin at ff_125, "Migration of the IHP source to SKY130", section Table I), so neither start begins feasible. Averaged over the three seeds, the migrated start met every limit after 29.3 candidates and the random start after 238.3, a ratio of 8.1. The migrated start met every design target after 204.7 candidates. The random start met them once in three runs, at candidate 405, and two of its runs met none in 644 candidates, where their best was still 0.18 and 0.21 from the targets in summed relative shortfall. Counting those two as 645, the random start's mean is at least 565 and the ratio at least 2.8. The lowest Iq at 40 generations was 4.38 uA (migrated, seed 1); the other Iq figures are those of each run's first candidate to meet every target, because those runs stopped there.
 
 The reference paper's Table II reports a different measure: iterations of a neural-network-assisted search until it converged, 23 from a random start and 8 from transformed sizes in strong inversion (a ratio of 2.9), and 31 and 16 in weak inversion (1.9). Our counts are candidates of an evolutionary search, each one simulated at seven corners, so only the direction of the two comparisons carries over. The ratios gate nothing.
+
+The handed-over design
+----------------------
+
+The migrated start at seed 1 handed over candidate 631, the one with the lowest Iq among those that met every design target. Its 40 mismatch samples at each of the seven corners gave at worst 6.06 mV of abs(mean) plus 3 sigma (ss_125), inside the 8 mV target, so it was written as ``designs/miller_opamp/sky130.searched.sizes`` and no other candidate was tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - device
+     - W (um)
+     - L (um)
+     - fingers
+     - count
+   * - MB
+     - pfet
+     - 0.73
+     - 4
+     - 1
+     - 1
+   * - MT
+     - pfet
+     - 0.805
+     - 4
+     - 1
+     - 2
+   * - M1, M2
+     - pfet
+     - 167.11
+     - 2
+     - 17
+     - 1
+   * - M3, M4
+     - nfet
+     - 14.67
+     - 10
+     - 9
+     - 1
+   * - M6
+     - nfet
+     - 150.75
+     - 1
+     - 15
+     - 1
+   * - M7
+     - pfet
+     - 0.47
+     - 4
+     - 1
+     - 8
+   * - Cc
+     - mim
+     - 23.38 (two squares, 2.2 pF)
+     - 23.38
+     -
+     - 2
+   * - Rz
+     - xhigh
+     - 0.35
+     - 14.46 (106 kOhm)
+     -
+     - 1
+
+The reference current is 0.492 uA. Against the migrated design the search made the pair 43 % wider, the mirror nine times wider at the same L (so it runs at +75 mV instead of +295 mV), M6 4.6 times narrower and M7's units 4.5 times narrower, so the second stage carries 2.7 uA instead of 4.7 uA. Rz grew 2.5 times. The narrower M6 and the larger Rz are the two changes that "Migration of the IHP source to SKY130", section Table I, found to recover the phase margin.
+
+Its figures on the schematic at all seven corners, with 40 offset samples at each, are from ``tclsh scripts/table-one.tcl`` on commit 27efbf2, which now runs the searched design beside the other three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - design target
+     - tt_27
+     - worst
+     - corner
+   * - DC gain
+     - at least 60 dB
+     - 80 dB
+     - 91.6 dB
+     - 85.6 dB
+     - ss_125
+   * - phase margin
+     - at least 55 deg
+     - 60 deg
+     - 77.2 deg
+     - 64.7 deg
+     - ff_125
+   * - UGB
+     - at least 500 kHz
+     - 650 kHz
+     - 995 kHz
+     - 670 kHz
+     - tt_125
+   * - total quiescent current
+     - at most 8 uA
+     - 6 uA
+     - 4.26 uA
+     - 4.38 uA
+     - ff_125
+   * - offset, abs(mean) plus 3 sigma of 40 samples
+     - within 12 mV
+     - 8 mV
+     - 5.02 mV
+     - 6.06 mV
+     - ss_125
+   * - slew rate rising (no limit)
+     -
+     -
+     - 0.328 V/us
+     - 0.312 V/us
+     - ss_m40
+   * - slew rate falling (no limit)
+     -
+     -
+     - 0.448 V/us
+     - 0.410 V/us
+     - ss_125
+
+The lower current costs slew rate: 0.31 V/us rising at worst against 0.50 V/us for the hand-sized block, which is the price of 1.2 uA less supply current. Every row of the specification and every design target is met on the schematic.
+
+``bin/gyre regions sky130 designs/miller_opamp/sky130.searched.sizes`` (same commit) holds every device in the region of its IHP source, which the file records as its source. Three devices sit short of the 100 mV margin by lookup: M3 and M4 at +75 mV, because the search widened the mirror for matching, and M6 at -98 mV. The search scores figures, not regions, so nothing held them to the margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - region
+     - IHP source VGS-VTH (mV)
+     - searched VGS-VTH (mV)
+   * - MB, MT, M7 (units)
+     - strong
+     - +201 to +202
+     - +338 to +359
+   * - M1, M2
+     - weak
+     - -120
+     - -146
+   * - M3, M4
+     - strong
+     - +284 to +285
+     - +75
+   * - M6
+     - weak
+     - -102
+     - -98
+
+The block keeps its own sizes. The searched design takes its place only when ``signoff run`` passes on a layout built from these sizes, which is the next step. The layout generator refuses these sizes as it refuses the migrated ones ("M1 and M2 need an even count for two rows"), so that step starts there.
