@@ -177,7 +177,7 @@ Results
 
 At tt_27 CACE and ``bin/gyre figures`` agree on gain, UGB, phase margin and Iq to every digit both print, for all three schematics (tests ``datasheet_*_against_figures``). CACE's offset at ss_125 equals signoff's, 3.393 mV on the IHP schematic and 7.223 mV on the block's extracted netlists, against sample sigmas of 0.87 and 1.24 mV, because both run seeds 1 to 40 on the same composition of the corner. The phase margin after CACE's extraction, 61.3 degrees at ff_125, sits 0.4 degrees under signoff's own extracted figure of 61.7 degrees, and the UGB 0.4 % under.
 
-In CI the datasheets take 13 min 44 s on two cores of the 17 min 12 s of ``make test`` (commit c4321fd): the block's schematic 2 min 55 s, the IHP source 50 s, the migrated design 2 min 37 s and the block's extracted netlist 7 min 22 s.
+In CI the datasheets take 10 min 35 s on two cores of the 13 min 25 s of ``bash .ci/run`` (commit f5c0e98, "CI budget"): the block's schematic 2 min 30 s, the IHP source 36 s, the migrated design 2 min 41 s and the block's extracted netlist 4 min 40 s.
 
 Checks
 ------

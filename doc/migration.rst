@@ -211,7 +211,7 @@ M6 moves 52 mV deeper into weak inversion, which is its mirror error at work: it
 Table I
 -------
 
-The three designs in the shape of the reference paper's Table I, by our own runner on the schematic (``tclsh scripts/table-one.tcl`` on commit e87ce75). Each design runs its own reference current (0.5 uA for the IHP source and the hand-sized SKY130 block, 0.5888 uA for the migrated design). The slew bench is a follower with a 1 V step from 1.15 to 2.15 V into 5 pF, read from 20 to 80 % of the swing. Offset is abs(mean) plus 3 sigma of 40 mismatch samples.
+The designs in the shape of the reference paper's Table I, by our own runner on the schematic (``tclsh scripts/table-one.tcl`` on commit 27efbf2, which gives the first three designs the same figures as its run on commit e87ce75). The searched design is the evolutionary sizer's ("Evolutionary sizer", section The handed-over design). Each design runs its own reference current (0.5 uA for the IHP source and the hand-sized SKY130 block, 0.5888 uA for the migrated design, 0.492 uA for the searched one). The slew bench is a follower with a 1 V step from 1.15 to 2.15 V into 5 pF, read from 20 to 80 % of the swing. Offset is abs(mean) plus 3 sigma of 40 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +279,24 @@ The three designs in the shape of the reference paper's Table I, by our own runn
      - 0.505 (ss_125)
      - 0.568 (ss_125)
      - 7.78 (ss_125)
+   * - SKY130 searched
+     - tt_27
+     - 91.6
+     - 77.2
+     - 4.26
+     - 995
+     - 0.328
+     - 0.448
+     - 5.02
+   * - 
+     - worst
+     - 85.6 (ss_125)
+     - 64.7 (ff_125)
+     - 4.38 (ff_125)
+     - 670 (tt_125)
+     - 0.312 (ss_m40)
+     - 0.410 (ss_125)
+     - 6.06 (ss_125)
 
 Against the migration of the first IHP source (M6 at L = 0.5 um, ``tclsh scripts/table-one.tcl`` on commit 32c28ea), the migrated design's worst figures moved as follows: gain 60.6 to 81.0 dB (ff_125 both), phase margin 61.4 to 52.8 degrees (ff_125 both), UGB 725 to 644 kHz (ss_125), supply current 6.56 to 6.55 uA (ss_125), offset 10.8 to 11.3 mV (ss_125), slew rise 0.490 to 0.443 V/us and fall 0.552 to 0.504 V/us.
 

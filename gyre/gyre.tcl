@@ -5,6 +5,8 @@ package provide gyre 0.1
 # Files are read as UTF-8 whatever the locale: CACE's summaries hold micro and degree signs and zero-width spaces, and CI
 # runs with no locale at all
 encoding system utf-8
+fconfigure stdout -encoding utf-8
+fconfigure stderr -encoding utf-8
 
 namespace eval ::gyre {
     variable home [file dirname [file dirname [file normalize [info script]]]]

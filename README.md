@@ -8,7 +8,7 @@ The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followe
 |---|---|---|
 | vdd | supply | 3.3 V |
 | vss | ground | 0 V |
-| inp, inn | input | common mode 1.65 V in every bench |
+| inp, inn | input | common mode 1.65 V in every bench but the slew bench, which steps inp from 1.15 to 2.15 V |
 | out | output | drives 5 pF |
 | ibias | input | reference current, sunk to vss by the bench: the design's own, from its sizes file (0.5 uA for the SKY130 block) |
 
