@@ -209,7 +209,7 @@ U1 (the fourth review of the plan) and probe P3 (the design review of the plan, 
 The fourth review's U2 to U4: the search
 ----------------------------------------
 
-U2 to U4 (the fourth review of the plan) bear on the box, the count and the ranking of the evolutionary sizer of release 3 (``doc/search.rst``). Each test named below ran in ``tclsh tests/run.tcl`` on the commit that built the sizer.
+U2 to U4 (the fourth review of the plan) bear on the box, the count and the ranking of the evolutionary sizer of release 3 (``doc/search.rst``). Each test named below passed in the CI run of commit f5c0e98 ("CI budget").
 
 .. list-table::
    :header-rows: 1
