@@ -168,13 +168,10 @@ proc ::gyre::datasheet::extremes {figures} {
         }
     }
     dict for {corner samples} $sets {
-        set count [llength $samples]
-        if {$count < 2} {
-            error "$corner has $count offset sample"
+        if {[catch {::gyre::spread $samples} spread]} {
+            error "$corner: $spread"
         }
-        set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
-        set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap x $samples {expr {($x - $mean) ** 2}}]] / ($count - 1))}]
-        set value [expr {abs($mean) + 3 * $sigma}]
+        set value [dict get $spread worst]
         foreach {side test} {least < greatest >} {
             if {![dict exists $found offset $side] || [expr "\$value $test [lindex [dict get $found offset $side] 0]"]} {
                 dict set found offset $side [list $value $corner]

@@ -573,7 +573,7 @@ proc ::gyre::figures::samples {kitname folder corner count {parallel 0}} {
     if {[llength $problems]} {
         return [dict create ok 0 reason [join $problems {; }] mean_mv {} sigma_mv {} worst_mv {} values {}]
     }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap value $values {expr {($value - $mean) ** 2}}]] / ($count - 1))}]
-    return [dict create ok 1 reason {} mean_mv $mean sigma_mv $sigma worst_mv [expr {abs($mean) + 3 * $sigma}] values $values]
+    set spread [::gyre::spread $values]
+    return [dict create ok 1 reason {} mean_mv [dict get $spread mean] sigma_mv [dict get $spread sigma] \
+        worst_mv [dict get $spread worst] values $values]
 }

@@ -28,3 +28,19 @@ proc ::gyre::show {value} {
     set text [string trimright [string trimright $text 0] .]
     return $text
 }
+
+# Mean, sample sigma and abs(mean) plus 3 sigma of a list of numbers, as the offset rows reduce samples
+proc ::gyre::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "$count sample, where a spread needs two or more"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "sample '$value' is not a number"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap value $values {expr {($value - $mean) ** 2}}]] / ($count - 1))}]
+    return [dict create mean $mean sigma $sigma worst [expr {abs($mean) + 3 * $sigma}]]
+}

@@ -306,54 +306,64 @@ proc ::gyre::search::run {kitname start_path options} {
     set log [open [file join $folder log.tsv] w]
     puts $log "# bin/gyre search $kitname [::gyre::relative [file normalize $start_path]] -start $how -seed $seed -parents [dict get $options parents] -children [dict get $options children] -generations [dict get $options generations] -corners [join [dict get $options corners] ,]"
     puts $log [header $variables]
+    set context [dict create kit $kit start $start variables $variables fits $fits rows $rows \
+        scorer [dict get $options scorer] corners [dict get $options corners] folder $folder]
+    set stop [dict get $options stop]
     set count 0
     set first_limits {}
     set first_targets {}
-    set evaluate [list apply {{individual generation} {
-        upvar 1 count count kit kit start start variables variables fits fits options options folder folder rows rows log log \
-            first_limits first_limits first_targets first_targets
-        incr count
-        set candidate [dict merge $individual [dict create count $count generation $generation]]
-        set place [file join $folder candidates $count]
-        if {[catch {::gyre::search::sizes $kit $start $variables $fits $individual} sizes]} {
-            set results [dict create [lindex [dict get $options corners] 0] [dict create ok 0 reason $sizes]]
-        } else {
-            dict set candidate sizes $sizes
-            set results [{*}[dict get $options scorer] $sizes $place [dict get $options corners]]
+    set population {}
+    set all {}
+    set generation 0
+    set batch $first
+    while 1 {
+        set evaluated {}
+        foreach individual $batch {
+            set candidate [candidate $context $individual [incr count] $generation]
+            set verdict [dict get $candidate verdict]
+            if {$first_limits eq {} && [meets_limits $verdict]} {
+                set first_limits $count
+            }
+            if {$first_targets eq {} && [meets_targets $verdict]} {
+                set first_targets $count
+            }
+            puts $log [line $candidate $variables]
+            flush $log
+            lappend evaluated $candidate
         }
-        set verdict [::gyre::search::judge $rows $results]
-        dict set candidate verdict $verdict
-        if {$first_limits eq {} && [::gyre::search::meets_limits $verdict]} {
-            set first_limits $count
-        }
-        if {$first_targets eq {} && [::gyre::search::meets_targets $verdict]} {
-            set first_targets $count
-        }
-        puts $log [::gyre::search::line $candidate $variables]
-        flush $log
-        return $candidate
-    }}]
-    set population [lmap individual $first {{*}$evaluate $individual 0}]
-    set all $population
-    set stop [dict get $options stop]
-    set population [lrange [lsort -command ::gyre::search::compare $population] 0 [dict get $options parents]-1]
-    for {set generation 1} {$generation <= [dict get $options generations]} {incr generation} {
-        if {($stop eq "limits" && $first_limits ne {}) || ($stop eq "targets" && $first_targets ne {})} {
+        lappend all {*}$evaluated
+        set population [lrange [lsort -command ::gyre::search::compare [concat $population $evaluated]] 0 [dict get $options parents]-1]
+        if {$generation >= [dict get $options generations] || ($stop eq "limits" && $first_limits ne {}) ||
+                ($stop eq "targets" && $first_targets ne {})} {
             break
         }
-        set offspring {}
+        incr generation
+        set batch {}
         for {set index 0} {$index < [dict get $options children]} {incr index} {
-            set parent [lindex $population [expr {int(rand() * [llength $population])}]]
-            lappend offspring [{*}$evaluate [mutate $parent] $generation]
+            lappend batch [mutate [lindex $population [expr {int(rand() * [llength $population])}]]]
         }
-        lappend all {*}$offspring
-        set population [lrange [lsort -command ::gyre::search::compare [concat $population $offspring]] 0 [dict get $options parents]-1]
     }
     set ranked [lsort -command ::gyre::search::compare $all]
     puts $log "# simulated $count; first meeting every limit [expr {$first_limits eq {} ? "none" : $first_limits}]; first meeting every target [expr {$first_targets eq {} ? "none" : $first_targets}]; best violation [format %.4g [dict get [lindex $ranked 0] verdict violation]]"
     close $log
     return [dict create count $count first_limits $first_limits first_targets $first_targets ranked $ranked \
         variables $variables log [file join $folder log.tsv]]
+}
+
+# One candidate scored and judged: its sizes from the individual, its figures from the scorer in a
+# folder of its own. Sizes that the kit refuses make it infeasible, as a failed run does.
+proc ::gyre::search::candidate {context individual count generation} {
+    set candidate [dict merge $individual [dict create count $count generation $generation]]
+    set corners [dict get $context corners]
+    if {[catch {sizes [dict get $context kit] [dict get $context start] [dict get $context variables] \
+            [dict get $context fits] $individual} sizes]} {
+        set results [dict create [lindex $corners 0] [dict create ok 0 reason $sizes]]
+    } else {
+        dict set candidate sizes $sizes
+        set results [{*}[dict get $context scorer] $sizes [file join [dict get $context folder] candidates $count] $corners]
+    }
+    dict set candidate verdict [judge [dict get $context rows] $results]
+    return $candidate
 }
 
 # The value of a start's passive, from its geometry and fit

@@ -41,11 +41,12 @@ foreach {label kitname sizes} $designs {
             }
             lappend values [dict get $result figures vos_mv]
         }
-        set mean [expr {[tcl::mathop::+ {*}$values] / double($samples)}]
-        set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap value $values {expr {($value - $mean) ** 2}}]] / ($samples - 1))}]
+        set spread [::gyre::spread $values]
+        set mean [dict get $spread mean]
+        set sigma [dict get $spread sigma]
         dict set figures $label $corner offset.low [expr {$mean - 3 * $sigma}]
         dict set figures $label $corner offset.high [expr {$mean + 3 * $sigma}]
-        dict set figures $label $corner offset.worst [expr {abs($mean) + 3 * $sigma}]
+        dict set figures $label $corner offset.worst [dict get $spread worst]
     }
 }
 

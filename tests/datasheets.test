@@ -258,7 +258,7 @@ case datasheet_extremes {
         lappend samples [dict create parameter offset corner tt temperature 27 iterations $seed vos [expr {$seed <= 20 ? 3e-3 : 1e-3}]]
     }
     near "offset of the set (V)" [lindex [dict get [::gyre::datasheet::extremes $samples] offset greatest] 0] 5.0382e-3 1e-7
-    refused {tt_27 has 1 offset sample} { ::gyre::datasheet::extremes [lrange $samples 0 0] }
+    refused {^tt_27: 1 sample, where a spread needs two or more$} { ::gyre::datasheet::extremes [lrange $samples 0 0] }
 }
 
 # -doc copies CACE's markdown under the datasheet's own name, with the line that says what made it

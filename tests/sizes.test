@@ -111,3 +111,17 @@ case limits_read {
     }
     refused {kit 'nokit' has no limits file} { ::gyre::limits_file nokit }
 }
+
+# The spread of samples by hand: twenty at +1 mV and twenty at -1 mV about a mean of 2 mV give sigma
+# 1 mV sqrt(40/39) and abs(mean) plus 3 sigma of 5.0382 mV, whichever side the mean lies; one sample and
+# a garbled one are refused
+case spread_hand {
+    foreach shift {2 -2} {
+        set spread [::gyre::spread [concat [lrepeat 20 [expr {$shift + 1}]] [lrepeat 20 [expr {$shift - 1}]]]]
+        near "mean about $shift" [dict get $spread mean] $shift 1e-12
+        near "sigma about $shift" [dict get $spread sigma] [expr {sqrt(40 / 39.0)}] 1e-12
+        near "worst about $shift" [dict get $spread worst] 5.0382 1e-4
+    }
+    refused {1 sample, where a spread needs two or more} { ::gyre::spread {1.0} }
+    refused {sample 'x' is not a number} { ::gyre::spread {1.0 x 2.0} }
+}
