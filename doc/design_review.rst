@@ -235,3 +235,48 @@ U2 to U4 (the fourth review of the plan) bear on the box, the count and the rank
      - medium
      - Ranking in tiers, and a candidate whose offset has not been estimated never outranks one whose has. During the search the offset is the simulated systematic offset plus three times the Pelgrom sigma of the pair and the mirror, held to 40 samples at one point; the 40 samples at seven corners run only for the candidate to be handed over, and a miss sends the next-ranked one through.
      - tests ``search_ranking_pairs`` (each pair in both orders, an unmeasured offset among them), ``search_gain_at_limit``, ``search_failed_deck``, ``score_offset_estimate_block`` and ``score_offset_estimate_ihp_mirror`` (the estimate against 40 samples, within 25 %)
+
+The second probe with a held-out IHP source: Q2 to Q6 and Q8
+------------------------------------------------------------
+
+Q2 to Q6 and Q8 ("Probes of the built tool, second round" of the design review) came from carrying an IHP source that the project had never seen through ``gyre`` as a new user would, and from a draw of 40 one-line mutants (seed 27183). Each case named below failed on commit 7da8b72 and passed on the commit that adds this table ("Repairs after the second probe"), in ``tclsh tests/run.tcl`` run on each; the mutant cases pass on both and fail with their mutant applied to the repaired tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test
+   * - Q2
+     - ``gyre search ... -j abc`` ran with every queued ngspice job at once: the runner compared the job limit as a string.
+     - medium
+     - Every ``-j`` (figures, tables, proof, datasheet, search) takes a whole number of at least 1 and names the option when it refuses; the runner refuses a limit that is not a whole number.
+     - ``jobs_refused``
+   * - Q3
+     - ``gyre regions sky130 A.sizes -against A.sizes`` passed an empty proof, exit 0.
+     - medium
+     - The proof refuses a source sized for the design's own kit, before anything runs.
+     - ``region_proof_refuses_own_kit``
+   * - Q4
+     - ``-seed 010`` seeded the generator with 8 and ``-seed 08`` was refused; a report with M6 strong where weak is aimed exited 0.
+     - medium
+     - Seeds, counts and job limits are read as decimal. A device outside its aimed region is named with its VGS-VTH by lookup on an ``off the aimed region`` line and the report exits 1; a margin short of 100 mV in the aimed region stays a warning.
+     - ``search_seed_decimal``, ``regions_off_aim_exit``
+   * - Q5
+     - ``gyre migrate`` on a sizes file of the user's own stopped until ``make design`` had built its netlist, which the README did not say.
+     - medium
+     - The migration (and the region proof, for its source) builds a missing or stale schematic and netlist as ``make design`` does. Without ``-out``, a file other than the project's source is written beside itself, named for the target kit. The README's example starts from a file outside designs/.
+     - ``migrate_bare_file`` (also that the project's root gains no folder)
+   * - Q6
+     - 11 of 40 mutants survived, five in the search's outputs that no test ran.
+     - high
+     - A case for each survivor: the reported first counts against the log, Cc and Rz at both ends of the box, the step's sense and spread, the short log column by column, a log without ``iq_ua``, an instance named ``1M``, a silent ngspice that exits 2, the datasheet table's columns, and the search's refusals at a population of one for one generation.
+     - ``search_first_counts``, ``search_passives_follow_individual``, ``search_step_lognormal``, ``search_brief``, ``search_short_form_out``, ``sizes_refuses_instance_digit``, ``runner_silent_exit``, ``datasheet_table_columns``, ``migrate_bare_file``, ``search_refusals``
+   * - Q8
+     - ``-stop targets -out`` stopped at the first candidate that met the targets by the estimate; its samples failed (9.01 mV at ss_125), nothing was written, exit 0.
+     - medium
+     - With ``-out``, the stop rule counts only a candidate that passed its 40 samples at every corner; the run goes on past a failed hand-over, logs each sampled offset beside its estimate, and exits 1 when nothing was written.
+     - ``search_hand_over_goes_on``, ``search_hand_over_none``, ``search_short_form_out``

@@ -39,7 +39,7 @@ Candidates are ranked in tiers:
 4. among candidates that meet every limit, the summed distance to the design targets (80 dB, 60 degrees, 650 kHz, 6 uA and 8 mV, each shortfall divided by its target);
 5. the worst Iq.
 
-A candidate is scored by ``::gyre::figures::score`` on the gain, phase margin, UGB and Iq rows at all seven corners of the schematic, with its own reference current, through one ngspice session a process corner that steps the temperature inside it. Offset is estimated at each corner as the simulated systematic offset plus three times the Pelgrom sigma of the pair and the mirror, which ``tests/score.test`` holds to 40 mismatch samples at one point within 25 %. A candidate costs about 0.8 s of one core (user and system time of three scorings of the block at seven corners on commit 8b17c7f). The 40 samples at seven corners run only for the candidate that is handed over: the best one that meets every design target goes through them, a miss sends the next-ranked one through, and the one that keeps its offset within 8 mV is written as ``designs/miller_opamp/sky130.searched.sizes``.
+A candidate is scored by ``::gyre::figures::score`` on the gain, phase margin, UGB and Iq rows at all seven corners of the schematic, with its own reference current, through one ngspice session a process corner that steps the temperature inside it. Offset is estimated at each corner as the simulated systematic offset plus three times the Pelgrom sigma of the pair and the mirror, which ``tests/score.test`` holds to 40 mismatch samples at one point within 25 %. A candidate costs about 0.8 s of one core (user and system time of three scorings of the block at seven corners on commit 8b17c7f). The 40 samples at seven corners run only for the candidate that is handed over: the best one that meets every design target goes through them, a miss sends the next-ranked one through, and the one that keeps its offset within 8 mV is written as ``designs/miller_opamp/sky130.searched.sizes``. A run asked for ``-out`` with ``-stop limits`` or ``-stop targets`` stops only on a candidate that passed its samples: after each generation, every untried candidate that meets every design target goes through them, best ranked first, and a failed one is logged (``# hand-over check of candidate N: offset X mV at C over its samples, estimated Y mV; over the 8 mV target, not handed over``) while the run goes on. When the generations end with nothing handed over, the command writes nothing and exits 1. Before this rule (commit 7da8b72 and earlier) a ``-stop targets`` run stopped at the first candidate that met the targets by the estimate, even when its samples then failed.
 
 Every run logs one line a candidate under ``runs/search/``: its count, generation, variables, worst figures and tiers. ``-log PATH`` writes a short copy with the count, generation, tiers, whether the candidate meets every limit and every target, and its worst Iq.
 

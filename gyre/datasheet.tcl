@@ -311,19 +311,7 @@ proc ::gyre::datasheet::run {path source jobs doc} {
     ports [file join $root [dict get $sheet paths netlist] schematic miller_opamp.spice]
     set figures [collect $run $sheet $skipped]
     set table [file join $root build cace $name $source.tsv]
-    set columns {}
-    foreach row $figures {
-        foreach key [dict keys $row] {
-            if {$key ni $columns} {
-                lappend columns $key
-            }
-        }
-    }
-    set lines [list [join $columns \t]]
-    foreach row $figures {
-        lappend lines [join [lmap key $columns {expr {[dict exists $row $key] ? [dict get $row $key] : "-"}}] \t]
-    }
-    ::gyre::runner::write $table [join $lines \n]\n
+    write_table $table $figures
 
     lassign [judge $name $source $sheet [summary [file join $run summary.md]] [listed] $skipped] shown failures
     puts "datasheet [::gyre::relative $path], $source netlist, CACE run [::gyre::relative $run]"
@@ -353,6 +341,24 @@ proc ::gyre::datasheet::run {path source jobs doc} {
     return 0
 }
 
+# The figures of every run as a TSV table, one column for every key of any run, '-' where a run has none
+proc ::gyre::datasheet::write_table {path figures} {
+    set columns {}
+    foreach row $figures {
+        foreach key [dict keys $row] {
+            if {$key ni $columns} {
+                lappend columns $key
+            }
+        }
+    }
+    set lines [list [join $columns \t]]
+    foreach row $figures {
+        lappend lines [join [lmap key $columns {expr {[dict exists $row $key] ? [dict get $row $key] : "-"}}] \t]
+    }
+    file mkdir [file dirname $path]
+    ::gyre::runner::write $path [join $lines \n]\n
+}
+
 # CACE's markdown datasheet and our plots, under doc/, saying what made them
 proc ::gyre::datasheet::copy_doc {path name source docs target} {
     variable plots
@@ -377,6 +383,6 @@ proc ::gyre::datasheet::copy_doc {path name source docs target} {
 }
 
 proc ::gyre::cmd_datasheet {path args} {
-    set options [options $args [list source schematic j [runner::cores] doc ""]]
-    return [datasheet::run $path [dict get $options source] [dict get $options j] [dict get $options doc]]
+    set options [options $args [list source schematic j {} doc ""]]
+    return [datasheet::run $path [dict get $options source] [jobs [dict get $options j]] [dict get $options doc]]
 }

@@ -62,3 +62,29 @@ proc ::gyre::design::layout {path} {
 proc ::gyre::design::hint {path} {
     return "run make design SIZES=[::gyre::relative [file normalize $path]] first"
 }
+
+# A design's schematic and netlist, built as make design builds them when either is missing or older
+# than the sizes file, so that a bare sizes file can be migrated in one command
+proc ::gyre::design::netlisted {path} {
+    set schematic [schematic $path]
+    set netlist [netlist $path]
+    set built 1
+    foreach file [list $schematic $netlist] {
+        if {![file isfile $file] || [file mtime $file] < [file mtime $path]} {
+            set built 0
+        }
+    }
+    if {$built} {
+        return $netlist
+    }
+    set sizes [::gyre::sizes::read $path]
+    set kitname [dict get $sizes kit]
+    set topology [source [file join $::gyre::home designs miller_opamp topology.tcl]]
+    ::gyre::schematic::write [::gyre::kit::load $kitname] $sizes $topology $schematic
+    file mkdir [file dirname $netlist]
+    if {[catch {exec [file join $::gyre::home scripts xschem-netlist] --subckt $kitname $schematic $netlist 2>@1} message]} {
+        error "netlisting [::gyre::relative [file normalize $schematic]] failed: $message"
+    }
+    puts "built [::gyre::relative [file normalize $netlist]] from [::gyre::relative [file normalize $path]]"
+    return $netlist
+}

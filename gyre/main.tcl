@@ -18,8 +18,10 @@ namespace eval ::gyre {
   gyre datasheet DATASHEET [-source schematic|rcx] [-j N] [-doc FOLDER]
                                          run a CACE datasheet and judge its rows against signoff/pending
   gyre search KIT SIZES -start migrated|random -seed N [-population M] [-generations G] [-corners LIST]
-                       [-stop never|limits|targets] [-out PATH]
-                                         size the design by the evolutionary sizer, from SIZES or at random}
+                       [-stop never|limits|targets] [-out PATH] [-log PATH] [-j N]
+                                         size the design by the evolutionary sizer, from SIZES or at random;
+                                         with -out, stop only on a candidate that keeps its offset over 40
+                                         samples, and exit 1 when none does}
 }
 
 proc ::gyre::main {argv} {
@@ -59,6 +61,22 @@ proc ::gyre::options {argv defaults} {
         dict set options $key $value
     }
     return $options
+}
+
+# A whole number given to an option, read as decimal: Tcl would read 010 as octal 8 and refuse 08
+proc ::gyre::whole {option value {least 1}} {
+    if {![regexp {^[0-9]+$} $value] || [scan $value %d] < $least} {
+        error "-$option takes a whole number[expr {$least > 0 ? " of at least $least" : ""}], not '$value'"
+    }
+    return [scan $value %d]
+}
+
+# The job count of -j; left out, one job a core
+proc ::gyre::jobs {value} {
+    if {$value eq {}} {
+        return [runner::cores]
+    }
+    return [whole j $value]
 }
 
 # A sizes file read against its kit, and every transistor's L against the kit's unit tables, which the
@@ -108,9 +126,9 @@ proc ::gyre::cmd_figures {kitname args} {
     if {[llength $args] % 2} {
         set args [lassign $args sizes]
     }
-    set options [options $args [list corner tt_27 j 0]]
+    set options [options $args [list corner tt_27 j {}]]
     set corner [dict get $options corner]
-    set results [figures $kitname $corner $sizes [dict get $options j]]
+    set results [figures $kitname $corner $sizes [jobs [dict get $options j]]]
     set failed 0
     puts [format "%-16s %12s   %s" "figure ($corner)" value "run folder"]
     dict for {bench result} $results {
@@ -188,8 +206,9 @@ proc ::gyre::cmd_characterise {kitname model args} {
 # Every table of every kit at every L the designs use. With -check the fresh tables go under runs/
 # and are compared with the committed ones, which must be exactly the expected set.
 proc ::gyre::cmd_tables {args} {
-    set options [options $args {check 0 j 0}]
+    set options [options $args {check 0 j {}}]
     set check [dict get $options check]
+    set parallel [jobs [dict get $options j]]
     set requests {}
     foreach kitname [kit::known] {
         set kit [kit::load $kitname]
@@ -199,7 +218,7 @@ proc ::gyre::cmd_tables {args} {
             }
         }
     }
-    set sweeps [table::sweep $requests [dict get $options j]]
+    set sweeps [table::sweep $requests $parallel]
     set problems {}
     set expected {}
     puts [summary_header]
@@ -273,8 +292,8 @@ proc ::gyre::cmd_kp {source target args} {
 }
 
 proc ::gyre::cmd_proof {args} {
-    set options [options $args {j 0}]
-    lassign [proof::run [dict get $options j]] points skipped
+    set options [options $args {j {}}]
+    lassign [proof::run [jobs [dict get $options j]]] points skipped
     set listed [proof::listed]
     lassign [proof::judge $points $listed] verdicts failures
 
@@ -346,8 +365,14 @@ proc ::gyre::cmd_proof {args} {
     return [expr {[dict size $failures] > 0}]
 }
 
+# The project's own source goes to designs/ as the migrated design; any other sizes file beside itself,
+# named for the target kit (held.sizes to held.sky130.sizes), so that it never writes over a design of ours
 proc ::gyre::cmd_migrate {from to path args} {
-    set options [options $args [list out [file join $::gyre::home designs miller_opamp $to.migrated.sizes]]]
+    set out [file rootname $path].$to.sizes
+    if {![catch {design::sizes $from} own] && [file normalize $own] eq [file normalize $path]} {
+        set out [file join $::gyre::home designs miller_opamp $to.migrated.sizes]
+    }
+    set options [options $args [list out $out]]
     set result [migrate::run $from $to $path]
     foreach line [migrate::report $result] {
         puts $line

@@ -262,6 +262,7 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
     }
 
     # Source op-point at tt_27, each device's current averaged over its copies
+    ::gyre::design::netlisted $path
     set report [::gyre::regions $from tt_27 0 [dict create sizes $path folder [file join $folder source]]]
     set currents {}
     foreach row [dict get $report rows] {

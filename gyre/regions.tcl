@@ -313,17 +313,35 @@ proc ::gyre::cmd_regions {kitname args} {
         set sizes [design::sizes $kitname]
     }
     set source [proof_source $sizes [dict get $options against]]
+    if {$source ne {}} {
+        set source_kit [dict get [sizes::read $source] kit]
+        if {$source_kit eq $kitname} {
+            error "[relative [file normalize $source]] is sized for kit '$kitname', the design's own: the region proof compares a migrated design with its source in the other kit"
+        }
+    }
     set report [regions $kitname $corner $margin [dict create sizes $sizes]]
     foreach line [region_report [dict get $report rows] $margin $corner] {
         puts $line
     }
     puts "run folder [relative [dict get $report folder]]"
+
+    # A device outside the region that the topology aims it at fails the report; a short margin only warns
+    set off {}
+    foreach row [dict get $report rows] {
+        if {[dict get $row planned] ne [dict get $row region]} {
+            lappend off [format "%s (%s at %+.1f mV by lookup, aimed %s)" [dict get $row instance] [dict get $row region] \
+                [expr {[dict get $row lookup] * 1e3}] [dict get $row planned]]
+        }
+    }
+    if {[llength $off]} {
+        puts "off the aimed region: [join $off {, }]"
+    }
     if {$source eq {}} {
-        return 0
+        return [expr {[llength $off] > 0}]
     }
 
     # Against the source design at tt_27, where its regions were set
-    set source_kit [dict get [sizes::read $source] kit]
+    design::netlisted $source
     set before [regions $source_kit tt_27 $margin [dict create sizes $source]]
     lassign [region_proof [dict get $before rows] [dict get $report rows]] rows changed
     puts "\nregion proof against [relative [file normalize $source]] ($source_kit) at tt_27 (run folder [relative [dict get $before folder]])"
@@ -344,5 +362,5 @@ proc ::gyre::cmd_regions {kitname args} {
         return 1
     }
     puts "region proof: every device holds its source region"
-    return 0
+    return [expr {[llength $off] > 0}]
 }

@@ -81,6 +81,9 @@ proc ::gyre::runner::write {path text} {
 proc ::gyre::runner::run {jobs {parallel 0}} {
     variable results
     variable running
+    if {![string is integer -strict $parallel]} {
+        error "the job limit must be a whole number, not '$parallel'"
+    }
     if {$parallel < 1} {
         set parallel [cores]
     }

@@ -238,7 +238,10 @@ proc ::gyre::search::header {variables} {
 }
 
 # The whole search. options: start (migrated or random), seed, parents, children, generations, corners,
-# folder, stop (never, limits or targets), scorer (a command prefix called with sizes, folder and corners)
+# folder, stop (never, limits or targets), scorer (a command prefix called with sizes, folder and corners),
+# and for a hand-over a sampler (a command prefix called with a candidate's folder, returning ok, reason,
+# offset_mv and corner of its 40 samples). With a sampler, only a candidate that keeps its offset over
+# the samples counts for the stop rule.
 proc ::gyre::search::run {kitname start_path options} {
     variable step
     set kit [::gyre::kit::load $kitname]
@@ -250,14 +253,9 @@ proc ::gyre::search::run {kitname start_path options} {
     if {$how ni {migrated random}} {
         error "-start takes migrated or random, not '$how'"
     }
-    set seed [dict get $options seed]
-    if {![string is integer -strict $seed] || $seed < 0} {
-        error "-seed takes a whole number, not '$seed'"
-    }
+    set seed [::gyre::whole seed [dict get $options seed] 0]
     foreach key {parents children generations} {
-        if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 1} {
-            error "-$key takes a whole number of at least 1, not '[dict get $options $key]'"
-        }
+        dict set options $key [::gyre::whole $key [dict get $options $key]]
     }
     set rows [rows $kitname]
     set variables [variables $kit $start]
@@ -309,9 +307,12 @@ proc ::gyre::search::run {kitname start_path options} {
     set context [dict create kit $kit start $start variables $variables fits $fits rows $rows \
         scorer [dict get $options scorer] corners [dict get $options corners] folder $folder]
     set stop [dict get $options stop]
+    set sampler [expr {[dict exists $options sampler] ? [dict get $options sampler] : {}}]
     set count 0
     set first_limits {}
     set first_targets {}
+    set handed {}
+    set sampled {}
     set population {}
     set all {}
     set generation 0
@@ -333,8 +334,19 @@ proc ::gyre::search::run {kitname start_path options} {
         }
         lappend all {*}$evaluated
         set population [lrange [lsort -command ::gyre::search::compare [concat $population $evaluated]] 0 [dict get $options parents]-1]
-        if {$generation >= [dict get $options generations] || ($stop eq "limits" && $first_limits ne {}) ||
-                ($stop eq "targets" && $first_targets ne {})} {
+
+        # A run that hands over stops only on a candidate that kept its offset over the samples
+        if {$sampler eq {}} {
+            if {($stop eq "limits" && $first_limits ne {}) || ($stop eq "targets" && $first_targets ne {})} {
+                break
+            }
+        } elseif {$stop ne "never" && $first_targets ne {}} {
+            set handed [hand_over $sampler $all $log sampled]
+            if {$handed ne {}} {
+                break
+            }
+        }
+        if {$generation >= [dict get $options generations]} {
             break
         }
         incr generation
@@ -343,24 +355,65 @@ proc ::gyre::search::run {kitname start_path options} {
             lappend batch [mutate [lindex $population [expr {int(rand() * [llength $population])}]]]
         }
     }
+    if {$sampler ne {} && $handed eq {}} {
+        set handed [hand_over $sampler $all $log sampled]
+    }
     set ranked [lsort -command ::gyre::search::compare $all]
-    puts $log "# simulated $count; first meeting every limit [expr {$first_limits eq {} ? "none" : $first_limits}]; first meeting every target [expr {$first_targets eq {} ? "none" : $first_targets}]; best violation [format %.4g [dict get [lindex $ranked 0] verdict violation]]"
+    set summary "# simulated $count; first meeting every limit [expr {$first_limits eq {} ? "none" : $first_limits}]; first meeting every target [expr {$first_targets eq {} ? "none" : $first_targets}]; best violation [format %.4g [dict get [lindex $ranked 0] verdict violation]]"
+    if {$sampler ne {}} {
+        append summary "; handed over [expr {$handed eq {} ? "none" : "candidate [dict get $handed count]"}]"
+    }
+    puts $log $summary
     close $log
     return [dict create count $count first_limits $first_limits first_targets $first_targets ranked $ranked \
-        variables $variables log [file join $folder log.tsv]]
+        variables $variables log [file join $folder log.tsv] handed $handed]
+}
+
+# The hand-over check: every candidate that meets every design target and has not been sampled yet, best
+# ranked first, until one keeps its offset within the target over its samples. Each one sampled is logged
+# with its sampled offset beside its estimate. Returns that candidate, or nothing.
+proc ::gyre::search::hand_over {sampler candidates log sampled_name} {
+    variable targets
+    upvar 1 $sampled_name sampled
+    set ceiling [lindex [dict get $targets offset_mv] 1]
+    foreach candidate [lsort -command ::gyre::search::compare $candidates] {
+        set count [dict get $candidate count]
+        if {![meets_targets [dict get $candidate verdict]] || $count in $sampled} {
+            continue
+        }
+        lappend sampled $count
+        set samples [{*}$sampler [dict get $candidate folder]]
+        if {![dict get $samples ok]} {
+            error "candidate $count, offset samples: [dict get $samples reason]"
+        }
+        set offset [dict get $samples offset_mv]
+        set estimate [dict get $candidate verdict worst offset_mv greatest]
+        set kept [expr {$offset <= $ceiling}]
+        puts $log [format "# hand-over check of candidate %d: offset %.2f mV at %s over its samples, estimated %.2f mV; %s" \
+            $count $offset [dict get $samples corner] $estimate \
+            [expr {$kept ? "handed over" : "over the $ceiling mV target, not handed over"}]]
+        flush $log
+        if {$kept} {
+            dict set candidate offset_mv $offset
+            dict set candidate offset_corner [dict get $samples corner]
+            return $candidate
+        }
+    }
+    return {}
 }
 
 # One candidate scored and judged: its sizes from the individual, its figures from the scorer in a
 # folder of its own. Sizes that the kit refuses make it infeasible, as a failed run does.
 proc ::gyre::search::candidate {context individual count generation} {
-    set candidate [dict merge $individual [dict create count $count generation $generation]]
+    set folder [file join [dict get $context folder] candidates $count]
+    set candidate [dict merge $individual [dict create count $count generation $generation folder $folder]]
     set corners [dict get $context corners]
     if {[catch {sizes [dict get $context kit] [dict get $context start] [dict get $context variables] \
             [dict get $context fits] $individual} sizes]} {
         set results [dict create [lindex $corners 0] [dict create ok 0 reason $sizes]]
     } else {
         dict set candidate sizes $sizes
-        set results [{*}[dict get $context scorer] $sizes [file join [dict get $context folder] candidates $count] $corners]
+        set results [{*}[dict get $context scorer] $sizes $folder $corners]
     }
     dict set candidate verdict [judge [dict get $context rows] $results]
     return $candidate
@@ -377,37 +430,51 @@ proc ::gyre::search::passive_value {kit entry fit} {
 }
 
 # gyre search KIT SIZES -start migrated|random -seed N [-population M] [-generations G] [-corners LIST]
-# [-stop never|limits|targets] [-out PATH]
+# [-stop never|limits|targets] [-out PATH] [-log PATH] [-j N]
 proc ::gyre::cmd_search {kitname path args} {
     set options [options $args [list start {} seed {} population 16 generations 40 \
-        corners tt_27,tt_m40,tt_125,ss_m40,ss_125,ff_m40,ff_125 stop never out {} log {} j 0]]
+        corners tt_27,tt_m40,tt_125,ss_m40,ss_125,ff_m40,ff_125 stop never out {} log {} j {}]]
     if {![file isfile $path]} {
         error "$path: no such sizes file"
     }
     ::gyre::kit::load $kitname
-    set population [dict get $options population]
-    if {![string is integer -strict $population] || $population < 1} {
-        error "-population takes a whole number of at least 1, not '$population'"
+    if {[dict get $options start] ni {migrated random}} {
+        error "-start takes migrated or random, not '[dict get $options start]'"
     }
+    set seed [whole seed [dict get $options seed] 0]
+    set population [whole population [dict get $options population]]
+    set generations [whole generations [dict get $options generations]]
+    set parallel [jobs [dict get $options j]]
     set stop [dict get $options stop]
     if {$stop ni {never limits targets}} {
         error "-stop takes never, limits or targets, not '$stop'"
     }
     set corners [split [dict get $options corners] ,]
     set design [design::name $path]
-    set folder [file join $::gyre::home runs search "${design}_[dict get $options start]_[dict get $options seed]"]
-    set result [search::run $kitname $path [dict create start [dict get $options start] seed [dict get $options seed] \
-        parents [expr {min(4, $population)}] children $population generations [dict get $options generations] \
-        corners $corners folder $folder stop $stop scorer [list ::gyre::search::score [dict get $options j]]]]
+    set folder [file join $::gyre::home runs search "${design}_[dict get $options start]_$seed"]
+    set run [dict create start [dict get $options start] seed $seed parents [expr {min(4, $population)}] \
+        children $population generations $generations corners $corners folder $folder stop $stop \
+        scorer [list ::gyre::search::score $parallel]]
+    if {[dict get $options out] ne {}} {
+        dict set run sampler [list ::gyre::search::sampled $kitname $parallel]
+    }
+    set result [search::run $kitname $path $run]
     puts "simulated [dict get $result count] candidates; first meeting every limit: [search::shown [dict get $result first_limits]]; first meeting every design target: [search::shown [dict get $result first_targets]]"
     puts "log [relative [dict get $result log]]"
     if {[dict get $options log] ne {}} {
         search::brief [dict get $result log] [dict get $options log]
         puts "short log [relative [file normalize [dict get $options log]]]"
     }
-    if {[dict get $options out] ne {}} {
-        search::hand_over $kitname $path $result $options
+    if {[dict get $options out] eq {}} {
+        return 0
     }
+    set handed [dict get $result handed]
+    if {$handed eq {}} {
+        puts "no candidate met every design target and kept its offset over 40 samples; nothing written"
+        return 1
+    }
+    set command "bin/gyre search $kitname [relative [file normalize $path]] -start [dict get $options start] -seed $seed -population $population -generations $generations -stop $stop"
+    search::write $handed [dict get $options out] $command
     return 0
 }
 
@@ -431,43 +498,35 @@ proc ::gyre::search::score {parallel sizes folder corners} {
     return $results
 }
 
-# The best candidate that meets every design target and keeps its offset within the target over 40
-# samples at every corner goes to PATH; a miss sends the next-ranked one through the same check
-proc ::gyre::search::hand_over {kitname start_path result options} {
-    variable targets
-    set start [::gyre::sizes::read $start_path]
-    set out [dict get $options out]
-    set command "bin/gyre search $kitname [::gyre::relative [file normalize $start_path]] -start [dict get $options start] -seed [dict get $options seed] -population [dict get $options population] -generations [dict get $options generations] -stop [dict get $options stop]"
-    set ceiling [lindex [dict get $targets offset_mv] 1]
-    foreach candidate [dict get $result ranked] {
-        if {![meets_targets [dict get $candidate verdict]]} {
-            continue
+# The sampler of the hand-over: abs(mean) plus 3 sigma of 40 offset samples at every corner of the kit,
+# and the corner where it is greatest
+proc ::gyre::search::sampled {kitname parallel folder} {
+    set kit [::gyre::kit::load $kitname]
+    set worst {}
+    foreach corner [dict keys [dict get $kit corners]] {
+        set samples [::gyre::figures::samples $kitname $folder $corner 40 $parallel]
+        if {![dict get $samples ok]} {
+            return [dict create ok 0 reason "$corner: [dict get $samples reason]"]
         }
-        set count [dict get $candidate count]
-        set folder [file join [file dirname [dict get $result log]] candidates $count]
-        set kit [::gyre::kit::load $kitname]
-        set worst {}
-        foreach corner [dict keys [dict get $kit corners]] {
-            set samples [::gyre::figures::samples $kitname $folder $corner 40]
-            if {![dict get $samples ok]} {
-                error "candidate $count, offset samples at $corner: [dict get $samples reason]"
-            }
-            if {$worst eq {} || [dict get $samples worst_mv] > [lindex $worst 0]} {
-                set worst [list [dict get $samples worst_mv] $corner]
-            }
+        if {$worst eq {} || [dict get $samples worst_mv] > [lindex $worst 0]} {
+            set worst [list [dict get $samples worst_mv] $corner]
         }
-        lassign $worst offset corner
-        puts "candidate $count: offset over 40 samples [format %.2f $offset] mV at $corner (target $ceiling mV)"
-        if {$offset > $ceiling} {
-            continue
-        }
-        set header "written by $command; candidate $count, offset [format %.2f $offset] mV at $corner over 40 samples"
-        ::gyre::runner::write $out [::gyre::sizes::text [dict get $candidate sizes] $header]
-        puts "wrote [::gyre::relative [file normalize $out]]"
-        return $count
     }
-    puts "no candidate met every design target with its offset over 40 samples; nothing written"
-    return {}
+    return [dict create ok 1 reason {} offset_mv [lindex $worst 0] corner [lindex $worst 1]]
+}
+
+# The handed-over candidate as a sizes file, which must read back before it replaces PATH
+proc ::gyre::search::write {candidate path command} {
+    set header "written by $command; candidate [dict get $candidate count], offset [format %.2f [dict get $candidate offset_mv]] mV at [dict get $candidate offset_corner] over 40 samples"
+    file mkdir [file dirname $path]
+    set partial $path.partial
+    ::gyre::runner::write $partial [::gyre::sizes::text [dict get $candidate sizes] $header]
+    if {[catch {::gyre::sizes::read $partial} message]} {
+        file delete $partial
+        error "the handed-over sizes do not read back: $message"
+    }
+    file rename -force $partial $path
+    puts "wrote [::gyre::relative [file normalize $path]]"
 }
 
 # The short log of a run, one line a candidate: count, generation, the three tiers, whether it meets

@@ -92,6 +92,17 @@ case datasheet_collect {
     if {[::gyre::datasheet::collect $folder $sheet ac] ne {}} { error "a left-out parameter gave rows" }
 }
 
+# The figures' table has one column for every key of any run, in the order first met, and '-' where a
+# run has none, into a folder that does not exist yet
+case datasheet_table_columns {
+    set path runs/tests/cace/table/new/figures.tsv
+    file delete -force runs/tests/cace/table
+    ::gyre::datasheet::write_table $path {{parameter ac gain 92.1} {parameter psrr psrr_db 71 corner ss}}
+    set lines [split [string trimright [::gyre::slurp $path] \n] \n]
+    set wanted [list "parameter\tgain\tpsrr_db\tcorner" "ac\t92.1\t-\t-" "psrr\t-\t71\tss"]
+    if {$lines ne $wanted} { error "read back [join $lines |]" }
+}
+
 # CACE's netlist of the amplifier keeps the symbol's port order
 case datasheet_ports {
     set path runs/tests/cace/ports.spice

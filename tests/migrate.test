@@ -118,6 +118,8 @@ foreach {name arguments pattern} {
                    {missing_source.migrated.sizes was migrated from tests/cases/sizes/absent.sizes, which is missing: give the source as -against SOURCE_SIZES}
     missing_file   {sky130 designs/miller_opamp/sky130.migrated.sizes -against tests/cases/sizes/absent.sizes}
                    {-against tests/cases/sizes/absent.sizes: no such sizes file}
+    own_kit        {sky130 designs/miller_opamp/sky130.migrated.sizes -against designs/miller_opamp/sky130.migrated.sizes}
+                   {designs/miller_opamp/sky130.migrated.sizes is sized for kit 'sky130', the design's own: the region proof compares a migrated design with its source in the other kit}
 } {
     case region_proof_refuses_$name [list apply {{arguments pattern} {
         lassign [regions_command {*}$arguments] code output
@@ -133,6 +135,38 @@ case regions_report_exit_status {
     if {$code} { error "exit $code: [lindex [split $output \n] end]" }
     if {![string match "*short of 100 mV: *run folder runs/regions/sky130/tt_27" $output]} { error [lindex [split $output \n] end] }
     if {[string match "*region proof*" $output]} { error "a proof ran for a design that records no source" }
+}
+
+# A design with no source whose M6 sits in strong inversion where the topology aims it at weak: the
+# report names it with its VGS-VTH and exits 1. The committed design, every device in its aimed region
+# and some short of 100 mV, exits 0 (regions_report_exit_status).
+case regions_off_aim_exit {
+    set case tests/cases/sizes/m6_strong_bare.sizes
+    make_design $case
+    lassign [regions_command sky130 $case] code output
+    if {!$code} { error "exit 0 with M6 off its aimed region: [lindex [split $output \n] end]" }
+    if {![regexp {off the aimed region: xm6 \(strong at \+[0-9]+\.[0-9] mV by lookup, aimed weak\)} $output]} { error $output }
+    if {[string match "*region proof*" $output]} { error "a proof ran for a design that records no source" }
+}
+
+# A sizes file of the user's own, outside designs/ and never built, migrates in one command: its
+# schematic and netlist are built first, the result goes beside it named for the target kit, and the
+# project's root gains no folder (the run goes under runs/migrate/)
+case migrate_bare_file {
+    set folder runs/tests/migrate/bare
+    file delete -force $folder build/schematic/held build/netlist/held
+    file mkdir $folder build
+    file copy tests/cases/sizes/ihp_m6_minus51.sizes $folder/held.sizes
+    set before [lsort [glob -tails -directory . *]]
+    lassign [migrate_command ihp-sg13g2 sky130 $folder/held.sizes] code output
+    if {$code} { error $output }
+    if {![string match "*built build/netlist/held/miller_opamp.spice from $folder/held.sizes*" $output]} { error "no netlist built: $output" }
+    set sizes [::gyre::sizes::read $folder/held.sky130.sizes]
+    if {[dict get $sizes kit] ne "sky130" || [dict get $sizes source] ne [file normalize $folder/held.sizes]} {
+        error "wrote kit [dict get $sizes kit], source [dict get $sizes source]"
+    }
+    set after [lsort [glob -tails -directory . *]]
+    if {$after ne $before} { error "the root held $before and holds $after" }
 }
 
 # The migrated file names its source, as the project's root sees it

@@ -28,6 +28,40 @@ foreach {name figures pattern} {
     }} $name $figures $pattern]
 }
 
+# A run that prints nothing and exits 2 (a stand-in ngspice first on PATH) fails with the exit code as
+# its reason, not with the figure that it never printed
+case runner_silent_exit {
+    set saved $::env(PATH)
+    set ::env(PATH) [file normalize tests/cases/ngspice_silent]:$saved
+    try {
+        set result [dict get [::gyre::runner::run [list [deck_job divider half]] 1] divider]
+    } finally {
+        set ::env(PATH) $saved
+    }
+    if {[dict get $result ok]} { error "a silent run that exited 2 passed" }
+    if {[dict get $result reason] ne "ngspice exited with code 2"} { error "reason '[dict get $result reason]'" }
+}
+
+# Every -j takes a whole number of at least 1, with the option's name, before anything runs. The
+# runner itself refuses a job limit that is not a whole number, since Tcl would compare it as a string.
+case jobs_refused {
+    foreach value {abc 0 -1 2.5} {
+        foreach arguments [list \
+            [list figures sky130 -j $value] \
+            [list tables -check 1 -j $value] \
+            [list proof -j $value] \
+            [list datasheet cace/miller_sky130.yaml -j $value] \
+            [list search sky130 designs/miller_opamp/sky130.migrated.sizes -start migrated -seed 1 -population 1 -generations 1 -j $value]] {
+            set code [catch {exec tclsh bin/gyre {*}$arguments 2>@1} output]
+            if {!$code || [string first "-j takes a whole number of at least 1, not '$value'" $output] < 0} {
+                error "gyre $arguments: $output"
+            }
+        }
+    }
+    refused {^the job limit must be a whole number, not 'abc'$} { ::gyre::runner::run [list [deck_job divider half]] abc }
+    if {[::gyre::jobs 08] != 8 || [::gyre::jobs {}] != [::gyre::runner::cores]} { error "-j 08 or no -j read wrongly" }
+}
+
 case runner_missing_figure {
     set result [dict get [::gyre::runner::run [list [deck_job divider {half whole}]] 1] divider]
     if {[dict get $result ok]} { error "a figure that was never printed passed" }

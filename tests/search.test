@@ -176,18 +176,196 @@ case search_same_seed_same_log {
     }
 }
 
-# Refusals before anything runs
+# Refusals before anything runs, each with a population of one for one generation, so that a missed
+# refusal runs two candidates and fails fast rather than starting a full search
 case search_refusals {
     foreach {arguments pattern} {
         {sky130 designs/miller_opamp/sky130.sizes -start best -seed 1} {-start takes migrated or random, not 'best'}
         {sky130 designs/miller_opamp/sky130.sizes -start random -seed 1.5} {-seed takes a whole number, not '1.5'}
+        {sky130 designs/miller_opamp/sky130.sizes -start random -seed -3} {-seed takes a whole number, not '-3'}
         {sky130 designs/miller_opamp/ihp.sizes -start migrated -seed 1} {ihp.sizes is sized for kit 'ihp-sg13g2', not 'sky130'}
         {nokit designs/miller_opamp/sky130.sizes -start migrated -seed 1} {unknown kit 'nokit'}
         {sky130 designs/miller_opamp/sky130.sizes -start random -seed 1 -population 0} {-population takes a whole number of at least 1}
+        {sky130 designs/miller_opamp/sky130.sizes -start random -seed 1 -generations x} {-generations takes a whole number of at least 1, not 'x'}
+        {sky130 designs/miller_opamp/sky130.sizes -start random -seed 1 -stop first} {-stop takes never, limits or targets, not 'first'}
     } {
+        foreach option {-population -generations} {
+            if {$option ni $arguments} {
+                lappend arguments $option 1
+            }
+        }
         set code [catch {exec tclsh bin/gyre search {*}$arguments 2>@1} output]
         if {!$code || ![string match "*$pattern*" $output]} { error "$arguments: $output" }
     }
+    # The loop refuses an unknown start too, for a caller that does not come through the command
+    refused {^-start takes migrated or random, not 'best'$} {
+        ::gyre::search::run sky130 designs/miller_opamp/sky130.sizes [dict create start best seed 1 parents 1 children 1 \
+            generations 1 corners tt_27 folder runs/tests/search/best stop never scorer standin fits $::standin_fits]
+    }
+}
+
+# Seeds are read as decimal: 010 seeds the generator as 10 does (Tcl would read it as octal 8), and
+# 08 is a seed, not a refusal
+case search_seed_decimal {
+    standin_run random 010 runs/tests/search/seed_010 2
+    standin_run random 10 runs/tests/search/seed_10 2
+    standin_run random 8 runs/tests/search/seed_8 2
+    standin_run random 08 runs/tests/search/seed_08 2
+    foreach {a b} {010 10 08 8} {
+        if {[::gyre::slurp runs/tests/search/seed_$a/log.tsv] ne [::gyre::slurp runs/tests/search/seed_$b/log.tsv]} {
+            error "seed $a gave another history than seed $b"
+        }
+    }
+    if {[::gyre::slurp runs/tests/search/seed_10/log.tsv] eq [::gyre::slurp runs/tests/search/seed_8/log.tsv]} {
+        error "seeds 10 and 8 gave one history"
+    }
+    if {[::gyre::whole seed 010 0] != 10 || [::gyre::whole seed 0 0] != 0} { error "seed read wrongly" }
+    set code [catch {exec tclsh bin/gyre search sky130 designs/miller_opamp/sky130.migrated.sizes -start random -seed 010 \
+        -population 1 -generations 1 -corners tt_27 2>@1} output]
+    if {$code || ![string match "*log runs/search/sky130.migrated_random_10/log.tsv*" $output]} { error "-seed 010: $output" }
+    if {![string match "* -seed 10 *" [::gyre::slurp runs/search/sky130.migrated_random_10/log.tsv]]} { error "the log names another seed" }
+}
+
+# The counts that the run reports are the first log rows that meet every limit and every target, at
+# seeds whose first such rows come late and early
+case search_first_counts {
+    foreach seed {1 2 3} {
+        set result [standin_run random $seed runs/tests/search/first_$seed 25]
+        set lines [split [string trim [::gyre::slurp [dict get $result log]]] \n]
+        set columns [split [lindex $lines 1] \t]
+        set first [dict create limits {} targets {}]
+        foreach line [lrange $lines 2 end] {
+            if {[string match #* $line]} { continue }
+            set fields [split $line \t]
+            foreach name {limits targets} {
+                if {[dict get $first $name] eq {} && [lindex $fields [lsearch -exact $columns $name]] == 1} {
+                    dict set first $name [lindex $fields 0]
+                }
+            }
+        }
+        if {[dict get $first targets] eq {}} { error "seed $seed: no row met every target" }
+        foreach name {limits targets} {
+            if {[dict get $result first_$name] ne [dict get $first $name]} {
+                error "seed $seed: the run reports [dict get $result first_$name] as first meeting every $name, the log [dict get $first $name]"
+            }
+        }
+    }
+}
+
+# Two individuals at opposite ends of the box draw different Cc and Rz, each at its end of the box
+case search_passives_follow_individual {
+    set start [::gyre::sizes::read designs/miller_opamp/sky130.migrated.sizes]
+    set variables [::gyre::search::variables $::sky130 $start]
+    set drawn {}
+    foreach u {0.0 1.0} {
+        set sizes [::gyre::search::sizes $::sky130 $start $variables $::standin_fits [dict create u [lrepeat [llength $variables] $u] step 0.05]]
+        foreach name {Cc Rz} {
+            set index [lsearch -exact [lmap variable $variables {dict get $variable name}] $name]
+            set value [::gyre::search::passive_value $::sky130 [dict get $sizes devices $name] [dict get $::standin_fits $name]]
+            set end [expr {$u ? [dict get [lindex $variables $index] high] : [dict get [lindex $variables $index] low]}]
+            if {abs($value - $end) > 0.05 * $end} { error "$name at u = $u draws [format %.4g $value], not its end [format %.4g $end]" }
+            dict set drawn $name $u [dict get $sizes devices $name]
+        }
+    }
+    foreach name {Cc Rz} {
+        if {[dict get $drawn $name 0.0] eq [dict get $drawn $name 1.0]} { error "$name is drawn alike at both ends of the box" }
+    }
+}
+
+# The step's sense and spread: with the generator at one seed, the step after a mutation is the step
+# before times exp(tau N), N the first normal draw of that seed; over 2000 draws its log ratio has mean
+# near 0 and standard deviation near tau = 1/sqrt(coordinates)
+case search_step_lognormal {
+    set coordinates 9
+    set tau [expr {1.0 / sqrt($coordinates)}]
+    foreach seed {3 4 5} {
+        expr {srand($seed)}
+        set first [::gyre::search::normal]
+        expr {srand($seed)}
+        set moved [::gyre::search::mutate [dict create u [lrepeat $coordinates 0.5] step 0.05]]
+        near "step at seed $seed" [dict get $moved step] [expr {0.05 * exp($tau * $first)}] 1e-12
+    }
+    expr {srand(11)}
+    set sum 0.0
+    set squares 0.0
+    set draws 2000
+    for {set index 0} {$index < $draws} {incr index} {
+        set ratio [expr {log([dict get [::gyre::search::mutate [dict create u [lrepeat $coordinates 0.5] step 0.05]] step] / 0.05)}]
+        set sum [expr {$sum + $ratio}]
+        set squares [expr {$squares + $ratio ** 2}]
+    }
+    set mean [expr {$sum / $draws}]
+    set sigma [expr {sqrt($squares / $draws - $mean ** 2)}]
+    near "mean log step ratio" $mean 0 0.03
+    near "sigma of the log step ratio" $sigma $tau [expr {0.1 * $tau}]
+}
+
+# A stand-in hand-over with -stop targets: the sampler's offset is over the 8 mV target for the first
+# candidates it samples, so the run goes on past them to one that keeps its offset. Every sampled
+# candidate is logged with its sampled offset beside its estimate.
+namespace eval ::standin_sampler { variable calls 0 failures 0 }
+proc standin_sampler {folder} {
+    incr ::standin_sampler::calls
+    set offset [expr {$::standin_sampler::calls <= $::standin_sampler::failures ? 9.01 : 7.5}]
+    return [dict create ok 1 reason {} offset_mv $offset corner ss_125]
+}
+
+proc sampled_run {failures folder generations} {
+    set ::standin_sampler::calls 0
+    set ::standin_sampler::failures $failures
+    return [::gyre::search::run sky130 designs/miller_opamp/sky130.sizes [dict create start random seed 2 parents 4 \
+        children 16 generations $generations corners tt_27 folder $folder stop targets scorer standin fits $::standin_fits \
+        sampler standin_sampler]]
+}
+
+case search_hand_over_goes_on {
+    set result [sampled_run 3 runs/tests/search/hand_over 25]
+    set handed [dict get $result handed]
+    if {$handed eq {}} { error "nothing handed over" }
+    set text [::gyre::slurp [dict get $result log]]
+    set failed [regexp -all {# hand-over check of candidate \d+: offset 9\.01 mV at ss_125 over its samples, estimated [0-9.]+ mV; over the 8 mV target, not handed over} $text]
+    if {$failed != 3} { error "$failed failed hand-overs logged, not 3" }
+    if {![regexp "# hand-over check of candidate [dict get $handed count]: offset 7\\.50 mV at ss_125 over its samples, estimated \[0-9.\]+ mV; handed over" $text]} {
+        error "the handed-over candidate is not logged"
+    }
+    if {[dict get $handed count] <= [dict get $result first_targets] || [dict get $result count] < [dict get $handed count]} {
+        error "handed over candidate [dict get $handed count] of [dict get $result count], first meeting every target [dict get $result first_targets]"
+    }
+    if {![string match "*; handed over candidate [dict get $handed count]\n" $text]} { error "the summary names no hand-over" }
+}
+
+# A sampler that no candidate passes: the run goes through every generation and hands over nothing
+case search_hand_over_none {
+    set result [sampled_run 1000000 runs/tests/search/hand_over_none 2]
+    if {[dict get $result handed] ne {}} { error "handed over candidate [dict get [dict get $result handed] count]" }
+    if {[dict get $result count] != 4 + 2 * 16} { error "[dict get $result count] candidates, not all 36" }
+    if {![string match "*; handed over none\n" [::gyre::slurp [dict get $result log]]]} { error "the summary names no failed hand-over" }
+}
+
+# The short log keeps eight columns of every row, and a log that lacks one of them is refused
+case search_brief {
+    set result [standin_run random 1 runs/tests/search/brief 2]
+    ::gyre::search::brief [dict get $result log] runs/tests/search/brief/short.tsv
+    set lines [lmap line [split [string trim [::gyre::slurp runs/tests/search/brief/short.tsv]] \n] {expr {[string match #* $line] ? [continue] : $line}}]
+    set header [split [lindex $lines 0] \t]
+    if {$header ne {count generation violation offset_violation distance limits targets iq_ua}} { error "header $header" }
+    if {[llength $lines] != 1 + [dict get $result count]} { error "[llength $lines] lines" }
+    set log [lmap line [split [string trim [::gyre::slurp [dict get $result log]]] \n] {expr {[string match #* $line] ? [continue] : $line}}]
+    set columns [split [lindex $log 0] \t]
+    foreach line [lrange $lines 1 end] whole [lrange $log 1 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $header]} { error "a row of [llength $fields] fields: $line" }
+        foreach name $header field $fields {
+            set wanted [lindex [split $whole \t] [lsearch -exact $columns $name]]
+            if {$field ne $wanted} { error "$name is '$field' in the short log and '$wanted' in the log" }
+        }
+    }
+    set lines [split [::gyre::slurp [dict get $result log]] \n]
+    set at [lsearch -exact $columns iq_ua]
+    set cut [lmap line $lines {join [lreplace [split $line \t] $at $at] \t}]
+    ::gyre::runner::write runs/tests/search/brief/no_iq.tsv [join $cut \n]
+    refused {no_iq.tsv has no column iq_ua} { ::gyre::search::brief runs/tests/search/brief/no_iq.tsv runs/tests/search/brief/no_iq_short.tsv }
+    if {[file exists runs/tests/search/brief/no_iq_short.tsv]} { error "a short log was written from a log without iq_ua" }
 }
 
 # The short form that CI runs: both starts from the migrated design, four children a generation for two
@@ -241,4 +419,31 @@ case search_study_counts {
             if {$table ne $log} { error "$start seed $seed: the table gives $name $table, the log $log" }
         }
     }
+}
+
+# The short form with -out and -log from the searched design, which meets every target at its start:
+# the search samples the offset of its first target-meeting candidate at every corner and writes it out
+# as a sizes file that gyre sizes accepts, and the short log holds its header's columns in every row
+case search_short_form_out {
+    set out runs/tests/search/out/handed.sizes
+    set short runs/tests/search/out/short.tsv
+    file delete -force [file dirname $out]
+    set code [catch {exec tclsh bin/gyre search sky130 designs/miller_opamp/sky130.searched.sizes -start migrated -seed 1 \
+        -population 4 -generations 2 -corners tt_27,ff_125 -stop targets -out $out -log $short 2>@1} output]
+    if {$code} { error $output }
+    if {![string match "*wrote $out*" $output]} { error $output }
+    set code [catch {exec tclsh bin/gyre sizes $out 2>@1} checked]
+    if {$code} { error "gyre sizes refused the handed-over file: $checked" }
+    if {![regexp {^# written by bin/gyre search sky130 designs/miller_opamp/sky130.searched.sizes .*; candidate \d+, offset [0-9.]+ mV at \w+ over 40 samples} [::gyre::slurp $out]]} {
+        error "the file does not say what wrote it"
+    }
+    set lines [lmap line [split [string trim [::gyre::slurp $short]] \n] {expr {[string match #* $line] ? [continue] : $line}}]
+    set width [llength [split [lindex $lines 0] \t]]
+    if {[llength $lines] < 2} { error "the short log holds no candidate" }
+    foreach line $lines {
+        set fields [split $line \t]
+        if {[llength $fields] != $width} { error "a short-log row of [llength $fields] fields under a header of $width" }
+        if {[llength [concat {*}$fields]] != $width} { error "a short-log field holds more than one word: $line" }
+    }
+    if {![string match "*# hand-over check of candidate *" [::gyre::slurp $short]]} { error "the short log records no hand-over" }
 }

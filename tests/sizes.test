@@ -33,6 +33,7 @@ foreach {name pattern} {
     missing_field        {:4: a device line has 6 fields}
     unknown_model        {:4: kit 'sky130' has no device 'zfet'}
     twice                {:5: M1 is given twice}
+    instance_digit       {instance_digit.sizes:5: '1M' is not an instance name}
     no_header            {:3: the kit line and the header line must come before}
     no_ibias             {no ibias line}
     negative_ibias       {:2: give the reference current}

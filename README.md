@@ -22,6 +22,14 @@ On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the imag
 
 Any other sizes file gets the same treatment by name. `make design SIZES=path/amp.sizes` types out its schematic under `build/schematic/amp/`, netlists it into `build/netlist/amp/` and writes the eight bench decks into `build/benches/amp/`, each fed the file's own reference current, after which `bin/gyre figures` and `bin/gyre regions` run on it. `make design-layout SIZES=path/amp.sizes` adds a SKY130 layout under `build/layout/amp/`. A file elsewhere may not take the name of a sizes file under `designs/` (a second `sky130.sizes`, say), because its build would land on the block's.
 
+A sizes file of your own migrates in one command, its schematic and netlist built on the way:
+
+    bin/gyre migrate ihp-sg13g2 sky130 ~/amps/held.sizes        # writes ~/amps/held.sky130.sizes
+    make design SIZES=~/amps/held.sky130.sizes
+    bin/gyre regions sky130 ~/amps/held.sky130.sizes            # report and region proof against held.sizes
+
+Every `-j N` takes a whole number of at least 1, and every seed is read as a decimal number (`-seed 010` is seed 10).
+
 `.ci/run` installs the Debian packages the project uses (tcl8.6, tcllib, make) and runs `make test` with an empty HOME. The last line of `make test` is the test count, `N passed, N failed`.
 
 `signoff` is a tool that the project needs: it is installed on the machine and tested there, and the project only configures it (`signoff/miller_sky130.toml`, `signoff/miller_ihp.toml`). It runs the kit's DRC and LVS, extracts parasitics, runs our benches on the extracted netlist at every corner of the specification and holds each figure against the specification's table. Each configuration names its design in `[vars]`, so `signoff run signoff/miller_sky130.toml -D design=sky130.migrated` runs the same checks on the files built for another SKY130 design. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `make test` prints.
@@ -33,15 +41,15 @@ Any other sizes file gets the same treatment by name. `make design SIZES=path/am
 | `bin/gyre sizes SIZES` | reads and checks a sizes file against its kit |
 | `bin/gyre schematic KIT SIZES [-out PATH]` | writes the kit's xschem schematic of the amplifier: a committed design's beside its sizes, any other under `build/schematic/NAME/` |
 | `bin/gyre deck SIZES BENCH [-out PATH]` | netlists one bench for the design's kit into `build/benches/NAME/`, fed the design's reference current |
-| `bin/gyre figures KIT [SIZES] [-corner C] [-j N]` | runs the eight benches on the netlisted amplifier with our own runner |
-| `bin/gyre regions KIT [SIZES] [-corner C] [-margin V] [-against SOURCE_SIZES]` | op-point of every transistor, its VGS-VTH by lookup of its current density in the unit table, its region, and every device short of the margin (100 mV); for a migrated design, the region proof against the source that its sizes file records, or against `-against SOURCE_SIZES` (`make region-proof`) |
+| `bin/gyre figures KIT [SIZES] [-corner C] [-j N]` | runs the eight benches on the netlisted amplifier with our own runner, at most N ngspice jobs at once (one a core when -j is left out) |
+| `bin/gyre regions KIT [SIZES] [-corner C] [-margin V] [-against SOURCE_SIZES]` | op-point of every transistor, its VGS-VTH by lookup of its current density in the unit table, its region, and every device short of the margin (100 mV); for a migrated design, the region proof against the source that its sizes file records, or against `-against SOURCE_SIZES` (`make region-proof`), which must be sized for the other kit. It exits 1 when a device sits outside the region that the topology aims it at, or when the proof fails; a device short of the margin in its aimed region is only named |
 | `bin/gyre characterise KIT DEVICE -l L` | sweeps a W/L = 1 device and writes its unit table, `tables/KIT/DEVICE_L.csv` |
 | `bin/gyre tables [-check 1]` | writes every unit table (`make tables`), or compares fresh sweeps with the committed tables |
 | `bin/gyre kp SOURCE TARGET` | the Kp ratio, target over source, of each device type and L against VGS-VTH |
 | `bin/gyre proof` | the width proof: devices of other widths against the unit tables, in their own kit and across kits |
-| `bin/gyre migrate FROM TO SIZES [-out PATH]` | carries a sizes file to another kit by the unit-transistor method and prints the per-device report (`make migrate`), with the other branch's width for a device within 50 mV of threshold; a device whose region by lookup is not the one the topology aims it at stops it, and nothing is written |
+| `bin/gyre migrate FROM TO SIZES [-out PATH]` | carries a sizes file to another kit by the unit-transistor method and prints the per-device report (`make migrate`), with the other branch's width for a device within 50 mV of threshold; a device whose region by lookup is not the one the topology aims it at stops it, and nothing is written. The source's schematic and netlist are built first when they are missing or older than SIZES, as `make design` builds them. Without `-out`, the project's IHP source goes to `designs/miller_opamp/sky130.migrated.sizes` and any other file beside itself, named for the target kit (`amp.sizes` to `amp.sky130.sizes`) |
 | `bin/gyre datasheet DATASHEET [-source schematic\|rcx] [-j N] [-doc FOLDER]` | runs a CACE datasheet (`cace/*.yaml`) and judges every row: a failing row fails unless `signoff/pending` lists it (`make datasheets`, `doc/datasheets.rst`) |
-| `bin/gyre search KIT SIZES -start migrated\|random -seed N [-population M] [-generations G] [-corners LIST] [-stop never\|limits\|targets] [-out PATH] [-log PATH]` | the evolutionary sizer of release 3 over the widths, Cc, Rz and reference current of SIZES, every L kept; its log goes to `runs/search/`, a short one to `-log`, and with `-out` the best candidate that meets every design target and keeps its offset there over 40 samples at seven corners is written (`make study`, `doc/search.rst`) |
+| `bin/gyre search KIT SIZES -start migrated\|random -seed N [-population M] [-generations G] [-corners LIST] [-stop never\|limits\|targets] [-out PATH] [-log PATH] [-j N]` | the evolutionary sizer of release 3 over the widths, Cc, Rz and reference current of SIZES, every L kept; its log goes to `runs/search/`, a short one to `-log`, and with `-out` a candidate that meets every design target and keeps its offset there over 40 samples at every corner of the kit is written. With `-out` and `-stop limits` or `targets`, the run stops only on a candidate that passed its samples, goes on past one that failed them, and exits 1 when nothing was written; each sampled candidate is logged with its sampled offset beside its estimate (`make study`, `doc/search.rst`) |
 
 The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`, and the migration of the IHP source with its region proof and the three designs side by side (`tclsh scripts/table-one.tcl`) in `doc/migration.rst`.
 
