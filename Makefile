@@ -154,10 +154,10 @@ datasheets: netlists layout $(CACE)
 	for sheet in $(RCX); do $(GYRE) datasheet $$sheet -source rcx $(if $(DOC),-doc $(DOC)) || status=1; done; \
 	exit $$status
 
-# The search study of release 3, outside CI: both starts at seeds 1 to 3 from the migrated sizes (make -j 6
+# The search study of release 3, outside CI: both starts at seeds 1 to 6 from the migrated sizes (make -j 6
 # study). Each run stops at its first candidate that meets every design target, but the migrated start at
 # seed 1 goes on for 40 generations and hands its best candidate over.
-STUDY := migrated_1 migrated_2 migrated_3 random_1 random_2 random_3
+STUDY := $(foreach start,migrated random,$(foreach seed,1 2 3 4 5 6,$(start)_$(seed)))
 
 study: $(STUDY:%=study-%)
 

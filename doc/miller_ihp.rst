@@ -36,9 +36,9 @@ The IHP amplifier is the client's design as the migration starts from it: the tw
      - weak
    * - M3, M4
      - sg13_hv_nmos
-     - 1.585
+     - 1.58
      - 10
-     - 1
+     - 2
      - 1
      - strong
    * - M6
@@ -57,10 +57,10 @@ The IHP amplifier is the client's design as the migration starts from it: the tw
      - strong
    * - Cc
      - cap_cmim
-     - 35.52
-     - 35.52
+     - 25.1
+     - 25.1
      - 
-     - 1
+     - 2
      - 
    * - Rz
      - rhigh
@@ -72,10 +72,12 @@ The IHP amplifier is the client's design as the migration starts from it: the tw
 
 As on SKY130, every PMOS current source is a copy of one unit (MB), so the tail carries 1.0 uA and the second stage 4.0 uA from the 0.5 uA reference, 5.5 uA in all.
 
+The topology names three matched groups, and the sizes must keep their rules for the amplifier to be laid out. The input pair and the first-stage mirror are placed in common centroid, so M1 and M2 take the same w, nf and l, as do M3 and M4, and nf times count must be even on each device. MB, MT and M7 form one row of equal units with the same finger width and L, and their ratios come from nf and count. The script meets these rules by construction. M1 and M2 are written from one entry on an even number of fingers, M3 and M4 from one entry on ``M3.nf`` fingers (2 unless chosen otherwise), and MT and M7 as counts of MB. Cc is larger than one square of cap_cmim can be, so it is drawn as two equal squares in parallel.
+
 Sizing
 ------
 
-The script starts from the design targets of the plan's budget table (80 dB, 60 degrees at ff_125 with low C, 650 kHz at ss_125 with high C, 6 uA, and 8 mV of abs(mean) plus 3 sigma of offset). Each transistor is set by its VGS-VTH or its gm/ID, read on the unit table of its own L, and its width follows as W = ID L / ID_unit(VGS-VTH). The weak-inversion devices are set by VGS-VTH, because their gm/ID is nearly flat there and says little about the bias. The script refuses a choice that leaves a device within 100 mV of VGS-VTH = 0 or on the wrong side, a gm/ID above a table's largest, and a width that needs a finger under the kit's 0.3 um, and it writes nothing then. The steps below are its output on commit e87ce75 (``make sizing``).
+The script starts from the design targets of the plan's budget table (80 dB, 60 degrees at ff_125 with low C, 650 kHz at ss_125 with high C, 6 uA, and 8 mV of abs(mean) plus 3 sigma of offset). Each transistor is set by its VGS-VTH or its gm/ID, read on the unit table of its own L, and its width follows as W = ID L / ID_unit(VGS-VTH). The weak-inversion devices are set by VGS-VTH, because their gm/ID is nearly flat there and says little about the bias. The script refuses a choice that leaves a device within 100 mV of VGS-VTH = 0 or on the wrong side, a gm/ID above a table's largest, a width that needs a finger under the kit's 0.3 um, and a mirror whose ``M3.nf`` times ``M3.count`` is odd or whose fingers fall outside the kit's range, and it writes nothing then. Finger range, grid and the largest cap_cmim square are read from the kit description (``kits/ihp-sg13g2.tcl``). The steps below are its output on the working tree after commit d67d019 (``make sizing``).
 
 .. list-table::
    :header-rows: 1
@@ -116,13 +118,13 @@ The script starts from the design targets of the plan's budget table (80 dB, 60 
      - 5.86e-9
      - 683
 
-The widths are put on fingers of at most 10 um on the 5 nm grid, which moves each by under 0.1 %. M6 is the large one: at 102 mV below threshold the IHP nmos carries only 5.86 nA a square at L = 1 um, so 4 uA takes 683 um in 69 fingers. M6 is set 2 mV past the 100 mV margin, the least that the script allows with room for the lookup, because its gate loads n1 and every millivolt further into weak inversion widens it by about 3 % (1/(n VT) at n = 1.34) for under 1 % more gm. The mirror M3/M4 is set at gm/ID 7 (+285 mV) rather than the 9 of the first sizing: its gate area halves (15.8 um2 a device), which moves the mirror's pole-zero pair up and buys the phase margin at ff_125 that the wider M6 took away.
+The widths are put on fingers of at most 10 um on the 5 nm grid, which moves each by under 0.1 % except the mirror. Its 1.584 um is split over two fingers of 0.79 um, 0.28 % under the wanted width. M6 is the large one: at 102 mV below threshold the IHP nmos carries only 5.86 nA a square at L = 1 um, so 4 uA takes 683 um in 69 fingers. M6 is set 2 mV past the 100 mV margin, the least that the script allows with room for the lookup, because its gate loads n1 and every millivolt further into weak inversion widens it by about 3 % (1/(n VT) at n = 1.34) for under 1 % more gm. The mirror M3/M4 is set at gm/ID 7 (+285 mV) rather than the 9 of the first sizing. Its gate area halves (15.8 um2 a device), which moves the mirror's pole-zero pair up and buys the phase margin at ff_125 that the wider M6 took away. The two fingers that the common centroid needs cost gain. In a scratch run on the working tree after commit d67d019 (the ff_125 ac deck of ``bin/gyre figures ihp-sg13g2 -corner ff_125``, rerun by ngspice with only the M3 and M4 lines of the netlist edited), M3 and M4 on two fingers of 0.79 um gave 82.7 dB against 83.7 dB on one finger of 1.58 um, with phase margin and UGB within 0.1 degree and 3 kHz.
 
-Cc comes from the UGB target at ss_125 with high C. In weak inversion gm/ID scales as 1/T, so gm1 falls from 11.9 uS at 27 C to 9.0 uS at 125 C, and Cc = gm1/(2 pi 650 kHz 1.1 1.05) is 1.90 pF, drawn as a 35.52 um square of cap_cmim (1.5 fF/um2 over the area and 0.04 fF/um of edge). That gives a hand UGB of 996 kHz at tt_27 and 683 kHz at ss_125. The 5 % over the target (15 % in the first sizing) is what is left once phase margin at ff_125 is held at 60 degrees: each step of Cc trades UGB at ss_125 against phase margin at ff_125 (table below).
+Cc comes from the UGB target at ss_125 with high C. In weak inversion gm/ID scales as 1/T, so gm1 falls from 11.9 uS at 27 C to 9.0 uS at 125 C, and Cc = gm1/(2 pi 650 kHz 1.1 1.05) is 1.90 pF. The kit's Magic generator draws cap_cmim up to 30 um a side and cuts a larger side to 30 um with only a warning, so the kit description caps the square there. One 30 um square holds 1.35 pF (1.5 fF/um2 over the area and 0.04 fF/um of edge), so Cc is drawn as two squares of 25.1 um, 0.949 pF each and 1.898 pF together. That gives a hand UGB of 996 kHz at tt_27 and 683 kHz at ss_125. The 5 % over the target (15 % in the first sizing) is what is left once phase margin at ff_125 is held at 60 degrees: each step of Cc trades UGB at ss_125 against phase margin at ff_125 (table below).
 
 The second pole is gm6 Cc/(2 pi (C1 CL + Cc (C1 + CL))), with C1 the gate of M6 taken as Cox W L (1 - 1/n). The model card's 7.43 nm oxide gives Cox = 4.65 fF/um2, and with n = 1.34 of the L = 1 um table C1 is 802 fF, three times the 262 fF of M6 at L = 0.5 um. The hand p2 is 2.33 MHz, 2.3 times the hand UGB. Rz is 5/gm6 = 43.2 kOhm at tt_27 (rhigh, 0.5 x 13.23 um), the top of the plan's range of 4 to 5/gm6, because every step down in Rz cost phase margin at ff_125.
 
-The choices were found by runs of our runner on the schematic at all seven corners on commit 27cae3c: each sizes file was written by ``tclsh designs/miller_opamp/size_ihp.tcl -out=PATH`` with the choices named (``M6.l=1 M6.v=-0.10 cc_margin=1.05 M3.gm_id=7``, say), built by ``make design SIZES=PATH`` and run by ``bin/gyre figures ihp-sg13g2 PATH -corner C``. Their sizes are not kept. The worst corner of each figure is ss_125 for UGB and ff_125 for phase margin and gain.
+The choices were found by runs of our runner on the schematic at all seven corners on commit 27cae3c: each sizes file was written by ``tclsh designs/miller_opamp/size_ihp.tcl -out=PATH`` with the choices named (``M6.l=1 M6.v=-0.10 cc_margin=1.05 M3.gm_id=7``, say), built by ``make design SIZES=PATH`` and run by ``bin/gyre figures ihp-sg13g2 PATH -corner C``. Their sizes are not kept, and each drew the mirror on one finger and Cc as one square. The worst corner of each figure is ss_125 for UGB and ff_125 for phase margin and gain.
 
 .. list-table::
    :header-rows: 1
@@ -159,21 +161,21 @@ The choices were found by runs of our runner on the schematic at all seven corne
      - 658
      - 61.2
      - 80.9
-   * - as committed: M6 at -102 mV, Cc at 1.05, mirror at gm/ID 7
+   * - M6 at -102 mV, Cc at 1.05, mirror at gm/ID 7 on one finger (the source until commit d67d019)
      - 656
      - 60.3
      - 83.8
 
-M6 at -100 mV by the script read -99.99 mV by the region report's lookup, short of the margin by a rounding, so the committed choice is -102 mV. A mirror at higher overdrive buys phase margin and costs gain: M4's drain sits at M6's gate, about 0.49 V, which comes ever closer to M4's saturation voltage as its overdrive grows, so its output resistance falls. gm/ID 7 keeps 3.8 dB over the 80 dB target at ff_125.
+M6 at -100 mV by the script read -99.99 mV by the region report's lookup, short of the margin by a rounding, so the committed choice is -102 mV. A mirror at higher overdrive buys phase margin and costs gain: M4's drain sits at M6's gate, about 0.49 V, which comes ever closer to M4's saturation voltage as its overdrive grows, so its output resistance falls. gm/ID 7 kept 3.8 dB over the 80 dB target at ff_125 with the mirror on one finger, and keeps 2.7 dB on the two fingers of the common centroid (Results on the schematic).
 
-The hand gain from the tables' gds is 66.2 dB for the first stage and 44.3 dB for the second, 110.5 dB in all. The tables are swept at \|VDS\| = 1.65 V, while M4 sits at about 0.49 V, so this reads about 7 dB high against the 103.2 dB simulated at tt_27. The second stage gains 10 dB on the first sizing with M6 at L = 1 um.
+The hand gain from the tables' gds is 66.2 dB for the first stage and 44.3 dB for the second, 110.5 dB in all. The tables are swept at \|VDS\| = 1.65 V, while M4 sits at about 0.49 V, so this reads about 9 dB high against the 101.5 dB simulated at tt_27. The second stage gains 10 dB on the first sizing with M6 at L = 1 um.
 
 The offset is budgeted from the kit's matching coefficients, read by the script from the kit's mismatch file: 4.5 mV um of threshold and 0.4 % um of mobility for sg13_hv_pmos, 7 mV um and 0.5 % um for sg13_hv_nmos. The pair (231 um2 a device) gives 0.30 mV of threshold sigma, and the mirror (15.8 um2) 0.52 mV referred to the input through gm3/gm1. Over both sides that is a sigma of 0.85 mV, and with the systematic term (VGS3 - VGS6) gds4/gm1 of 0.09 mV the budget is 2.6 mV.
 
 Hand figures against simulation
 -------------------------------
 
-Test ``ihp_sizing_hand_against_simulation`` holds four of the script's hand figures to simulation at tt_27, each close enough to catch a factor of 2, and prints both. The figures below are from its run on commit e87ce75 (``tclsh tests/run.tcl ihp_source``).
+Test ``ihp_sizing_hand_against_simulation`` holds four of the script's hand figures to simulation at tt_27, each close enough to catch a factor of 2, and prints both. The figures below are from its run on the working tree after commit d67d019 (``tclsh tests/run.tcl ihp_source``).
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +187,7 @@ Test ``ihp_sizing_hand_against_simulation`` holds four of the script's hand figu
      - bar
    * - UGB
      - 996 kHz
-     - 991 kHz
+     - 989 kHz
      - the ac bench
      - 15 %
    * - I6
@@ -195,8 +197,8 @@ Test ``ihp_sizing_hand_against_simulation`` holds four of the script's hand figu
      - 5 %
    * - offset sigma
      - 0.85 mV
-     - 0.82 mV
-     - 40 mismatch samples of the offset bench (mean -0.52 mV)
+     - 0.81 mV
+     - 40 mismatch samples of the offset bench (mean -0.47 mV)
      - 40 %
    * - second pole
      - 2.33 MHz
@@ -204,12 +206,12 @@ Test ``ihp_sizing_hand_against_simulation`` holds four of the script's hand figu
      - the second stage alone, Rz = 1/gm6, driven at n1
      - 30 %
 
-The second pole is read from the second stage on its own (M6, the M7 units with their bias diode, Cc, and Rz set to 1/gm6 so that no zero is left), driven by a current into n1 with n1 held at its op-point through 10 MOhm. The open-loop phase of the whole amplifier can't give p2: with Rz = 1/gm6 it passed -135 degrees at 1.6 MHz in a scratch run, because the mirror's pole-zero pair adds its own lag there (by hand about 11 degrees, with the pole near 4 MHz and the zero at twice that). The real pole lies 15 % under the hand figure, so the load at n1 is a little over Cox W L (1 - 1/n); the overlap of M6's 69 fingers adds to it. Until commit e87ce75 the test copied M6 into this bench with its body on a node of its own (one " vss " of two was replaced by ground), so the gate saw the bulk through the junctions only and the pole read high: 3.73 MHz against a hand 3.03 MHz on the first sizing, and 3.48 against 2.33 MHz on this one. With the body grounded the pole is 1.97 MHz. The test also checks that the committed sizes file is exactly what the script writes (``ihp_sizes_from_script``).
+The second pole is read from the second stage on its own (M6, the M7 units with their bias diode, both Cc squares, and Rz set to 1/gm6 so that no zero is left), driven by a current into n1 with n1 held at its op-point through 10 MOhm. The open-loop phase of the whole amplifier can't give p2: with Rz = 1/gm6 it passed -135 degrees at 1.6 MHz in a scratch run, because the mirror's pole-zero pair adds its own lag there (by hand about 11 degrees, with the pole near 4 MHz and the zero at twice that). The real pole lies 15 % under the hand figure, so the load at n1 is a little over Cox W L (1 - 1/n); the overlap of M6's 69 fingers adds to it. Until commit e87ce75 the test copied M6 into this bench with its body on a node of its own (one " vss " of two was replaced by ground), so the gate saw the bulk through the junctions only and the pole read high: 3.73 MHz against a hand 3.03 MHz on the first sizing, and 3.48 against 2.33 MHz on this one. With the body grounded the pole is 1.97 MHz. The test also checks that the committed sizes file is exactly what the script writes (``ihp_sizes_from_script``).
 
 Results on the schematic
 ------------------------
 
-The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` holds its schematic to the locked IHP table and fails each binding row only for the missing layout. Every row reads "met on the schematic" at all seven corners, with 40 offset samples at each. The figures are from that run on commit e87ce75 (``build/signoff/miller_ihp/spec/values.csv``), and our own runner (``tclsh scripts/table-one.tcl`` on the same commit) gives the same values for every figure it shares.
+The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` holds its schematic to the locked IHP table and fails each binding row only for the missing layout. Every row reads "met on the schematic" at all seven corners, with 40 offset samples at each. The figures are from that run on the working tree after commit d67d019 (``build/signoff/miller_ihp/spec/values.csv``), and our own runner (``bin/gyre figures ihp-sg13g2 -corner C`` at ss_125 and ff_125 on the same tree) gives the same values for every figure it shares.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +224,7 @@ The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` hol
    * - DC gain
      - at least 60 dB
      - 80 dB
-     - 83.8 dB
+     - 82.7 dB
      - ff_125
    * - phase margin
      - at least 55 deg
@@ -232,7 +234,7 @@ The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` hol
    * - UGB
      - at least 500 kHz
      - 650 kHz
-     - 656 kHz
+     - 654 kHz
      - ss_125
    * - total quiescent current
      - at most 8 uA
@@ -247,12 +249,12 @@ The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` hol
    * - PSRR at 1 kHz (stretch)
      - at least 50 dB
      - 
-     - 95.3 dB
-     - tt_m40
+     - 95.7 dB
+     - ff_m40
    * - noise at 1 kHz (stretch)
      - 
      - 
-     - 69 to 121 nV/rtHz
+     - 70 to 122 nV/rtHz
      - ff_m40 to ss_125
 
 .. list-table:: Per corner, same run
@@ -267,68 +269,68 @@ The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` hol
      - PSRR (dB)
      - noise (nV/rtHz)
    * - tt_27
-     - 103.2
-     - 75.2
-     - 991
-     - 5.508
-     - -2.98 / +1.95
-     - 96.7
-     - 91.3
-   * - tt_m40
-     - 105.6
-     - 81.3
-     - 1458
-     - 5.507
-     - -2.72 / +1.90
-     - 95.3
-     - 71.3
-   * - tt_125
-     - 90.3
-     - 66.8
-     - 697
-     - 5.512
-     - -3.52 / +1.69
-     - 123.0
-     - 117.9
-   * - ss_m40
-     - 106.2
-     - 85.8
-     - 1687
-     - 5.506
-     - -2.70 / +1.89
-     - 95.3
-     - 73.2
-   * - ss_125
-     - 94.7
-     - 73.1
-     - 656
-     - 5.511
-     - -3.39 / +1.79
-     - 110.4
-     - 121.1
-   * - ff_m40
-     - 104.9
-     - 72.3
-     - 1400
-     - 5.508
-     - -2.74 / +1.90
-     - 95.3
-     - 69.4
-   * - ff_125
-     - 83.8
-     - 60.3
-     - 742
-     - 5.514
-     - -3.80 / +1.42
      - 101.5
-     - 114.4
+     - 75.1
+     - 989
+     - 5.508
+     - -2.90 / +1.96
+     - 98.1
+     - 91.6
+   * - tt_m40
+     - 104.0
+     - 81.1
+     - 1452
+     - 5.507
+     - -2.62 / +1.90
+     - 95.7
+     - 71.5
+   * - tt_125
+     - 89.1
+     - 66.7
+     - 695
+     - 5.512
+     - -3.49 / +1.64
+     - 103.7
+     - 118.3
+   * - ss_m40
+     - 104.7
+     - 85.7
+     - 1674
+     - 5.506
+     - -2.60 / +1.90
+     - 95.7
+     - 73.4
+   * - ss_125
+     - 93.4
+     - 73.0
+     - 654
+     - 5.511
+     - -3.34 / +1.76
+     - 112.4
+     - 121.6
+   * - ff_m40
+     - 103.3
+     - 72.1
+     - 1396
+     - 5.508
+     - -2.65 / +1.90
+     - 95.7
+     - 69.6
+   * - ff_125
+     - 82.7
+     - 60.3
+     - 739
+     - 5.514
+     - -3.80 / +1.34
+     - 96.2
+     - 114.8
 
-Phase margin at ff_125 and UGB at ss_125 are the binding figures, 0.3 degrees and 6 kHz over their targets before any parasitic. The two trade against each other through Cc, so the layout (release 8 of the plan) must keep the wiring at n1 and out small to hold both. Against the first sizing (M6 at L = 0.5 um, on commit 5444123) the gain at ff_125 rose from 82.0 to 83.8 dB and at tt_27 from 94.3 to 103.2 dB, and the phase margin at ff_125 fell from 62.8 to 60.3 degrees.
+Phase margin at ff_125 and UGB at ss_125 are the binding figures, 0.3 degrees and 4 kHz over their targets before any parasitic. The two trade against each other through Cc, so the layout (release 8 of the plan) must keep the wiring at n1 and out small to hold both. Against the source of commit d67d019 (the mirror on one finger and Cc as one 35.52 um square) the gain at ff_125 fell from 83.8 to 82.7 dB, the UGB at ss_125 from 656 to 654 kHz, and the phase margin at ff_125 held at 60.3 degrees. Against the first sizing (M6 at L = 0.5 um, on commit 5444123) the gain at ff_125 rose from 82.0 to 82.7 dB and at tt_27 from 94.3 to 101.5 dB, and the phase margin at ff_125 fell from 62.8 to 60.3 degrees.
 
 Regions
 -------
 
-``bin/gyre regions ihp-sg13g2`` reads each device's VGS-VTH by looking its ID L/W up in the IHP table of its L, as on SKY130. At tt_27 on commit e87ce75 every device is on its planned side by at least 102 mV, and the report ends ``short of 100 mV: none``.
+``bin/gyre regions ihp-sg13g2`` reads each device's VGS-VTH by looking its ID L/W up in the IHP table of its L, as on SKY130. At tt_27 on the working tree after commit d67d019 every device is on its planned side by at least 102 mV, and the report ends ``short of 100 mV: none``.
 
 .. list-table::
    :header-rows: 1
@@ -348,19 +350,19 @@ Regions
      - strong
      - 101 mV
    * - M1, M2
-     - 0.498 to 0.501
+     - 0.498 to 0.502
      - -84
      - -120
      - 25.6
      - weak
      - 20 mV
    * - M3, M4
-     - 0.498 to 0.501
-     - +288
-     - +284 to +285
-     - 6.77
+     - 0.498 to 0.502
+     - +294 to +295
+     - +285 to +286
+     - 6.65
      - strong
-     - 184 mV
+     - 185 mV
    * - M6
      - 4.009
      - -119

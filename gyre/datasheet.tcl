@@ -186,7 +186,7 @@ proc ::gyre::datasheet::ports {netlist} {
     if {![file isfile $netlist]} {
         error "CACE wrote no netlist of the amplifier ($netlist)"
     }
-    set ports [dict get [source [file join $::gyre::home designs miller_opamp topology.tcl]] ports]
+    set ports [dict get [::gyre::design::topology] ports]
     if {![regexp -line {^\.subckt\s+miller_opamp\s+(.*)$} [::gyre::slurp $netlist] -> found]} {
         error "$netlist has no .subckt miller_opamp"
     }

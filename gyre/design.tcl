@@ -6,6 +6,31 @@ namespace eval ::gyre::design {
     variable cell miller_opamp
 }
 
+# The amplifier's folder holds its topology (connections, regions, matched groups) and its design targets
+proc ::gyre::design::folder {} {
+    variable cell
+    return [file join $::gyre::home designs $cell]
+}
+
+proc ::gyre::design::topology {} {
+    return [source [file join [folder] topology.tcl]]
+}
+
+# Design targets, figure -> {min V} or {max V}
+proc ::gyre::design::targets {} {
+    set path [file join [folder] targets.tcl]
+    if {![file isfile $path]} {
+        error "the design has no targets: [::gyre::relative $path] is missing"
+    }
+    set targets [source $path]
+    dict for {figure bound} $targets {
+        if {[llength $bound] != 2 || [lindex $bound 0] ni {min max} || ![string is double -strict [lindex $bound 1]]} {
+            error "[::gyre::relative $path]: the target of $figure must read 'min VALUE' or 'max VALUE', not '$bound'"
+        }
+    }
+    return $targets
+}
+
 # The committed sizes file of a kit's own design
 proc ::gyre::design::sizes {kitname} {
     variable committed
@@ -79,7 +104,7 @@ proc ::gyre::design::netlisted {path} {
     }
     set sizes [::gyre::sizes::read $path]
     set kitname [dict get $sizes kit]
-    set topology [source [file join $::gyre::home designs miller_opamp topology.tcl]]
+    set topology [topology]
     ::gyre::schematic::write [::gyre::kit::load $kitname] $sizes $topology $schematic
     file mkdir [file dirname $netlist]
     if {[catch {exec [file join $::gyre::home scripts xschem-netlist] --subckt $kitname $schematic $netlist 2>@1} message]} {

@@ -120,13 +120,6 @@ namespace eval ::gyre::figures {
     # Benches that a candidate is run on
     variable scored {op ac offset}
 
-    # Op-point figures printed after the op bench's own, for the offset estimate: name, device, parameter
-    variable probes {
-        pair_gm   M1 gm
-        pair_id   M1 current
-        mirror_gm M3 gm
-        mirror_id M3 current
-    }
 
     variable marker gyre-session
     variable netlisted
@@ -158,7 +151,7 @@ proc ::gyre::figures::candidate {sizes folder} {
     set written [::gyre::sizes::read $path]
     same_sizes $sizes $written
 
-    set topology [source [file join $::gyre::home designs miller_opamp topology.tcl]]
+    set topology [::gyre::design::topology]
     set schematic [::gyre::schematic::write $kit $written $topology [file join $folder miller_opamp.sch]]
     set netlist [file join $folder miller_opamp.spice]
     if {[catch {exec [file join $::gyre::home scripts xschem-netlist] --subckt [dict get $kit name] $schematic $netlist 2>@1} message]} {
@@ -229,9 +222,30 @@ proc ::gyre::figures::split_deck {text source} {
     return [list $circuit $body]
 }
 
+# The topology's input pair and first-stage mirror, the two groups whose mismatch the offset estimate adds
+proc ::gyre::figures::matched {} {
+    set groups [dict get [::gyre::design::topology] groups]
+    foreach name {pair mirror} {
+        if {![dict exists $groups $name]} {
+            error "the topology has no group '$name', which the offset estimate needs"
+        }
+        dict set found $name [dict get $groups $name devices]
+    }
+    return $found
+}
+
+# Op-point figures printed after the op bench's own, for the offset estimate: name, device, parameter
+proc ::gyre::figures::probes {} {
+    set probes {}
+    dict for {name devices} [matched] {
+        lappend probes ${name}_gm [lindex $devices 0] gm ${name}_id [lindex $devices 0] current
+    }
+    return $probes
+}
+
 # Lines that print the op-point figures of the offset estimate, summed over each device's copies
 proc ::gyre::figures::probe_lines {kit sizes netlist} {
-    variable probes
+    set probes [probes]
     set devices [::gyre::region_devices $kit $sizes [::gyre::slurp $netlist] $netlist]
     set lines {}
     foreach {name base parameter} $probes {
@@ -432,7 +446,7 @@ proc ::gyre::figures::run_sessions {kit corners decks netlist folder {extra {}} 
 # estimate and its parts in mV (estimate_mv systematic_mv sigma_mv pair_mv mirror_mv). A corner that fails
 # has a reason and no figures.
 proc ::gyre::figures::score {kitname sizes folder corners {parallel 0}} {
-    variable probes
+    set probes [probes]
     set kit [::gyre::kit::load $kitname]
     if {[dict get $sizes kit] ne $kitname} {
         error "the candidate is sized for kit '[dict get $sizes kit]', not '$kitname'"
@@ -522,7 +536,9 @@ proc ::gyre::figures::offset_estimate {kit sizes figures} {
         error "the pair's gm is $pair_gm S"
     }
     set variance {}
-    foreach {part sides gain current} [list pair {M1 M2} 1.0 $pair_id mirror {M3 M4} [expr {$mirror_gm / $pair_gm}] $mirror_id] {
+    set matched [matched]
+    foreach {part gain current} [list pair 1.0 $pair_id mirror [expr {$mirror_gm / $pair_gm}] $mirror_id] {
+        set sides [dict get $matched $part]
         set sum 0.0
         foreach side $sides {
             set entry [dict get $sizes devices $side]

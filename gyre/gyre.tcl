@@ -19,6 +19,6 @@ proc ::gyre::slurp {path} {
     return $text
 }
 
-foreach part {number kit sizes design limits runner schematic figures table proof migrate main regions datasheet search} {
+foreach part {number kit sizes design groups limits runner schematic figures table proof migrate main regions datasheet search} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -108,7 +108,7 @@ proc ::gyre::cmd_sizes {path} {
 proc ::gyre::cmd_schematic {kitname path args} {
     set kit [kit::load $kitname]
     set sizes [sizes::read $path]
-    set topology [source [file join $::gyre::home designs miller_opamp topology.tcl]]
+    set topology [::gyre::design::topology]
     set options [options $args [list out [design::schematic $path]]]
     puts "wrote [relative [file normalize [schematic::write $kit $sizes $topology [dict get $options out]]]]"
     return 0

@@ -238,7 +238,7 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
     if {[dict get $sizes kit] ne $from} {
         error "$path is sized for kit '[dict get $sizes kit]', not '$from'"
     }
-    set topology [source [file join $::gyre::home designs miller_opamp topology.tcl]]
+    set topology [::gyre::design::topology]
     set fed [dict get $topology fed]
 
     # Each transistor's target model and both kits' tables first, so that a missing table stops the
@@ -306,9 +306,17 @@ proc ::gyre::migrate::run {from to path {folder {}}} {
         set drawn [::gyre::kit::legalise $target_kit $model [dict get $result w] [dict get $entry nf]]
         dict set new $name [dict create model $model w [dict get $drawn w] l $l nf [dict get $drawn nf] count [dict get $entry count]]
         lappend rows [dict merge $result [dict create name $name model $model region $region warn $warn v $v l $l \
-            id_old $id_old ratio_old [expr {[dict get $entry w] / $l}] ratio_new [expr {[dict get $drawn w] / $l}] \
-            w [dict get $drawn w] nf [dict get $drawn nf] rounding [dict get $drawn rounding] count [dict get $entry count]]]
+            id_old $id_old ratio_old [expr {[dict get $entry w] / $l}] count [dict get $entry count]]]
     }
+
+    # Matched groups: a pair takes its first device's sizes on an even finger count, a family its first
+    # device's unit, so the rounding column holds what the groups changed as well
+    set new [dict get [::gyre::groups::legalise $target_kit [dict create devices $new] $topology] devices]
+    set rows [lmap row $rows {
+        set entry [dict get $new [dict get $row name]]
+        dict merge $row [dict create w [dict get $entry w] nf [dict get $entry nf] ratio_new [expr {[dict get $entry w] / [dict get $entry l]}] \
+            rounding [expr {[dict get $entry w] / [dict get $row w] - 1}]]
+    }]
 
     # The reference device sets the new reference current, and every other device is held against
     # the current its own mirror will give it

@@ -156,7 +156,7 @@ proc ::gyre::regions {kitname corner margin {paths {}}} {
     if {[dict get $sizes kit] ne $kitname} {
         error "$sizes_path is sized for kit '[dict get $sizes kit]', not '$kitname'"
     }
-    set topology [source [file join $home designs miller_opamp topology.tcl]]
+    set topology [design::topology]
     set devices [region_devices $kit $sizes [slurp $netlist] $netlist]
 
     # Tables first, so that a missing one stops the report before the run

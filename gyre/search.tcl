@@ -1,6 +1,7 @@
-# Release 3: a (mu + lambda) evolutionary sizer over the free sizes of a design. Every L, count and
-# model stays as the start's sizes file has it; the widths, Cc, Rz and the reference current move on a
-# log scale inside the kit's search box.
+# Release 3: a (mu + lambda) evolutionary sizer over the free sizes of a design. Every L and model stays
+# as the start's sizes file has it. The W of each matched pair and of every free transistor, a family's
+# unit width and its copy counts, Cc, Rz and the reference current move inside the kit's search box, and
+# every candidate keeps the topology's group rules.
 
 namespace eval ::gyre::search {
     variable parents 4
@@ -9,50 +10,93 @@ namespace eval ::gyre::search {
     variable step 0.05
     variable step_min 0.002
     variable step_max 0.3
-    # The plan's design targets at the worst corner
-    variable targets {gain_db {min 80} pm_deg {min 60} ugb_khz {min 650} iq_ua {max 6} offset_mv {max 8}}
     variable large 1e9
-    # Matched devices move together
-    variable follows {M2 M1 M4 M3}
 }
 
-# The free variables of a start: name, low and high end of the box, and the start's value
+# The free variables of a start: name, kind, low and high end of the box, the start's value, and for a
+# group's variables the devices it sets. Kinds: mos (W of a free device or of a matched group), unit (a
+# family's finger width), count (copies of a family member, a whole number on a linear scale), cap, res
+# and current.
 proc ::gyre::search::variables {kit sizes} {
-    variable follows
     if {![dict exists $kit search_box]} {
         error "kit '[dict get $kit name]' has no search box"
     }
     set box [dict get $kit search_box]
+    foreach key {w_over_l_max cc rz ibias count} {
+        if {![dict exists $box $key]} {
+            error "kit '[dict get $kit name]' gives no $key in its search box"
+        }
+    }
+    lassign [dict get $box count] count_low count_high
+    set topology [::gyre::design::topology]
+
+    # A group's first device present stands for it
+    set grouped {}
+    dict for {name group} [dict get $topology groups] {
+        set members [::gyre::groups::members $sizes $group]
+        if {[llength $members]} {
+            dict set grouped [lindex $members 0] [list [dict get $group arrangement] $members]
+            foreach member [lrange $members 1 end] {
+                dict set grouped $member follower
+            }
+        }
+    }
+
     set variables {}
     foreach name [dict get $sizes order] {
-        if {[dict exists $follows $name]} {
-            continue
-        }
         set entry [dict get $sizes devices $name]
         set device [::gyre::kit::device $kit [dict get $entry model]]
-        switch -- [dict get $device kind] {
-            mos {
-                set low [dict get $device finger_min]
-                set high [expr {[dict get $box w_over_l_max] * [dict get $entry l]}]
-                set value [dict get $entry w]
-            }
-            cap { lassign [dict get $box cc] low high; set value {} }
-            res { lassign [dict get $box rz] low high; set value {} }
+        set kind [dict get $device kind]
+        set how [expr {[dict exists $grouped $name] ? [dict get $grouped $name] : {}}]
+        if {$how eq "follower"} {
+            continue
         }
-        lappend variables [dict create name $name kind [dict get $device kind] low $low high $high value $value]
+        switch -- $kind {
+            mos {
+                if {[lindex $how 0] eq "family"} {
+                    set members [lindex $how 1]
+                    set high [expr {min([dict get $device finger_max], [dict get $box w_over_l_max] * [dict get $entry l] / $count_high)}]
+                    lappend variables [dict create name $name.unit kind unit low [dict get $device finger_min] high $high \
+                        value [expr {[dict get $entry w] / [dict get $entry nf]}] devices $members]
+                    foreach member [lrange $members 1 end] {
+                        lappend variables [dict create name $member.count kind count low $count_low high $count_high \
+                            value [dict get $sizes devices $member count] devices [list $member]]
+                    }
+                } else {
+                    lappend variables [dict create name $name kind mos low [dict get $device finger_min] \
+                        high [expr {[dict get $box w_over_l_max] * [dict get $entry l]}] value [dict get $entry w] \
+                        devices [expr {$how eq {} ? [list $name] : [lindex $how 1]}]]
+                }
+            }
+            cap - res {
+                lassign [dict get $box [expr {$kind eq "cap" ? "cc" : "rz"}]] low high
+                lappend variables [dict create name $name kind $kind low $low high $high value {} devices [list $name]]
+            }
+        }
     }
     lassign [dict get $box ibias] low high
-    lappend variables [dict create name ibias kind current low $low high $high value [dict get $sizes ibias]]
+    lappend variables [dict create name ibias kind current low $low high $high value [dict get $sizes ibias] devices {}]
     return $variables
 }
 
-# A value on the box's log scale, 0 at the low end and 1 at the high end, and back
+# A value on the box's scale, 0 at the low end and 1 at the high end, and back: logarithmic, but linear
+# for a count, which is rounded to a whole number
 proc ::gyre::search::unit {variable value} {
-    return [expr {log($value / [dict get $variable low]) / log([dict get $variable high] / [dict get $variable low])}]
+    set low [dict get $variable low]
+    set high [dict get $variable high]
+    if {[dict get $variable kind] eq "count"} {
+        return [expr {($value - $low) / double($high - $low)}]
+    }
+    return [expr {log($value / $low) / log($high / $low)}]
 }
 
 proc ::gyre::search::value {variable u} {
-    return [expr {[dict get $variable low] * exp($u * log([dict get $variable high] / [dict get $variable low]))}]
+    set low [dict get $variable low]
+    set high [dict get $variable high]
+    if {[dict get $variable kind] eq "count"} {
+        return [expr {int(round($low + $u * ($high - $low)))}]
+    }
+    return [expr {$low * exp($u * log($high / $low))}]
 }
 
 proc ::gyre::search::clip {u} {
@@ -77,10 +121,11 @@ proc ::gyre::search::mutate {individual} {
     return [dict create u $moved step $step]
 }
 
-# The sizes of an individual: every L, count and model of the start, widths legalised on fingers near the
-# start's finger width, passives drawn from their fits
+# The sizes of an individual: every L and model of the start, widths legalised on fingers near the
+# start's finger width, a family's unit on the grid times each member's fingers, counts as drawn,
+# passives from their fits, and then the topology's group rules
 proc ::gyre::search::sizes {kit start variables fits individual} {
-    variable follows
+    set grid [dict get $kit grid]
     set sizes $start
     foreach variable $variables u [dict get $individual u] {
         set name [dict get $variable name]
@@ -90,13 +135,21 @@ proc ::gyre::search::sizes {kit start variables fits individual} {
                 dict set sizes ibias $value
             }
             mos {
-                foreach device [concat $name [lmap {other leader} $follows {expr {$leader eq $name ? $other : [continue]}}]] {
-                    set entry [dict get $start devices $device]
-                    set finger [expr {[dict get $entry w] / [dict get $entry nf]}]
-                    set drawn [::gyre::kit::legalise $kit [dict get $entry model] $value [expr {max(1, round($value / $finger))}]]
-                    dict set sizes devices $device w [dict get $drawn w]
-                    dict set sizes devices $device nf [dict get $drawn nf]
+                set device [lindex [dict get $variable devices] 0]
+                set entry [dict get $start devices $device]
+                set finger [expr {[dict get $entry w] / [dict get $entry nf]}]
+                set drawn [::gyre::kit::legalise $kit [dict get $entry model] $value [expr {max(1, round($value / $finger))}]]
+                dict set sizes devices $device w [dict get $drawn w]
+                dict set sizes devices $device nf [dict get $drawn nf]
+            }
+            unit {
+                set finger [expr {max([dict get $variable low], round($value / $grid) * $grid)}]
+                foreach device [dict get $variable devices] {
+                    dict set sizes devices $device w [expr {$finger * [dict get $start devices $device nf]}]
                 }
+            }
+            count {
+                dict set sizes devices [lindex [dict get $variable devices] 0] count $value
             }
             cap - res {
                 set drawn [::gyre::migrate::draw $kit [dict get $fits $name] $value]
@@ -106,14 +159,14 @@ proc ::gyre::search::sizes {kit start variables fits individual} {
             }
         }
     }
-    return $sizes
+    return [::gyre::groups::legalise $kit $sizes [::gyre::design::topology]]
 }
 
 # The verdict on a candidate's figures at its corners: the summed violation of the rows except offset,
 # the offset's, the distance to the design targets, and the worst of each figure
 proc ::gyre::search::judge {rows results} {
-    variable targets
     variable large
+    set targets [::gyre::design::targets]
     set worst {}
     foreach corner [dict keys $results] {
         set result [dict get $results $corner]
@@ -373,7 +426,7 @@ proc ::gyre::search::run {kitname start_path options} {
 # ranked first, until one keeps its offset within the target over its samples. Each one sampled is logged
 # with its sampled offset beside its estimate. Returns that candidate, or nothing.
 proc ::gyre::search::hand_over {sampler candidates log sampled_name} {
-    variable targets
+    set targets [::gyre::design::targets]
     upvar 1 $sampled_name sampled
     set ceiling [lindex [dict get $targets offset_mv] 1]
     foreach candidate [lsort -command ::gyre::search::compare $candidates] {

@@ -12,8 +12,9 @@ namespace eval ::gyre::sizes {
 
 # Read a sizes file into a dict: kit, ibias (A), source (the sizes file a migrated design was carried
 # from, or empty), order (instance names) and devices. Every problem stops the read with FILE:LINE and
-# nothing is returned.
-proc ::gyre::sizes::read {path} {
+# nothing is returned. With rules 0 the matched groups of the topology are not checked, which only the
+# group legaliser's callers need.
+proc ::gyre::sizes::read {path {rules 1}} {
     variable header
     variable ibias_range
     if {![file isfile $path]} {
@@ -25,6 +26,7 @@ proc ::gyre::sizes::read {path} {
     set sizes [dict create file $path ibias {} source {} order {} devices {}]
     set seen_header 0
     set number 0
+    set lines {}
     foreach line [split $text \n] {
         incr number
         set where "$path:$number"
@@ -100,6 +102,7 @@ proc ::gyre::sizes::read {path} {
                     dict set entry $field [set $field]
                 }
                 check $kit $device $instance $entry $where
+                dict set lines $instance $number
                 dict set sizes devices $instance $entry
                 dict lappend sizes order $instance
             }
@@ -113,6 +116,18 @@ proc ::gyre::sizes::read {path} {
     }
     if {[dict get $sizes order] eq {}} {
         error "$path: no devices"
+    }
+
+    # Matched groups, reported at the first line that breaks one
+    if {!$rules} {
+        return $sizes
+    }
+    set problems [lsort -integer -index 0 [lmap problem [::gyre::groups::problems $sizes [::gyre::design::topology]] {
+        list [dict get $lines [lindex $problem 0]] [lindex $problem 1]
+    }]]
+    if {[llength $problems]} {
+        lassign [lindex $problems 0] number text
+        error "$path:$number: $text"
     }
     return $sizes
 }

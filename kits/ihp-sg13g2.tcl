@@ -1,7 +1,9 @@
 # IHP SG13G2 3.3 V devices, read from $PDK_ROOT/ihp-sg13g2
 # Finger and L ranges come from the model card's valid range and the kit's PCell limits, the passives'
-# ranges from the same PCell limits (cap_cmim up to 8 pF, so 73 um a side). Matching names the parameters that
-# give one device's VT sigma (V) and mobility sigma (relative) at 1 um2.
+# ranges from the same PCell limits. cap_cmim stops at 30 um a side, the wmax and lmax of the kit's Magic
+# generator (libs.tech/magic/ihp-sg13g2-cap.tcl), which cuts a larger side to 30 um with only a warning
+# and draws on, so a larger Cc is drawn as several squares. Matching names the parameters that give one
+# device's VT sigma (V) and mobility sigma (relative) at 1 um2.
 dict create \
     name ihp-sg13g2 \
     pdk ihp-sg13g2 \
@@ -16,7 +18,7 @@ dict create \
                       finger_min 0.3 finger_max 10 l_min 0.45 l_max 10}
         sg13_hv_pmos {kind mos type pmos name sg13_hv_pmos pins {d g s b} fingers ng probe n.%s.nsg13_hv_pmos current ids
                       finger_min 0.3 finger_max 10 l_min 0.4 l_max 10}
-        cap_cmim     {kind cap name cap_cmim pins {c0 c1} w_min 1.14 w_max 73 l_min 1.14 l_max 73}
+        cap_cmim     {kind cap name cap_cmim pins {c0 c1} w_min 1.14 w_max 30 l_min 1.14 l_max 30}
         rhigh        {kind res name rhigh pins {r0 r1 sub} property_pins {sub body} w_min 0.5 w_max 1000 l_min 0.96 l_max 1000}
     } \
     corners {
@@ -33,7 +35,7 @@ dict create \
         cornerRES.lib   res_%res
         cornerCAP.lib   cap_%cap
     } \
-    search_box {w_over_l_max 1000 cc {0.3e-12 5e-12} rz {5e3 500e3} ibias {0.2e-6 2e-6}} \
+    search_box {w_over_l_max 1000 cc {0.3e-12 5e-12} rz {5e3 500e3} ibias {0.2e-6 2e-6} count {1 16}} \
     matching {
         file sg13g2_moshv_mismatch.lib
         sg13_hv_pmos {vt sg13g2_hv_pmos_delvto_mm beta sg13g2_hv_pmos_factuo_mm}

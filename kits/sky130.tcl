@@ -48,7 +48,7 @@ dict create \
         rescap/res_%res__cap_%cap__lin.spice
     } \
     extracted_names {nom typical high high low low} \
-    search_box {w_over_l_max 1000 cc {0.3e-12 5e-12} rz {5e3 500e3} ibias {0.2e-6 2e-6}} \
+    search_box {w_over_l_max 1000 cc {0.3e-12 5e-12} rz {5e3 500e3} ibias {0.2e-6 2e-6} count {1 16}} \
     matching {
         file continuous/models_global.spice
         pfet {vt sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5}

@@ -35,14 +35,48 @@ foreach {name choice pattern} {
     finger_too_narrow   MB.gm_id=1.5 {MB: W = .* um can't be drawn on sg13_hv_pmos: its finger would be under the kit's 0.3 um}
     region_too_close    M6.v=-0.05   {M6 at VGS-VTH = -0.050 V is not weak inversion by 100 mV}
     garbled_choice      M1.v=-0.1x   {'M1.v=-0.1x' is not NAME=NUMBER}
+    mirror_odd_fingers  {M3.nf=1 M3.count=1}
+        {M3.nf 1 times M3.count 1 is 1, an odd number: the first-stage mirror M3, M4 is placed in common centroid}
+    mirror_fingers_too_narrow M3.nf=6
+        {M3: W = .* um on M3.nf = 6 fingers takes fingers of 0.264 um, outside the kit's 0.3 to 10 um}
+    fractional_fingers  M3.nf=2.5    {M3.nf takes a whole number of 1 or more}
 } {
     case ihp_sizing_refuses_$name [list apply {{name choice pattern} {
         set out runs/tests/ihp/$name.sizes
-        lassign [size_ihp $out $choice] code output
+        lassign [size_ihp $out {*}$choice] code output
         if {!$code} { error "the script accepted $choice" }
         if {![regexp -- $pattern $output]} { error "the message does not match '$pattern': [lindex [split $output \n] end]" }
         if {[file exists $out] || [file exists $out.partial]} { error "the script wrote $out" }
     }} $name $choice $pattern]
+}
+
+# Every square of Cc lies within the largest that the kit's Magic generator draws, because the generator
+# cuts a larger side to its limit and draws on. The committed Cc and one of 4.5 pF (cc_margin 0.44) are
+# checked, each drawn within 0.5 % of the script's Cc.
+case ihp_cc_squares_within_generator {
+    set generator [::gyre::slurp [file join [dict get $::ihp root] libs.tech magic ihp-sg13g2-cap.tcl]]
+    if {![regexp {proc sg13g2::cap_cmim_defaults \{\} \{(.*?)\n\}} $generator -> defaults]
+            || ![regexp {\mwmax\s+([0-9.]+)} $defaults -> wmax] || ![regexp {\mlmax\s+([0-9.]+)} $defaults -> lmax]} {
+        error "the kit's Magic generator gives no wmax and lmax for cap_cmim"
+    }
+    near "Magic's wmax" $wmax 30 1e-9
+    near "Magic's lmax" $lmax 30 1e-9
+    set cap [::gyre::kit::device $::ihp cap_cmim]
+    near "the kit's w_max" [dict get $cap w_max] $wmax 1e-9
+    near "the kit's l_max" [dict get $cap l_max] $lmax 1e-9
+
+    foreach {name choices squares} {committed {} 2 large cc_margin=0.44 4} {
+        lassign [size_ihp runs/tests/ihp/cc_$name.sizes {*}$choices] code output
+        if {$code} { error $output }
+        set entry [dict get [::gyre::sizes::read runs/tests/ihp/cc_$name.sizes] devices Cc]
+        if {[dict get $entry w] > $wmax + 1e-9 || [dict get $entry l] > $lmax + 1e-9} {
+            error "$name: Cc squares of [dict get $entry w] x [dict get $entry l] um"
+        }
+        if {[dict get $entry count] != $squares} { error "$name: Cc on [dict get $entry count] squares, not $squares" }
+        if {![regexp {= ([0-9.]+) pF drawn} $output -> drawn]} { error "$name: no drawn Cc in the output" }
+        set wanted [dict get [hand_figures $output] cc_pf]
+        if {abs($drawn / $wanted - 1) > 0.005} { error "$name: Cc $drawn pF drawn for $wanted pF" }
+    }
 }
 
 # gm/ID to VGS-VTH on the falling side of the fixture table: 7.5 /V lies halfway between +0.1 and +0.2 V
@@ -57,9 +91,10 @@ case table_overdrive_at_gm_id {
 
 # Hand figures of the script against simulation at tt_27, each close enough to catch a factor of 2:
 # UGB from the ac bench, I6 from the op-point and the offset sigma from 40 mismatch samples. The second
-# pole is read from the second stage alone (M6, the M7 units and their bias diode, Cc, and Rz set to 1/gm6
-# so that no zero is left), driven at n1 by a current with n1 held at its op-point through 10 MOhm. That
-# keeps the first-stage mirror's pole-zero pair out of the phase, which passes -135 degrees at p2.
+# pole is read from the second stage alone (M6, the M7 units and their bias diode, the Cc squares, and Rz
+# set to 1/gm6 so that no zero is left), driven at n1 by a current with n1 held at its op-point through
+# 10 MOhm. That keeps the first-stage mirror's pole-zero pair out of the phase, which passes -135 degrees
+# at p2.
 case ihp_sizing_hand_against_simulation {
     lassign [size_ihp runs/tests/ihp/hand.sizes] code output
     if {$code} { error $output }
@@ -101,11 +136,13 @@ case ihp_sizing_hand_against_simulation {
     foreach line [split [::gyre::slurp $netlist] \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -regexp -- [lindex $words 0] {
-            {^X(MB|M6|M7_[0-9]+|Cc)$} { lappend lines [regsub -all {\mvss\M} $line 0] }
+            {^X(MB|M6|M7_[0-9]+|Cc(_[0-9]+)?)$} { lappend lines [regsub -all {\mvss\M} $line 0] }
             {^XRz$} { lappend lines "Rz [lindex $words 1] [lindex $words 2] [format %.1f [expr {1e6 / [dict get $results op figures gm6_us]}]]" }
         }
     }
-    if {[llength $lines] != 12} { error "found [llength $lines] lines of the second stage in $netlist, not 12" }
+    set devices [dict get [::gyre::sizes::read designs/miller_opamp/ihp.sizes] devices]
+    set expected [expr {3 + [dict get $devices M7 count] + [dict get $devices Cc count]}]
+    if {[llength $lines] != $expected} { error "found [llength $lines] lines of the second stage in $netlist, not $expected" }
     set body [list "* second stage of the IHP amplifier" {*}$lines "vdd vdd 0 3.3" "ib ibias 0 $ibias" \
         "vhold hold 0 [dict get $results op figures vn1]" "rhold hold n1 10meg" "vin inp 0 dc 0 ac 1" "gin 0 n1 inp 0 1u" \
         "cl out 0 5p" .control "ac dec 200 10 1g" "let phase = 180 / pi * cph(-v(out))" \

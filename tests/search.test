@@ -5,9 +5,12 @@ file mkdir runs/tests/search
 set sky130 [::gyre::kit::load sky130]
 set rows [::gyre::search::rows sky130]
 
+# Passive fits of the stand-in runs, so that no ngspice run draws Cc and Rz
+set standin_fits {Cc {model mim kind cap a 2e-15 b 1e-16} Rz {model xhigh kind res w 0.35 r10 60000 r20 120000}}
+
 # Figures at one corner that meet every limit and every target
 proc good_figures {args} {
-    return [dict merge {iq_ua 5.5 gain_db 85 ugb_khz 700 pm_deg 62 offset_mv 6} $args]
+    return [dict merge {iq_ua 5.5 gain_db 85 ugb_khz 700 pm_deg 65 offset_mv 6} $args]
 }
 
 proc candidate {figures {estimated 1}} {
@@ -105,6 +108,66 @@ case search_step_clipped {
     near "M6 at the bottom (um)" [::gyre::search::value [lindex $variables $m6] 0.0] 0.42 1e-12
 }
 
+# The variables come from the topology's groups: the bias family's unit and the copies of MT and M7,
+# one W for each matched pair, M6's W, the passives and the reference current
+case search_variables_from_groups {
+    set start [::gyre::sizes::read designs/miller_opamp/sky130.sizes]
+    set variables [::gyre::search::variables $::sky130 $start]
+    set names [lmap variable $variables {dict get $variable name}]
+    if {$names ne {MB.unit MT.count M7.count M1 M3 M6 Cc Rz ibias}} { error "variables $names" }
+    set pair [lindex $variables [lsearch -exact $names M1]]
+    if {[dict get $pair devices] ne {M1 M2}} { error "the pair's W sets [dict get $pair devices]" }
+    near "MB's unit (um)" [dict get [lindex $variables 0] value] 2.0 1e-12
+    near "M7's copies" [dict get [lindex $variables 2] value] 8 0
+}
+
+# A count stepped past either end of its box is clipped to 1 or 16, and a count is a whole number
+case search_count_clipped {
+    set variables [::gyre::search::variables $::sky130 [::gyre::sizes::read designs/miller_opamp/sky130.sizes]]
+    set count [lindex $variables 1]
+    foreach {u wanted} {1.3 16 1.0 16 -0.2 1 0.0 1 0.5 9 0.48 8} {
+        set value [::gyre::search::value $count [::gyre::search::clip $u]]
+        if {$value != $wanted || ![string is integer -strict $value]} { error "u = $u gives $value copies, not $wanted" }
+    }
+    near "u of 8 copies" [::gyre::search::unit $count 8] [expr {7.0 / 15}] 1e-12
+}
+
+# A thousand children of a fixed seed, drawn from the migrated-like start and from the box's corners,
+# never break a group rule, and each count lies from 1 to 16
+case search_children_keep_groups {
+    set topology [::gyre::design::topology]
+    set start [::gyre::sizes::read designs/miller_opamp/sky130.sizes]
+    set variables [::gyre::search::variables $::sky130 $start]
+    expr {srand(4242)}
+    set parents [list [dict create u [lmap variable $variables {::gyre::search::clip [::gyre::search::unit $variable [expr {[dict get $variable value] eq {} ? [dict get $variable low] : [dict get $variable value]}]]}] step 0.3] \
+        [dict create u [lrepeat [llength $variables] 0.0] step 0.3] [dict create u [lrepeat [llength $variables] 1.0] step 0.3]]
+    for {set index 0} {$index < 1000} {incr index} {
+        set child [::gyre::search::mutate [lindex $parents [expr {$index % 3}]]]
+        set sizes [::gyre::search::sizes $::sky130 $start $variables $::standin_fits $child]
+        set problems [::gyre::groups::problems $sizes $topology]
+        if {$problems ne {}} { error "child $index: [lindex $problems 0 1]" }
+        foreach device {MT M7} {
+            set copies [dict get $sizes devices $device count]
+            if {$copies < 1 || $copies > 16} { error "child $index: $device has $copies copies" }
+        }
+        dict for {device entry} [dict get $sizes devices] {
+            if {[catch {::gyre::sizes::check $::sky130 [::gyre::kit::device $::sky130 [dict get $entry model]] $device $entry "child $index"} message]} {
+                error $message
+            }
+        }
+    }
+}
+
+# The search aims at the targets of the design's folder: 63.5 degrees meets the phase margin target,
+# 63.4 does not
+case search_targets_from_design {
+    if {[dict get [::gyre::design::targets] pm_deg] ne {min 63.5}} { error "targets [::gyre::design::targets]" }
+    set at [dict get [candidate [good_figures pm_deg 63.5]] verdict]
+    set below [dict get [candidate [good_figures pm_deg 63.4]] verdict]
+    if {![::gyre::search::meets_targets $at]} { error "63.5 degrees missed the target" }
+    if {[::gyre::search::meets_targets $below] || ![::gyre::search::meets_limits $below]} { error "63.4 degrees met the target, or missed a limit" }
+}
+
 # Both designs the search may start from lie inside the box
 case search_box_holds_designs {
     foreach path {designs/miller_opamp/sky130.sizes designs/miller_opamp/sky130.migrated.sizes} {
@@ -125,25 +188,25 @@ case search_box_holds_designs {
 
 # A stand-in score with a known optimum: every figure is best at one point of the box and meets its
 # target within a squared distance of 0.05 of it
-set standin_fits {Cc {model mim kind cap a 2e-15 b 1e-16} Rz {model xhigh kind res w 0.35 r10 60000 r20 120000}}
 proc standin {sizes folder corners} {
     set start [::gyre::sizes::read designs/miller_opamp/sky130.sizes]
     set distance 0.0
     set index 0
     foreach variable [::gyre::search::variables $::sky130 $start] {
         set name [dict get $variable name]
-        if {$name eq "ibias"} {
-            set value [dict get $sizes ibias]
-        } elseif {[dict get $variable kind] eq "mos"} {
-            set value [dict get $sizes devices $name w]
-        } else {
-            set value [::gyre::search::passive_value $::sky130 [dict get $sizes devices $name] [dict get $::standin_fits $name]]
+        set device [lindex [dict get $variable devices] 0]
+        switch -- [dict get $variable kind] {
+            current { set value [dict get $sizes ibias] }
+            mos     { set value [dict get $sizes devices $device w] }
+            unit    { set value [expr {[dict get $sizes devices $device w] / [dict get $sizes devices $device nf]}] }
+            count   { set value [dict get $sizes devices $device count] }
+            default { set value [::gyre::search::passive_value $::sky130 [dict get $sizes devices $name] [dict get $::standin_fits $name]] }
         }
         set u [::gyre::search::unit $variable $value]
         set distance [expr {$distance + ($u - (0.3 + 0.04 * $index)) ** 2}]
         incr index
     }
-    set figures [dict create gain_db [expr {100 - 400 * $distance}] pm_deg [expr {75 - 300 * $distance}] \
+    set figures [dict create gain_db [expr {100 - 400 * $distance}] pm_deg [expr {75 - 230 * $distance}] \
         ugb_khz [expr {900 - 5000 * $distance}] iq_ua [expr {4 + 40 * $distance}] offset_mv [expr {5 + 60 * $distance}]]
     return [dict create tt_27 [dict create ok 1 figures $figures]]
 }

@@ -44,8 +44,72 @@ foreach {name pattern} {
     nokit                {:1: unknown kit 'nokit': the known kits are .*sky130}
     ihp_finger_above_max {ihp_finger_above_max.sizes:5: M6 has fingers of 10.5 um, outside the kit's 0.3 to 10 um}
     ihp_length_below_min {ihp_length_below_min.sizes:5: L of M6 is 0.49 um, under the 0.5 um that every L of the design keeps}
+    pair_odd_fingers     {pair_odd_fingers.sizes:7: M1 has 17 fingers \(nf 17 times count 1\), an odd number: the input pair M1, M2 is placed in common centroid}
+    pair_unequal_w       {pair_unequal_w.sizes:8: M2 has w 24 where M1 has 25: the input pair M1, M2 is matched}
+    bias_two_units       {bias_two_units.sizes:12: M7 has fingers of 1.5 um at L 4 um \(pfet\) where MB has 2 um at L 4 um \(pfet\): the bias family MB, MT, M7 is one row of equal units}
 } {
     case sizes_refuses_$name [list refused $pattern [list ::gyre::sizes::read $cases/$name.sizes]]
+}
+
+# The refused group cases made legal are accepted, and so is every sizes file under designs/
+case sizes_groups_legal {
+    foreach name {pair_even_fingers pair_equal_w bias_one_unit} {
+        ::gyre::sizes::read $cases/$name.sizes
+    }
+    foreach path [glob designs/*/*.sizes] {
+        ::gyre::sizes::read $path
+    }
+}
+
+# A matched pair of unequal sizes is refused whichever device is the larger, and so is a family whose
+# odd unit is the larger or the smaller
+case groups_unequal_both_orders {
+    set topology [::gyre::design::topology]
+    set sizes [::gyre::sizes::read $cases/bias_one_unit.sizes]
+    foreach {device key values} {M1 w {24 26} M2 w {24 26} M3 nf {2 4} M4 l {9 11} M2 count {2 6}} {
+        foreach value $values {
+            set changed $sizes
+            dict set changed devices $device $key $value
+            set problems [::gyre::groups::problems $changed $topology]
+            if {[llength $problems] == 0} { error "$device at $key $value passed" }
+        }
+    }
+    foreach value {1.5 2.5} {
+        set changed $sizes
+        dict set changed devices MT w $value
+        if {[lindex [::gyre::groups::problems $changed $topology] 0 0] ne "MT"} { error "MT on $value um units passed" }
+    }
+    if {[::gyre::groups::problems $sizes $topology] ne {}} { error "the legal file has problems" }
+}
+
+# The legaliser: an odd pair goes to one finger more at about the same W (17 to 18 fingers of 9.445 um,
+# 170.01 um against 170), M2 takes M1's
+# sizes, M7 takes MB's unit with its own copies, and each result keeps every rule
+case groups_legalise {
+    set kit [::gyre::kit::load sky130]
+    set topology [::gyre::design::topology]
+    foreach {name device wanted} {
+        pair_odd_fingers M2 {model pfet w 170.01 l 2 nf 18 count 1}
+        pair_unequal_w   M2 {model pfet w 25.0 l 2 nf 2 count 4}
+        bias_two_units   M7 {model pfet w 2.0 l 4 nf 1 count 8}
+    } {
+        set sizes [::gyre::groups::legalise $kit [::gyre::sizes::read $cases/$name.sizes 0] $topology]
+        set problems [::gyre::groups::problems $sizes $topology]
+        if {$problems ne {}} { error "$name: $problems" }
+        dict for {key value} $wanted {
+            set got [dict get $sizes devices $device $key]
+            if {$key in {model nf count} ? $got ne $value : abs($got - $value) > 1e-9} { error "$name: $device $key is $got, not $value" }
+        }
+    }
+    # One finger of the kit's smallest width: two fingers of it, not one under the minimum
+    set sizes [::gyre::sizes::read $cases/bias_one_unit.sizes]
+    foreach device {M3 M4} {
+        dict set sizes devices $device [dict create model nfet w 0.42 l 10 nf 1 count 1]
+    }
+    set sizes [::gyre::groups::legalise $kit $sizes $topology]
+    if {[dict get $sizes devices M3 nf] != 2 || abs([dict get $sizes devices M3 w] - 0.84) > 1e-9} {
+        error "M3 of one 0.42 um finger became [dict get $sizes devices M3]"
+    }
 }
 
 # Probe P5: the reference current's range holds at both ends

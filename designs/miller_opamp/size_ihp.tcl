@@ -18,7 +18,7 @@ set choices {
     MT.count 2
     M7.count 8
     M1.l 2     M1.v -0.12
-    M3.l 10    M3.gm_id 7.0
+    M3.l 10    M3.gm_id 7.0   M3.nf 2   M3.count 1
     M6.l 1     M6.v -0.102
     cload      5e-12
     cc_margin  1.05
@@ -34,6 +34,10 @@ foreach argument $argv {
     }
     if {![regexp {^([A-Za-z0-9_.]+)=(.+)$} $argument -> name value] || ![string is double -strict $value]} {
         puts stderr "size_ihp: '$argument' is not NAME=NUMBER or -out=PATH"
+        exit 2
+    }
+    if {[regexp {\.(nf|count)$} $name] && (![string is integer -strict $value] || $value < 1)} {
+        puts stderr "size_ihp: '$argument': $name takes a whole number of 1 or more"
         exit 2
     }
     dict set choices $name $value
@@ -57,10 +61,16 @@ proc hand {name value unit {note {}}} {
 
 set kit [::gyre::kit::load ihp-sg13g2]
 set grid [dict get $kit grid]
+set margin 0.1
 set celsius 27
 set vt [::gyre::table::thermal $celsius]
 set hot [expr {(125 + 273.15) / ($celsius + 273.15)}]
 set models {MB sg13_hv_pmos M1 sg13_hv_pmos M3 sg13_hv_nmos M6 sg13_hv_nmos}
+
+# MB, MT and M7 are copies of one unit, so the bias family shares its finger width and L by construction.
+# The pair and the mirror are placed in common centroid and take an even finger count on each device.
+set counts [dict create MB 1 M1 1 M3 [choice M3.count] M6 1]
+set centroid {M1 "input pair M1, M2" M3 "first-stage mirror M3, M4"}
 set regions [dict get [source [file join $home designs miller_opamp topology.tcl]] regions]
 
 if {[catch {
@@ -81,8 +91,8 @@ if {[catch {
         }
         set ratio [::gyre::table::gm_id $table $v]
         set region [expr {$v < 0 ? "weak" : "strong"}]
-        if {$region ne [dict get $regions $name] || abs($v) < 0.1} {
-            error "$name at VGS-VTH = [format %+.3f $v] V is not [dict get $regions $name] inversion by 100 mV"
+        if {$region ne [dict get $regions $name] || abs($v) < $margin} {
+            error "$name at VGS-VTH = [format %+.3f $v] V is not [dict get $regions $name] inversion by [format %.0f [expr {$margin * 1e3}]] mV"
         }
         set id [dict get $currents $name]
         set unit [::gyre::table::current $table $v]
@@ -95,17 +105,38 @@ if {[catch {
     }
 
     # Widths on the kit's fingers
-    step "Widths W = ID L / ID_unit, on fingers of at most 10 um and on the 5 nm grid"
+    set ranges [lsort -unique [lmap model [dict values $models] {
+        format "%s to %s um" [dict get $kit devices $model finger_min] [dict get $kit devices $model finger_max]
+    }]]
+    step "Widths W = ID L / ID_unit (over count instances in parallel), on fingers of [join $ranges { or }] and on the [::gyre::show [expr {$grid * 1e3}]] nm grid"
+    set mirror_fingers [expr {[choice M3.nf] * [choice M3.count]}]
+    if {$mirror_fingers % 2} {
+        error "M3.nf [choice M3.nf] times M3.count [choice M3.count] is $mirror_fingers, an odd number: the [dict get $centroid M3] is placed in common centroid, which needs an even number of fingers on each device"
+    }
     dict for {name entry} $design {
-        set wanted [expr {[dict get $entry aspect] * [dict get $entry l]}]
-        if {[catch {::gyre::kit::legalise $kit [dict get $entry model] $wanted 1} drawn]} {
+        set count [dict get $counts $name]
+        set wanted [expr {[dict get $entry aspect] * [dict get $entry l] / $count}]
+        set asked [expr {$name eq "M3" ? [choice M3.nf] : 1}]
+        if {[catch {::gyre::kit::legalise $kit [dict get $entry model] $wanted $asked} drawn]} {
             error "$name: $drawn"
+        }
+        if {$name eq "M3" && [dict get $drawn nf] != $asked} {
+            set device [dict get $kit devices [dict get $entry model]]
+            error "M3: W = [format %.3f $wanted] um on M3.nf = $asked fingers takes fingers of [format %.3f [expr {$wanted / $asked}]] um, outside the kit's [dict get $device finger_min] to [dict get $device finger_max] um"
+        }
+        if {[dict exists $centroid $name] && [dict get $drawn nf] * $count % 2} {
+            set drawn [::gyre::kit::legalise $kit [dict get $entry model] $wanted [expr {[dict get $drawn nf] + 1}]]
+            if {[dict get $drawn nf] * $count % 2} {
+                error "$name: [format %.3f $wanted] um can't be drawn on an even number of fingers, which the [dict get $centroid $name] needs in common centroid"
+            }
         }
         set fingers [dict get $drawn nf]
         dict set design $name w [expr {[dict get $drawn w] / $fingers}]
         dict set design $name nf $fingers
-        puts [format "  %-3s W %8.3f um wanted, %2d x %6.3f um = %8.3f um drawn (%+.2f %%)" $name $wanted $fingers \
-            [expr {[dict get $drawn w] / $fingers}] [dict get $drawn w] [expr {100 * [dict get $drawn rounding]}]]
+        dict set design $name count $count
+        puts [format "  %-3s W %8.3f um wanted, %2d x %6.3f um = %8.3f um drawn (%+.2f %%)%s" $name $wanted $fingers \
+            [expr {[dict get $drawn w] / $fingers}] [dict get $drawn w] [expr {100 * [dict get $drawn rounding]}] \
+            [expr {$count > 1 ? ", $count in parallel" : ""}]]
     }
 
     # First stage, UGB and Cc
@@ -120,14 +151,28 @@ if {[catch {
     hand ugb_khz [expr {$ugb / 1e3}] kHz "gm1/(2 pi Cc) at tt_27"
     hand ugb_ss125_khz [expr {$gm1_hot / (2 * acos(-1) * $cc * 1.1) / 1e3}] kHz "at ss_125, high C"
 
-    # cap_cmim: 1.5 fF/um2 over the area and 0.04 fF/um of edge, drawn square
+    # cap_cmim: 1.5 fF/um2 over the area and 0.04 fF/um of edge, drawn as equal squares in parallel, each
+    # no larger than the kit's largest side
     set area_density 1.5
     set edge_density 0.04
+    set cap [::gyre::kit::device $kit cap_cmim]
+    set side_max [expr {min([dict get $cap w_max], [dict get $cap l_max])}]
+    set side_min [expr {max([dict get $cap w_min], [dict get $cap l_min])}]
     set femto [expr {$cc * 1e15}]
-    set side [expr {(-4 * $edge_density + sqrt(16 * $edge_density ** 2 + 4 * $area_density * $femto)) / (2 * $area_density)}]
-    set side [expr {round($side / $grid) * $grid}]
-    set cc_drawn [expr {($area_density * $side * $side + 4 * $edge_density * $side) * 1e-15}]
-    puts [format "  cap_cmim %.3f x %.3f um = %.4f pF" $side $side [expr {$cc_drawn * 1e12}]]
+    set largest [expr {$area_density * $side_max ** 2 + 4 * $edge_density * $side_max}]
+    set squares [expr {int(ceil($femto / $largest - 1e-9))}]
+    set share [expr {$femto / $squares}]
+    set side [expr {(-4 * $edge_density + sqrt(16 * $edge_density ** 2 + 4 * $area_density * $share)) / (2 * $area_density)}]
+    set side [expr {min($side_max, round($side / $grid) * $grid)}]
+    if {$side < $side_min - 1e-9} {
+        error "Cc of [format %.4f [expr {$cc * 1e12}]] pF needs squares of [::gyre::show $side] um, under the kit's [::gyre::show $side_min] um"
+    }
+    set square [expr {($area_density * $side * $side + 4 * $edge_density * $side) * 1e-15}]
+    set cc_drawn [expr {$squares * $square}]
+    puts [format "  cap_cmim squares of at most %s um hold %.4f pF each, so Cc takes %d" [::gyre::show $side_max] \
+        [expr {$largest / 1e3}] $squares]
+    puts [format "  cap_cmim %d x %.3f x %.3f um = %d x %.4f pF = %.4f pF drawn" $squares $side $side $squares \
+        [expr {$square * 1e12}] [expr {$cc_drawn * 1e12}]]
 
     # Second stage, second pole, Rz. The gate of M6 loads n1 with about Cox W L (1 - 1/n) in weak
     # inversion, with Cox from the model card's oxide.
@@ -182,7 +227,7 @@ if {[catch {
     set terms {}
     foreach {name scale} [list M1 1.0 M3 [expr {[dict get $design M3 gm] / $gm1}]] {
         set entry [dict get $design $name]
-        set area [expr {[dict get $entry w] * [dict get $entry nf] * [dict get $entry l]}]
+        set area [expr {[dict get $entry w] * [dict get $entry nf] * [dict get $entry count] * [dict get $entry l]}]
         set model [dict get $entry model]
         set sigma_vt [expr {[dict get $matching $model delvto] / sqrt($area) * $scale}]
         set sigma_beta [expr {[dict get $matching $model factuo] / sqrt($area) / [dict get $design M1 gm_id]}]
@@ -204,14 +249,14 @@ if {[catch {
     set lines [list "# written by tclsh designs/miller_opamp/size_ihp.tcl[join $overrides {}]" \
         "kit ihp-sg13g2" "ibias [::gyre::show [expr {$ibias * 1e6}]]u" \
         [format "%-9s %-13s %-8s %-6s %-3s %s" instance model w l nf count]]
-    foreach {name source count} [list MB MB 1 MT MB [choice MT.count] M1 M1 1 M2 M1 1 M3 M3 1 M4 M3 1 M6 M6 1 \
-            M7 MB [choice M7.count]] {
+    foreach {name source count} [list MB MB 1 MT MB [choice MT.count] M1 M1 1 M2 M1 1 M3 M3 [choice M3.count] \
+            M4 M3 [choice M3.count] M6 M6 1 M7 MB [choice M7.count]] {
         set entry [dict get $design $source]
         lappend lines [format "%-9s %-13s %-8s %-6s %-3d %d" $name [dict get $entry model] \
             [::gyre::show [expr {[dict get $entry w] * [dict get $entry nf]}]] \
             [::gyre::show [dict get $entry l]] [dict get $entry nf] [expr {int($count)}]]
     }
-    lappend lines [format "%-9s %-13s %-8s %-6s %-3d %d" Cc cap_cmim [::gyre::show $side] [::gyre::show $side] 1 1]
+    lappend lines [format "%-9s %-13s %-8s %-6s %-3d %d" Cc cap_cmim [::gyre::show $side] [::gyre::show $side] 1 $squares]
     lappend lines [format "%-9s %-13s %-8s %-6s %-3d %d" Rz rhigh [::gyre::show $rz_w] [::gyre::show $rz_l] 1 1]
     set partial $output.partial
     file mkdir [file dirname $output]

@@ -3,6 +3,11 @@ dict create \
     cell miller_opamp \
     ports {vdd vss inp inn out ibias} \
     regions {MB strong MT strong M1 weak M2 weak M3 strong M4 strong M6 weak M7 strong} \
+    groups {
+        pair   {label "input pair" devices {M1 M2} arrangement centroid}
+        mirror {label "first-stage mirror" devices {M3 M4} arrangement centroid}
+        bias   {label "bias family" devices {MB MT M7} arrangement family}
+    } \
     fed {
         MB {reference}
         MT {mirror MB}

@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} 20 510 0 1 {name=l17 lab=n1}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l18 lab=inp}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=M3 model=sg13_hv_nmos w=1.585u l=10u ng=1 format="@spiceprefix@name @pinlist @model w=@w  l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=M3 model=sg13_hv_nmos w=1.58u l=10u ng=2 format="@spiceprefix@name @pinlist @model w=@w  l=@l ng=@ng"}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l21 lab=nmir}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l22 lab=nmir}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M4 model=sg13_hv_nmos w=1.585u l=10u ng=1 format="@spiceprefix@name @pinlist @model w=@w  l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M4 model=sg13_hv_nmos w=1.58u l=10u ng=2 format="@spiceprefix@name @pinlist @model w=@w  l=@l ng=@ng"}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l25 lab=n1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l26 lab=nmir}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l27 lab=vss}
@@ -91,9 +91,12 @@ C {devices/lab_pin.sym} 2120 1150 0 1 {name=l61 lab=out}
 C {devices/lab_pin.sym} 2080 1120 0 0 {name=l62 lab=ibias}
 C {devices/lab_pin.sym} 2120 1090 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 2120 1120 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=Cc model=cap_cmim w=35.52u l=35.52u format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=Cc_1 model=cap_cmim w=25.1u l=25.1u format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 0 1250 0 1 {name=l65 lab=nz}
 C {devices/lab_pin.sym} 0 1310 0 1 {name=l66 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 1280 0 0 {name=Cc_2 model=cap_cmim w=25.1u l=25.1u format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 300 1250 0 1 {name=l67 lab=nz}
+C {devices/lab_pin.sym} 300 1310 0 1 {name=l68 lab=out}
 C {sg13g2_pr/rhigh.sym} 0 1440 0 0 {name=Rz model=rhigh w=0.5u l=13.23u format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b" body=vss}
-C {devices/lab_pin.sym} 0 1410 0 1 {name=l67 lab=n1}
-C {devices/lab_pin.sym} 0 1470 0 1 {name=l68 lab=nz}
+C {devices/lab_pin.sym} 0 1410 0 1 {name=l69 lab=n1}
+C {devices/lab_pin.sym} 0 1470 0 1 {name=l70 lab=nz}
