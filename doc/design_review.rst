@@ -280,3 +280,34 @@ Q2 to Q6 and Q8 ("Probes of the built tool, second round" of the design review) 
      - medium
      - With ``-out``, the stop rule counts only a candidate that passed its 40 samples at every corner; the run goes on past a failed hand-over, logs each sampled offset beside its estimate, and exits 1 when nothing was written.
      - ``search_hand_over_goes_on``, ``search_hand_over_none``, ``search_short_form_out``
+
+Matched groups and one bias unit: Q1, V2 and V3
+-----------------------------------------------
+
+Q1 ("Probes of the built tool, second round") and V2 and V3 (the fifth review) bear on sizes files that can't be laid out and on a search that handed over too little phase margin. The tests named below passed in ``tclsh tests/run.tcl`` on the commit that adds this section; the study's runs are those of "Evolutionary sizer", section The study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - The searched design had a pair of 17 fingers a side, a mirror of 9 and a bias family of three unit widths (0.73, 0.805 and 0.47 um at L = 4 um), which no common-centroid placement takes.
+     - high
+     - The topology declares the pair, the mirror and the bias family. ``gyre sizes`` (and every command that reads a sizes file) refuses a file that breaks a group rule, naming the file, the line of the instance and the rule. ``gyre migrate`` and ``gyre search`` legalise every group, and the search moves one W for each pair, the family's unit width and the copy counts of MT and M7.
+     - tests ``sizes_refuses_pair_odd_fingers``, ``sizes_refuses_pair_unequal_w``, ``sizes_refuses_bias_two_units``, ``sizes_groups_legal`` (the same files made legal, and every sizes file under designs/), ``groups_unequal_both_orders``, ``groups_legalise``, ``search_variables_from_groups``, ``search_count_clipped``, ``search_children_keep_groups`` (1,000 children of seed 4242, no ngspice); the layouts of the generator issue
+   * - V2
+     - The IHP source had a one-finger mirror and one 35.52 um Cc square, which the kit's Magic cap_cmim generator cuts to 30 um.
+     - high
+     - cap_cmim w_max and l_max are 30 um in the kit description. ``size_ihp.tcl`` puts the mirror on two fingers a side and Cc in two 25.1 um squares, and the source was migrated again (``make migrate``).
+     - tests ``ihp_sizes_from_script``, ``ihp_cc_squares_within_generator``, ``migrated_sizes_from_tool``, ``region_proof_migrated``; the IHP source's seven corners by ``signoff run signoff/miller_ihp.toml`` (doc/miller_ihp.rst)
+   * - V3
+     - The search handed over at 60 degrees on the schematic, and extraction took 2.5 degrees off the hand-sized block, so candidate 631 would keep about 58 degrees after it.
+     - medium
+     - The design targets live in ``designs/miller_opamp/targets.tcl``, with phase margin at 63.5 degrees on the schematic, and the study was run again on them. Sign-off of the handed-over design after extraction is the next issue's.
+     - test ``search_targets_from_design`` (63.5 meets the target, 63.4 does not); the study's migrated run at seed 1
+

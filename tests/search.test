@@ -434,19 +434,21 @@ case search_brief {
 # The short form that CI runs: both starts from the migrated design, four children a generation for two
 # generations at tt_27 and ff_125, scored by ngspice with the offset estimate and no Monte Carlo. It asserts
 # that the loop runs and that one seed gives one log, and nothing about reaching the limits.
+# Seed 11 keeps its run folder apart from those of the study (seeds 1 to 6), which a test run alongside
+# the study once emptied.
 foreach start {migrated random} {
     case search_short_form_$start [list apply {{start} {
         set logs {}
         foreach pass {1 2} {
-            set code [catch {exec tclsh bin/gyre search sky130 designs/miller_opamp/sky130.migrated.sizes -start $start -seed 1 \
+            set code [catch {exec tclsh bin/gyre search sky130 designs/miller_opamp/sky130.migrated.sizes -start $start -seed 11 \
                 -population 4 -generations 2 -corners tt_27,ff_125 2>@1} output]
             if {$code} { error "pass $pass: $output" }
             puts "  pass $pass: [lindex [split $output \n] 0]"
-            set log runs/search/sky130.migrated_${start}_1/log.tsv
+            set log runs/search/sky130.migrated_${start}_11/log.tsv
             lappend logs [::gyre::slurp $log]
             file copy -force $log runs/tests/search/short_${start}_$pass.tsv
         }
-        if {[lindex $logs 0] ne [lindex $logs 1]} { error "seed 1 gave two logs (runs/tests/search/short_${start}_*.tsv)" }
+        if {[lindex $logs 0] ne [lindex $logs 1]} { error "seed 11 gave two logs (runs/tests/search/short_${start}_*.tsv)" }
         set lines [lmap line [split [string trim [lindex $logs 0]] \n] {expr {[string match #* $line] ? [continue] : $line}}]
         if {[llength $lines] != 13} { error "[llength $lines] log lines, not a header and 12 candidates" }
         foreach line [lrange $lines 1 end] {
@@ -456,32 +458,34 @@ foreach start {migrated random} {
     }} $start]
 }
 
-# The study's table holds the counts that its committed short logs give: for each run, the candidates
-# simulated, the first that met every limit and the first that met every design target
-case search_study_counts {
-    set text [::gyre::slurp doc/search.rst]
-    if {![regexp {\.\. list-table:: The study\n(.*?)\n\n(?=\S)} $text -> table]} { error "doc/search.rst has no table 'The study'" }
-    set cells [lmap line [split $table \n] {expr {[regexp {^\s+(?:\* )?- (.*)$} $line -> cell] ? [string trim $cell] : [continue]}}]
-    set columns 7
-    set rows [lrange [lmap {a b c d e f g} $cells {list $a $b $c $d $e $f $g}] 1 end]
-    if {[llength $rows] != 6} { error "[llength $rows] runs in the table, not 6" }
-    foreach row $rows {
-        lassign $row start seed simulated limits targets
-        set path doc/search/${start}_$seed.tsv
-        set count 0
-        set first_limits none
-        set first_targets none
-        foreach line [split [string trim [::gyre::slurp $path]] \n] {
-            set fields [split $line \t]
-            if {[string match #* $line] || [lindex $fields 0] eq "count"} { continue }
-            incr count
-            if {$first_limits eq "none" && [lindex $fields 5] == 1} { set first_limits [lindex $fields 0] }
-            if {$first_targets eq "none" && [lindex $fields 6] == 1} { set first_targets [lindex $fields 0] }
+# The study's tables hold the counts that their committed short logs give: for each run, the candidates
+# simulated, the first that met every limit and the first that met every design target. The first study
+# (targets of release 3, logs under doc/search/first/) stays beside the second.
+foreach {title folder runs} {"The study" doc/search 12 "The first study" doc/search/first 6} {
+    case "search_study_counts_[string map {{ } _} [string tolower $title]]" [list apply {{title folder runs} {
+        set text [::gyre::slurp doc/search.rst]
+        if {![regexp "\\.\\. list-table:: $title\n(.*?)\n\n(?=\\S)" $text -> table]} { error "doc/search.rst has no table '$title'" }
+        set cells [lmap line [split $table \n] {expr {[regexp {^\s+(?:\* )?- (.*)$} $line -> cell] ? [string trim $cell] : [continue]}}]
+        set rows [lrange [lmap {a b c d e f g} $cells {list $a $b $c $d $e $f $g}] 1 end]
+        if {[llength $rows] != $runs} { error "[llength $rows] runs in the table, not $runs" }
+        foreach row $rows {
+            lassign $row start seed simulated limits targets
+            set path $folder/${start}_$seed.tsv
+            set count 0
+            set first_limits none
+            set first_targets none
+            foreach line [split [string trim [::gyre::slurp $path]] \n] {
+                set fields [split $line \t]
+                if {[string match #* $line] || [lindex $fields 0] eq "count"} { continue }
+                incr count
+                if {$first_limits eq "none" && [lindex $fields 5] == 1} { set first_limits [lindex $fields 0] }
+                if {$first_targets eq "none" && [lindex $fields 6] == 1} { set first_targets [lindex $fields 0] }
+            }
+            foreach {name table log} [list simulated $simulated $count limits $limits $first_limits targets $targets $first_targets] {
+                if {$table ne $log} { error "$start seed $seed: the table gives $name $table, the log $log" }
+            }
         }
-        foreach {name table log} [list simulated $simulated $count limits $limits $first_limits targets $targets $first_targets] {
-            if {$table ne $log} { error "$start seed $seed: the table gives $name $table, the log $log" }
-        }
-    }
+    }} $title $folder $runs]
 }
 
 # The short form with -out and -log from the searched design, which meets every target at its start:

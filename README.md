@@ -38,7 +38,7 @@ Every `-j N` takes a whole number of at least 1, and every seed is read as a dec
 
 | command | does |
 |---|---|
-| `bin/gyre sizes SIZES` | reads and checks a sizes file against its kit |
+| `bin/gyre sizes SIZES` | reads and checks a sizes file against its kit and the topology's matched groups |
 | `bin/gyre schematic KIT SIZES [-out PATH]` | writes the kit's xschem schematic of the amplifier: a committed design's beside its sizes, any other under `build/schematic/NAME/` |
 | `bin/gyre deck SIZES BENCH [-out PATH]` | netlists one bench for the design's kit into `build/benches/NAME/`, fed the design's reference current |
 | `bin/gyre figures KIT [SIZES] [-corner C] [-j N]` | runs the eight benches on the netlisted amplifier with our own runner, at most N ngspice jobs at once (one a core when -j is left out) |
@@ -49,11 +49,21 @@ Every `-j N` takes a whole number of at least 1, and every seed is read as a dec
 | `bin/gyre proof` | the width proof: devices of other widths against the unit tables, in their own kit and across kits |
 | `bin/gyre migrate FROM TO SIZES [-out PATH]` | carries a sizes file to another kit by the unit-transistor method and prints the per-device report (`make migrate`), with the other branch's width for a device within 50 mV of threshold; a device whose region by lookup is not the one the topology aims it at stops it, and nothing is written. The source's schematic and netlist are built first when they are missing or older than SIZES, as `make design` builds them. Without `-out`, the project's IHP source goes to `designs/miller_opamp/sky130.migrated.sizes` and any other file beside itself, named for the target kit (`amp.sizes` to `amp.sky130.sizes`) |
 | `bin/gyre datasheet DATASHEET [-source schematic\|rcx] [-j N] [-doc FOLDER]` | runs a CACE datasheet (`cace/*.yaml`) and judges every row: a failing row fails unless `signoff/pending` lists it (`make datasheets`, `doc/datasheets.rst`) |
-| `bin/gyre search KIT SIZES -start migrated\|random -seed N [-population M] [-generations G] [-corners LIST] [-stop never\|limits\|targets] [-out PATH] [-log PATH] [-j N]` | the evolutionary sizer of release 3 over the widths, Cc, Rz and reference current of SIZES, every L kept; its log goes to `runs/search/`, a short one to `-log`, and with `-out` a candidate that meets every design target and keeps its offset there over 40 samples at every corner of the kit is written. With `-out` and `-stop limits` or `targets`, the run stops only on a candidate that passed its samples, goes on past one that failed them, and exits 1 when nothing was written; each sampled candidate is logged with its sampled offset beside its estimate (`make study`, `doc/search.rst`) |
+| `bin/gyre search KIT SIZES -start migrated\|random -seed N [-population M] [-generations G] [-corners LIST] [-stop never\|limits\|targets] [-out PATH] [-log PATH] [-j N]` | the evolutionary sizer of release 3 over the W of each matched pair and of M6, the bias family's unit width and the copy counts of MT and M7, Cc, Rz and the reference current of SIZES, every L kept, towards the targets in `designs/miller_opamp/targets.tcl`; its log goes to `runs/search/`, a short one to `-log`, and with `-out` a candidate that meets every design target and keeps its offset there over 40 samples at every corner of the kit is written. With `-out` and `-stop limits` or `targets`, the run stops only on a candidate that passed its samples, goes on past one that failed them, and exits 1 when nothing was written; each sampled candidate is logged with its sampled offset beside its estimate (`make study`, `doc/search.rst`) |
 
 The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`, and the migration of the IHP source with its region proof and the three designs side by side (`tclsh scripts/table-one.tcl`) in `doc/migration.rst`.
 
 A sizes file is the one source of a design's sizes, and its name without `.sizes` is the design's name. After the `kit` and `ibias` lines (a reference current from 10 nA to 100 uA, with its unit, as `0.5u`), and a `source` line in a file that `gyre migrate` wrote, a header line `instance model w l nf count` is followed by one line a device, where `w` is the width of one instance over its `nf` fingers and `count` the number of instances in parallel. A line that does not parse, or a size outside the kit's range, stops the tool with the file and line number and nothing is written. The `source` line holds the path of the sizes file that the design was migrated from, relative to the project's root when it lies inside it, and the region proof reads its source from there. `bin/gyre sizes` also checks that every transistor's L has a unit table in its kit, because the region report and the migration look devices up in them; a missing one is named with the lengths that have tables and the `bin/gyre characterise` command that adds one.
+
+The topology (`designs/miller_opamp/topology.tcl`) declares three matched groups, and every sizes file must keep their rules so that the layout can place them. `gyre sizes` and every command that reads a file refuse one that breaks a rule, with the file, the line of the instance and the rule, and `gyre migrate` and `gyre search` write legal files by construction.
+
+| group | devices | placed as | rule on the sizes |
+|---|---|---|---|
+| pair | M1, M2 | common centroid | the same model, w, nf, l and count on both, and nf times count even on each |
+| mirror | M3, M4 | common centroid | as the pair |
+| bias | MB, MT, M7 | one row of equal units | the same model, finger width (w/nf) and l on all three; the ratios come from nf and count |
+
+An odd finger count can't be placed in common centroid, because a point-symmetric placement pairs every finger with another of the same device. A Cc larger than the kit's largest square (30 um on both kits, which is what their Magic generators draw) is given as a count of equal squares.
 
 The runner writes each job into its own folder under `runs/` with the kit's own init file as `.spiceinit`, runs ngspice in batch with one thread, and runs at most as many jobs at once as there are cores. A job fails on a non-zero exit, an error line, a failed measure, or a figure it can't read. ngspice's output is kept line-buffered, so that its error lines stay in order with what it prints.
 
@@ -66,7 +76,7 @@ The sizer scores each candidate with `::gyre::figures::score`. The candidate's s
 | gyre/, bin/ | the Tcl tool |
 | kits/ | one description a kit (sky130, ihp-sg13g2): devices, ranges, corners |
 | tables/ | unit-transistor tables, written by `bin/gyre characterise` and committed |
-| designs/miller_opamp/ | sizes files (sky130, ihp and sky130.migrated), connections, the hand-sizing note and the IHP sizing script, the symbol and the generated schematics |
+| designs/miller_opamp/ | sizes files (sky130, ihp, sky130.migrated and sky130.searched), the topology with its matched groups, the design targets, the hand-sizing note and the IHP sizing script, the symbol and the generated schematics |
 | benches/ | xschem testbenches |
 | scripts/ | xschem netlisting in batch, and the side-by-side run of the three designs (`table-one.tcl`) |
 | layout/ | the Magic layout generator |
