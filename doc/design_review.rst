@@ -29,7 +29,7 @@ First review
      - The CI budget left out the sizer. Two generations of 16 candidates at 7 corners are 448 decks, and one candidate reaching the offset row adds 280 more, which passes 60 minutes on two cores.
      - high
      - CI runs the sizer in a short form only. ``make test`` is timed on two cores in every issue.
-     - ``doc/ci_budget.rst`` (``make test`` under ``taskset -c 0,1``); the sizer is not built yet (``gyre:search:sizer``)
+     - "CI budget" (``make test`` under ``taskset -c 0,1``); the sizer is not built yet (``gyre:search:sizer``)
    * - R4
      - A 40/2 um pair at 0.5 uA sits at -40 to -70 mV, inside the warning band of the region check.
      - medium
@@ -119,7 +119,7 @@ A third reading of the plan ("Design review of the plan", third review) ran unit
      - n from the peak of gm/ID and I0 at VGS = VTH make the IHP nmos exponential give 15.2 nA at -100 mV where its table has 33.0 nA, so a W/L = 20 weak-inversion device came back at 42.6.
      - high
      - n and I0 come from a least-squares fit of ln ID over -250 to -50 mV, with VT = kT/q at the sweep temperature.
-     - test ``table_fit_synthetic`` (a window whose outside is three times off must not move the fit); n of every table in ``doc/characterisation.rst``; the W/L = 20 cases ``transform_weak_fixture`` and ``transform_weak_real_*`` (within 10 % at -200, -150 and -100 mV over both polarities and L = 0.5 to 10 um); fault ``wi_source_dropped``
+     - test ``table_fit_synthetic`` (a window whose outside is three times off must not move the fit); n of every table in "Unit-transistor characterisation"; the W/L = 20 cases ``transform_weak_fixture`` and ``transform_weak_real_*`` (within 10 % at -200, -150 and -100 mV over both polarities and L = 0.5 to 10 um); fault ``wi_source_dropped``
    * - T3
      - With the sqrt(ID) threshold VGS-VTH = 0 is not the same inversion level in the two kits, so the NMOS Kp ratio at -100 mV swung from 7.3 to 0.21 over L and an IHP device at L = 10 um could land at -3 mV on SKY130.
      - medium
@@ -129,12 +129,12 @@ A third reading of the plan ("Design review of the plan", third review) ran unit
      - By the tool's own lookup the SKY130 block's pair and M6 sit closer to threshold than the model's vth says (M6 at -67 mV against -111 mV).
      - medium
      - Every region figure is quoted by the lookup of ID L/W in the unit table, and the report names each device short of 100 mV. On the SKY130 block that is M6 at -67 mV, which is kept as signed off and named in its results.
-     - ``bin/gyre regions sky130`` and ``bin/gyre regions ihp-sg13g2``; tests ``regions_sky130_names_m6``, ``regions_lookup_hand``, ``table_lookup_inverse`` and the ``table_refuses_inverse_*`` cases; the region proof of the migration (``doc/migration.rst``)
+     - ``bin/gyre regions sky130`` and ``bin/gyre regions ihp-sg13g2``; tests ``regions_sky130_names_m6``, ``regions_lookup_hand``, ``table_lookup_inverse`` and the ``table_refuses_inverse_*`` cases; the region proof of the migration ("Migration of the IHP source to SKY130")
    * - T5
      - An IHP sketch with Rz = 2/gm6 gave 50 degrees of phase margin, and 61 degrees with 45 kOhm.
      - medium
      - Rz is sized at about 4 to 5/gm6 at tt_27 and held at the fast hot corner. The IHP source takes 5/gm6 (43.6 kOhm, ``size_ihp.tcl`` on commit 5444123), because its L = 10 um mirror adds a pole-zero pair near 4 MHz.
-     - ``signoff run signoff/miller_ihp.toml`` on commit 5444123: 62.8 degrees at ff_125 on the schematic (``doc/miller_ihp.rst``)
+     - ``signoff run signoff/miller_ihp.toml`` on commit 5444123: 62.8 degrees at ff_125 on the schematic ("IHP source amplifier")
 
 Probes of the built tool, and the fourth review's U5
 ----------------------------------------------------
@@ -198,18 +198,18 @@ U1 (the fourth review of the plan) and probe P3 (the design review of the plan, 
    * - U1
      - The IHP source had M6 at L = 0.5 um, and L is kept across kits. Fourteen width-and-current variants of the migrated design stayed at or below 69 dB at the worst corner, so a search that keeps L could not reach the 80 dB target.
      - high
-     - ``designs/miller_opamp/size_ihp.tcl`` sizes M6 at L = 1 um and -102 mV by lookup, the mirror at gm/ID 7, Cc at 1.05 times the UGB target and Rz at 5/gm6. The source meets every row and every design target on its schematic at all seven corners, with PM 60.3 degrees at ff_125 and UGB 656 kHz at ss_125 the closest. The migrated design's gain at ff_125 rose from 60.6 to 81.0 dB; its phase margin there fell to 52.8 degrees, under the 55 degree limit, which ``doc/migration.rst`` (section Table I) explains and the search of release 3 is to recover.
+     - ``designs/miller_opamp/size_ihp.tcl`` sizes M6 at L = 1 um and -102 mV by lookup, the mirror at gm/ID 7, Cc at 1.05 times the UGB target and Rz at 5/gm6. The source meets every row and every design target on its schematic at all seven corners, with PM 60.3 degrees at ff_125 and UGB 656 kHz at ss_125 the closest. The migrated design's gain at ff_125 rose from 60.6 to 81.0 dB; its phase margin there fell to 52.8 degrees, under the 55 degree limit, which "Migration of the IHP source to SKY130" (section Table I) explains and the search of release 3 is to recover.
      - ``signoff run signoff/miller_ihp.toml`` on commit e87ce75 (every row "met on the schematic"); ``tclsh scripts/table-one.tcl`` on the same commit; tests ``ihp_sizes_from_script``, ``ihp_sizing_hand_against_simulation``, ``migrated_sizes_from_tool``, ``region_proof_migrated``
    * - P3
      - The branches jump at the boundary: an IHP nmos at L = 1 um of W/L 40 comes out at 34.0 at -1 mV and 56.4 at +1 mV. A source M6 at +0.1 mV went through the strong branch with a warning only, because the region by lookup was never held against the region that the topology aims the device at.
      - medium
-     - ``gyre migrate`` refuses a device whose region by lookup is not its aimed region, naming it with its VGS-VTH and the aimed region, and writes nothing. Within 50 mV of 0 the report prints the other branch's width under the device's row. The jump itself is the method as written and stays: the continuity case is kept and listed as ``gyre:miss:transform_boundary_continuity`` (a factor of 1.66), and ``doc/migration.rst`` (section The boundary) says what it means for a device in moderate inversion.
+     - ``gyre migrate`` refuses a device whose region by lookup is not its aimed region, naming it with its VGS-VTH and the aimed region, and writes nothing. Within 50 mV of 0 the report prints the other branch's width under the device's row. The jump itself is the method as written and stays: the continuity case is kept and listed as ``gyre:miss:transform_boundary_continuity`` (a factor of 1.66), and "Migration of the IHP source to SKY130" (section The boundary) says what it means for a device in moderate inversion.
      - tests ``migrate_refuses_off_aim`` (M6 at +0.1 mV, aimed weak, refused), ``migrate_boundary_line_minus49`` (the line at -49.0 mV), ``migrate_boundary_line_minus51`` (none at -51.0 mV), ``transform_off_aim``, ``transform_other_width``, ``transform_boundary_continuity`` (listed miss)
 
 The fourth review's U2 to U4: the search
 ----------------------------------------
 
-U2 to U4 (the fourth review of the plan) bear on the box, the count and the ranking of the evolutionary sizer of release 3 (``doc/search.rst``). Each test named below passed in the CI run of commit f5c0e98 ("CI budget").
+U2 to U4 (the fourth review of the plan) bear on the box, the count and the ranking of the evolutionary sizer of release 3 ("Evolutionary sizer"). Each test named below passed in the CI run of commit f5c0e98 ("CI budget").
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ U2 to U4 (the fourth review of the plan) bear on the box, the count and the rank
      - The migrated design met every limit already, so "first generation that meets" was 0 and the ratio of the starts divided by zero. The paper counts iterations of a neural-network-assisted search.
      - medium
      - The study counts candidates simulated, the first population included, until the first that meets every limit and the first that meets every design target, and prints the paper's Table II beside them as a different measure. The ratios gate nothing.
-     - the study's table in ``doc/search.rst``; test ``search_study_counts`` holds the table to the committed logs
+     - the study's table in "Evolutionary sizer"; test ``search_study_counts`` holds the table to the committed logs
    * - U4
      - A child with no offset run outranked a parent with one, and 40 samples at seven corners for every feasible child would have cost about 100 core-hours a study.
      - medium
@@ -304,7 +304,7 @@ Q1 ("Probes of the built tool, second round") and V2 and V3 (the fifth review) b
      - The IHP source had a one-finger mirror and one 35.52 um Cc square, which the kit's Magic cap_cmim generator cuts to 30 um.
      - high
      - cap_cmim w_max and l_max are 30 um in the kit description. ``size_ihp.tcl`` puts the mirror on two fingers a side and Cc in two 25.1 um squares, and the source was migrated again (``make migrate``).
-     - tests ``ihp_sizes_from_script``, ``ihp_cc_squares_within_generator``, ``migrated_sizes_from_tool``, ``region_proof_migrated``; the IHP source's seven corners by ``signoff run signoff/miller_ihp.toml`` (doc/miller_ihp.rst)
+     - tests ``ihp_sizes_from_script``, ``ihp_cc_squares_within_generator``, ``migrated_sizes_from_tool``, ``region_proof_migrated``; the IHP source's seven corners by ``signoff run signoff/miller_ihp.toml`` ("IHP source amplifier")
    * - V3
      - The search handed over at 60 degrees on the schematic, and extraction took 2.5 degrees off the hand-sized block, so candidate 631 would keep about 58 degrees after it.
      - medium

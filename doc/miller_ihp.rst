@@ -371,4 +371,4 @@ Regions
      - weak
      - 2 mV
 
-The lookups land on the script's choices within 1 mV, which also checks the unit-transistor method on this circuit. The pair shows the body effect of its well at vdd: the model's vth puts it only 84 mV below threshold, while its current density puts it 120 mV below. M6 has the least room, 2 mV over the margin, by the choice explained under Sizing. Its fingers of 9.9 um at L = 1 um lie where the width proof finds a 20 um IHP nmos on two fingers 13.5 % above the unit table at -100 mV. A device that draws more than the unit table says reads closer to the boundary by lookup, here by about 4 mV (n VT ln 1.135), so against a table of its own finger width M6 would sit about 4 mV further from it. The boundary is 102 mV away either way, and the migration's refusal of a device off its aimed region (``doc/migration.rst``, section The boundary) would stop a source whose M6 had crossed it.
+The lookups land on the script's choices within 1 mV, which also checks the unit-transistor method on this circuit. The pair shows the body effect of its well at vdd: the model's vth puts it only 84 mV below threshold, while its current density puts it 120 mV below. M6 has the least room, 2 mV over the margin, by the choice explained under Sizing. Its fingers of 9.9 um at L = 1 um lie where the width proof finds a 20 um IHP nmos on two fingers 13.5 % above the unit table at -100 mV. A device that draws more than the unit table says reads closer to the boundary by lookup, here by about 4 mV (n VT ln 1.135), so against a table of its own finger width M6 would sit about 4 mV further from it. The boundary is 102 mV away either way, and the migration's refusal of a device off its aimed region ("Migration of the IHP source to SKY130", section The boundary) would stop a source whose M6 had crossed it.

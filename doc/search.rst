@@ -216,7 +216,7 @@ The reference paper's Table II reports a different measure: iterations of a neur
 The handed-over design
 ----------------------
 
-The migrated start at seed 1 handed over candidate 631, the one with the lowest Iq among those that met every design target. Its 40 mismatch samples at each of the seven corners gave at worst 6.06 mV of abs(mean) plus 3 sigma (ss_125), inside the 8 mV target, so it was written as ``designs/miller_opamp/sky130.searched.sizes`` and no other candidate was tried.
+The migrated start at seed 1 went through its 40 generations and handed over candidate 636, the one ranked first among those that met every design target. Its 40 mismatch samples at each of the seven corners gave at worst 5.58 mV of abs(mean) plus 3 sigma (ss_125) against 5.19 mV by the estimate, inside the 8 mV target, so it was written as ``designs/miller_opamp/sky130.searched.sizes`` and no other candidate was tried. It keeps every group rule, so ``gyre sizes`` accepts it and the layout generator can draw it.
 
 .. list-table::
    :header-rows: 1
@@ -229,56 +229,56 @@ The migrated start at seed 1 handed over candidate 631, the one with the lowest 
      - count
    * - MB
      - pfet
-     - 0.73
+     - 2.9
      - 4
      - 1
      - 1
    * - MT
      - pfet
-     - 0.805
+     - 2.9
      - 4
      - 1
      - 2
    * - M1, M2
      - pfet
-     - 167.11
+     - 308.48
      - 2
-     - 17
+     - 32
      - 1
    * - M3, M4
      - nfet
-     - 14.67
+     - 7.75
      - 10
-     - 9
+     - 10
      - 1
    * - M6
      - nfet
-     - 150.75
+     - 62.01
      - 1
-     - 15
+     - 6
      - 1
    * - M7
      - pfet
-     - 0.47
+     - 2.9
      - 4
      - 1
-     - 8
+     - 5
    * - Cc
      - mim
-     - 23.38 (two squares, 2.2 pF)
-     - 23.38
+     - 22.715 (two squares, 2.09 pF)
+     - 22.715
      -
      - 2
    * - Rz
      - xhigh
      - 0.35
-     - 14.46 (106 kOhm)
+     - 16.29 (120 kOhm)
      -
      - 1
 
-The reference current is 0.492 uA. Against the migrated design the search made the pair 43 % wider, the mirror nine times wider at the same L (so it runs at +75 mV instead of +295 mV), M6 4.6 times narrower and M7's units 4.5 times narrower, so the second stage carries 2.7 uA instead of 4.7 uA. Rz grew 2.5 times. The narrower M6 and the larger Rz are the two changes that "Migration of the IHP source to SKY130", section Table I, found to recover the phase margin.
+The reference current is 0.465 uA. Against the migrated design the search made the pair 2.6 times wider (32 fingers a side), the mirror 4.9 times wider at the same L, so that it runs at +109 mV instead of +295 mV, and M6 11 times narrower. The bias unit grew from 2.105 to 2.9 um and M7 went from 8 copies to 5, so the second stage carries 2.35 uA instead of 4.75 uA (op-points of ``bin/gyre regions`` on both designs, same commit). Rz grew 2.8 times in length, to 120 kOhm by the search's fit (candidate 636 of its log, which also gives Cc as 2.09 pF). The narrower M6 and the larger Rz are again the two changes that "Migration of the IHP source to SKY130", section Table I, found to recover the phase margin.
 
-Its figures on the schematic at all seven corners, with 40 offset samples at each, are from ``tclsh scripts/table-one.tcl`` on commit 27efbf2, which now runs the searched design beside the other three.
+Its figures on the schematic at all seven corners, with 40 offset samples at each, are from ``tclsh scripts/table-one.tcl`` on commit 871b823, which runs the searched design beside the other three.
 
 .. list-table::
    :header-rows: 1
@@ -292,49 +292,49 @@ Its figures on the schematic at all seven corners, with 40 offset samples at eac
    * - DC gain
      - at least 60 dB
      - 80 dB
-     - 91.6 dB
-     - 85.6 dB
+     - 92.4 dB
+     - 87.1 dB
      - ss_125
    * - phase margin
      - at least 55 deg
-     - 60 deg
-     - 77.2 deg
-     - 64.7 deg
+     - 63.5 deg
+     - 79.3 deg
+     - 64.9 deg
      - ff_125
    * - UGB
      - at least 500 kHz
      - 650 kHz
-     - 995 kHz
-     - 670 kHz
+     - 999 kHz
+     - 654 kHz
      - tt_125
    * - total quiescent current
      - at most 8 uA
      - 6 uA
-     - 4.26 uA
-     - 4.38 uA
-     - ff_125
+     - 3.73 uA
+     - 3.78 uA
+     - ss_125
    * - offset, abs(mean) plus 3 sigma of 40 samples
      - within 12 mV
      - 8 mV
-     - 5.02 mV
-     - 6.06 mV
+     - 4.65 mV
+     - 5.58 mV
      - ss_125
    * - slew rate rising (no limit)
      -
      -
-     - 0.328 V/us
-     - 0.312 V/us
+     - 0.291 V/us
+     - 0.275 V/us
      - ss_m40
    * - slew rate falling (no limit)
      -
      -
-     - 0.448 V/us
-     - 0.410 V/us
+     - 0.346 V/us
+     - 0.318 V/us
      - ss_125
 
-The lower current costs slew rate: 0.31 V/us rising at worst against 0.50 V/us for the hand-sized block, which is the price of 1.2 uA less supply current. Every row of the specification and every design target is met on the schematic.
+Every row of the specification and every design target is met on the schematic, with 1.4 degrees of phase margin and 4 kHz of UGB over their targets. The lower current costs slew rate: 0.275 V/us rising at worst against 0.50 V/us for the hand-sized block, which is the price of 1.8 uA less supply current.
 
-``bin/gyre regions sky130 designs/miller_opamp/sky130.searched.sizes`` (same commit) holds every device in the region of its IHP source, which the file records as its source. Three devices sit short of the 100 mV margin by lookup: M3 and M4 at +75 mV, because the search widened the mirror for matching, and M6 at -98 mV. The search scores figures, not regions, so nothing held them to the margin.
+``bin/gyre regions sky130 designs/miller_opamp/sky130.searched.sizes`` (same commit) holds every device in the region of its IHP source, which the file records as its source. M6 sits short of the 100 mV margin by lookup, at -55 mV, because the search scores figures and not regions.
 
 .. list-table::
    :header-rows: 1
@@ -346,18 +346,18 @@ The lower current costs slew rate: 0.31 V/us rising at worst against 0.50 V/us f
    * - MB, MT, M7 (units)
      - strong
      - +201 to +202
-     - +338 to +359
+     - +138 to +140
    * - M1, M2
      - weak
      - -120
-     - -146
+     - -181
    * - M3, M4
      - strong
-     - +284 to +285
-     - +75
+     - +284 to +286
+     - +109
    * - M6
      - weak
      - -102
-     - -98
+     - -55
 
-The block keeps its own sizes. The searched design takes its place only when ``signoff run`` passes on a layout built from these sizes, which is the next step. The layout generator refuses these sizes as it refuses the migrated ones ("M1 and M2 need an even count for two rows"), so that step starts there.
+The block keeps its own sizes until the searched design passes ``signoff run`` on a layout built from these sizes with every binding row 10 % inside its limit after extraction, which is the next step.

@@ -51,7 +51,7 @@ Every `-j N` takes a whole number of at least 1, and every seed is read as a dec
 | `bin/gyre datasheet DATASHEET [-source schematic\|rcx] [-j N] [-doc FOLDER]` | runs a CACE datasheet (`cace/*.yaml`) and judges every row: a failing row fails unless `signoff/pending` lists it (`make datasheets`, `doc/datasheets.rst`) |
 | `bin/gyre search KIT SIZES -start migrated\|random -seed N [-population M] [-generations G] [-corners LIST] [-stop never\|limits\|targets] [-out PATH] [-log PATH] [-j N]` | the evolutionary sizer of release 3 over the W of each matched pair and of M6, the bias family's unit width and the copy counts of MT and M7, Cc, Rz and the reference current of SIZES, every L kept, towards the targets in `designs/miller_opamp/targets.tcl`; its log goes to `runs/search/`, a short one to `-log`, and with `-out` a candidate that meets every design target and keeps its offset there over 40 samples at every corner of the kit is written. With `-out` and `-stop limits` or `targets`, the run stops only on a candidate that passed its samples, goes on past one that failed them, and exits 1 when nothing was written; each sampled candidate is logged with its sampled offset beside its estimate (`make study`, `doc/search.rst`) |
 
-The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`, and the migration of the IHP source with its region proof and the three designs side by side (`tclsh scripts/table-one.tcl`) in `doc/migration.rst`.
+The unit-transistor tables, the Kp ratio, the slope factor n and the width proof are described with their figures in `doc/characterisation.rst`, and the migration of the IHP source with its region proof and the four designs side by side (`tclsh scripts/table-one.tcl`) in `doc/migration.rst`.
 
 A sizes file is the one source of a design's sizes, and its name without `.sizes` is the design's name. After the `kit` and `ibias` lines (a reference current from 10 nA to 100 uA, with its unit, as `0.5u`), and a `source` line in a file that `gyre migrate` wrote, a header line `instance model w l nf count` is followed by one line a device, where `w` is the width of one instance over its `nf` fingers and `count` the number of instances in parallel. A line that does not parse, or a size outside the kit's range, stops the tool with the file and line number and nothing is written. The `source` line holds the path of the sizes file that the design was migrated from, relative to the project's root when it lies inside it, and the region proof reads its source from there. `bin/gyre sizes` also checks that every transistor's L has a unit table in its kit, because the region report and the migration look devices up in them; a missing one is named with the lengths that have tables and the `bin/gyre characterise` command that adds one.
 
@@ -78,7 +78,7 @@ The sizer scores each candidate with `::gyre::figures::score`. The candidate's s
 | tables/ | unit-transistor tables, written by `bin/gyre characterise` and committed |
 | designs/miller_opamp/ | sizes files (sky130, ihp, sky130.migrated and sky130.searched), the topology with its matched groups, the design targets, the hand-sizing note and the IHP sizing script, the symbol and the generated schematics |
 | benches/ | xschem testbenches |
-| scripts/ | xschem netlisting in batch, and the side-by-side run of the three designs (`table-one.tcl`) |
+| scripts/ | xschem netlisting in batch, and the side-by-side run of the four designs (`table-one.tcl`) |
 | layout/ | the Magic layout generator |
 | cace/ | the CACE datasheets and templates, typed out by `cace/generate.tcl` from the benches and the locked limits, and CACE's offset script |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
