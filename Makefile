@@ -29,7 +29,7 @@ build/netlist/$(1)/miller_opamp.spice: $(4) $(DESIGN)/miller_opamp.sym scripts/x
 $(BENCHES:%=build/benches/$(1)/%.spice): build/benches/$(1)/%.spice: benches/%.sch $(2) $(TOOL_FILES) scripts/xschem-netlist
 	$(GYRE) deck $(2) $$* -out $$@
 
-build/layout/$(1)/miller_opamp.gds: $(2) layout/miller_opamp.tcl $(TOOL_FILES) kits/$(3).tcl
+build/layout/$(1)/miller_opamp.gds: $(2) layout/miller_opamp.tcl layout/draw.tcl $(wildcard layout/kits/$(3).tcl) $(TOOL_FILES) kits/$(3).tcl
 	GYRE_SIZES=$(2) GYRE_LAYOUT=build/layout/$(1) $(MAGIC) layout/miller_opamp.tcl
 
 design-files-$(1): build/netlist/$(1)/miller_opamp.spice $(BENCHES:%=build/benches/$(1)/%.spice)
@@ -89,6 +89,22 @@ schematic: $(DESIGN)/sky130/miller_opamp.sch $(DESIGN)/ihp-sg13g2/miller_opamp.s
 netlists: $(OWN_DESIGNS:%=design-files-%)
 
 layout: build/layout/sky130/miller_opamp.gds
+
+# A PNG beside every layout built so far, drawn by KLayout's LayoutView in $(PYTHON_EXE); make
+# doc/layout_sky130.searched.png draws the searched design's small picture for the docs
+LAYER_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+.PHONY: layout-pictures
+
+layout-pictures: layout
+	@$(MAKE) --no-print-directory $(sort $(patsubst %.gds,%.png,$(wildcard build/layout/*/miller_opamp.gds) build/layout/sky130/miller_opamp.gds))
+
+build/layout/%/miller_opamp.png: build/layout/%/miller_opamp.gds scripts/render-layout.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the python that has KLayout's module" >&2; exit 1; }
+	$(PYTHON_EXE) scripts/render-layout.py $< $(LAYER_COLOURS) $@
+
+doc/layout_sky130.searched.png: build/layout/sky130.searched/miller_opamp.gds scripts/render-layout.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the python that has KLayout's module" >&2; exit 1; }
+	$(PYTHON_EXE) scripts/render-layout.py $< $(LAYER_COLOURS) $@ 960 600
 
 figures: netlists
 	$(GYRE) figures sky130 -corner tt_27

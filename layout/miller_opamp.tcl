@@ -1,4 +1,4 @@
-# Layout of the SKY130 two-stage Miller amplifier, drawn with the kit's device generators
+# Floorplan and wiring of the two-stage Miller amplifier, drawn in Magic from a sizes file
 
 namespace eval layout {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -13,374 +13,112 @@ namespace eval layout {
     if {[info exists ::env(GYRE_LAYOUT)]} {
         set output [file normalize $::env(GYRE_LAYOUT)]
     }
-    variable cells {}
-    variable shapes
-    variable vias {}
 
-    # Internal units of 5 nm
-    variable space 120
-    variable pitch 160
-    variable ring_gap 220
+    # A mirror row longer than this (um) is folded into two
+    variable widest 100.0
 
-    # Gate vias sit beside the gate strap, away from the contact columns
-    variable lift 50
-    variable level 180
+    # Fingers drawn for each instance, and how
+    variable drawn {}
+    variable notes {}
 }
 
-# Units and paint
-
-proc layout::iu {microns} {
-    return [expr {int(round($microns / 0.005))}]
+proc layout::units {count} {
+    return [expr {$count == 1 ? "1 unit" : "$count units"}]
 }
 
-proc layout::paint_box {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]i [expr {min($y1, $y2)}]i \
-        [expr {max($x1, $x2)}]i [expr {max($y1, $y2)}]i
-    paint $layer
+proc layout::tally {instance fingers width how} {
+    variable drawn
+    variable notes
+    dict incr drawn $instance $fingers
+    dict set notes $instance "$how, fingers of [::gyre::show $width] um"
 }
 
-proc layout::hwire {layer y x1 x2 {width 80}} {
-    set half [expr {$width / 2}]
-    paint_box $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $width - $half}]
+# Devices of a matched group of the topology, placed as the topology arranges it
+proc layout::group {topology name} {
+    set group [dict get $topology groups $name]
+    set arrangement [expr {$name eq "bias" ? "family" : "centroid"}]
+    if {[dict get $group arrangement] ne $arrangement} {
+        error "the floorplan places the [dict get $group label] as a $arrangement, not a [dict get $group arrangement]"
+    }
+    return [dict get $group devices]
 }
 
-proc layout::vwire {layer x y1 y2 {width 80}} {
-    set half [expr {$width / 2}]
-    paint_box $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $width - $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Vias are painted after every wire of the cell, so that no wire paints over a cut.
-proc layout::via {level x y} {
-    variable vias
-    lappend vias [list $level $x $y]
-}
-
-proc layout::flush_vias {} {
-    variable vias
-    foreach entry $vias {
-        lassign $entry level x y
-        switch -- $level {
-            1 {lassign {26 36 m1 m2 via1} cut pad lower upper type}
-            2 {lassign {28 38 m2 m3 via2} cut pad lower upper type}
-            3 {lassign {32 50 m3 m4 via3} cut pad lower upper type}
+# Every transistor drawn with exactly the fingers of its sizes line
+proc layout::check_drawn {sizes description} {
+    variable drawn
+    dict for {instance entry} [dict get $sizes devices] {
+        if {[dict get [::gyre::kit::device $description [dict get $entry model]] kind] ne "mos"} {
+            continue
         }
-        paint_box $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        paint_box $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        paint_box $type [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
-    }
-    set vias {}
-}
-
-proc layout::label_port {name index layer x1 y1 x2 y2} {
-    paint_box $layer $x1 $y1 $x2 $y2
-    box values ${x1}i ${y1}i ${x2}i ${y2}i
-    label $name c $layer
-    port make $index
-    if {$name in {vdd vss}} {
-        port use [expr {$name eq "vdd" ? "power" : "ground"}]
-    } else {
-        port use signal
-    }
-    port class inout
-}
-
-# Extent of some layers in the edit cell
-proc layout::extent {layers} {
-    box values -400000i -400000i 400000i 400000i
-    select clear
-    select area $layers
-    set area [select bbox]
-    select clear
-    lassign $area x1 y1 x2 y2
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "no $layers in cell [cellname list self]"
-    }
-    return $area
-}
-
-# Kit devices
-
-proc layout::device {type parameters} {
-    variable cells
-    variable shapes
-    variable top
-
-    set parameters [magic::gencell_defaults $type sky130 $parameters]
-    set key [list $type $parameters]
-    if {[dict exists $cells $key]} {
-        return [dict get $cells $key]
-    }
-    set checked [sky130::${type}_check $parameters]
-    foreach field {w l nf} {
-        if {[dict exists $parameters $field] &&
-            abs([dict get $checked $field] - [dict get $parameters $field]) > 1e-6} {
-            error "$type refuses $field = [dict get $parameters $field]"
-        }
-    }
-
-    set name ${type}_[magic::get_gencell_hash $checked]
-    set parent [cellname list self]
-    cellname create $name
-    load $name
-    sky130::${type}_draw $checked
-    property library sky130
-    property gencell $type
-    property parameters $checked
-    set shapes($name) [measure $type $checked]
-    load $parent
-
-    dict set cells $key $name
-    return $name
-}
-
-proc layout::measure {type parameters} {
-    switch -glob -- $type {
-        *fet_* {
-            set gate [extent [expr {[string match *pfet* $type] ? "mvpfet" : "mvnfet"}]]
-            set contacts [extent [expr {[string match *pfet* $type] ? "mvpdc" : "mvndc"}]]
-            set nf [dict get $parameters nf]
-            lassign $contacts x1 y1 x2
-            set step [expr {($x2 - $x1 - 34) / $nf}]
-            if {$step * $nf != $x2 - $x1 - 34} {
-                error "$type: contacts off the grid"
-            }
-            set columns {}
-            for {set index 0} {$index <= $nf} {incr index} {
-                lappend columns [expr {$x1 + 17 + $index * $step}]
-            }
-            return [dict create gate $gate columns $columns poly [extent pc] nf $nf]
-        }
-        *cap_mim* {
-            return [dict create plate [extent m3] cap [extent mimcap] top [extent mimcc]]
-        }
-        *res_* {
-            lassign [extent xpc] x1 y1 x2 y2
-            set middle [expr {($y1 + $y2) / 2}]
-            box values -400000i ${middle}i 400000i 400000i
-            select clear
-            select area xpc
-            set upper [select bbox]
-            box values -400000i -400000i 400000i ${middle}i
-            select clear
-            select area xpc
-            set lower [select bbox]
-            select clear
-            return [dict create upper $upper lower $lower ring [extent mvpsd]]
+        set wanted [expr {[dict get $entry nf] * [dict get $entry count]}]
+        set got [expr {[dict exists $drawn $instance] ? [dict get $drawn $instance] : 0}]
+        if {$got != $wanted} {
+            error "$instance: $got fingers drawn, where the sizes give $wanted"
         }
     }
 }
 
-proc layout::shape {cell key} {
-    variable shapes
-    return [dict get $shapes($cell) $key]
+proc layout::mos_cell {entry nf contact} {
+    return [kit::transistor [dict get $entry model] [expr {[dict get $entry w] / [dict get $entry nf]}] \
+        [dict get $entry l] $nf $contact]
 }
 
-# Place a transistor with its gate area, or else its gate contacts, centred on (x, y); returns its terminals
-proc layout::put_mos {cell instance x y {anchor gate}} {
-    lassign [shape $cell gate] gx1 gy1 gx2 gy2
-    lassign [shape $cell poly] px1 py1 px2 py2
-    set ox [expr {$x - ($gx1 + $gx2) / 2}]
-    if {$anchor eq "contact"} {
-        set oy [expr {$y - ($py1 + $py2) / 2}]
-    } else {
-        set oy [expr {$y - ($gy1 + $gy2) / 2}]
-    }
-    box values ${ox}i ${oy}i ${ox}i ${oy}i
-    getcell $cell child 0 0
-    identify $instance
-    select clear
-
-    set columns {}
-    foreach column [shape $cell columns] {
-        lappend columns [expr {$column + $ox}]
-    }
-    return [dict create \
-        columns $columns \
-        gate [list [expr {$gx1 + $ox}] [expr {$gy1 + $oy}] [expr {$gx2 + $ox}] [expr {$gy2 + $oy}]] \
-        poly [list [expr {$px1 + $ox}] [expr {$py1 + $oy}] [expr {$px2 + $ox}] [expr {$py2 + $oy}]] \
-        nf [shape $cell nf]]
-}
-
-proc layout::diffusion_width {cell} {
-    set columns [shape $cell columns]
-    return [expr {[lindex $columns end] - [lindex $columns 0] + 58}]
-}
-
-proc layout::indices {items} {
-    set result {}
-    for {set index 0} {$index < [llength $items]} {incr index} {
-        lappend result $index
-    }
-    return $result
-}
-
-# Column net: drains on even columns, sources on odd ones
-proc layout::column_net {index nets} {
-    return [dict get $nets [expr {$index % 2 == 0 ? "d" : "s"}]]
-}
-
-# Drain columns to their tracks and source columns to the ring, from the gate edge given by its index
-proc layout::column_wires {placed edge ring tracks spans} {
-    upvar 1 $tracks track_y $spans span
-    foreach mos $placed {
-        set from [lindex [dict get $mos gate] $edge]
-        foreach column [dict get $mos columns] index [indices [dict get $mos columns]] {
-            set net [column_net $index [dict get $mos nets]]
-            if {[info exists track_y($net)] && $index % 2 == 0} {
-                vwire m1 $column $from $track_y($net) 46
-                via 1 $column $track_y($net)
-                lappend span($net) $column
-            } else {
-                vwire m1 $column $from $ring 46
-            }
+proc layout::matched {sizes a b} {
+    set first [dict get $sizes devices $a]
+    set second [dict get $sizes devices $b]
+    foreach field {model w l nf count} {
+        if {[dict get $first $field] != [dict get $second $field]} {
+            error "$b: $field differs from $a, so the two can't share a common centroid"
         }
     }
-}
-
-# Gate strap over the contact row, joining the fingers
-proc layout::gate_bar {mos} {
-    lassign [dict get $mos gate] gx1 - gx2
-    lassign [dict get $mos poly] - py1 - py2
-    paint_box m1 [expr {$gx1 + 4}] [expr {$py1 - 6}] [expr {$gx2 - 4}] [expr {$py2 + 6}]
-    return [expr {($py1 + $py2) / 2}]
-}
-
-# Middle of the finger nearest the centre, clear of the contact columns
-proc layout::gate_middle {mos} {
-    set columns [dict get $mos columns]
-    set finger [expr {([llength $columns] - 2) / 2}]
-    return [expr {([lindex $columns $finger] + [lindex $columns [expr {$finger + 1}]]) / 2}]
-}
-
-# Dummy: gate, source and drain tied in one piece of metal 1
-proc layout::tie_dummy {mos} {
-    lassign [dict get $mos gate] - gy1 - gy2
-    lassign [dict get $mos poly] - py1 - py2
-    set columns [dict get $mos columns]
-    set low [expr {min($gy1, $py1 - 6)}]
-    set high [expr {max($gy2, $py2 + 6)}]
-    paint_box m1 [expr {[lindex $columns 0] - 23}] $low [expr {[lindex $columns end] + 23}] $high
-    return [list [expr {[lindex $columns 0] - 23}] $low [expr {[lindex $columns end] + 23}] $high]
-}
-
-# Tap rings drawn by the kit's guard ring routine, with metal 1 on the sides given as {side coverage}.
-# Contacts on two sides that meet must stop short of the corner, where their strips would overlap.
-proc layout::ring {kind x y half_width half_height sides} {
-    set parameters [dict merge $sky130::ruleset {
-        glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100 full_metal 1
-        viagt 0 viagb 0 viagl 0 viagr 0
-    }]
-    if {$kind eq "ntap"} {
-        dict set parameters plus_diff_type mvnsd
-        dict set parameters plus_contact_type mvnsc
-        dict set parameters sub_type nwell
-        dict set parameters guard_sub_type nwell
-        dict set parameters guard_sub_surround 0.33
-    } else {
-        dict set parameters plus_diff_type mvpsd
-        dict set parameters plus_contact_type mvpsc
-        dict set parameters sub_type psub
+    if {[catch {draw::matched_units [dict get $first nf] [dict get $first count]} units]} {
+        error "$a and $b: $units"
     }
-    dict for {side coverage} $sides {
-        dict set parameters viag$side $coverage
-    }
-    box values ${x}i ${y}i ${x}i ${y}i
-    sky130::guard_ring [expr {2 * $half_width * 0.005}] [expr {2 * $half_height * 0.005}] $parameters
-}
-
-# Ring on the given centre lines, widened by one unit where the centre would fall off the grid
-proc layout::ring_box {kind left bottom right top sides} {
-    if {($left + $right) % 2} {incr right}
-    if {($bottom + $top) % 2} {incr bottom -1}
-    set x [expr {($left + $right) / 2}]
-    set y [expr {($bottom + $top) / 2}]
-    ring $kind $x $y [expr {$x - $left}] [expr {$y - $bottom}] $sides
-    return [list $left $bottom $right $top]
-}
-
-proc layout::new_cell {name} {
-    cellname create $name
-    load $name
-    box values 0 0 0 0
+    return $units
 }
 
 # Input pair
 
-proc layout::pair_block {sizes topology} {
+proc layout::pair_block {sizes nets devices} {
     variable top
-    variable space
-    variable ring_gap
-    variable lift
-    variable level
+    lassign $devices first second
+    set lift [kit::rule lift]
+    set level [kit::rule level]
+    set half [kit::rule ring_half]
 
-    set a [dict get $sizes devices M1]
-    set b [dict get $sizes devices M2]
-    foreach field {model w l nf count} {
-        if {[dict get $a $field] != [dict get $b $field]} {
-            error "M1 and M2 differ in $field, so they can't share a common centroid"
-        }
-    }
-    set count [dict get $a count]
-    if {$count % 2} {
-        error "M1 and M2 need an even count for two rows"
-    }
-    set nf [dict get $a nf]
-    set finger [expr {[dict get $a w] / $nf}]
-    set length [dict get $a l]
-    set model [dict get $a model]
-
-    set unit_top [device $model [list w $finger l $length nf $nf guard 0 topc 1 botc 0]]
-    set unit_bottom [device $model [list w $finger l $length nf $nf guard 0 topc 0 botc 1]]
-    set dummy_top [device $model [list w $finger l $length nf 1 guard 0 topc 1 botc 0]]
-    set dummy_bottom [device $model [list w $finger l $length nf 1 guard 0 topc 0 botc 1]]
-
-    set nets(A) [dict get $topology nets M1]
-    set nets(B) [dict get $topology nets M2]
-    if {[dict get $nets(A) s] ne [dict get $nets(B) s] || [dict get $nets(A) b] ne [dict get $nets(B) b]} {
-        error "M1 and M2 must share source and body"
+    lassign [matched $sizes $first $second] units fingers
+    set entry [dict get $sizes devices $first]
+    set finger [expr {[dict get $entry w] / [dict get $entry nf]}]
+    set a [dict create name $first nets [dict get $nets $first] top [mos_cell $entry $fingers top] \
+        bottom [mos_cell $entry $fingers bottom]]
+    set b [dict create name $second nets [dict get $nets $second] top [dict get $a top] bottom [dict get $a bottom]]
+    set dummies [list [mos_cell $entry 1 top] [mos_cell $entry 1 bottom]]
+    set side(A) [dict get $nets $first]
+    set side(B) [dict get $nets $second]
+    if {[dict get $side(A) s] ne [dict get $side(B) s] || [dict get $side(A) b] ne [dict get $side(B) b]} {
+        error "$first and $second must share source and body"
     }
 
-    new_cell ${top}_pair
+    # Drain and source tracks run over the channel of fingers wide enough for three of them, and else in
+    # the gap between the rows. Where the rows' inner edges would lie too far from the well ring for
+    # the latch-up rule, a well tap runs across the gap.
+    set pitch [kit::rule pitch]
+    set over [expr {$finger >= 3 * $pitch - 1e-9}]
+    lassign [kit::shape [dict get $a top] gate] - gy1 - gy2
+    lassign [kit::shape [dict get $a top] poly] - - - py2
+    set strip [expr {$py2 - ($gy1 + $gy2) / 2.0 + $finger / 2.0 + $level + 0.35 > [kit::rule tap_reach]}]
+    set gap [expr {$over ? ($strip ? 1.6 : 1.0) : 4 * $pitch + 1.1}]
 
-    # Placement
-    set unit_width [diffusion_width $unit_top]
-    set dummy_width [diffusion_width $dummy_top]
-    set step [expr {$unit_width + $space}]
-    incr step [expr {$step % 2}]
-    set edge [expr {($count - 1) * $step / 2}]
-    set dummy_x [expr {$edge + ($unit_width + $dummy_width) / 2 + $space}]
-    set finger_iu [iu $finger]
-    set row_y [expr {($finger_iu + 200) / 2}]
-
-    set pattern {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend pattern [lindex {A B B A} [expr {$index % 4}]]
+    draw::new_cell ${top}_pair
+    set array [draw::centroid_array $a $b $units $dummies $gap dummy_pair]
+    foreach device $devices {
+        tally $device [expr {$units * $fingers}] $finger "[units $units] of $fingers over two rows, ABBA over BAAB"
     }
-    set counter(A) 0
-    set counter(B) 0
-    set rows {}
-    foreach row {1 2} sign {1 -1} unit [list $unit_top $unit_bottom] dummy [list $dummy_top $dummy_bottom] {
-        set y [expr {$sign * $row_y}]
-        set units {}
-        for {set index 0} {$index < $count} {incr index} {
-            set which [lindex $pattern $index]
-            if {$row == 2} {
-                set which [expr {$which eq "A" ? "B" : "A"}]
-            }
-            set device [expr {$which eq "A" ? "M1" : "M2"}]
-            set x [expr {$index * $step - $edge}]
-            set mos [put_mos $unit ${device}_[incr counter($which)] $x $y]
-            dict set mos which $which
-            lappend units $mos
-        }
-        set left [put_mos $dummy dummy_pair_${row}_left [expr {-$dummy_x}] $y]
-        set right [put_mos $dummy dummy_pair_${row}_right $dummy_x $y]
-        lappend rows [dict create sign $sign y $y units $units dummies [list $left $right]]
-    }
+    set rows [dict get $array rows]
+    set step [dict get $array step]
+    set edge [dict get $array edge]
 
-    # Well and guard rings
+    # Well and substrate rings
     set reach 0
     foreach row $rows {
         foreach mos [concat [dict get $row units] [dict get $row dummies]] {
@@ -388,446 +126,427 @@ proc layout::pair_block {sizes topology} {
             set reach [expr {max($reach, abs($py1), abs($py2))}]
         }
     }
-    set ntap_x [expr {$dummy_x + $dummy_width / 2 + 80 + 29}]
-    set ntap_y [expr {$reach + $level + 36 + 40 + 23}]
-    set ptap_x [expr {$ntap_x + $ring_gap}]
-    set ptap_y [expr {$ntap_y + $ring_gap}]
+    set ntap_x [draw::snap [expr {[dict get $array dummy_x] + [dict get $array dummy_width] / 2.0 + 0.4 + $half}]]
+    set ntap_y [draw::snap [expr {$reach + $level + 0.495}]]
+    set ptap_x [expr {$ntap_x + [kit::rule ring_gap]}]
+    set ptap_y [expr {$ntap_y + [kit::rule ring_gap]}]
 
     # Row wiring
     set exits {}
+    if {!$over} {
+        set exits [draw::gap_tracks $rows [expr {$ptap_x + $half}] [dict get $side(B) d]]
+    }
+
     foreach row $rows {
         set sign [dict get $row sign]
         set y [dict get $row y]
-        set units [dict get $row units]
+        set placed [dict get $row units]
 
-        # Drain and source tracks over the channel
-        set track_nets {}
-        foreach mos $units {
-            set which [dict get $mos which]
-            foreach net [list [dict get $nets($which) d] [dict get $nets($which) s]] {
-                if {$net ni $track_nets} {lappend track_nets $net}
-            }
-        }
-        set track_count [llength $track_nets]
-        set spread [expr {min(300, ($finger_iu - 160) / max(1, $track_count - 1))}]
-        if {$spread < 160} {
-            error "pair fingers of $finger um are too narrow for $track_count tracks over the channel"
-        }
-        set index 0
-        foreach net $track_nets {
-            set track_y($net) [expr {$y + int(round(($index - ($track_count - 1) / 2.0) * $spread / 2.0)) * 2}]
-            incr index
-        }
-        foreach net $track_nets {
-            set xs {}
-            foreach mos $units {
-                set which [dict get $mos which]
-                foreach column [dict get $mos columns] index [indices [dict get $mos columns]] {
-                    if {[column_net $index $nets($which)] eq $net} {
-                        via 1 $column $track_y($net)
-                        lappend xs $column
-                    }
-                }
-            }
-            set side [expr {$net eq [dict get $nets(B) d] ? "right" : "left"}]
-            set end [expr {$side eq "right" ? $ptap_x + 29 : -$ptap_x - 29}]
-            hwire m2 $track_y($net) [expr {$side eq "right" ? [::tcl::mathfunc::min {*}$xs] : [::tcl::mathfunc::max {*}$xs]}] $end
-            lappend exits [list $net $side $end $track_y($net)]
+        if {$over} {
+            lappend exits {*}[draw::channel_tracks $row $finger [expr {$ptap_x + $half}] [dict get $side(B) d]]
         }
 
         # Gates: the first net on the contact row, the second one level further out
-        set gate_nets [list [dict get $nets(B) g] [dict get $nets(A) g]]
+        set gate_nets [list [dict get $side(B) g] [dict get $side(A) g]]
         if {$sign < 0} {
             set gate_nets [lreverse $gate_nets]
         }
-        set bar_y {}
-        foreach mos $units {
-            set bar_y [gate_bar $mos]
-            set middle [gate_middle $mos]
-            set net [dict get $nets([dict get $mos which]) g]
-            if {$net eq [lindex $gate_nets 0]} {
-                via 1 $middle [expr {$bar_y + $sign * $lift}]
+        foreach mos $placed {
+            set bar_y [draw::gate_bar $mos]
+            set middle [draw::gate_middle $mos]
+            if {[dict get $mos nets g] eq [lindex $gate_nets 0]} {
+                draw::via 1 $middle [expr {$bar_y + $sign * $lift}]
             } else {
                 set level_y [expr {$bar_y + $sign * $level}]
-                vwire m1 $middle $bar_y $level_y 46
-                via 1 $middle $level_y
+                draw::vwire metal1 $middle $bar_y $level_y [kit::rule column]
+                draw::via 1 $middle $level_y
             }
         }
         foreach net $gate_nets offset [list $lift $level] {
             set gate_y [expr {$bar_y + $sign * $offset}]
-            hwire m2 $gate_y [expr {$edge + $step / 2}] [expr {-$ptap_x - 29}]
-            lappend exits [list $net left [expr {-$ptap_x - 29}] $gate_y]
+            draw::hwire metal2 $gate_y [expr {$edge + $step / 2.0}] [expr {-$ptap_x - $half}]
+            lappend exits [list $net left [expr {-$ptap_x - $half}] $gate_y]
         }
 
         # Dummies tied to the well ring
         foreach mos [dict get $row dummies] outward {-1 1} {
-            lassign [tie_dummy $mos] x1 y1 x2 y2
-            set middle [expr {($y1 + $y2) / 2}]
+            lassign [draw::tie_dummy $mos] x1 y1 x2 y2
+            set middle [draw::snap [expr {($y1 + $y2) / 2.0}]]
             if {$outward < 0} {
-                paint_box m1 [expr {-$ntap_x}] [expr {$middle - 50}] $x1 [expr {$middle + 50}]
+                draw::rect metal1 [expr {-$ntap_x}] [expr {$middle - 0.25}] $x1 [expr {$middle + 0.25}]
             } else {
-                paint_box m1 $x2 [expr {$middle - 50}] $ntap_x [expr {$middle + 50}]
+                draw::rect metal1 $x2 [expr {$middle - 0.25}] $ntap_x [expr {$middle + 0.25}]
             }
         }
     }
-    flush_vias
+    draw::flush_vias
 
     # The substrate ring first: the well ring then overwrites its substrate fill
-    ring ptap 0 0 $ptap_x $ptap_y {b 100}
-    ring ntap 0 0 $ntap_x $ntap_y {t 100 l 80 r 80}
+    draw::ring substrate [expr {-$ptap_x}] [expr {-$ptap_y}] $ptap_x $ptap_y {b 100}
+    draw::ring well [expr {-$ntap_x}] [expr {-$ntap_y}] $ntap_x $ntap_y {t 100 l 80 r 80}
+    if {$strip} {
+        draw::strip well [expr {-$ntap_x}] $ntap_x 0 {t 100}
+    }
     load $top
 
     return [dict create cell ${top}_pair exits $exits \
-        left [expr {-$ptap_x - 29}] right [expr {$ptap_x + 29}] \
-        bottom [expr {-$ptap_y - 29}] top [expr {$ptap_y + 29}] \
+        left [expr {-$ptap_x - $half}] right [expr {$ptap_x + $half}] \
+        bottom [expr {-$ptap_y - $half}] top [expr {$ptap_y + $half}] \
         ring_left [expr {-$ptap_x}] ring_right $ptap_x ring_bottom [expr {-$ptap_y}] ring_top $ptap_y \
         well_left [expr {-$ntap_x}] well_right $ntap_x well_bottom [expr {-$ntap_y}] well_top $ntap_y]
 }
 
-# A row of transistors, diffusions spaced by $space from x = 0 and gate contacts on y = 0,
-# unless an item gives the height of its gate area instead
-proc layout::row {items} {
-    variable space
-    set placed {}
-    set x 0
-    foreach item $items {
-        lassign $item cell instance nets gate_y
-        set width [diffusion_width $cell]
-        if {$gate_y eq ""} {
-            set mos [put_mos $cell $instance [expr {$x + $width / 2}] 0 contact]
-        } else {
-            set mos [put_mos $cell $instance [expr {$x + $width / 2}] $gate_y]
-        }
-        dict set mos nets $nets
-        lappend placed $mos
-        set x [expr {$x + $width + $space}]
-    }
-    return $placed
-}
+# Current sources: one row of equal units of one finger
 
-proc layout::mos_cell {entry topc botc} {
-    set nf [dict get $entry nf]
-    set model [dict get $entry model]
-    return [device $model [list w [expr {[dict get $entry w] / $nf}] l [dict get $entry l] nf $nf \
-        guard 0 topc $topc botc $botc]]
-}
-
-proc layout::row_extent {placed} {
-    set x1 {}
-    set x2 {}
-    set y1 {}
-    set y2 {}
-    foreach mos $placed {
-        set columns [dict get $mos columns]
-        lassign [dict get $mos gate] - gy1 - gy2
-        lappend x1 [expr {[lindex $columns 0] - 29}]
-        lappend x2 [expr {[lindex $columns end] + 29}]
-        lappend y1 $gy1
-        lappend y2 $gy2
-    }
-    return [list [::tcl::mathfunc::min {*}$x1] [::tcl::mathfunc::min {*}$y1] \
-        [::tcl::mathfunc::max {*}$x2] [::tcl::mathfunc::max {*}$y2]]
-}
-
-# Sources go to the tap ring, so they must be on the body net
-proc layout::check_sources {placed} {
-    foreach mos $placed {
-        if {[dict get $mos nets s] ne [dict get $mos nets b]} {
-            error "a source off the body net needs its own track: [dict get $mos nets]"
-        }
-    }
-}
-
-proc layout::common_gate {placed} {
-    set nets {}
-    foreach mos $placed {
-        lappend nets [dict get $mos nets g]
-    }
-    set nets [lsort -unique $nets]
-    if {[llength $nets] != 1} {
-        error "one gate net per row is supported, not [join $nets {, }]"
-    }
-    return [lindex $nets 0]
-}
-
-proc layout::long_bar {placed} {
-    set x1 {}
-    set x2 {}
-    set y1 {}
-    set y2 {}
-    foreach mos $placed {
-        lassign [dict get $mos gate] gx1 - gx2
-        lassign [dict get $mos poly] - py1 - py2
-        lappend x1 $gx1
-        lappend x2 $gx2
-        lappend y1 $py1
-        lappend y2 $py2
-    }
-    if {[llength [lsort -unique $y1]] != 1 || [llength [lsort -unique $y2]] != 1} {
-        error "gate contacts of one row are not aligned"
-    }
-    set py1 [lindex $y1 0]
-    set py2 [lindex $y2 0]
-    return [list [expr {[::tcl::mathfunc::min {*}$x1] + 4}] [expr {$py1 - 6}] \
-        [expr {[::tcl::mathfunc::max {*}$x2] - 4}] [expr {$py2 + 6}]]
-}
-
-# Current sources
-
-proc layout::bias_block {sizes topology} {
+proc layout::bias_block {sizes nets family} {
     variable top
+    set half [kit::rule ring_half]
 
-    new_cell ${top}_bias
+    draw::new_cell ${top}_bias
     set items {}
-    foreach device {MB MT M7} {
+    foreach device $family {
         set entry [dict get $sizes devices $device]
-        set cell [mos_cell $entry 1 0]
-        for {set index 1} {$index <= [dict get $entry count]} {incr index} {
-            lappend items [list $cell ${device}_$index [dict get $topology nets $device]]
+        set cell [mos_cell $entry 1 top]
+        set units [expr {[dict get $entry nf] * [dict get $entry count]}]
+        for {set index 1} {$index <= $units} {incr index} {
+            lappend items [list $cell ${device}_$index [dict get $nets $device]]
         }
+        tally $device $units [expr {[dict get $entry w] / [dict get $entry nf]}] "[units $units] of one finger in the bias row"
     }
-    set placed [row $items]
-    check_sources $placed
-    lassign [row_extent $placed] left bottom right
-    set gate_net [common_gate $placed]
-    set output [dict get $topology nets M7 d]
+    set body [dict get $nets [lindex $family 0] b]
+    set row [draw::dummy_row $items [lindex $items 0 0] [dict create d $body g $body s $body b $body] dummy_bias]
+    set placed [dict get $row units]
+    draw::check_sources $placed
+    lassign [draw::row_extent [concat $placed [dict get $row dummies]]] left bottom right
+    set gate_net [draw::common_gate $placed]
+    set output [dict get $nets M7 d]
 
-    # Drain tracks under the row
-    set track_nets {}
-    foreach mos $placed {
-        set net [dict get $mos nets d]
-        if {$net ni $track_nets} {lappend track_nets $net}
-    }
-    foreach net $track_nets index [indices $track_nets] {
-        set track_y($net) [expr {$bottom - 110 - 160 * $index}]
+    # Drain tracks under the row, the gate's own drain nearest
+    set track_nets [draw::drain_nets $placed $gate_net]
+    foreach net $track_nets index [draw::indices $track_nets] {
+        set track_y($net) [expr {$bottom - 0.55 - [kit::rule pitch] * $index}]
         set span($net) {}
     }
-    set ring_bottom [expr {$track_y([lindex $track_nets end]) - 100}]
+    set ring_bottom [expr {$track_y([lindex $track_nets end]) - 0.5}]
+    draw::column_wires $placed 1 $ring_bottom track_y span
 
-    column_wires $placed 1 $ring_bottom track_y span
-
-    # Gate strap, tied to its drain track where the gate net has one
-    lassign [long_bar $placed] bx1 by1 bx2 by2
-    set tie [expr {$left - 100}]
+    # Gate strap, dropped on metal 2 to the drain track of its diode
+    lassign [draw::long_bar $placed] bx1 by1 bx2 by2
+    draw::rect metal1 $bx1 $by1 $bx2 $by2
     if {[info exists track_y($gate_net)]} {
-        set bx1 [expr {$tie - 23}]
-        vwire m1 $tie $by1 $track_y($gate_net) 46
-        via 1 $tie $track_y($gate_net)
-        lappend span($gate_net) $tie
+        set bar_y [draw::snap [expr {($by1 + $by2) / 2.0}]]
+        foreach mos $placed {
+            if {[dict get $mos nets d] eq $gate_net} {
+                set middle [draw::gate_middle $mos]
+                draw::via 1 $middle $bar_y
+                draw::vwire metal2 $middle $bar_y $track_y($gate_net)
+                lappend span($gate_net) $middle
+                break
+            }
+        }
     }
-    paint_box m1 $bx1 $by1 $bx2 $by2
+    set ring_top [expr {$by2 + 0.355}]
 
-    set ring_left [expr {$left - 200}]
-    set ring_right [expr {$right + 110}]
-    set ring_top [expr {$by2 + 71}]
+    # Dummies tied to the ring above
+    foreach mos [dict get $row dummies] {
+        lassign [draw::tie_dummy $mos] x1 y1 x2 y2
+        draw::vwire metal1 [draw::snap [expr {($x1 + $x2) / 2.0}]] $y2 $ring_top 0.5
+    }
+
+    set ring_left [expr {$left - 0.55}]
+    set ring_right [expr {$right + 0.55}]
     set exits {}
     foreach net $track_nets {
-        set xs $span($net)
+        lassign [draw::span $span($net)] low high
         if {$net eq $output} {
-            set out_track [list $track_y($net) [::tcl::mathfunc::min {*}$xs] [::tcl::mathfunc::max {*}$xs]]
-            hwire m2 $track_y($net) [::tcl::mathfunc::min {*}$xs] [::tcl::mathfunc::max {*}$xs]
+            set out_track [list $track_y($net) $low $high]
+            draw::hwire metal2 $track_y($net) $low $high
         } else {
-            set end [expr {$ring_left - 29 - 66}]
-            hwire m2 $track_y($net) [::tcl::mathfunc::max {*}$xs] $end
+            set end [expr {$ring_left - $half - 0.33}]
+            draw::hwire metal2 $track_y($net) $high $end
             lappend exits [list $net left $end $track_y($net)]
         }
     }
-    flush_vias
+    draw::flush_vias
 
-    lassign [ring_box ntap $ring_left $ring_bottom $ring_right $ring_top {t 100 b 100}] \
+    lassign [draw::ring well $ring_left $ring_bottom $ring_right $ring_top {t 100 b 100}] \
         ring_left ring_bottom ring_right ring_top
     load $top
 
+    set margin [expr {$half + 0.33}]
     return [dict create cell ${top}_bias exits $exits out_track $out_track \
-        left [expr {$ring_left - 29 - 66}] right [expr {$ring_right + 29 + 66}] \
-        bottom [expr {$ring_bottom - 29 - 66}] top [expr {$ring_top + 29 + 66}] \
+        left [expr {$ring_left - $margin}] right [expr {$ring_right + $margin}] \
+        bottom [expr {$ring_bottom - $margin}] top [expr {$ring_top + $margin}] \
         ring_left $ring_left ring_right $ring_right ring_top $ring_top ring_bottom $ring_bottom]
 }
 
-# Current mirror
+# Current mirror: one interdigitated row
 
-proc layout::mirror_block {sizes topology} {
+proc layout::mirror_block {sizes nets devices} {
     variable top
-    variable lift
+    lassign $devices first second
+    set half [kit::rule ring_half]
 
-    set a [dict get $sizes devices M3]
-    set b [dict get $sizes devices M4]
-    if {[dict get $a count] != [dict get $b count]} {
-        error "M3 and M4 need the same count to interdigitate"
+    lassign [matched $sizes $first $second] units fingers
+    set entry [dict get $sizes devices $first]
+    set cell [mos_cell $entry $fingers bottom]
+    set body [dict get $nets $first b]
+    set dummy [mos_cell $entry 1 top]
+    set space [kit::rule spacing]
+    set length [expr {2 * $units * ([draw::diffusion_width $cell] + $space) + 2 * ([draw::diffusion_width $dummy] + $space)}]
+    set finger [expr {[dict get $entry w] / [dict get $entry nf]}]
+    if {$length > $layout::widest && $finger + 2.0 <= [kit::rule tap_reach]} {
+        return [folded_mirror_block $sizes $nets $devices $units $fingers]
     }
-    set cells(A) [mos_cell $a 0 1]
-    set cells(B) [mos_cell $b 0 1]
-    set nets(A) [dict get $topology nets M3]
-    set nets(B) [dict get $topology nets M4]
-    set names(A) M3
-    set names(B) M4
-    set body [dict get $nets(A) b]
-    set dummy [device [dict get $a model] [list w [expr {[dict get $a w] / [dict get $a nf]}] \
-        l [dict get $a l] nf 1 guard 0 topc 1 botc 0]]
-    set dummy_nets [dict create d $body g $body s $body b $body]
 
-    new_cell ${top}_mirror
-    lassign [shape $cells(A) gate] - gy1 - gy2
-    lassign [shape $cells(A) poly] - py1 - py2
-    set dummy_y [expr {($gy1 + $gy2) / 2 - ($py1 + $py2) / 2}]
-    set items [list [list $dummy dummy_mirror_left $dummy_nets $dummy_y]]
-    set counter(A) 0
-    set counter(B) 0
-    for {set index 0} {$index < 2 * [dict get $a count]} {incr index} {
-        set which [lindex {A B B A} [expr {$index % 4}]]
-        lappend items [list $cells($which) $names($which)_[incr counter($which)] $nets($which)]
+    draw::new_cell ${top}_mirror
+    set row [draw::interdigitated [dict create cell $cell name $first nets [dict get $nets $first]] \
+        [dict create cell $cell name $second nets [dict get $nets $second]] $units $dummy \
+        [dict create d $body g $body s $body b $body] dummy_mirror]
+    foreach device $devices {
+        tally $device [expr {$units * $fingers}] [expr {[dict get $entry w] / [dict get $entry nf]}] \
+            "[units $units] of $fingers in one row, ABBA"
     }
-    lappend items [list $dummy dummy_mirror_right $dummy_nets $dummy_y]
-    set placed [row $items]
-    set dummies [list [lindex $placed 0] [lindex $placed end]]
-    set units [lrange $placed 1 end-1]
-    check_sources $units
-    lassign [row_extent $placed] left bottom right top_edge
-    set gate_net [common_gate $units]
+    set placed [dict get $row units]
+    draw::check_sources $placed
+    lassign [draw::row_extent [concat $placed [dict get $row dummies]]] left bottom right top_edge
+    set gate_net [draw::common_gate $placed]
 
-    # Drain tracks over the row
-    set track_nets {}
-    foreach mos $units {
-        set net [dict get $mos nets d]
-        if {$net ni $track_nets} {lappend track_nets $net}
+    # Drain tracks over the row, the gate's own drain nearest
+    set track_nets [draw::drain_nets $placed $gate_net]
+    if {[lindex $track_nets 0] ne $gate_net} {
+        error "$first: the mirror's gate must be a drain of its row"
     }
-    if {$gate_net ni $track_nets} {
-        error "the mirror gate must be a drain of the row"
-    }
-    foreach net $track_nets index [indices $track_nets] {
-        set track_y($net) [expr {$top_edge + 110 + 160 * $index}]
+    foreach net $track_nets index [draw::indices $track_nets] {
+        set track_y($net) [expr {$top_edge + 0.55 + [kit::rule pitch] * $index}]
         set span($net) {}
     }
-    set ring_top [expr {$track_y([lindex $track_nets end]) + 100}]
-
-    column_wires $units 3 $ring_top track_y span
+    set ring_top [expr {$track_y([lindex $track_nets end]) + 0.5}]
+    draw::column_wires $placed 3 $ring_top track_y span
 
     # Gate strap under the row, lifted to its drain track on metal 2
-    lassign [long_bar $units] bx1 by1 bx2 by2
-    paint_box m1 $bx1 $by1 $bx2 $by2
-    foreach mos $units {
+    lassign [draw::long_bar $placed] bx1 by1 bx2 by2
+    draw::rect metal1 $bx1 $by1 $bx2 $by2
+    foreach mos $placed {
         if {[dict get $mos nets d] eq $gate_net} {
-            set middle [gate_middle $mos]
-            set via_y [expr {($by1 + $by2) / 2 - $lift}]
-            via 1 $middle $via_y
-            vwire m2 $middle $via_y $track_y($gate_net)
+            set middle [draw::gate_middle $mos]
+            set via_y [draw::snap [expr {($by1 + $by2) / 2.0 - [kit::rule lift]}]]
+            draw::via 1 $middle $via_y
+            draw::vwire metal2 $middle $via_y $track_y($gate_net)
             lappend span($gate_net) $middle
             break
         }
     }
 
     # Dummies tied to the substrate ring
-    foreach mos $dummies {
-        lassign [tie_dummy $mos] x1 y1 x2 y2
-        vwire m1 [expr {($x1 + $x2) / 2}] $y2 $ring_top 100
+    foreach mos [dict get $row dummies] {
+        lassign [draw::tie_dummy $mos] x1 y1 x2 y2
+        draw::vwire metal1 [draw::snap [expr {($x1 + $x2) / 2.0}]] $y2 $ring_top 0.5
     }
 
-    set ring_left [expr {$left - 110}]
-    set ring_right [expr {$right + 110}]
-    set ring_bottom [expr {$by1 - 120}]
+    set ring_left [expr {$left - 0.55}]
+    set ring_right [expr {$right + 0.55}]
+    set ring_bottom [expr {$by1 - 0.6}]
     set exits {}
     foreach net $track_nets {
-        set xs $span($net)
-        if {$net eq [dict get $nets(B) d]} {
-            set end [expr {$ring_right + 29}]
-            hwire m2 $track_y($net) [::tcl::mathfunc::min {*}$xs] $end
+        lassign [draw::span $span($net)] low high
+        if {$net eq [dict get $nets $second d]} {
+            set end [expr {$ring_right + $half}]
+            draw::hwire metal2 $track_y($net) $low $end
             lappend exits [list $net right $end $track_y($net)]
         } else {
-            set end [expr {$ring_left - 29}]
-            hwire m2 $track_y($net) [::tcl::mathfunc::max {*}$xs] $end
+            set end [expr {$ring_left - $half}]
+            draw::hwire metal2 $track_y($net) $high $end
             lappend exits [list $net left $end $track_y($net)]
         }
     }
-    flush_vias
+    draw::flush_vias
 
-    lassign [ring_box ptap $ring_left $ring_bottom $ring_right $ring_top {t 100 b 100}] \
+    lassign [draw::ring substrate $ring_left $ring_bottom $ring_right $ring_top {t 100 b 100}] \
         ring_left ring_bottom ring_right ring_top
     load $top
 
     return [dict create cell ${top}_mirror exits $exits \
-        left [expr {$ring_left - 29}] right [expr {$ring_right + 29}] \
-        bottom [expr {$ring_bottom - 29}] top [expr {$ring_top + 29}] \
+        left [expr {$ring_left - $half}] right [expr {$ring_right + $half}] \
+        bottom [expr {$ring_bottom - $half}] top [expr {$ring_top + $half}] \
         ring_left $ring_left ring_right $ring_right ring_top $ring_top ring_bottom $ring_bottom]
 }
 
-# Second stage
+# Current mirror folded: a common centroid over two rows whose gate contacts face each other under one
+# strap, the drain tracks of each row on its outer side
 
-proc layout::stage_block {sizes topology} {
+proc layout::folded_mirror_block {sizes nets devices units fingers} {
     variable top
-    variable lift
+    lassign $devices first second
+    set half [kit::rule ring_half]
+    set pitch [kit::rule pitch]
 
-    set entry [dict get $sizes devices M6]
-    set cell [mos_cell $entry 1 0]
-    set nets [dict get $topology nets M6]
-    new_cell ${top}_stage
-    set items {}
-    for {set index 1} {$index <= [dict get $entry count]} {incr index} {
-        lappend items [list $cell M6_$index $nets]
+    set entry [dict get $sizes devices $first]
+    set upper [mos_cell $entry $fingers bottom]
+    set lower [mos_cell $entry $fingers top]
+    set dummies [list [mos_cell $entry 1 top] [mos_cell $entry 1 bottom]]
+    set body [dict get $nets $first b]
+    lassign [kit::shape $upper gate] - gy1
+    lassign [kit::shape $upper poly] - py1
+    set gap [expr {2 * ($gy1 - $py1) + 0.4}]
+
+    draw::new_cell ${top}_mirror
+    set array [draw::centroid_array [dict create name $first nets [dict get $nets $first] top $upper bottom $lower] \
+        [dict create name $second nets [dict get $nets $second] top $upper bottom $lower] $units $dummies $gap dummy_mirror]
+    foreach device $devices {
+        tally $device [expr {$units * $fingers}] [expr {[dict get $entry w] / [dict get $entry nf]}] \
+            "[units $units] of $fingers over two rows, ABBA over BAAB"
     }
-    set placed [row $items]
-    check_sources $placed
-    lassign [row_extent $placed] left bottom right top_edge
-    set ring_bottom [expr {$bottom - 110}]
+    lassign [dict get $array rows] upper_row lower_row
+    set all {}
+    foreach row [list $upper_row $lower_row] {
+        draw::check_sources [dict get $row units]
+        lappend all {*}[dict get $row units] {*}[dict get $row dummies]
+    }
+    lassign [draw::row_extent $all] left bottom right top_edge
+    set gate_net [draw::common_gate [concat [dict get $upper_row units] [dict get $lower_row units]]]
 
-    # Drains on one track across the channel
-    set track [expr {($bottom + $top_edge) / 2}]
-    set xs {}
-    foreach mos $placed {
-        lassign [dict get $mos gate] - gy1
-        foreach column [dict get $mos columns] index [indices [dict get $mos columns]] {
-            if {$index % 2 == 0} {
-                via 1 $column $track
-                lappend xs $column
+    # Drain tracks over the upper row and under the lower one
+    set upper_nets [draw::drain_nets [dict get $upper_row units] $gate_net]
+    if {[lindex $upper_nets 0] ne $gate_net} {
+        error "$first: the mirror's gate must be a drain of its row"
+    }
+    foreach net $upper_nets index [draw::indices $upper_nets] {
+        set track_up($net) [expr {$top_edge + 0.55 + $pitch * $index}]
+        set span_up($net) {}
+    }
+    set lower_nets [draw::drain_nets [dict get $lower_row units]]
+    foreach net $lower_nets index [draw::indices $lower_nets] {
+        set track_down($net) [expr {$bottom - 0.55 - $pitch * $index}]
+        set span_down($net) {}
+    }
+    set ring_top [expr {$track_up([lindex $upper_nets end]) + 0.5}]
+    set ring_bottom [expr {$track_down([lindex $lower_nets end]) - 0.5}]
+    draw::column_wires [dict get $upper_row units] 3 $ring_top track_up span_up
+    draw::column_wires [dict get $lower_row units] 1 $ring_bottom track_down span_down
+
+    # One gate strap over both contact rows, lifted to the upper row's drain track of the gate net
+    lassign [draw::long_bar [dict get $upper_row units]] ax1 ay1 ax2 ay2
+    lassign [draw::long_bar [dict get $lower_row units]] bx1 by1 bx2 by2
+    draw::rect metal1 [expr {min($ax1, $bx1)}] $by1 [expr {max($ax2, $bx2)}] $ay2
+    foreach mos [dict get $upper_row units] {
+        if {[dict get $mos nets d] eq $gate_net} {
+            set middle [draw::gate_middle $mos]
+            set via_y [draw::snap [expr {($ay1 + $ay2) / 2.0}]]
+            draw::via 1 $middle $via_y
+            draw::vwire metal2 $middle $via_y $track_up($gate_net)
+            lappend span_up($gate_net) $middle
+            break
+        }
+    }
+
+    # Dummies tied to the substrate ring, up from the upper row and down from the lower one
+    foreach mos [dict get $upper_row dummies] {
+        lassign [draw::tie_dummy $mos] x1 y1 x2 y2
+        draw::vwire metal1 [draw::snap [expr {($x1 + $x2) / 2.0}]] $y2 $ring_top 0.5
+    }
+    foreach mos [dict get $lower_row dummies] {
+        lassign [draw::tie_dummy $mos] x1 y1 x2 y2
+        draw::vwire metal1 [draw::snap [expr {($x1 + $x2) / 2.0}]] $y1 $ring_bottom 0.5
+    }
+
+    set ring_left [expr {$left - 0.55}]
+    set ring_right [expr {$right + 0.55}]
+    set exits {}
+    foreach {tracks spans nets_of_row} {track_up span_up upper_nets track_down span_down lower_nets} {
+        foreach net [set $nets_of_row] {
+            set y [set ${tracks}($net)]
+            lassign [draw::span [set ${spans}($net)]] low high
+            if {$net eq [dict get $nets $second d]} {
+                set end [expr {$ring_right + $half}]
+                draw::hwire metal2 $y $low $end
+                lappend exits [list $net right $end $y]
             } else {
-                vwire m1 $column $gy1 $ring_bottom 46
+                set end [expr {$ring_left - $half}]
+                draw::hwire metal2 $y $high $end
+                lappend exits [list $net left $end $y]
             }
         }
     }
-    set x1 [::tcl::mathfunc::min {*}$xs]
-    set x2 [::tcl::mathfunc::max {*}$xs]
-    hwire m2 $track $x1 $x2
-    set middle [expr {($x1 + $x2) / 2}]
-    via 2 $middle $track
+    draw::flush_vias
+
+    lassign [draw::ring substrate $ring_left $ring_bottom $ring_right $ring_top {t 100 b 100}] \
+        ring_left ring_bottom ring_right ring_top
+    load $top
+
+    return [dict create cell ${top}_mirror exits $exits \
+        left [expr {$ring_left - $half}] right [expr {$ring_right + $half}] \
+        bottom [expr {$ring_bottom - $half}] top [expr {$ring_top + $half}] \
+        ring_left $ring_left ring_right $ring_right ring_top $ring_top ring_bottom $ring_bottom]
+}
+
+# Second stage: a row of M6's copies
+
+proc layout::stage_block {sizes nets} {
+    variable top
+    set half [kit::rule ring_half]
+
+    set entry [dict get $sizes devices M6]
+    set cell [mos_cell $entry [dict get $entry nf] top]
+    set net [dict get $nets M6]
+    draw::new_cell ${top}_stage
+    set items {}
+    for {set index 1} {$index <= [dict get $entry count]} {incr index} {
+        lappend items [list $cell M6_$index $net]
+    }
+    set placed [draw::row $items]
+    tally M6 [expr {[dict get $entry nf] * [dict get $entry count]}] [expr {[dict get $entry w] / [dict get $entry nf]}] \
+        "[dict get $entry count] of [dict get $entry nf] in one row"
+    draw::check_sources $placed
+    lassign [draw::row_extent $placed] left bottom right top_edge
+    set ring_bottom [expr {$bottom - 0.55}]
+
+    # Drains on one track across the channel
+    set track [draw::snap [expr {($bottom + $top_edge) / 2.0}]]
+    set xs {}
+    foreach mos $placed {
+        lassign [dict get $mos gate] - gy1
+        foreach column [dict get $mos columns] index [draw::indices [dict get $mos columns]] {
+            if {$index % 2 == 0} {
+                draw::via 1 $column $track
+                lappend xs $column
+            } else {
+                draw::vwire metal1 $column $gy1 $ring_bottom [kit::rule column]
+            }
+        }
+    }
+    lassign [draw::span $xs] x1 x2
+    draw::hwire metal2 $track $x1 $x2
+    set middle [draw::snap [expr {($x1 + $x2) / 2.0}]]
+    draw::via 2 $middle $track
 
     # Gate strap, lifted on metal 2 out of the ring
-    lassign [long_bar $placed] bx1 by1 bx2 by2
-    paint_box m1 $bx1 $by1 $bx2 $by2
-    set ring_top [expr {$by2 + 100}]
-    set gate_x [gate_middle [lindex $placed [expr {[llength $placed] / 2}]]]
-    set via_y [expr {($by1 + $by2) / 2 + $lift}]
-    via 1 $gate_x $via_y
-    vwire m2 $gate_x $via_y [expr {$ring_top + 29}]
-    flush_vias
+    lassign [draw::long_bar $placed] bx1 by1 bx2 by2
+    draw::rect metal1 $bx1 $by1 $bx2 $by2
+    set ring_top [expr {$by2 + 0.5}]
+    set gate_x [draw::gate_middle [lindex $placed [expr {[llength $placed] / 2}]]]
+    set via_y [draw::snap [expr {($by1 + $by2) / 2.0 + [kit::rule lift]}]]
+    draw::via 1 $gate_x $via_y
+    draw::vwire metal2 $gate_x $via_y [expr {$ring_top + $half}]
+    draw::flush_vias
 
-    set ring_left [expr {$left - 110}]
-    set ring_right [expr {$right + 110}]
-    lassign [ring_box ptap $ring_left $ring_bottom $ring_right $ring_top {b 100}] \
+    lassign [draw::ring substrate [expr {$left - 0.55}] $ring_bottom [expr {$right + 0.55}] $ring_top {b 100}] \
         ring_left ring_bottom ring_right ring_top
     load $top
 
     return [dict create cell ${top}_stage \
-        gate [list [dict get $nets g] $gate_x [expr {$ring_top + 29}]] \
-        drain [list [dict get $nets d] $middle $track] \
-        left [expr {$ring_left - 29}] right [expr {$ring_right + 29}] \
-        bottom [expr {$ring_bottom - 29}] top [expr {$ring_top + 29}] \
+        gate [list [dict get $net g] $gate_x [expr {$ring_top + $half}]] \
+        drain [list [dict get $net d] $middle $track] \
+        left [expr {$ring_left - $half}] right [expr {$ring_right + $half}] \
+        bottom [expr {$ring_bottom - $half}] top [expr {$ring_top + $half}] \
         ring_left $ring_left ring_right $ring_right ring_top $ring_top ring_bottom $ring_bottom]
 }
 
-# Block placement: the cell's point (0, 0) goes to (x, y)
-proc layout::put_block {cell instance x y {orientation 0}} {
-    box values ${x}i ${y}i ${x}i ${y}i
-    if {$orientation eq "0"} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orientation child 0 0
-    }
-    identify $instance
-    select clear
-}
+# Blocks
 
 proc layout::shift {block dx dy} {
-    dict incr block x $dx
-    dict incr block y $dy
+    dict set block x [expr {([dict exists $block x] ? [dict get $block x] : 0) + $dx}]
+    dict set block y [expr {([dict exists $block y] ? [dict get $block y] : 0) + $dy}]
     foreach key {left right ring_left ring_right well_left well_right} {
         if {[dict exists $block $key]} {
             dict set block $key [expr {[dict get $block $key] + $dx}]
@@ -839,12 +558,10 @@ proc layout::shift {block dx dy} {
         }
     }
     if {[dict exists $block exits]} {
-        set exits {}
-        foreach exit [dict get $block exits] {
+        dict set block exits [lmap exit [dict get $block exits] {
             lassign $exit net side x y
-            lappend exits [list $net $side [expr {$x + $dx}] [expr {$y + $dy}]]
-        }
-        dict set block exits $exits
+            list $net $side [expr {$x + $dx}] [expr {$y + $dy}]
+        }]
     }
     foreach key {gate drain} {
         if {[dict exists $block $key]} {
@@ -858,7 +575,6 @@ proc layout::shift {block dx dy} {
     }
     return $block
 }
-
 
 proc layout::exits_of {blocks side} {
     set found {}
@@ -876,8 +592,6 @@ proc layout::build {} {
     variable root
     variable top
     variable output
-    variable pitch
-    variable cells
     variable sizes_path
 
     # Magic would otherwise write crash backups outside build/ during a long run
@@ -885,13 +599,25 @@ proc layout::build {} {
 
     lappend ::auto_path $root
     package require gyre
-    set sizes [::gyre::sizes::read $sizes_path]
-    if {[dict get $sizes kit] ne "sky130"} {
-        error "$sizes_path is sized for kit '[dict get $sizes kit]', and this generator draws sky130 only"
-    }
-    set topology [source [file join $root designs miller_opamp topology.tcl]]
-    set kit [::gyre::kit::load [dict get $sizes kit]]
 
+    # A file that can't be drawn leaves no layout behind, old or new
+    foreach stale [glob -nocomplain -directory $output *.mag *.gds] {
+        file delete $stale
+    }
+
+    set sizes [::gyre::sizes::read $sizes_path]
+    set kitname [dict get $sizes kit]
+    set generator [file join $root layout kits $kitname.tcl]
+    if {![file isfile $generator]} {
+        error "kit '$kitname' has no layout generator ([::gyre::relative $generator])"
+    }
+    uplevel #0 [list source [file join $root layout draw.tcl]]
+    uplevel #0 [list source $generator]
+    set description [::gyre::kit::load $kitname]
+    kit::setup $description $output
+    set topology [::gyre::design::topology]
+
+    # What the floorplan can't draw
     set expected {Cc M1 M2 M3 M4 M6 M7 MB MT Rz}
     foreach names [list [dict keys [dict get $sizes devices]] [dict keys [dict get $topology nets]]] {
         if {[lsort $names] ne $expected} {
@@ -899,8 +625,17 @@ proc layout::build {} {
         }
     }
     dict for {instance entry} [dict get $sizes devices] {
-        set name [dict get [::gyre::kit::device $kit [dict get $entry model]] name]
-        dict set sizes devices $instance model $name
+        if {[dict get [::gyre::kit::device $description [dict get $entry model]] kind] ne "mos"} {
+            continue
+        }
+        set finger [expr {[dict get $entry w] / [dict get $entry nf]}]
+        set widest [expr {2 * ([kit::rule tap_reach] - 1.5)}]
+        if {$finger > $widest} {
+            error "$instance: fingers of [::gyre::show $finger] um, and every row is drawn between taps, which holds fingers of up to [::gyre::show $widest] um"
+        }
+    }
+    if {[dict get $sizes devices Rz count] != 1} {
+        error "Rz: count [dict get $sizes devices Rz count], and Rz is drawn as one bar"
     }
     set nets [dict get $topology nets]
 
@@ -908,22 +643,21 @@ proc layout::build {} {
     load $top
 
     # Blocks and passives
-    set pair [pair_block $sizes $topology]
-    set bias [bias_block $sizes $topology]
-    set mirror [mirror_block $sizes $topology]
-    set stage [stage_block $sizes $topology]
+    set pair [pair_block $sizes $nets [group $topology pair]]
+    set bias [bias_block $sizes $nets [group $topology bias]]
+    set mirror [mirror_block $sizes $nets [group $topology mirror]]
+    set stage [stage_block $sizes $nets]
 
     set cap [dict get $sizes devices Cc]
     set res [dict get $sizes devices Rz]
-    if {[dict get $cap count] != 1 || [dict get $res count] != 1} {
-        error "Cc and Rz are drawn as single devices"
-    }
-    set cap_cell [device [dict get $cap model] [list w [dict get $cap w] l [dict get $cap l]]]
-    set res_type [dict get $res model]_[string map {. p} [format %.2f [dict get $res w]]]
-    set res_cell [device $res_type [list w [dict get $res w] l [dict get $res l] \
-        guard 1 hv_guard 1 viagb 100]]
+    set cap_cell [kit::mim [dict get $cap model] [dict get $cap w] [dict get $cap l] [dict get $cap count]]
+    lassign [kit::shape $cap_cell plate] - plate_bottom - plate_top
+    set slot [expr {max($plate_top - $plate_bottom, [dict get $pair top] - [dict get $pair bottom])}]
+    set bar [kit::bar [dict get $res model] [dict get $res w] [dict get $res l] $slot 2.0]
+    set res_cell [dict get $bar cell]
 
     # Trunks left of the blocks
+    set pitch [kit::rule pitch]
     set lefts [exits_of [list $pair $bias $mirror] left]
     set trunk_nets {}
     foreach exit $lefts {
@@ -934,60 +668,68 @@ proc layout::build {} {
     }
     set index 0
     foreach net $trunk_nets {
-        set trunk_x($net) [expr {200 + $index * $pitch}]
+        set trunk_x($net) [expr {1.0 + $index * $pitch}]
         incr index
     }
-    set left_edge [expr {200 + ($index - 1) * $pitch + 40 + 200}]
+    set left_edge [expr {1.0 + ($index - 1) * $pitch + 1.2}]
 
     # Bottom row: mirror, second stage and resistor, their tap rings on one rail
-    set rail_y 200
+    set rail_y 1.0
     set mirror [shift $mirror [expr {$left_edge - [dict get $mirror left]}] \
         [expr {$rail_y - [dict get $mirror ring_bottom]}]]
     set pair [shift $pair [expr {$left_edge - [dict get $pair left]}] \
-        [expr {[dict get $mirror top] + 300 - [dict get $pair bottom]}]]
-    set n1_x [expr {[dict get $pair right] + 200}]
-    set column_a [expr {max([dict get $mirror right] + 150, $n1_x)}]
-    set stage [shift $stage [expr {$column_a + 150 - [dict get $stage left]}] \
+        [expr {[dict get $mirror top] + 1.5 - [dict get $pair bottom]}]]
+    set n1_x [expr {[dict get $pair right] + 1.0}]
+    set column_a [expr {max([dict get $mirror right] + 0.75, $n1_x)}]
+    set stage [shift $stage [expr {$column_a + 0.75 - [dict get $stage left]}] \
         [expr {$rail_y - [dict get $stage ring_bottom]}]]
-    set column_b [expr {[dict get $stage right] + 150}]
+    set column_b [expr {[dict get $stage right] + 0.75}]
 
-    # Cc beside the pair, Rz right of Cc with its top plate contact in between
-    lassign [shape $cap_cell plate] px1 py1 px2 py2
-    lassign [shape $cap_cell cap] cx1 cy1 cx2 cy2
-    lassign [shape $cap_cell top] tx1 ty1 tx2 ty2
-    lassign [shape $res_cell ring] rx1 ry1 rx2 ry2
-    lassign [shape $res_cell upper] ux1 uy1 ux2 uy2
-    lassign [shape $res_cell lower] lx1 ly1 lx2 ly2
-    set upper_x [expr {($ux1 + $ux2) / 2}]
+    # Cc over the second stage, and Rz in a slot as tall as Cc on its right, the lower end of Rz level
+    # with the lowest top plate
+    lassign [kit::shape $cap_cell plate] px1 py1 px2 py2
+    lassign [lindex [kit::shape $cap_cell tiles] 0] tx1 ty1 tx2 ty2
+    lassign [kit::shape $res_cell ring] rx1 ry1 rx2 ry2
+    lassign [kit::shape $res_cell upper] ux1 uy1 ux2 uy2
+    lassign [kit::shape $res_cell lower] lx1 ly1 lx2 ly2
+    set half [kit::rule ring_half]
 
-    set cap_x [expr {$n1_x + 240 + $px2}]
-    set res_x [expr {[dict get $stage right] + 300 - $rx1}]
-    set cap_x [expr {max($cap_x, $res_x + $upper_x - 50 - 280 + $cx1)}]
-    set res_x [expr {max($res_x, $cap_x - $cx1 + 280 + 50 - $upper_x)}]
-    set res_y [expr {$rail_y - ($ry1 + 29)}]
-    set res_top [expr {$ry2 + $res_y}]
-    set res_ring_right [expr {$rx2 - 29 + $res_x}]
-    set upper_pad [list [expr {$upper_x + $res_x}] [expr {($uy1 + $uy2) / 2 + $res_y}]]
-    set lower_pad [list [expr {($lx1 + $lx2) / 2 + $res_x}] [expr {($ly1 + $ly2) / 2 + $res_y}]]
+    set route_y [expr {max([dict get $mirror top], [dict get $stage top]) + 0.75}]
 
-    set route_y [expr {max([dict get $mirror top], [dict get $stage top], $res_top) + 150}]
-    set cap_y [expr {$route_y + 340 - $py1}]
+    # The route takes the height of a track of the pair (its own net) that it would pass too close to, or
+    # moves up clear of it, never down towards the blocks under it
+    foreach y [lsort -real [lmap exit [exits_of [list $pair] right] {lindex $exit 3}]] {
+        if {abs($y - $route_y) < $pitch} {
+            set route_y [expr {$y >= $route_y ? $y : $y + $pitch}]
+        }
+    }
+    set cap_y [expr {$route_y + 1.7 - $py1}]
+    set res_left [expr {max([dict get $stage right] + 1.0, $n1_x + 1.2 + $px2 - $px1 + 1.5)}]
+    set cap_x [expr {$res_left - 1.5 + $px1}]
     set plate [list [expr {$cap_x - $px2}] [expr {$cap_y + $py1}] [expr {$cap_x - $px1}] [expr {$cap_y + $py2}]]
     set top_plate [list [expr {$cap_x - $tx2}] [expr {$cap_y + $ty1}] [expr {$cap_x - $tx1}] [expr {$cap_y + $ty2}]]
-    set stack_y [expr {max([lindex $top_plate 1] + 100, $res_top + 150)}]
+    set stack_y [expr {[lindex $top_plate 1] + 0.5}]
+
+    set res_x [expr {$res_left - $rx1}]
+    set res_y [expr {$stack_y - [draw::snap [expr {($ly1 + $ly2) / 2.0}]]}]
+    set res_top [expr {$ry2 + $res_y}]
+    set upper_pad [list [draw::snap [expr {($ux1 + $ux2) / 2.0 + $res_x}]] [draw::snap [expr {($uy1 + $uy2) / 2.0 + $res_y}]]]
+    set lower_pad [list [draw::snap [expr {($lx1 + $lx2) / 2.0 + $res_x}]] $stack_y]
+    set column_b [expr {$res_x + $rx2 + 0.75}]
+    set res_tie [draw::snap [expr {($rx1 + $rx2) / 2.0 + $res_x}]]
 
     # Current sources on top
-    set bias_bottom [expr {max([dict get $pair top] + 260, [lindex $plate 3] + 200, $stack_y + 300)}]
+    set bias_bottom [expr {max([dict get $pair top] + 1.3, [lindex $plate 3] + 1.0, $res_top + 1.0)}]
     set bias [shift $bias [expr {$left_edge - [dict get $bias left]}] [expr {$bias_bottom - [dict get $bias bottom]}]]
 
     set lefts [exits_of [list $pair $bias $mirror] left]
     load $top
     foreach block [list $pair $bias $mirror $stage] {
-        put_block [dict get $block cell] [string map [list ${top}_ {}] [dict get $block cell]] \
+        draw::place [dict get $block cell] [string map [list ${top}_ {}] [dict get $block cell]] \
             [dict get $block x] [dict get $block y]
     }
-    put_block $cap_cell Cc $cap_x $cap_y h
-    put_block $res_cell Rz $res_x $res_y
+    draw::place $cap_cell Cc $cap_x $cap_y h
+    draw::place $res_cell Rz $res_x $res_y
 
     # Left trunks
     foreach net $trunk_nets {
@@ -995,18 +737,18 @@ proc layout::build {} {
         foreach exit $lefts {
             lassign $exit name - x y
             if {$name eq $net} {
-                hwire m2 $y $x $trunk_x($net)
-                via 1 $trunk_x($net) $y
+                draw::hwire metal2 $y $x $trunk_x($net)
+                draw::via 1 $trunk_x($net) $y
                 lappend ys $y
             }
         }
-        vwire m1 $trunk_x($net) [::tcl::mathfunc::min {*}$ys] [::tcl::mathfunc::max {*}$ys]
+        draw::vwire metal1 $trunk_x($net) {*}[draw::span $ys]
     }
     foreach exit $lefts {
         lassign $exit net - x y
         if {$net ni $trunk_nets} {
-            hwire m2 $y $x 100
-            set single($net) [list 60 [expr {$y - 40}] 140 [expr {$y + 40}] m2]
+            draw::hwire metal2 $y $x 0.5
+            set single($net) [list 0.3 [expr {$y - 0.2}] 0.7 [expr {$y + 0.2}] metal2]
         }
     }
 
@@ -1018,52 +760,52 @@ proc layout::build {} {
     set ys [list $route_y]
     foreach exit [exits_of [list $pair] right] {
         lassign $exit net - x y
-        hwire m2 $y $x $n1_x
-        via 1 $n1_x $y
+        draw::hwire metal2 $y $x $n1_x
+        draw::via 1 $n1_x $y
         lappend ys $y
     }
     foreach exit [exits_of [list $mirror] right] {
         lassign $exit net - x y
-        hwire m2 $y $x $column_a
-        via 1 $column_a $y
+        draw::hwire metal2 $y $x $column_a
+        draw::via 1 $column_a $y
         if {$column_a == $n1_x} {
             lappend ys $y
         } else {
-            via 1 $column_a $route_y
-            vwire m1 $column_a $route_y $y
+            draw::via 1 $column_a $route_y
+            draw::vwire metal1 $column_a $route_y $y
         }
     }
-    vwire m1 $n1_x [::tcl::mathfunc::min {*}$ys] [::tcl::mathfunc::max {*}$ys]
-    via 1 $n1_x $route_y
-    hwire m2 $route_y $n1_x $column_b
+    draw::vwire metal1 $n1_x {*}[draw::span $ys]
+    draw::via 1 $n1_x $route_y
+    draw::hwire metal2 $route_y $n1_x $column_b
 
     lassign [dict get $stage gate] - gate_x gate_y
-    vwire m2 $gate_x $gate_y $route_y
+    draw::vwire metal2 $gate_x $gate_y $route_y
 
-    lassign $lower_pad pad_x pad_y
-    via 1 $column_b $route_y
-    vwire m1 $column_b $route_y $pad_y
-    via 1 $column_b $pad_y
-    hwire m2 $pad_y $column_b $pad_x
-    via 1 $pad_x $pad_y
+    lassign $upper_pad pad_x pad_y
+    draw::via 1 $column_b $route_y
+    draw::vwire metal1 $column_b $route_y $pad_y
+    draw::via 1 $column_b $pad_y
+    draw::hwire metal2 $pad_y $column_b $pad_x
+    draw::via 1 $pad_x $pad_y
 
-    # Rz to the top plate of Cc
+    # Rz to the top plate of Cc, and its ring down to the rail
     if {[dict get $nets Cc c0] ne [dict get $nets Rz r1]} {
         error "the floorplan expects Rz r1 on the top plate of Cc"
     }
     if {[dict get $nets Rz sub] ne [dict get $nets M3 b]} {
         error "Rz sits on the substrate, so its sub pin must be [dict get $nets M3 b]"
     }
-    lassign $upper_pad pad_x pad_y
+    lassign $lower_pad pad_x pad_y
     lassign $top_plate top_x1 top_y1 top_x2 top_y2
-    if {$stack_y > $top_y2 - 100} {
-        error "Cc is too short to reach from Rz"
+    if {$stack_y > $top_y2 - 0.5} {
+        error "Cc: a square of [::gyre::show [dict get $cap l]] um is too short to reach from Rz"
     }
-    vwire m1 $pad_x $pad_y $stack_y 46
-    via 1 $pad_x $stack_y
-    via 2 $pad_x $stack_y
-    via 3 $pad_x $stack_y
-    hwire m4 $stack_y $pad_x [expr {$top_x2 - 200}] 200
+    foreach level {1 2 3} {
+        draw::via $level $pad_x $stack_y
+    }
+    draw::hwire metal4 $stack_y $pad_x [expr {$top_x2 - 1.0}] 1.0
+    draw::vwire metal1 $res_tie $rail_y [expr {$res_y + $ry1 + $half}] 0.5
 
     # Output on metal 3 into the bottom plate of Cc
     set output_net [dict get $nets M6 d]
@@ -1072,41 +814,44 @@ proc layout::build {} {
     }
     lassign [dict get $stage drain] - drain_x drain_y
     lassign $plate plate_x1 plate_y1 plate_x2 plate_y2
-    set join_y [expr {$plate_y1 + 150}]
-    vwire m3 $drain_x $drain_y $join_y 100
-    if {$drain_x > $plate_x2 - 150} {
-        hwire m3 $join_y $drain_x [expr {$plate_x2 - 150}] 100
+    set join_y [expr {$plate_y1 + 0.75}]
+    draw::vwire metal3 $drain_x $drain_y $join_y 0.5
+    set entry_x [expr {min(max($drain_x, $plate_x1 + 0.75), $plate_x2 - 0.75)}]
+    if {$entry_x != $drain_x} {
+        draw::hwire metal3 $join_y $drain_x $entry_x 0.5
     }
-    set out_label [list [expr {$drain_x - 50}] [expr {$route_y - 100}] [expr {$drain_x + 50}] [expr {$route_y + 100}] m3]
+    set out_label [list [expr {$drain_x - 0.25}] [expr {$route_y - 0.5}] [expr {$drain_x + 0.25}] [expr {$route_y + 0.5}] metal3]
 
     lassign [dict get $bias out_track] track_y track_x1 track_x2
-    set drop_x [expr {min(max(($track_x1 + $track_x2) / 2, $plate_x1 + 150), $plate_x2 - 150)}]
-    hwire m2 $track_y [expr {min($drop_x, $track_x1)}] [expr {max($drop_x, $track_x2)}]
-    via 2 $drop_x $track_y
-    vwire m3 $drop_x $track_y [expr {$plate_y2 - 150}] 100
+    set drop_x [draw::snap [expr {min(max(($track_x1 + $track_x2) / 2.0, $plate_x1 + 0.75), $plate_x2 - 0.75)}]]
+    draw::hwire metal2 $track_y [expr {min($drop_x, $track_x1)}] [expr {max($drop_x, $track_x2)}]
+    draw::via 2 $drop_x $track_y
+    draw::vwire metal3 $drop_x $track_y [expr {$plate_y2 - 0.75}] 0.5
 
     # Supplies
     foreach {low high} [list [dict get $pair well_top] [dict get $bias ring_bottom] \
         [dict get $mirror ring_top] [dict get $pair ring_bottom]] {
-        set left [expr {max([dict get $pair well_left], [dict get $bias ring_left], [dict get $mirror ring_left]) + 200}]
-        set right [expr {min([dict get $pair well_right], [dict get $bias ring_right], [dict get $mirror ring_right]) - 200}]
+        set left [expr {max([dict get $pair well_left], [dict get $bias ring_left], [dict get $mirror ring_left]) + 1.0}]
+        set right [expr {min([dict get $pair well_right], [dict get $bias ring_right], [dict get $mirror ring_right]) - 1.0}]
         foreach fraction {0.25 0.75} {
-            set x [expr {int($left + $fraction * ($right - $left))}]
-            paint_box m1 [expr {$x - 50}] $low [expr {$x + 50}] $high
+            set x [draw::snap [expr {$left + $fraction * ($right - $left)}]]
+            draw::rect metal1 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
         }
     }
-    hwire m1 $rail_y [dict get $mirror ring_left] $res_ring_right 46
-    flush_vias
+    draw::hwire metal1 $rail_y [dict get $mirror ring_left] $res_tie [kit::rule column]
+    draw::flush_vias
 
     # Ports
-    set bias_middle [expr {([dict get $bias ring_left] + [dict get $bias ring_right]) / 2}]
+    set bias_middle [draw::snap [expr {([dict get $bias ring_left] + [dict get $bias ring_right]) / 2.0}]]
     set ring_top [dict get $bias ring_top]
-    set places([dict get $nets MB b]) [list [expr {$bias_middle - 100}] [expr {$ring_top - 23}] [expr {$bias_middle + 100}] [expr {$ring_top + 23}] m1]
-    set places([dict get $nets M3 b]) [list [expr {$column_a - 100}] [expr {$rail_y - 23}] \
-        [expr {$column_a + 100}] [expr {$rail_y + 23}] m1]
+    set column [expr {[kit::rule column] / 2.0}]
+    set places([dict get $nets MB b]) [list [expr {$bias_middle - 0.5}] [expr {$ring_top - $column}] \
+        [expr {$bias_middle + 0.5}] [expr {$ring_top + $column}] metal1]
+    set places([dict get $nets M3 b]) [list [expr {$column_a - 0.5}] [expr {$rail_y - $column}] \
+        [expr {$column_a + 0.5}] [expr {$rail_y + $column}] metal1]
     foreach net $trunk_nets {
-        set places($net) [list [expr {$trunk_x($net) - 40}] [expr {[dict get $pair y] - 100}] \
-            [expr {$trunk_x($net) + 40}] [expr {[dict get $pair y] + 100}] m1]
+        set places($net) [list [expr {$trunk_x($net) - 0.2}] [expr {[dict get $pair y] - 0.5}] \
+            [expr {$trunk_x($net) + 0.2}] [expr {[dict get $pair y] + 0.5}] metal1]
     }
     foreach {net place} [array get single] {
         set places($net) $place
@@ -1118,13 +863,14 @@ proc layout::build {} {
             error "no place for port $port"
         }
         lassign $places($port) x1 y1 x2 y2 layer
-        label_port $port [incr index] $layer $x1 $y1 $x2 $y2
+        draw::pin $port [incr index] $layer $x1 $y1 $x2 $y2
     }
+    check_drawn $sizes $description
 
     # Output files
     file mkdir $output
     cd $output
-    foreach cell [concat [dict values $cells] [list ${top}_pair ${top}_bias ${top}_mirror ${top}_stage $top]] {
+    foreach cell [concat [kit::drawn] [list ${top}_pair ${top}_bias ${top}_mirror ${top}_stage $top]] {
         load $cell
         save $cell
     }
@@ -1134,21 +880,24 @@ proc layout::build {} {
 
     select top cell
     lassign [box values] x1 y1 x2 y2
-    puts "$top: [format {%.3f x %.3f um} [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]"
-
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        puts "drc: [llength $boxes] x $why"
-        incr count [llength $boxes]
+    set grid [kit::rule grid]
+    set width [expr {($x2 - $x1) * $grid}]
+    set height [expr {($y2 - $y1) * $grid}]
+    puts "$top: [format {%.3f x %.3f um, %.1f um2} $width $height [expr {$width * $height}]]"
+    variable notes
+    foreach instance [dict get $sizes order] {
+        if {[dict exists $notes $instance]} {
+            puts "$instance: [dict get $notes $instance]"
+        }
     }
-    puts "$top: $count Magic DRC errors"
+    puts "Cc: [dict get $cap count] square[expr {[dict get $cap count] > 1 ? "s" : ""}] of [::gyre::show [dict get $cap w]] x [::gyre::show [dict get $cap l]] um in one column"
+    puts "Rz: [expr {[dict get $bar segments] == 1 ? "one straight bar" : "one bar folded in [dict get $bar segments] segments of [::gyre::show [dict get $bar segment]] um"}], [::gyre::show [dict get $res l]] um long"
 }
 
 if {[catch {layout::build} message]} {
-    puts stderr $::errorInfo
+    set path $layout::sizes_path
+    catch {set path [::gyre::relative $path]}
+    puts stderr "layout of $path: $message"
     exit 1
 }
 exit 0
