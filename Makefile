@@ -10,7 +10,7 @@ TOOL_FILES := $(wildcard gyre/*.tcl) $(DESIGN)/topology.tcl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
 CACE := $(VENV)/bin/cace
-DATASHEETS := cace/miller_sky130.yaml cace/miller_ihp.yaml cace/miller_sky130_migrated.yaml
+DATASHEETS := cace/miller_sky130.yaml cace/miller_sky130_hand.yaml cace/miller_ihp.yaml cace/miller_sky130_migrated.yaml
 RCX := cace/miller_sky130.yaml
 DOC :=
 
@@ -88,7 +88,8 @@ schematic: $(DESIGN)/sky130/miller_opamp.sch $(DESIGN)/ihp-sg13g2/miller_opamp.s
 
 netlists: $(OWN_DESIGNS:%=design-files-%)
 
-layout: build/layout/sky130/miller_opamp.gds
+# The block (the searched design) and the hand-sized design beside it
+layout: build/layout/sky130.searched/miller_opamp.gds build/layout/sky130/miller_opamp.gds
 
 # A PNG beside every layout built so far, drawn by KLayout's LayoutView in $(PYTHON_EXE); make
 # doc/layout_sky130.searched.png draws the searched design's small picture for the docs
@@ -134,8 +135,11 @@ tables:
 proof:
 	$(GYRE) proof
 
+# Every configuration on its own design, and the hand-sized design on the block's configuration
+HAND := -D design=sky130
+
 signoff: netlists layout
-	$(foreach config,$(CONFIGS),signoff run $(config) &&) true
+	$(foreach config,$(CONFIGS),signoff run $(config) &&) signoff run signoff/miller_sky130.toml $(HAND)
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -144,10 +148,12 @@ pending:
 tests:
 	tclsh tests/run.tcl
 
-# Sign-off runs whole for each kit; its verdicts and the tests all decide, and the test count is printed last
+# Sign-off runs whole for each kit and for the hand-sized design; its verdicts and the tests all decide,
+# and the test count is printed last
 test: all $(CACE)
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	signoff run signoff/miller_sky130.toml $(HAND) || status=1; \
 	$(MAKE) --no-print-directory datasheets || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	tclsh tests/run.tcl || status=1; \
@@ -164,7 +170,7 @@ cace: $(CACE)
 templates:
 	tclsh cace/generate.tcl
 
-datasheets: netlists layout $(CACE)
+datasheets: netlists layout build/layout/sky130.migrated/miller_opamp.gds $(CACE)
 	@status=0; \
 	for sheet in $(DATASHEETS); do $(GYRE) datasheet $$sheet $(if $(DOC),-doc $(DOC)) || status=1; done; \
 	for sheet in $(RCX); do $(GYRE) datasheet $$sheet -source rcx $(if $(DOC),-doc $(DOC)) || status=1; done; \

@@ -11,8 +11,10 @@ cd $home
 
 # Datasheets: name -> {sizes limits description}
 set datasheets {
-    miller_sky130 {designs/miller_opamp/sky130.sizes signoff/miller_sky130.limits.toml
-        "Two-stage Miller amplifier on SKY130 5 V devices at 3.3 V, the signed-off block"}
+    miller_sky130 {designs/miller_opamp/sky130.searched.sizes signoff/miller_sky130.limits.toml
+        "Two-stage Miller amplifier on SKY130 5 V devices at 3.3 V, the block: the searched design"}
+    miller_sky130_hand {designs/miller_opamp/sky130.sizes signoff/miller_sky130.limits.toml
+        "Two-stage Miller amplifier on SKY130 5 V devices at 3.3 V, sized by hand, beside the block"}
     miller_ihp {designs/miller_opamp/ihp.sizes signoff/miller_ihp.limits.toml
         "Two-stage Miller amplifier on IHP SG13G2 3.3 V devices, the source of the migration"}
     miller_sky130_migrated {designs/miller_opamp/sky130.migrated.sizes signoff/miller_sky130.limits.toml
@@ -201,7 +203,7 @@ proc datasheet {name sizes_path limits_path description} {
         "authorship:" "  designer: gyre-shift" "  license: Apache 2.0" "" \
         "paths:" "  root: [root]" "  schematic: $build/xschem" "  netlist: $build/netlist" "  runs: $build/runs" \
         "  documentation: $build/docs" "  templates: cace/templates" "  scripts: cace/scripts"]
-    if {[dict exists $limits miller_opamp.area_um2] && [dict get $kit name] eq "sky130" && $design eq "sky130"} {
+    if {[dict exists $limits miller_opamp.area_um2] && [file isfile [file join $::gyre::home layout kits [dict get $kit name].tcl]]} {
         lappend lines "  layout: build/layout/$design"
     }
     lappend lines "" "pins:"
@@ -254,7 +256,7 @@ proc datasheet {name sizes_path limits_path description} {
                 "        display: Sample" "        minimum: 1" "        maximum: $samples" "        step: linear" "        stepsize: 1"
         }
     }
-    if {[dict exists $limits miller_opamp.area_um2] && [dict get $kit name] eq "sky130" && $design eq "sky130"} {
+    if {[dict exists $limits miller_opamp.area_um2] && [file isfile [file join $::gyre::home layout kits [dict get $kit name].tcl]]} {
         lappend lines "  area:" "    display: Area" "    spec:" "      area:" "        display: Area" \
             "        description: \"Bounding box of the layout\"" "        unit: \u00b5m\u00b2" "        maximum:" "          value: any" \
             "    tool: magic_area"

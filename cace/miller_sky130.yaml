@@ -1,7 +1,7 @@
-# gyre: sizes designs/miller_opamp/sky130.sizes
-# Written by tclsh cace/generate.tcl from designs/miller_opamp/sky130.sizes and signoff/miller_sky130.limits.toml; run by bin/gyre datasheet
+# gyre: sizes designs/miller_opamp/sky130.searched.sizes
+# Written by tclsh cace/generate.tcl from designs/miller_opamp/sky130.searched.sizes and signoff/miller_sky130.limits.toml; run by bin/gyre datasheet
 name: miller_opamp
-description: "Two-stage Miller amplifier on SKY130 5 V devices at 3.3 V, the signed-off block"
+description: "Two-stage Miller amplifier on SKY130 5 V devices at 3.3 V, the block: the searched design"
 PDK: sky130A
 cace_format: 5.2
 
@@ -17,7 +17,7 @@ paths:
   documentation: build/cace/miller_sky130/docs
   templates: cace/templates
   scripts: cace/scripts
-  layout: build/layout/sky130
+  layout: build/layout/sky130.searched
 
 pins:
   vdd:
@@ -55,7 +55,7 @@ default_conditions:
     description: Reference current of the design
     display: Ibias
     unit: A
-    typical: 5e-07
+    typical: 4.65336e-07
   Cload:
     description: Load capacitance
     display: CL

@@ -1,7 +1,7 @@
 SKY130 Miller amplifier
 =======================
 
-The SKY130 amplifier is the first block of the project. It is sized by hand (``designs/miller_opamp/sizing_sky130.md``), drawn as an xschem schematic typed out from the sizes file by ``bin/gyre schematic``, and laid out by ``layout/miller_opamp.tcl`` in Magic with the kit's own device generators. The layout is 94.55 x 53.67 um (``make layout``, which prints the bounding box).
+The SKY130 amplifier is the first block of the project. It is sized by hand (``designs/miller_opamp/sizing_sky130.md``), drawn as an xschem schematic typed out from the sizes file by ``bin/gyre schematic``, and laid out by ``layout/miller_opamp.tcl`` in Magic with the kit's own device generators. The layout is 94.67 x 51.00 um, 4828 um2 (``make layout`` on commit aaf8b30, which prints the bounding box with each device's arrangement).
 
 Layout
 ------

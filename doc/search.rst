@@ -276,6 +276,11 @@ The migrated start at seed 1 went through its 40 generations and handed over can
      -
      - 1
 
+.. image:: layout_sky130.searched.png
+   :alt: Layout of the searched design
+
+The layout generator of release 4 draws it in 10359 um2 (``make doc/layout_sky130.searched.png`` on commit aaf8b30, area from ``signoff run signoff/miller_sky130.toml -D design=sky130.searched --only drc,lvs``, clean in both): the bias row on top, the pair of 16 fingers a side in two rows under it, the mirror folded into two rows along the bottom, M6 at the lower right, and Cc as two squares with Rz beside it on the right.
+
 The reference current is 0.465 uA. Against the migrated design the search made the pair 2.6 times wider (32 fingers a side), the mirror 4.9 times wider at the same L, so that it runs at +109 mV instead of +295 mV, and M6 11 times narrower. The bias unit grew from 2.105 to 2.9 um and M7 went from 8 copies to 5, so the second stage carries 2.35 uA instead of 4.75 uA (op-points of ``bin/gyre regions`` on both designs, same commit). Rz grew 2.8 times in length, to 120 kOhm by the search's fit (candidate 636 of its log, which also gives Cc as 2.09 pF). The narrower M6 and the larger Rz are again the two changes that "Migration of the IHP source to SKY130", section Table I, found to recover the phase margin.
 
 Its figures on the schematic at all seven corners, with 40 offset samples at each, are from ``tclsh scripts/table-one.tcl`` on commit 871b823, which runs the searched design beside the other three.

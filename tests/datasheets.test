@@ -9,7 +9,7 @@ set python [file normalize build/venv/bin/python]
 case datasheet_files_from_generator {
     set out runs/tests/cace/generated
     file delete -force $out
-    exec tclsh cace/generate.tcl -out $out miller_sky130 miller_ihp miller_sky130_migrated -sizes tests/cases/sizes/ibias_0u6.sizes
+    exec tclsh cace/generate.tcl -out $out miller_sky130 miller_sky130_hand miller_ihp miller_sky130_migrated -sizes tests/cases/sizes/ibias_0u6.sizes
     foreach path [concat [glob cace/*.yaml] [glob cace/templates/*.sch]] {
         set fresh [file join $out [string range $path [string length cace/] end]]
         if {![file isfile $fresh] || [::gyre::slurp $fresh] ne [string map {"root: .." "root: ../../../.."} [::gyre::slurp $path]]} {
@@ -213,7 +213,8 @@ proc datasheet_value {rows parameter corner temperature name} {
 # CACE's gain, UGB, phase margin and Iq at tt_27 on each design's schematic against gyre figures,
 # within 0.5 %
 foreach {name sizes kit} {
-    miller_sky130 designs/miller_opamp/sky130.sizes sky130
+    miller_sky130 designs/miller_opamp/sky130.searched.sizes sky130
+    miller_sky130_hand designs/miller_opamp/sky130.sizes sky130
     miller_ihp designs/miller_opamp/ihp.sizes ihp-sg13g2
     miller_sky130_migrated designs/miller_opamp/sky130.migrated.sizes sky130
 } {
@@ -235,7 +236,7 @@ foreach {name sizes kit} {
 
 # CACE's offset at ss_125 against signoff's, within the spread of the 40 samples: the IHP source on
 # its schematic (signoff's own netlist there), the block on CACE's extracted netlist against signoff's
-foreach {name source config} {miller_ihp schematic miller_ihp miller_sky130 rcx miller_sky130} {
+foreach {name source config} {miller_ihp schematic miller_ihp miller_sky130 rcx miller_sky130-sky130.searched} {
     case datasheet_${name}_offset_against_signoff [list apply {{name source config} {
         set samples [lmap value [datasheet_value [datasheet_figures $name $source] offset ss 125 vos] {expr {$value * 1e3}}]
         if {[llength $samples] != 40} { error "[llength $samples] CACE samples at ss_125" }

@@ -22,14 +22,6 @@ proc signoff_drawn {name} {
     }
 }
 
-# Every signoff run empties the configuration's folder, where the whole run of make test left the report
-# that the datasheet cases read, so that folder is put aside here and back afterwards
-set kept build/signoff/miller_sky130
-if {[file isdirectory $kept]} {
-    file delete -force $kept.kept
-    file rename $kept $kept.kept
-}
-
 # Pair of 2 fingers each, M7 in 3 copies, one Cc square, Rz folded in 5 segments
 case layout_small_clean {
     set output [make_layout $::cases/layout_small.sizes]
@@ -79,14 +71,9 @@ case layout_refuses_two_bars {
     if {[file exists $old]} { error "$old is still there" }
 }
 
-# Every device at its smallest: clean in LVS, but KLayout's hvi.2a (thick-oxide spacing) fires in the
-# mirror row, so this case is a listed miss until the row keeps that space
+# Every device at its smallest: clean in LVS, but KLayout's hvi.2a (thick-oxide spacing) fires along one
+# transistor row, so this case is a listed miss until the generator keeps that space
 case layout_min_clean {
     make_layout $::cases/layout_min.sizes
     signoff_drawn layout_min
-}
-
-if {[file isdirectory $kept.kept]} {
-    file delete -force $kept
-    file rename $kept.kept $kept
 }

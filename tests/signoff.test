@@ -5,7 +5,7 @@ set kit [::gyre::kit::load sky130]
 # tt_27 figures of every bench that signoff runs, ours against signoff's, on the same schematic netlist
 case runner_matches_signoff_tt_27 {
     set signed {op ac offset psrr noise}
-    set theirs [signoff_sim $signed tt_27]
+    set theirs [signoff_sim $signed tt_27 -D design=sky130]
     set jobs {}
     foreach bench $signed {
         set wanted [dict get $::gyre::benches $bench]
@@ -33,8 +33,8 @@ case runner_matches_signoff_tt_27 {
 
 # ff_125 composed by us and by signoff: Cc, Rz and a pfet current agree
 case corner_ff_125_matches_signoff {
-    signoff_sim op ff_125
-    set decks [glob -nocomplain build/signoff/miller_sky130.sim.op/spec/op/ff_125/run.sp]
+    signoff_sim op ff_125 -D design=sky130
+    set decks [glob -nocomplain build/signoff/miller_sky130-sky130.sim.op/spec/op/ff_125/run.sp]
     if {[llength $decks] != 1} { error "no deck of signoff's at ff_125" }
     set theirs {}
     foreach line [lrange [split [::gyre::slurp [lindex $decks 0]] \n] 1 end] {
@@ -72,4 +72,24 @@ case passives_tt_27_hand {
     if {![dict get $result ok]} { error [dict get $result reason] }
     near cc_pf [dict get $result figures cc_pf] 1.50 0.03
     near rz_kohm [dict get $result figures rz_kohm] 74 3
+}
+
+# The block and the hand-sized design, both signed off by make test on one configuration, leave two
+# reports in folders of their own, each passed and each with its own design's reference current in its
+# op deck (0.465336 uA for the searched design, 0.5 uA for the hand one)
+case signoff_two_designs_two_reports {
+    foreach design {sky130.searched sky130} {
+        set folder build/signoff/miller_sky130-$design
+        set path $folder/report.json
+        if {![file isfile $path]} { error "no $path: run make test, which signs off both designs" }
+        set report [::gyre::slurp $path]
+        if {![regexp "\"name\": \"miller_sky130-[string map {. \\.} $design]\"" $report]} { error "$path names another design" }
+        if {![regexp {"verdict": "PASS"} $report]} { error "$path holds no PASS" }
+        set deck [::gyre::slurp $folder/spec/op/tt_27/run.sp]
+        if {![regexp -line {^Ibias ibias \S+ (\S+)$} $deck -> current]} { error "no Ibias line in the op deck of $design" }
+        set wanted [dict get [::gyre::sizes::read designs/miller_opamp/$design.sizes] ibias]
+        if {abs([::gyre::number $current] - $wanted) > 1e-12} { error "$design's op deck feeds $current, its sizes $wanted A" }
+        dict set seen $design $current
+    }
+    if {[dict get $seen sky130.searched] eq [dict get $seen sky130]} { error "both reports feed one current" }
 }
