@@ -111,10 +111,12 @@ figures: netlists
 	$(GYRE) figures sky130 -corner tt_27
 	$(GYRE) figures ihp-sg13g2 -corner tt_27
 	$(GYRE) figures sky130 $(MIGRATED) -corner tt_27
+	$(GYRE) figures sky130 $(SEARCHED) -corner tt_27
 
 regions: netlists
 	$(GYRE) regions sky130 -corner tt_27
 	$(GYRE) regions ihp-sg13g2 -corner tt_27
+	$(GYRE) regions sky130 $(SEARCHED) -corner tt_27
 
 # The IHP source's sizes come from its gm/ID script on the IHP tables
 sizing:

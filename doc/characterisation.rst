@@ -526,6 +526,6 @@ The worst error of each device, same kit and across kits:
      - +9.5 % (20/1 um, +200 mV)
      - -11.2 % (2/0.5 um, +300 mV)
 
-So the unit-transistor method holds within 10 % at L of 2 um and longer, on both kits, at every width we tried. At L = 0.5 and 1 um it holds for devices near the unit's width and for devices built from fingers of the unit's width (every WL4x4 device is within 0.1 %), and it misses for single wide fingers. On SKY130 a wide device there lies in another width bin of the model than the unit, and on IHP the PSP model's width scaling at short L departs from the narrow unit. On the SKY130 block only M6 sits in this corner of the map, at L = 1 um with fingers of 11 um. It is in weak inversion, where the map gives -6 to -9 % at -100 mV, and there a 9 % current error moves the looked-up VGS-VTH by only n VT ln 1.09, about 5 mV.
+So the unit-transistor method holds within 10 % at L of 2 um and longer, on both kits, at every width we tried. At L = 0.5 and 1 um it holds for devices near the unit's width and for devices built from fingers of the unit's width (every WL4x4 device is within 0.1 %), and it misses for single wide fingers. On SKY130 a wide device there lies in another width bin of the model than the unit, and on IHP the PSP model's width scaling at short L departs from the narrow unit. On the hand-sized SKY130 design only M6 sits in this corner of the map, at L = 1 um with fingers of 11 um, and so does the block's M6, with fingers of 10.335 um. It is in weak inversion, where the map gives -6 to -9 % at -100 mV, and there a 9 % current error moves the looked-up VGS-VTH by only n VT ln 1.09, about 5 mV.
 
 The plan's scratch sweeps reported 17 misses of 222 same-kit points, worst 24 %, all at L of 1 um or below. The scratch width list was not kept, so the two counts can't be compared point for point. The pattern is the same: every miss lies at L of 1 um or below, and the worst is within a point of the scratch figure.

@@ -311,3 +311,28 @@ Q1 ("Probes of the built tool, second round") and V2 and V3 (the fifth review) b
      - The design targets live in ``designs/miller_opamp/targets.tcl``, with phase margin at 63.5 degrees on the schematic, and the study was run again on them. Sign-off of the handed-over design after extraction is the next issue's.
      - test ``search_targets_from_design`` (63.5 meets the target, 63.4 does not); the study's migrated run at seed 1
 
+The block: V1 and V3
+--------------------
+
+V1 and V3 of the fifth review bear on the block's sign-off. The searched design became the block in commit 4904bdb, and both sign-offs below ran on that commit ("SKY130 Miller amplifier").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The block and the hand design shared one sign-off folder, which each run empties first, so every reader of the report read whichever design ran last.
+     - high
+     - ``name = "miller_sky130-$design"`` in the configuration, so each design has its own folder; the datasheet and the tests name the design whose report they read; ``make test`` signs off the block and then the hand design (``-D design=sky130``).
+     - test ``signoff_two_designs_two_reports`` (two reports, each passed, each op deck fed its own design's reference current, 0.465336 and 0.5 uA)
+   * - V3
+     - The first search handed over at 60 degrees on the schematic, about 58 after extraction, under the 60.5 degrees that the block's 10 % bar asks.
+     - medium
+     - The search holds the schematic to 63.5 degrees ("Matched groups and one bias unit" above), and the handed-over candidate is signed off after extraction before it becomes the block.
+     - ``signoff run signoff/miller_sky130.toml`` on commit 4904bdb: 61.22 degrees at ff_125 after extraction, SIGNOFF PASS, so no next-ranked candidate was needed
+

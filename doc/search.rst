@@ -365,4 +365,4 @@ Every row of the specification and every design target is met on the schematic, 
      - -102
      - -55
 
-The block keeps its own sizes until the searched design passes ``signoff run`` on a layout built from these sizes with every binding row 10 % inside its limit after extraction, which is the next step.
+It became the block once ``signoff run`` passed on its layout with every binding row 10 % inside its limit after extraction ("SKY130 Miller amplifier").

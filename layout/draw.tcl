@@ -265,7 +265,9 @@ proc draw::centroid_array {a b units dummies gap name} {
         set right [put $dummy ${name}_${row}_right $dummy_x $y]
         lappend rows [dict create sign $sign y $y units $placed dummies [list $left $right]]
     }
-    return [dict create rows $rows step $step edge $edge dummy_x $dummy_x dummy_width $dummy_width]
+    set upper [join [abba $units] {}]
+    set pattern "$upper over [string map {A B B A} $upper]"
+    return [dict create rows $rows step $step edge $edge dummy_x $dummy_x dummy_width $dummy_width pattern $pattern]
 }
 
 proc draw::row_extent {placed} {

@@ -4,9 +4,9 @@ namespace eval layout {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable top miller_opamp
 
-    # The signed-off block unless make names another design (GYRE_SIZES, GYRE_LAYOUT)
-    variable sizes_path [file join $root designs miller_opamp sky130.sizes]
-    variable output [file join $root build layout sky130]
+    # The block unless make names another design (GYRE_SIZES, GYRE_LAYOUT)
+    variable sizes_path [file join $root designs miller_opamp sky130.searched.sizes]
+    variable output [file join $root build layout sky130.searched]
     if {[info exists ::env(GYRE_SIZES)]} {
         set sizes_path [file normalize $::env(GYRE_SIZES)]
     }
@@ -112,7 +112,7 @@ proc layout::pair_block {sizes nets devices} {
     draw::new_cell ${top}_pair
     set array [draw::centroid_array $a $b $units $dummies $gap dummy_pair]
     foreach device $devices {
-        tally $device [expr {$units * $fingers}] $finger "[units $units] of $fingers over two rows, ABBA over BAAB"
+        tally $device [expr {$units * $fingers}] $finger "[units $units] of $fingers over two rows, [dict get $array pattern]"
     }
     set rows [dict get $array rows]
     set step [dict get $array step]
@@ -395,7 +395,7 @@ proc layout::folded_mirror_block {sizes nets devices units fingers} {
         [dict create name $second nets [dict get $nets $second] top $upper bottom $lower] $units $dummies $gap dummy_mirror]
     foreach device $devices {
         tally $device [expr {$units * $fingers}] [expr {[dict get $entry w] / [dict get $entry nf]}] \
-            "[units $units] of $fingers over two rows, ABBA over BAAB"
+            "[units $units] of $fingers over two rows, [dict get $array pattern]"
     }
     lassign [dict get $array rows] upper_row lower_row
     set all {}

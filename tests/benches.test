@@ -1,6 +1,7 @@
 # The benches' own measures, on stand-ins whose figures are worked by hand
 
 set kit [::gyre::kit::load sky130]
+# The checks below run on the hand-sized design, whose hand figures they hold
 set block designs/miller_opamp/sky130.sizes
 
 proc bench_job {bench standin} {
