@@ -15,7 +15,7 @@ RCX := cace/miller_sky130.yaml
 DOC :=
 
 .PHONY: all design design-layout schematic netlists layout figures regions tables proof sizing migrate region-proof \
-	test tests signoff pending pictures clean cace datasheets templates study
+	test tests signoff pending pictures clean cace datasheets templates study crossings
 
 all: layout figures regions
 
@@ -107,6 +107,18 @@ doc/layout_sky130.searched.png: build/layout/sky130.searched/miller_opamp.gds sc
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the python that has KLayout's module" >&2; exit 1; }
 	$(PYTHON_EXE) scripts/render-layout.py $< $(LAYER_COLOURS) $@ 960 600
 
+# Our own layout check on the block and the hand design: the substrate ring around the pair, the
+# common centroids of the pair and the mirror, and a dummy at each end of their rows
+.PHONY: layout-check
+
+layout-check: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the python that has KLayout's module" >&2; exit 1; }
+	@status=0; \
+	for design in sky130.searched sky130; do \
+		$(PYTHON_EXE) layout/checks/ring_centroid.py build/layout/$$design/miller_opamp.gds || status=1; \
+	done; \
+	exit $$status
+
 figures: netlists
 	$(GYRE) figures sky130 -corner tt_27
 	$(GYRE) figures ihp-sg13g2 -corner tt_27
@@ -188,6 +200,11 @@ study: $(STUDY:%=study-%)
 $(STUDY:%=study-%): study-%: netlists
 	$(GYRE) search sky130 $(MIGRATED) -start $(word 1,$(subst _, ,$*)) -seed $(word 2,$(subst _, ,$*)) -j 1 \
 		-log doc/search/$*.tsv $(if $(filter migrated_1,$*),-out $(DESIGN)/sky130.searched.sizes,-stop targets)
+
+# The block's op and ac benches at the crossings outside the seven corners, outside CI, on the extracted
+# netlist of the block's last sign-off (make signoff); the mismatch samples run in signoff's stretch rows
+crossings:
+	tclsh scripts/crossings.tcl
 
 pictures: doc/gm_id_L2.svg doc/id_L2.svg
 

@@ -336,3 +336,21 @@ V1 and V3 of the fifth review bear on the block's sign-off. The searched design 
      - The search holds the schematic to 63.5 degrees ("Matched groups and one bias unit" above), and the handed-over candidate is signed off after extraction before it becomes the block.
      - ``signoff run signoff/miller_sky130.toml`` on commit 4904bdb: 61.22 degrees at ff_125 after extraction, SIGNOFF PASS, so no next-ranked candidate was needed
 
+The tail at the crossings: Q7
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q7
+     - On the first searched design (candidate 631, schematic) the tail had 0.215 V of VDS against a VDSAT of 0.307 V at ss, -40 C and 3.0 V with the common mode at 1.65 V, out of saturation, while the four rows still passed.
+     - medium
+     - ``make crossings`` reports the tail's VDS and VDS minus VDSAT at every crossing and both common modes, and counts a tail out of saturation as a miss. The block of the second study (candidate 636, wider bias units at a lower current) keeps its tail in saturation everywhere.
+     - ``tclsh scripts/crossings.tcl`` on commit COMMIT ("Crossings and mismatch"): the least spare is +0.054 V (sf, -40 C, 3.0 V, 1.65 V common mode), +0.084 V at the crossing of the finding
+

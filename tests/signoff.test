@@ -93,3 +93,32 @@ case signoff_two_designs_two_reports {
     }
     if {[dict get $seen sky130.searched] eq [dict get $seen sky130]} { error "both reports feed one current" }
 }
+
+# The supply current's spread over signoff's 40 mismatch samples against a hand figure: the mirrors of
+# the bias family copy MB's reference into MT and M7 by count, so with N = nMT + nM7 units and a unit
+# sigma of Avt/sqrt(W L), sigma(Iq) = Ibias gm/ID sigma_unit sqrt(N^2 + N). On the block that is
+# 0.4653 uA x 9.98 /V x 12 mV um / sqrt(2.9 x 4 um2) x sqrt(56) = 0.122 uA; the samples' sigma at ss_125
+# and ff_125 must lie within a factor of 1.4 of it, which a factor of 2 in either figure would break
+case mismatch_iq_spread_hand {
+    set design sky130.searched
+    set path build/signoff/miller_sky130-$design/spec/values.csv
+    if {![file isfile $path]} { error "no $path: run make test, which signs off the block" }
+    set sizes [::gyre::sizes::read designs/miller_opamp/$design.sizes]
+    set unit [dict get $sizes devices MB]
+    set area [expr {[dict get $unit w] / [dict get $unit nf] * [dict get $unit l]}]
+    set avt [dict get [::gyre::figures::matching $kit] [dict get $unit model] vt]
+    set count [expr {[dict get $sizes devices MT count] + [dict get $sizes devices M7 count]}]
+    set rows [dict get [::gyre::regions sky130 tt_27 0 [dict create sizes designs/miller_opamp/$design.sizes]] rows]
+    set gm_id [dict get [lindex $rows [lsearch -index 3 $rows MB]] gm_id]
+    set hand [expr {[dict get $sizes ibias] * $gm_id * $avt / sqrt($area) * sqrt($count ** 2 + $count) * 1e6}]
+    near "hand sigma of Iq (uA)" $hand 0.122 0.002
+    foreach corner {ss_125 ff_125} {
+        set ends [lmap line [split [::gyre::slurp $path] \n] {
+            expr {[regexp "^quiescent_current_mismatch,\"$corner, 3sigma of 40 samples\",(\[-0-9.eE+\]+)," $line -> value] ? $value : [continue]}
+        }]
+        if {[llength $ends] != 2} { error "$path: [llength $ends] ends of Iq at $corner" }
+        set sigma [expr {abs([lindex $ends 1] - [lindex $ends 0]) / 6.0}]
+        puts [format "  Iq at %s: sigma %.4f uA over 40 samples, %.4f uA by hand" $corner $sigma $hand]
+        if {$sigma / $hand > 1.4 || $hand / $sigma > 1.4} { error "Iq sigma at $corner is $sigma uA, the hand figure $hand uA" }
+    }
+}
