@@ -64,3 +64,29 @@ The two-core column is one run of ``bash .ci/run`` under ``taskset -c 0,1`` on a
      - 40 s
 
 The plan's table allowed about 21 minutes on two cores once the sizer, the layout faults and CACE are in; the layout faults are not built yet. The CACE datasheets take 10 min 35 s, four fifths of the run, and the datasheet on CACE's extracted netlist is the largest single step, because that netlist is about 15,000 lines of R and C. The search's short form costs about 11 s, since a candidate at two corners is two ngspice sessions of well under a second. A sweep of one unit device takes about 0.1 s, so the tables and the proof are small beside it.
+
+Release 4
+---------
+
+Release 4 made the searched design the block, added the hand-sized design's sign-off and datasheet beside it, and drew every layout with the new generator. One run of ``bash .ci/run`` under ``taskset -c 6,7`` on a fresh clone of commit 733b25f, with HOME empty, took 27 min 12 s and ended "253 passed, 0 failed" with ``SIGNOFF PASS`` for both SKY130 designs. The earlier runs of the same day on two cores took 15 min 0 s (commit d67d019), 15 min 21 s (0587410) and 19 min 5 s (aaf8b30, the layout generator and its four layout cases).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step (commit 733b25f, 2 cores)
+     - time
+   * - signoff of the block: DRC, LVS and extraction; five benches at seven corners and 280 offset samples; four faults
+     - 13 s; 107 s; 19 s
+   * - signoff of the IHP source on its schematic
+     - 33 s
+   * - signoff of the hand-sized design, as for the block
+     - 10 s; 62 s; 16 s
+   * - CACE datasheets on the schematic: block, hand-sized design, IHP source, migrated design (first time stamps of each run)
+     - 3 min 0 s, 3 min 25 s, 55 s, 3 min 6 s
+   * - CACE datasheet of the block on the netlist CACE extracts (from its first time stamp to the end of the datasheets)
+     - about 10 min
+   * - the Tcl tests (sum of the times the runner printed a case), the four layout cases among them at 21.6 s
+     - 1 min 48 s
+
+The block's extracted datasheet is now the largest step, because its layout is twice the hand design's and CACE's R-C netlist grows with it. The next commit (cdf2c98) adds eight mismatch stretch rows to the block's configuration, 160 more ngspice runs in each SKY130 sign-off, and the layout check's cases; the closing run of each issue is timed again here. The hand design's datasheet stays in CI while the whole run stays under 40 minutes on two cores.
+

@@ -8,7 +8,7 @@ Crossings
 
 ``tclsh scripts/crossings.tcl`` (``make crossings``) reads the extracted netlist of the block's last sign-off, composes each crossing from the kit's parameter files as signoff composes a corner, and runs each at an input common mode of 1.65 V and of half the supply. Beside the four binding figures it reports the tail's VDS and VDS minus VDSAT, the least over the two tail devices, read from the model's own vdsat. A tail out of saturation at any crossing is a miss even where the four rows pass. The tt_27 line at 3.3 V is the reference of the hand check below.
 
-The figures are from ``tclsh scripts/crossings.tcl`` on commit COMMIT, on the extracted netlist of ``signoff run signoff/miller_sky130.toml`` on the same commit.
+The figures are from ``tclsh scripts/crossings.tcl`` on commit cdf2c98, on the extracted netlist of ``signoff run signoff/miller_sky130.toml`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +246,7 @@ The tail's VDS is held to a hand figure at tt_27: the pair's |VGS| is 1.040 V th
 Mismatch
 --------
 
-The block's configuration adds stretch rows of its own for gain, phase margin, UGB and Iq, each with 40 fixed-seed samples of the ac and op benches at ff_125 and ss_125 on the extracted netlist. One set is read as mean plus and minus three sigma (``statistic = "3sigma"``), the other as every sample, so each landing prints both. The figures are from ``signoff run signoff/miller_sky130.toml`` on commit COMMIT.
+The block's configuration adds stretch rows of its own for gain, phase margin, UGB and Iq, each with 40 fixed-seed samples of the ac and op benches at ff_125 and ss_125 on the extracted netlist. One set is read as mean plus and minus three sigma (``statistic = "3sigma"``), the other as every sample, so each landing prints both. The figures are from ``signoff run signoff/miller_sky130.toml`` on commit cdf2c98.
 
 .. list-table::
    :header-rows: 1

@@ -352,5 +352,5 @@ The tail at the crossings: Q7
      - On the first searched design (candidate 631, schematic) the tail had 0.215 V of VDS against a VDSAT of 0.307 V at ss, -40 C and 3.0 V with the common mode at 1.65 V, out of saturation, while the four rows still passed.
      - medium
      - ``make crossings`` reports the tail's VDS and VDS minus VDSAT at every crossing and both common modes, and counts a tail out of saturation as a miss. The block of the second study (candidate 636, wider bias units at a lower current) keeps its tail in saturation everywhere.
-     - ``tclsh scripts/crossings.tcl`` on commit COMMIT ("Crossings and mismatch"): the least spare is +0.054 V (sf, -40 C, 3.0 V, 1.65 V common mode), +0.084 V at the crossing of the finding
+     - ``tclsh scripts/crossings.tcl`` on commit cdf2c98 ("Crossings and mismatch"): the least spare is +0.054 V (sf, -40 C, 3.0 V, 1.65 V common mode), +0.084 V at the crossing of the finding
 
