@@ -239,7 +239,7 @@ U2 to U4 (the fourth review of the plan) bear on the box, the count and the rank
 The second probe with a held-out IHP source: Q2 to Q6 and Q8
 ------------------------------------------------------------
 
-Q2 to Q6 and Q8 ("Probes of the built tool, second round" of the design review) came from carrying an IHP source that the project had never seen through ``gyre`` as a new user would, and from a draw of 40 one-line mutants (seed 27183). Each case named below failed on commit 7da8b72 and passed on the commit that adds this table ("Repairs after the second probe"), in ``tclsh tests/run.tcl`` run on each; the mutant cases pass on both and fail with their mutant applied to the repaired tree.
+Q2 to Q6 and Q8 ("Probes of the built tool, second round" of the design review) came from carrying an IHP source that the project had never seen through ``gyre`` as a new user would, and from a draw of 40 one-line mutants (seed 27183). Each case of Q2 to Q5 and Q8 failed on commit 7da8b72, run with the new cases copied in, and passed in the CI run of commit d67d019 (``bash .ci/run`` on a fresh clone, two cores). Each case of Q6 fails with its mutant applied to the repaired tree.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +284,7 @@ Q2 to Q6 and Q8 ("Probes of the built tool, second round" of the design review) 
 Matched groups and one bias unit: Q1, V2 and V3
 -----------------------------------------------
 
-Q1 ("Probes of the built tool, second round") and V2 and V3 (the fifth review) bear on sizes files that can't be laid out and on a search that handed over too little phase margin. The tests named below passed in ``tclsh tests/run.tcl`` on the commit that adds this section; the study's runs are those of "Evolutionary sizer", section The study.
+Q1 ("Probes of the built tool, second round") and V2 and V3 (the fifth review) bear on sizes files that can't be laid out and on a search that handed over too little phase margin. The tests named below passed in the CI run of commit 0587410 (``bash .ci/run`` on a fresh clone, two cores); the study's runs are those of "Evolutionary sizer", section The study.
 
 .. list-table::
    :header-rows: 1

@@ -211,7 +211,7 @@ The second pole is read from the second stage on its own (M6, the M7 units with 
 Results on the schematic
 ------------------------
 
-The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` holds its schematic to the locked IHP table and fails each binding row only for the missing layout. Every row reads "met on the schematic" at all seven corners, with 40 offset samples at each. The figures are from that run on the working tree after commit d67d019 (``build/signoff/miller_ihp/spec/values.csv``), and our own runner (``bin/gyre figures ihp-sg13g2 -corner C`` at ss_125 and ff_125 on the same tree) gives the same values for every figure it shares.
+The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` holds its schematic to the locked IHP table and fails each binding row only for the missing layout. Every row reads "met on the schematic" at all seven corners, with 40 offset samples at each. The figures are from that run on the working tree after commit d67d019 (``build/signoff/miller_ihp/spec/values.csv``), and our own runner (``bin/gyre figures ihp-sg13g2 -corner C`` at ss_125 and ff_125 on the same tree) gives the same values for every figure it shares. Commit 855d69e holds that source and script unchanged, and the sign-off of the CI run of commit 57c2a3a, on a fresh clone, gives the same worst figures.
 
 .. list-table::
    :header-rows: 1

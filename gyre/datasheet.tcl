@@ -60,26 +60,12 @@ proc ::gyre::datasheet::corners {kitname folder} {
     foreach {section corner} {tt tt_27 ss ss_125 ff ff_125} {
         foreach mismatch {0 1} {
             set name [expr {$mismatch ? "${section}_mm" : $section}]
-            lappend lines ".lib $name" {*}[::gyre::kit::models $kit $corner $mismatch] {*}[extracted $kit $corner] ".endl $name" ""
+            lappend lines ".lib $name" {*}[::gyre::kit::models $kit $corner $mismatch] {*}[::gyre::kit::extracted $kit $corner] ".endl $name" ""
         }
     }
     ::gyre::runner::write [file join $folder corners.lib] [join $lines \n]
     set init [::gyre::slurp [file join [dict get $kit root] [dict get $kit init]]]
     ::gyre::runner::write [file join $folder spiceinit] "$init\nset num_threads=1\n"
-}
-
-# The kit's files that an extracted netlist also needs, where the kit names them (the fixed-width
-# resistors that Magic extracts on SKY130), composed as signoff composes them
-proc ::gyre::datasheet::extracted {kit corner} {
-    if {![dict exists $kit extracted_files]} {
-        return {}
-    }
-    set spec [dict get $kit corners $corner]
-    set names [dict get $kit extracted_names]
-    set map [list %process [dict get $spec process] %res [dict get $names [dict get $spec res]] \
-        %cap [dict get $names [dict get $spec cap]]]
-    set folder [file join [dict get $kit root] [dict get $kit models]]
-    return [lmap file [dict get $kit extracted_files] {string cat ".include " [file join $folder [string map $map $file]]}]
 }
 
 # The cells of summary.md's table: result -> {parameter status min typ max}

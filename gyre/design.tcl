@@ -103,13 +103,17 @@ proc ::gyre::design::netlisted {path} {
         return $netlist
     }
     set sizes [::gyre::sizes::read $path]
-    set kitname [dict get $sizes kit]
-    set topology [topology]
-    ::gyre::schematic::write [::gyre::kit::load $kitname] $sizes $topology $schematic
+    type_out [::gyre::kit::load [dict get $sizes kit]] $sizes $schematic $netlist
+    puts "built [::gyre::relative [file normalize $netlist]] from [::gyre::relative [file normalize $path]]"
+    return $netlist
+}
+
+# A design's schematic typed out from its sizes and netlisted as a subcircuit
+proc ::gyre::design::type_out {kit sizes schematic netlist} {
+    ::gyre::schematic::write $kit $sizes [topology] $schematic
     file mkdir [file dirname $netlist]
-    if {[catch {exec [file join $::gyre::home scripts xschem-netlist] --subckt $kitname $schematic $netlist 2>@1} message]} {
+    if {[catch {exec [file join $::gyre::home scripts xschem-netlist] --subckt [dict get $kit name] $schematic $netlist 2>@1} message]} {
         error "netlisting [::gyre::relative [file normalize $schematic]] failed: $message"
     }
-    puts "built [::gyre::relative [file normalize $netlist]] from [::gyre::relative [file normalize $path]]"
     return $netlist
 }

@@ -151,12 +151,7 @@ proc ::gyre::figures::candidate {sizes folder} {
     set written [::gyre::sizes::read $path]
     same_sizes $sizes $written
 
-    set topology [::gyre::design::topology]
-    set schematic [::gyre::schematic::write $kit $written $topology [file join $folder miller_opamp.sch]]
-    set netlist [file join $folder miller_opamp.spice]
-    if {[catch {exec [file join $::gyre::home scripts xschem-netlist] --subckt [dict get $kit name] $schematic $netlist 2>@1} message]} {
-        error "netlisting the candidate failed: $message"
-    }
+    set netlist [::gyre::design::type_out $kit $written [file join $folder miller_opamp.sch] [file join $folder miller_opamp.spice]]
 
     set decks {}
     file mkdir [file join $folder benches]

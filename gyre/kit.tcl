@@ -121,3 +121,17 @@ proc ::gyre::kit::legalise {kit model w nf} {
     set drawn [expr {$finger * $fingers}]
     return [dict create w $drawn nf $fingers rounding [expr {$drawn / $w - 1}]]
 }
+
+# The kit's files that an extracted netlist also needs, where the kit names them (the fixed-width
+# resistors that Magic extracts on SKY130), composed as signoff composes them
+proc ::gyre::kit::extracted {kit corner} {
+    if {![dict exists $kit extracted_files]} {
+        return {}
+    }
+    set spec [dict get $kit corners $corner]
+    set names [dict get $kit extracted_names]
+    set map [list %process [dict get $spec process] %res [dict get $names [dict get $spec res]] \
+        %cap [dict get $names [dict get $spec cap]]]
+    set folder [file join [dict get $kit root] [dict get $kit models]]
+    return [lmap file [dict get $kit extracted_files] {string cat ".include " [file join $folder [string map $map $file]]}]
+}

@@ -491,9 +491,6 @@ proc ::gyre::cmd_search {kitname path args} {
         error "$path: no such sizes file"
     }
     ::gyre::kit::load $kitname
-    if {[dict get $options start] ni {migrated random}} {
-        error "-start takes migrated or random, not '[dict get $options start]'"
-    }
     set seed [whole seed [dict get $options seed] 0]
     set population [whole population [dict get $options population]]
     set generations [whole generations [dict get $options generations]]

@@ -79,6 +79,29 @@ proc layout::matched {sizes a b} {
 
 # Input pair
 
+# A diode-connected device's gate strap, lifted on metal 2 from strap_y to its drain track at track_y;
+# the x of the lift goes onto the track's span
+proc layout::lift_strap {placed gate_net strap_y track_y span_name} {
+    upvar 1 $span_name span
+    foreach mos $placed {
+        if {[dict get $mos nets d] eq $gate_net} {
+            set middle [draw::gate_middle $mos]
+            draw::via 1 $middle $strap_y
+            draw::vwire metal2 $middle $strap_y $track_y
+            lappend span($gate_net) $middle
+            return
+        }
+    }
+}
+
+# Row-end dummies tied on metal 1 to a ring edge above (up) or below (down) the row
+proc layout::tie_dummies {dummies ring_y direction} {
+    foreach mos $dummies {
+        lassign [draw::tie_dummy $mos] x1 y1 x2 y2
+        draw::vwire metal1 [draw::snap [expr {($x1 + $x2) / 2.0}]] [expr {$direction eq "up" ? $y2 : $y1}] $ring_y 0.5
+    }
+}
+
 proc layout::pair_block {sizes nets devices} {
     variable top
     lassign $devices first second
@@ -234,24 +257,12 @@ proc layout::bias_block {sizes nets family} {
     lassign [draw::long_bar $placed] bx1 by1 bx2 by2
     draw::rect metal1 $bx1 $by1 $bx2 $by2
     if {[info exists track_y($gate_net)]} {
-        set bar_y [draw::snap [expr {($by1 + $by2) / 2.0}]]
-        foreach mos $placed {
-            if {[dict get $mos nets d] eq $gate_net} {
-                set middle [draw::gate_middle $mos]
-                draw::via 1 $middle $bar_y
-                draw::vwire metal2 $middle $bar_y $track_y($gate_net)
-                lappend span($gate_net) $middle
-                break
-            }
-        }
+        lift_strap $placed $gate_net [draw::snap [expr {($by1 + $by2) / 2.0}]] $track_y($gate_net) span
     }
     set ring_top [expr {$by2 + 0.355}]
 
     # Dummies tied to the ring above
-    foreach mos [dict get $row dummies] {
-        lassign [draw::tie_dummy $mos] x1 y1 x2 y2
-        draw::vwire metal1 [draw::snap [expr {($x1 + $x2) / 2.0}]] $y2 $ring_top 0.5
-    }
+    tie_dummies [dict get $row dummies] $ring_top up
 
     set ring_left [expr {$left - 0.55}]
     set ring_right [expr {$right + 0.55}]
@@ -327,22 +338,10 @@ proc layout::mirror_block {sizes nets devices} {
     # Gate strap under the row, lifted to its drain track on metal 2
     lassign [draw::long_bar $placed] bx1 by1 bx2 by2
     draw::rect metal1 $bx1 $by1 $bx2 $by2
-    foreach mos $placed {
-        if {[dict get $mos nets d] eq $gate_net} {
-            set middle [draw::gate_middle $mos]
-            set via_y [draw::snap [expr {($by1 + $by2) / 2.0 - [kit::rule lift]}]]
-            draw::via 1 $middle $via_y
-            draw::vwire metal2 $middle $via_y $track_y($gate_net)
-            lappend span($gate_net) $middle
-            break
-        }
-    }
+    lift_strap $placed $gate_net [draw::snap [expr {($by1 + $by2) / 2.0 - [kit::rule lift]}]] $track_y($gate_net) span
 
     # Dummies tied to the substrate ring
-    foreach mos [dict get $row dummies] {
-        lassign [draw::tie_dummy $mos] x1 y1 x2 y2
-        draw::vwire metal1 [draw::snap [expr {($x1 + $x2) / 2.0}]] $y2 $ring_top 0.5
-    }
+    tie_dummies [dict get $row dummies] $ring_top up
 
     set ring_left [expr {$left - 0.55}]
     set ring_right [expr {$right + 0.55}]
@@ -429,26 +428,11 @@ proc layout::folded_mirror_block {sizes nets devices units fingers} {
     lassign [draw::long_bar [dict get $upper_row units]] ax1 ay1 ax2 ay2
     lassign [draw::long_bar [dict get $lower_row units]] bx1 by1 bx2 by2
     draw::rect metal1 [expr {min($ax1, $bx1)}] $by1 [expr {max($ax2, $bx2)}] $ay2
-    foreach mos [dict get $upper_row units] {
-        if {[dict get $mos nets d] eq $gate_net} {
-            set middle [draw::gate_middle $mos]
-            set via_y [draw::snap [expr {($ay1 + $ay2) / 2.0}]]
-            draw::via 1 $middle $via_y
-            draw::vwire metal2 $middle $via_y $track_up($gate_net)
-            lappend span_up($gate_net) $middle
-            break
-        }
-    }
+    lift_strap [dict get $upper_row units] $gate_net [draw::snap [expr {($ay1 + $ay2) / 2.0}]] $track_up($gate_net) span_up
 
     # Dummies tied to the substrate ring, up from the upper row and down from the lower one
-    foreach mos [dict get $upper_row dummies] {
-        lassign [draw::tie_dummy $mos] x1 y1 x2 y2
-        draw::vwire metal1 [draw::snap [expr {($x1 + $x2) / 2.0}]] $y2 $ring_top 0.5
-    }
-    foreach mos [dict get $lower_row dummies] {
-        lassign [draw::tie_dummy $mos] x1 y1 x2 y2
-        draw::vwire metal1 [draw::snap [expr {($x1 + $x2) / 2.0}]] $y1 $ring_bottom 0.5
-    }
+    tie_dummies [dict get $upper_row dummies] $ring_top up
+    tie_dummies [dict get $lower_row dummies] $ring_bottom down
 
     set ring_left [expr {$left - 0.55}]
     set ring_right [expr {$right + 0.55}]

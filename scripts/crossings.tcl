@@ -84,7 +84,7 @@ if {[catch {
                     set deck [string map [list "print iq_ua" "print iq_ua\n$spare\nprint tail_spare_v"] $deck]
                 }
                 # The fixed-width resistors that Magic extracts need the kit's own cells, as signoff includes them
-                set deck [join [linsert [split $deck \n] 1 {*}[::gyre::datasheet::extracted $kit $name]] \n]
+                set deck [join [linsert [split $deck \n] 1 {*}[::gyre::kit::extracted $kit $name]] \n]
                 lappend jobs [dict create name $name/$cm/$bench folder [file join runs crossings $design $name $cm $bench] \
                     kit $kit figures $figures deck [::gyre::runner::compose $kit $name $deck {} [list $netlist]]]
             }
