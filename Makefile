@@ -23,7 +23,7 @@ all: layout figures regions
 # under that name: build/netlist/NAME/, build/benches/NAME/, build/layout/NAME/.
 # design_files NAME,SIZES,KIT,SCHEMATIC
 define design_files
-build/netlist/$(1)/miller_opamp.spice: $(4) $(DESIGN)/miller_opamp.sym scripts/xschem-netlist
+build/netlist/$(1)/miller_opamp.spice: $(4) views/miller_opamp.sym scripts/xschem-netlist
 	scripts/xschem-netlist --subckt $(3) $$< $$@
 
 $(BENCHES:%=build/benches/$(1)/%.spice): build/benches/$(1)/%.spice: benches/%.sch $(2) $(TOOL_FILES) scripts/xschem-netlist
@@ -82,7 +82,7 @@ else
 endif
 
 design-layout: design
-	@$(MAKE) --no-print-directory build/layout/$(NAME)/miller_opamp.gds
+	@$(MAKE) --no-print-directory build/layout/$(NAME)/miller_opamp.gds build/lef/$(NAME)/miller_opamp.lef
 
 schematic: $(DESIGN)/sky130/miller_opamp.sch $(DESIGN)/ihp-sg13g2/miller_opamp.sch
 
@@ -90,6 +90,20 @@ netlists: $(OWN_DESIGNS:%=design-files-%)
 
 # The block (the searched design) and the hand-sized design beside it
 layout: build/layout/sky130.searched/miller_opamp.gds build/layout/sky130/miller_opamp.gds
+
+# LEF abstracts, by Magic's lef write on the .mag files that each GDS rule saves beside its GDS. make lef
+# copies the block's to views/ and the hand design's beside its schematic, where signoff's lef and rebuilt
+# checks read them.
+.PHONY: lef
+
+layout: build/lef/sky130.searched/miller_opamp.lef build/lef/sky130/miller_opamp.lef
+
+build/lef/%/miller_opamp.lef: build/layout/%/miller_opamp.gds layout/lef.tcl
+	GYRE_LAYOUT=build/layout/$* GYRE_LEF=$@ $(MAGIC) layout/lef.tcl
+
+lef: build/lef/sky130.searched/miller_opamp.lef build/lef/sky130/miller_opamp.lef
+	cp build/lef/sky130.searched/miller_opamp.lef views/miller_opamp.lef
+	cp build/lef/sky130/miller_opamp.lef $(DESIGN)/sky130/miller_opamp.lef
 
 # A PNG beside every layout built so far, drawn by KLayout's LayoutView in $(PYTHON_EXE); make
 # doc/layout_sky130.searched.png draws the searched design's small picture for the docs
@@ -150,7 +164,7 @@ proof:
 	$(GYRE) proof
 
 # Every configuration on its own design, and the hand-sized design on the block's configuration
-HAND := -D design=sky130
+HAND := -D design=sky130 -D lef=$(DESIGN)/sky130/miller_opamp.lef
 
 signoff: netlists layout
 	$(foreach config,$(CONFIGS),signoff run $(config) &&) signoff run signoff/miller_sky130.toml $(HAND)
@@ -190,6 +204,15 @@ datasheets: netlists layout build/layout/sky130.migrated/miller_opamp.gds $(CACE
 	for sheet in $(RCX); do $(GYRE) datasheet $$sheet -source rcx $(if $(DOC),-doc $(DOC)) || status=1; done; \
 	exit $$status
 
+# The block's datasheet, doc/datasheet.md, from its last sign-off and the copies of its two CACE summaries
+# that bin/gyre datasheet cace/miller_sky130.yaml [-source rcx] -doc $(SUMMARIES) writes
+SUMMARIES := build/cace/doc
+.PHONY: datasheet-doc
+
+datasheet-doc:
+	tclsh scripts/datasheet-doc.tcl -config signoff/miller_sky130.toml -schematic $(SUMMARIES)/miller_sky130_schematic.md \
+		-rcx $(SUMMARIES)/miller_sky130_rcx.md -out doc/datasheet.md
+
 # The search study of release 3, outside CI: both starts at seeds 1 to 6 from the migrated sizes (make -j 6
 # study). Each run stops at its first candidate that meets every design target, but the migrated start at
 # seed 1 goes on for 40 generations and hands its best candidate over.
@@ -205,6 +228,21 @@ $(STUDY:%=study-%): study-%: netlists
 # netlist of the block's last sign-off (make signoff); the mismatch samples run in signoff's stretch rows
 crossings:
 	tclsh scripts/crossings.tcl
+
+# The block's behavioural model: make model writes views/miller_opamp.va from the block's last sign-off,
+# make model-check runs the op, ac, slew and swing benches on it and on the extracted netlist, and the
+# OSDI file is the one ngspice loads with pre_osdi
+.PHONY: model model-check
+
+model:
+	tclsh scripts/model.tcl write
+
+model-check:
+	tclsh scripts/model.tcl compare
+
+build/osdi/miller_opamp.osdi: views/miller_opamp.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 pictures: doc/gm_id_L2.svg doc/id_L2.svg
 

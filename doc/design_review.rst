@@ -354,3 +354,23 @@ The tail at the crossings: Q7
      - ``make crossings`` reports the tail's VDS and VDS minus VDSAT at every crossing and both common modes, and counts a tail out of saturation as a miss. The block of the second study (candidate 636, wider bias units at a lower current) keeps its tail in saturation everywhere.
      - ``tclsh scripts/crossings.tcl`` on commit cdf2c98 ("Crossings and mismatch"): the least spare is +0.054 V (sf, -40 C, 3.0 V, 1.65 V common mode), +0.084 V at the crossing of the finding
 
+
+The views: V4
+-------------
+
+V4 (the fifth review) bears on the behavioural model's slew. The figures below are from ``tclsh scripts/model.tcl compare`` on the working tree after commit cc47785, on the block's report of ``signoff run signoff/miller_sky130.toml --only lvs,pex,spec`` on the same tree ("Views", section The model against the block).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V4
+     - Slew parameters taken from the hand formula read 13 to 15 % high, so a right model could fail a 10 % bar, and on the hand design the falling edge exchanged for the rising one read within 10 %.
+     - medium
+     - The model's slew parameters are the slew bench's own tt_27 figures of the block, written by the generator from the sign-off report. The formulas stay as the bench's hand check ("Views", section Hand check of the slew bench): on the block after extraction they read 33 % high on the falling edge (0.9168 uA over 2.092 pF) and 18 % high on the rising edge (2.350 uA over 7.092 pF).
+     - test ``planted_model_slew_exchanged``: the exchanged model misses by +17.4 % rising and -14.8 % falling against the 10 % bar; the committed model passes within 0.01 % on each edge (test ``model_comparison_passes``)

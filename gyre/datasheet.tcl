@@ -258,7 +258,7 @@ proc ::gyre::datasheet::run {path source jobs doc} {
     file delete -force $folder [file join $root [dict get $sheet paths netlist]]
     file mkdir $folder
     file copy $schematic [file join $folder miller_opamp.sch]
-    file copy [file join $root designs miller_opamp miller_opamp.sym] [file join $folder miller_opamp.sym]
+    file copy [file join $root views miller_opamp.sym] [file join $folder miller_opamp.sym]
     if {$source eq "rcx"} {
         if {![dict exists $sheet paths layout]} {
             error "$path has no layout path, so it can't run on the extracted netlist"

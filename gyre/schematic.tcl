@@ -17,8 +17,8 @@ namespace eval ::gyre::schematic {
         }
     }
 
-    # Ports that are not plain inputs
-    variable directions {vdd iopin vss iopin out opin}
+    # xschem's pin symbol of each port direction
+    variable pin_symbols {input ipin output opin inout iopin}
 
     variable column 300
     variable row 160
@@ -38,7 +38,7 @@ proc ::gyre::schematic::write {kit sizes topology path} {
 
 # The schematic text
 proc ::gyre::schematic::compose {kit sizes topology} {
-    variable directions
+    variable pin_symbols
     variable column
     variable row
 
@@ -68,10 +68,7 @@ proc ::gyre::schematic::compose {kit sizes topology} {
     set number 0
     foreach port [dict get $topology ports] {
         incr number
-        set symbol ipin.sym
-        if {[dict exists $directions $port]} {
-            set symbol [dict get $directions $port].sym
-        }
+        set symbol [dict get $pin_symbols [dict get $topology directions $port]].sym
         lappend lines "C {devices/$symbol} -400 $y 0 0 {name=p$number lab=$port sim_pinnumber=$number}"
         incr y 40
     }

@@ -58,7 +58,7 @@ proc draw::flush_vias {} {
     set vias {}
 }
 
-proc draw::pin {name index layer x1 y1 x2 y2} {
+proc draw::pin {name index direction layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c [kit::layer $layer]
     port make $index
@@ -67,7 +67,7 @@ proc draw::pin {name index layer x1 y1 x2 y2} {
     } else {
         port use signal
     }
-    port class inout
+    port class $direction
 }
 
 # Extent of some layers in the edit cell, or in a window of it

@@ -847,7 +847,7 @@ proc layout::build {} {
             error "no place for port $port"
         }
         lassign $places($port) x1 y1 x2 y2 layer
-        draw::pin $port [incr index] $layer $x1 $y1 $x2 $y2
+        draw::pin $port [incr index] [dict get $topology directions $port] $layer $x1 $y1 $x2 $y2
     }
     check_drawn $sizes $description
 

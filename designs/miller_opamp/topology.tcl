@@ -2,6 +2,7 @@
 dict create \
     cell miller_opamp \
     ports {vdd vss inp inn out ibias} \
+    directions {vdd inout vss inout inp input inn input out output ibias input} \
     regions {MB strong MT strong M1 weak M2 weak M3 strong M4 strong M6 weak M7 strong} \
     groups {
         pair   {label "input pair" devices {M1 M2} arrangement centroid}

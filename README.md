@@ -20,7 +20,7 @@ On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the imag
     make test    # the above, then `signoff run` whole for both kits, the CACE datasheets, the open items, and the
                  # project's own tests, among them fresh sweeps of every unit table and the width proof
 
-Any other sizes file gets the same treatment by name. `make design SIZES=path/amp.sizes` types out its schematic under `build/schematic/amp/`, netlists it into `build/netlist/amp/` and writes the eight bench decks into `build/benches/amp/`, each fed the file's own reference current, after which `bin/gyre figures` and `bin/gyre regions` run on it. `make design-layout SIZES=path/amp.sizes` adds a SKY130 layout under `build/layout/amp/`. A file elsewhere may not take the name of a sizes file under `designs/` (a second `sky130.sizes`, say), because its build would land on the block's.
+Any other sizes file gets the same treatment by name. `make design SIZES=path/amp.sizes` types out its schematic under `build/schematic/amp/`, netlists it into `build/netlist/amp/` and writes the eight bench decks into `build/benches/amp/`, each fed the file's own reference current, after which `bin/gyre figures` and `bin/gyre regions` run on it. `make design-layout SIZES=path/amp.sizes` adds a SKY130 layout under `build/layout/amp/` and its LEF abstract under `build/lef/amp/`. A file elsewhere may not take the name of a sizes file under `designs/` (a second `sky130.sizes`, say), because its build would land on the block's.
 
 A sizes file of your own migrates in one command, its schematic and netlist built on the way:
 
@@ -76,10 +76,11 @@ The sizer scores each candidate with `::gyre::figures::score`. The candidate's s
 | gyre/, bin/ | the Tcl tool |
 | kits/ | one description a kit (sky130, ihp-sg13g2): devices, ranges, corners |
 | tables/ | unit-transistor tables, written by `bin/gyre characterise` and committed |
-| designs/miller_opamp/ | sizes files (sky130, ihp, sky130.migrated and sky130.searched), the topology with its matched groups, the design targets, the hand-sizing note and the IHP sizing script, the symbol and the generated schematics |
+| designs/miller_opamp/ | sizes files (sky130, ihp, sky130.migrated and sky130.searched), the topology with its matched groups, the design targets, the hand-sizing note and the IHP sizing script, the generated schematics, and the hand design's LEF beside its schematic |
+| views/ | the block's views as handed over (`doc/views.rst`): the xschem symbol that every bench instantiates, the LEF abstract that `make lef` copies from `build/lef/sky130.searched/`, and the Verilog-A model that `make model` writes from the block's sign-off report and `make model-check` holds to the extracted netlist; the datasheet is `doc/datasheet.md` (`make datasheet-doc`) |
 | benches/ | xschem testbenches |
 | scripts/ | xschem netlisting in batch, and the side-by-side run of the four designs (`table-one.tcl`) |
-| layout/ | the Magic layout generator |
+| layout/ | the Magic layout generator, and the LEF writer that runs Magic's `lef write` on its output |
 | cace/ | the CACE datasheets and templates, typed out by `cace/generate.tcl` from the benches and the locked limits, and CACE's offset script |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, design review, results, CI budget |

@@ -1,0 +1,13 @@
+<!-- Made by bin/gyre datasheet tests/cases/datasheet_doc/case.yaml -source schematic on commit 0000000-dirty; CACE 2.13.0 wrote the rest. -->
+
+# CACE Summary for miller_opamp
+
+**netlist source**: schematic
+
+|      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
+| :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
+| Iq | ngspice | iq | any | 3.690 µA | any | 3.740 µA | 8 µA | 3.790 µA | Pass ✅ |
+| DC gain | ngspice | gain | 60 dB | 87.100 dB | any | 91.000 dB | any | 93.000 dB | Pass ✅ |
+| Offset, abs(mean) plus 3 sigma | ngspice | offset | ​ | ​ | any | 4.700 mV | 12 mV | 5.600 mV | Pass ✅ |
+| Noise at 1 kHz | ngspice | vn | any | 88.000 nV/√Hz | any | 100.000 nV/√Hz | any | 118.000 nV/√Hz | Pass ✅ |
+| Area | magic_area | area | ​ | ​ | ​ | ​ | any | ​ | Skip 🟧 |
