@@ -7,11 +7,14 @@ SEARCHED := $(DESIGN)/sky130.searched.sizes
 CONFIGS := signoff/miller_sky130.toml signoff/miller_ihp.toml
 GYRE := tclsh bin/gyre
 TOOL_FILES := $(wildcard gyre/*.tcl) $(DESIGN)/topology.tcl
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Magic with the rcfile of a design's kit, $(call kit_magic,KIT)
+MAGIC_RC.sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC_RC.ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+kit_magic = magic -dnull -noconsole -rcfile $(MAGIC_RC.$(1))
 VENV := build/venv
 CACE := $(VENV)/bin/cace
 DATASHEETS := cace/miller_sky130.yaml cace/miller_sky130_hand.yaml cace/miller_ihp.yaml cace/miller_sky130_migrated.yaml
-RCX := cace/miller_sky130.yaml
+RCX := cace/miller_sky130.yaml cace/miller_ihp.yaml
 DOC :=
 
 .PHONY: all design design-layout schematic netlists layout figures regions tables proof sizing migrate region-proof \
@@ -29,8 +32,8 @@ build/netlist/$(1)/miller_opamp.spice: $(4) views/miller_opamp.sym scripts/xsche
 $(BENCHES:%=build/benches/$(1)/%.spice): build/benches/$(1)/%.spice: benches/%.sch $(2) $(TOOL_FILES) scripts/xschem-netlist
 	$(GYRE) deck $(2) $$* -out $$@
 
-build/layout/$(1)/miller_opamp.gds: $(2) layout/miller_opamp.tcl layout/draw.tcl $(wildcard layout/kits/$(3).tcl) $(TOOL_FILES) kits/$(3).tcl
-	GYRE_SIZES=$(2) GYRE_LAYOUT=build/layout/$(1) $(MAGIC) layout/miller_opamp.tcl
+build/layout/$(1)/miller_opamp.gds: $(2) layout/miller_opamp.tcl layout/draw.tcl $(wildcard layout/kits/$(3).tcl layout/kits/$(3)-*.py) $(TOOL_FILES) kits/$(3).tcl
+	GYRE_SIZES=$(2) GYRE_LAYOUT=build/layout/$(1) $(call kit_magic,$(3)) layout/miller_opamp.tcl
 
 design-files-$(1): build/netlist/$(1)/miller_opamp.spice $(BENCHES:%=build/benches/$(1)/%.spice)
 endef
@@ -88,8 +91,8 @@ schematic: $(DESIGN)/sky130/miller_opamp.sch $(DESIGN)/ihp-sg13g2/miller_opamp.s
 
 netlists: $(OWN_DESIGNS:%=design-files-%)
 
-# The block (the searched design) and the hand-sized design beside it
-layout: build/layout/sky130.searched/miller_opamp.gds build/layout/sky130/miller_opamp.gds
+# The block (the searched design) and the hand-sized design beside it, and the IHP source
+layout: build/layout/sky130.searched/miller_opamp.gds build/layout/sky130/miller_opamp.gds build/layout/ihp/miller_opamp.gds
 
 # LEF abstracts, by Magic's lef write on the .mag files that each GDS rule saves beside its GDS. make lef
 # copies the block's to views/ and the hand design's beside its schematic, where signoff's lef and rebuilt
@@ -98,8 +101,10 @@ layout: build/layout/sky130.searched/miller_opamp.gds build/layout/sky130/miller
 
 layout: build/lef/sky130.searched/miller_opamp.lef build/lef/sky130/miller_opamp.lef
 
+# Magic runs on the technology named in the top cell's .mag, whose rcfile the PDK keeps under that name
 build/lef/%/miller_opamp.lef: build/layout/%/miller_opamp.gds layout/lef.tcl
-	GYRE_LAYOUT=build/layout/$* GYRE_LEF=$@ $(MAGIC) layout/lef.tcl
+	tech=$$(sed -n 's/^tech //p' build/layout/$*/miller_opamp.mag); \
+	GYRE_LAYOUT=build/layout/$* GYRE_LEF=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/$$tech/libs.tech/magic/$$tech.magicrc layout/lef.tcl
 
 lef: build/lef/sky130.searched/miller_opamp.lef build/lef/sky130/miller_opamp.lef
 	cp build/lef/sky130.searched/miller_opamp.lef views/miller_opamp.lef
@@ -112,6 +117,8 @@ LAYER_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 layout-pictures: layout
 	@$(MAKE) --no-print-directory $(sort $(patsubst %.gds,%.png,$(wildcard build/layout/*/miller_opamp.gds) build/layout/sky130/miller_opamp.gds))
+
+build/layout/ihp/miller_opamp.png: LAYER_COLOURS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 build/layout/%/miller_opamp.png: build/layout/%/miller_opamp.gds scripts/render-layout.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the python that has KLayout's module" >&2; exit 1; }
@@ -128,9 +135,19 @@ doc/layout_sky130.searched.png: build/layout/sky130.searched/miller_opamp.gds sc
 layout-check: layout
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the python that has KLayout's module" >&2; exit 1; }
 	@status=0; \
-	for design in sky130.searched sky130; do \
+	for design in sky130.searched sky130 ihp; do \
 		$(PYTHON_EXE) layout/checks/ring_centroid.py build/layout/$$design/miller_opamp.gds || status=1; \
 	done; \
+	exit $$status
+
+# Our own scripts for two of the IHP kit's rules, LU.b and the wide-metal spacing, on the IHP layout
+.PHONY: ihp-rules
+
+ihp-rules: build/layout/ihp/miller_opamp.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the python that has KLayout's module" >&2; exit 1; }
+	@status=0; \
+	$(PYTHON_EXE) layout/checks/lu_b.py $< || status=1; \
+	$(PYTHON_EXE) layout/checks/metal_space.py $< || status=1; \
 	exit $$status
 
 figures: netlists
@@ -187,8 +204,9 @@ test: all $(CACE)
 	tclsh tests/run.tcl || status=1; \
 	exit $$status
 
-# CACE in a venv of its own, and the datasheets: every datasheet on its schematic, the block also on the
-# netlist that CACE extracts from its layout. DOC=doc/datasheets copies each markdown datasheet there.
+# CACE in a venv of its own, and the datasheets: every datasheet on its schematic, the SKY130 block and the
+# IHP source also on the netlist that CACE extracts from each layout. DOC=doc/datasheets copies each
+# markdown datasheet there.
 $(CACE):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q cace==2.13.0

@@ -17,6 +17,7 @@ paths:
   documentation: build/cace/miller_ihp/docs
   templates: cace/templates
   scripts: cace/scripts
+  layout: build/layout/ihp
 
 pins:
   vdd:
@@ -347,3 +348,13 @@ parameters:
         suffix: .data
         variables: [swing_low, swing_high]
         spiceinit_path: build/cace/ihp-sg13g2/spiceinit
+  area:
+    display: Area
+    spec:
+      area:
+        display: Area
+        description: "Bounding box of the layout"
+        unit: µm²
+        maximum:
+          value: any
+    tool: magic_area

@@ -1,7 +1,7 @@
 CACE datasheets
 ===============
 
-Each amplifier has a CACE datasheet, as the client's flow expects: ``cace/miller_sky130.yaml`` for the signed-off SKY130 block, ``cace/miller_ihp.yaml`` for the IHP source and ``cace/miller_sky130_migrated.yaml`` for the migrated design. ``make datasheets`` runs all three on their schematics and the block also on the netlist that CACE extracts from the layout that ``make`` builds (``-source rcx``). ``make test`` runs them whole, so a row that fails fails CI unless ``signoff/pending`` lists it. CACE 2.13.0 comes from PyPI into ``build/venv/`` (``make cace``).
+Each amplifier has a CACE datasheet, as the client's flow expects: ``cace/miller_sky130.yaml`` for the signed-off SKY130 block, ``cace/miller_ihp.yaml`` for the IHP source and ``cace/miller_sky130_migrated.yaml`` for the migrated design. ``make datasheets`` runs all three on their schematics, and the block and the IHP source also on the netlist that CACE extracts from the layout that ``make`` builds (``-source rcx``, the datasheets listed in the Makefile's ``RCX``). ``make test`` runs them whole, so a row that fails fails CI unless ``signoff/pending`` lists it. CACE 2.13.0 comes from PyPI into ``build/venv/`` (``make cace``).
 
 How they are made
 -----------------
@@ -60,7 +60,7 @@ The rows are the five of the specification with its limits, the three stretch ro
    * - swing
      - output swing, the range over which the open-loop gain stays within 6 dB of its value at mid-supply
      - none
-   * - area (block, extracted run only)
+   * - area (extracted runs only)
      - bounding box of the layout (stretch), by CACE's magic_area
      - none
 
@@ -85,6 +85,18 @@ We patch nothing in the installed package. Each of these is handled in our own f
 - The "typical" column is the median over every run, not the value at tt_27.
 - CACE does not check the port order of the schematic netlist it writes against the symbol, which ``scripts/xschem-netlist`` does for our own netlists.
 - CACE writes its markdown datasheet only when every row passes, unless ``--nofail`` is given.
+- On IHP, CACE's extracted netlist has a node that carries only capacitors, which ngspice can't solve (below).
+
+The extracted netlist of an IHP layout
+--------------------------------------
+
+Magic's IHP extraction rules give the poly of a rhigh bar capacitance, to the substrate and to the wires above it, but write the resistor as a device between its two heads. The bar itself is left as a node with only capacitors on it, and ngspice stops on every operating point with a singular matrix. On the IHP source that node is ``a_34722_3484#``, the lower corner of Rz's bar at (173.61, 17.42) um, with 1.97 fF to vss and 0.17 fF in all to n1, nz and out. The bar's bulk terminal is on vss in CACE's netlist as in signoff's (``X42 ... vss rhigh``), so the layout is right. SKY130's rules give a resistor body no capacitance, and the block's netlist has no such node.
+
+For every ``-source rcx`` run, ``bin/gyre datasheet`` first runs CACE's own extraction (``regenerate_netlists`` of the installed package, the same Magic commands as in its run), then gives each node of the netlist that carries only capacitors 1e15 ohm to the datasheet's ground pin (``Rfloat0``, ``Rfloat1`` and so on, just before ``.ends``), and prints the nodes it mended. CACE's run then finds its netlist newer than the layout and simulates it as it stands. No DC current can flow into such a node, so the operating point is the one extracted, and every capacitor stays as Magic wrote it. Signoff does the same in its own extraction of the IHP source (``Rfloat0 net_173_61_17_42 0 1e15``). The bar's capacitance to its bulk is already in the rhigh model (1.36 fF for Rz at tt, by an ac run of the model alone with both ends driven), and the 1.97 fF hold the mended node close to vss at every bench frequency, so that capacitance is not counted twice.
+
+The mend fails the run, and never mends in part, where the netlist holds a line that we don't read (any element but X, R and C, or a second ``.subckt``), where the datasheet has no single ground pin, and where CACE writes its netlist again during its run (test ``datasheet_mend_lost_must_fail``).
+
+Note that the IHP MOS models read every instance as drawn in a schematic unless it is given ``pre_layout=0``, and then add their own estimate of the fringe and overlap capacitance of the layout. CACE's netlist does not give it, where signoff's gives it on every MOS, so part of that capacitance is counted twice in CACE's IHP figures after extraction. The tt_27 ac deck of the run below, run again by ngspice with ``pre_layout=0`` added to every MOS line, gives a UGB of 972.4 kHz and a phase margin of 72.7 degrees, against 914.7 kHz and 70.3 degrees as CACE writes the netlist. The datasheet keeps CACE's netlist apart from the mended node, so its IHP rows after extraction err low by that much.
 
 Results
 -------
@@ -175,11 +187,67 @@ Results
      - no layout
      - no layout
 
-At tt_27 CACE and ``bin/gyre figures`` agree on gain, UGB, phase margin and Iq to every digit both print, for all three schematics (tests ``datasheet_*_against_figures``). CACE's offset at ss_125 equals signoff's, 3.393 mV on the IHP schematic and 7.223 mV on the block's extracted netlists, against sample sigmas of 0.87 and 1.24 mV, because both run seeds 1 to 40 on the same composition of the corner. The phase margin after CACE's extraction, 61.3 degrees at ff_125, sits 0.4 degrees under signoff's own extracted figure of 61.7 degrees, and the UGB 0.4 % under.
+The IHP source after CACE's extraction is compared with its schematic in a table of its own, because both ran later than the table above, on the working tree after commit b78b8eb with the IHP layout (``bin/gyre datasheet cace/miller_ihp.yaml`` and ``bin/gyre datasheet cace/miller_ihp.yaml -source rcx``, four cores). Every row passed on both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - result
+     - IHP source, schematic
+     - IHP source, extracted by CACE
+   * - Iq, greatest
+     - 5.514 uA (ff_125)
+     - 5.514 uA (ff_125)
+   * - DC gain, least
+     - 82.74 dB (ff_125)
+     - 82.74 dB (ff_125)
+   * - UGB, least
+     - 654 kHz (ss_125)
+     - 614 kHz (ss_125)
+   * - phase margin, least
+     - 60.27 deg (ff_125)
+     - 57.25 deg (ff_125)
+   * - offset, abs(mean) plus 3 sigma, greatest
+     - 3.80 mV (ff_125)
+     - 3.42 mV (ff_125)
+   * - PSRR at 1 kHz, least
+     - 95.7 dB (ff_m40)
+     - 95.7 dB (tt_m40)
+   * - noise at 1 kHz, greatest
+     - 121.6 nV/rtHz (ss_125)
+     - 121.6 nV/rtHz (ss_125)
+   * - noise at 10 kHz, greatest
+     - 74.2 nV/rtHz (ss_125)
+     - 74.2 nV/rtHz (ss_125)
+   * - gain margin, least
+     - 15.3 dB (ss_m40)
+     - 15.1 dB (ss_m40)
+   * - CMRR at 1 kHz, least
+     - 90.2 dB (ss_27)
+     - 90.2 dB (ss_27)
+   * - slew rate rising, least
+     - 0.408 V/us (ss_125)
+     - not run
+   * - slew rate falling, least
+     - 0.439 V/us (ss_m40)
+     - not run
+   * - output swing, low end, greatest
+     - 0.209 V (ss_125)
+     - not run
+   * - output swing, high end, least
+     - 2.999 V (ff_125)
+     - not run
+   * - area (stretch)
+     - not run
+     - 13691 um2
+
+The extracted run took 1 min 3 s on four cores. Its phase margin sits 1.2 degrees under signoff's own extracted figure of 58.4 degrees at ff_125 and its UGB 5 % under signoff's 646 kHz at ss_125 (``signoff run signoff/miller_ihp.toml`` on the same tree). The ``pre_layout`` default above makes almost all of that, because the ff_125 and ss_125 ac decks of the run give 58.3 degrees and 646 kHz when run again by ngspice with ``pre_layout=0`` on every MOS line.
+
+At tt_27 CACE and ``bin/gyre figures`` agree on gain, UGB, phase margin and Iq to every digit both print, for all three schematics (tests ``datasheet_*_against_figures``). CACE's offset at ss_125 equals signoff's, 3.393 mV on the IHP schematic and 7.223 mV on the block's extracted netlists, against sample sigmas of 0.87 and 1.24 mV, because both run seeds 1 to 40 on the same composition of the corner. On the IHP source's extracted netlists the two agree as well, at 2.957 mV against a sigma of 0.81 mV (``tclsh tests/run.tcl datasheets``, working tree after commit b78b8eb). The phase margin after CACE's extraction, 61.3 degrees at ff_125, sits 0.4 degrees under signoff's own extracted figure of 61.7 degrees, and the UGB 0.4 % under.
 
 In CI the datasheets take 10 min 35 s on two cores of the 13 min 25 s of ``bash .ci/run`` (commit f5c0e98, "CI budget"): the block's schematic 2 min 30 s, the IHP source 36 s, the migrated design 2 min 41 s and the block's extracted netlist 4 min 40 s.
 
 Checks
 ------
 
-Tests in ``tests/datasheets.test`` hold CACE to our own runs. ``datasheet_NAME_against_figures`` holds CACE's gain, UGB, phase margin and Iq at tt_27 on each design's schematic to ``bin/gyre figures`` within 0.5 %. ``datasheet_miller_ihp_offset_against_signoff`` holds CACE's offset at ss_125 to signoff's on the IHP schematic, and ``datasheet_miller_sky130_offset_against_signoff`` the block's on CACE's extracted netlist to signoff's on its own, each within the sigma of the 40 samples. ``datasheet_row_must_fail`` runs ``make datasheets`` on a copy of the IHP datasheet with its gain limit at 110 dB (``tests/cases/cace/ihp_gain_past.yaml``), which must fail, and ``datasheet_template_no_value`` a template whose UGB measure never triggers, which must be an error. The offset script and our reading of CACE's summary and data files have cases of their own.
+Tests in ``tests/datasheets.test`` hold CACE to our own runs. ``datasheet_NAME_against_figures`` holds CACE's gain, UGB, phase margin and Iq at tt_27 on each design's schematic to ``bin/gyre figures`` within 0.5 %. ``datasheet_miller_ihp_offset_against_signoff`` holds CACE's offset at ss_125 on the IHP schematic to signoff's, ``datasheet_miller_ihp_rcx_offset_against_signoff`` the IHP source's on CACE's extracted netlist to signoff's on its own, and ``datasheet_miller_sky130_offset_against_signoff`` the block's likewise, each within the sigma of the 40 samples. ``datasheet_row_must_fail`` runs ``make datasheets`` on a copy of the IHP datasheet with its gain limit at 110 dB (``tests/cases/cace/ihp_gain_past.yaml``), which must fail, and ``datasheet_template_no_value`` a template whose UGB measure never triggers, which must be an error. The offset script and our reading of CACE's summary and data files have cases of their own. The mend of an extracted netlist is held by ``datasheet_floating_nodes`` (nodes with only capacitors, in both orders, past a continuation line, and a node whose one resistor is moved away), ``datasheet_mend`` (the lines it adds, and a netlist mended twice), ``datasheet_mend_solves`` (ngspice's singular matrix before and a solved operating point after), ``datasheet_floating_refuses`` (netlists we don't read whole), ``datasheet_ihp_rcx_mended`` (the IHP source's op row at tt_27 on CACE's extracted netlist, ``tests/cases/cace/ihp_rcx_op.yaml``) and ``datasheet_mend_lost_must_fail``, which plants ``tests/cases/cace/mend_lost.patch`` in a copy of ``gyre/datasheet.tcl`` so that CACE extracts again in its run, which must fail.

@@ -374,3 +374,28 @@ V4 (the fifth review) bears on the behavioural model's slew. The figures below a
      - medium
      - The model's slew parameters are the slew bench's own tt_27 figures of the block, written by the generator from the sign-off report. The formulas stay as the bench's hand check ("Views", section Hand check of the slew bench): on the block after extraction they read 33 % high on the falling edge (0.9168 uA over 2.092 pF) and 18 % high on the rising edge (2.350 uA over 7.092 pF).
      - test ``planted_model_slew_exchanged``: the exchanged model misses by +17.4 % rising and -14.8 % falling against the 10 % bar; the committed model passes within 0.01 % on each edge (test ``model_comparison_passes``)
+
+The IHP layout and the IHP rules: V2 and V5
+-------------------------------------------
+
+V2 and V5 (the fifth review) bear on the IHP source's layout and on our own scripts for two of the kit's rules. The tests named below ran in ``tclsh tests/run.tcl`` on the working tree after commit b78b8eb, where the IHP layout was drawn and signed off ("IHP source amplifier", section Layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V2
+     - The IHP source had its mirror on one finger each and Cc as one 35.52 um square, which Magic's cap_cmim cuts to 30 um.
+     - high
+     - The source was sized again with a two-finger mirror and Cc in two squares of 25.1 um ("Matched groups and one bias unit" above). The kit description's cap_cmim minimum is now the generator's 2.00 um, where it was 1.14.
+     - the IHP layout's LVS in ``signoff run signoff/miller_ihp.toml`` (both squares and both mirror fingers drawn and matched); test ``layout_ihp_cap_limits`` (the kit description's limits against the generator's, and a side of 1.995 um refused)
+   * - V5
+     - The plan first gave Metal1 0.22 um with no run condition and no 0.6 um rule. Lines 0.5 um wide and 0.21 um apart over a 0.8 um run pass the kit's deck but would fail such a script, and lines 12 um wide and 0.4 um apart over 12 um would pass it but fail M1.f.
+     - medium
+     - ``layout/checks/metal_space.py`` reads the space, width and run of M1.e, M1.f, Mn.e (Metal2 to Metal5), Mn.f and TM2.bR from the kit's rule values and measures them as the kit's deck does, with one exception. The deck on this machine misses every pair of two wide lines, the 12 um pair among them, so the script also checks the wide parts against each other, and those cases are listed misses of the deck's reading.
+     - tests ``ihp_rules_v5_short_run`` (both readings pass), ``ihp_rules_v5_wide_pair`` (our script misses M1.f at 0.400 um, the deck flags nothing; listed), the ``ihp_rules_m1e_*``, ``m1f_*``, ``mne_*``, ``mnf_*`` and ``tm2br_*`` cases 5 nm inside and past each space, width and run, and ``ihp_rules_layout`` (``make ihp-rules`` on the IHP layout)

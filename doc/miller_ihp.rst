@@ -211,7 +211,7 @@ The second pole is read from the second stage on its own (M6, the M7 units with 
 Results on the schematic
 ------------------------
 
-The IHP source has no layout yet, so ``signoff run signoff/miller_ihp.toml`` holds its schematic to the locked IHP table and fails each binding row only for the missing layout. Every row reads "met on the schematic" at all seven corners, with 40 offset samples at each. The figures are from that run on the working tree after commit d67d019 (``build/signoff/miller_ihp/spec/values.csv``), and our own runner (``bin/gyre figures ihp-sg13g2 -corner C`` at ss_125 and ff_125 on the same tree) gives the same values for every figure it shares. Commit 855d69e holds that source and script unchanged, and the sign-off of the CI run of commit 57c2a3a, on a fresh clone, gives the same worst figures.
+Before the source had a layout, ``signoff run signoff/miller_ihp.toml`` held its schematic to the locked IHP table (section Layout gives the figures after extraction). Every row reads "met on the schematic" at all seven corners, with 40 offset samples at each. The figures are from that run on the working tree after commit d67d019 (``build/signoff/miller_ihp/spec/values.csv``), and our own runner (``bin/gyre figures ihp-sg13g2 -corner C`` at ss_125 and ff_125 on the same tree) gives the same values for every figure it shares. Commit 855d69e holds that source and script unchanged, and the sign-off of the CI run of commit 57c2a3a, on a fresh clone, gives the same worst figures.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +372,142 @@ Regions
      - 2 mV
 
 The lookups land on the script's choices within 1 mV, which also checks the unit-transistor method on this circuit. The pair shows the body effect of its well at vdd: the model's vth puts it only 84 mV below threshold, while its current density puts it 120 mV below. M6 has the least room, 2 mV over the margin, by the choice explained under Sizing. Its fingers of 9.9 um at L = 1 um lie where the width proof finds a 20 um IHP nmos on two fingers 13.5 % above the unit table at -100 mV. A device that draws more than the unit table says reads closer to the boundary by lookup, here by about 4 mV (n VT ln 1.135), so against a table of its own finger width M6 would sit about 4 mV further from it. The boundary is 102 mV away either way, and the migration's refusal of a device off its aimed region ("Migration of the IHP source to SKY130", section The boundary) would stop a source whose M6 had crossed it.
+
+Layout
+------
+
+The source is drawn by the same generator as the SKY130 designs (``layout/miller_opamp.tcl``), with ``layout/kits/ihp-sg13g2.tcl`` drawing sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh by the IHP kit's Magic generators. ``make layout`` writes it to ``build/layout/ihp/``. It is 175.79 by 78.04 um, 13715 um2 by signoff's area figure, against 10359 um2 for the SKY130 block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drawn as
+   * - M1, M2
+     - 2 units of 6 fingers of 9.625 um each, over two rows (AB over BA), end dummies on vdd
+   * - M3, M4
+     - 2 units of one finger of 0.79 um in one row (ABBA), end dummies on vss
+   * - M6
+     - one device of 69 fingers of 9.895 um in one row
+   * - MB, MT, M7
+     - 1, 2 and 8 units of one 2.265 um finger in the bias row
+   * - Cc
+     - 2 squares of 25.1 um in one column, between Metal5 and TopMetal1
+   * - Rz
+     - one straight rhigh bar of 13.23 um, contacted at each end ('bar 0')
+
+The IHP kit asks for a few things that SKY130 does not. Magic writes the rhigh bar without nSD and EXTBlock, so ``layout/kits/ihp-sg13g2-marks.py`` adds both to the GDS over the bar's own pSD, and the bar sits 0.8 um inside its ring so that its pSD stays apart from the ring's. The n-taps are 1 um wide, and every side of a tap ring is contacted on Metal1, because the deck's LU.d rule (6 um from a tap to its contact) fails a bare side, so the vdd straps cross the pair's substrate ring on Metal2. The p+ taps are 0.34 um wide to keep the thick-oxide layer that Magic generates at least 0.86 um wide (TGO.f). The kit description's cap_cmim minimum is the generator's 2.00 um (it was 1.14).
+
+The middle of the layout is empty. The floorplan is the one of the SKY130 block, and M6's 69 fingers make a row of about 135 um under Cc's column of two squares, while the bias row, the pair and the mirror stack on the left. A floorplan that put the Cc squares side by side above M6 would save area, but the same floorplan draws the signed-off SKY130 block, so it was left as it is.
+
+The ring and centroid check (``make layout-check``) reads the IHP layer numbers and finds a closed p+ ring of 42.36 by 27.89 um on vss around the 24 gates of M1 and M2, both centroid offsets at 0.0 nm (12 and 12 gates of the pair, 2 and 2 of the mirror), and a dummy gate 1.28 um out at each end of every pair and mirror row.
+
+Results after extraction
+------------------------
+
+``signoff run signoff/miller_ihp.toml`` runs the kit's KLayout deck, LVS, extraction and every row at the seven corners on the extracted netlist, and ends with SIGNOFF PASS. The figures are from that run on the working tree after commit b78b8eb. The netlist carries the wiring capacitance only (``parasitics = "c"``): on Magic's R-C netlist of this layout, ngspice settled on operating points with nodes tens of volts above vdd at -40 C (14 of the 40 offset samples at ff_m40), and an Iq of 8.02 uA at tt_m40 once its 1e15 ohm resistors were dropped, against 5.51 uA through the transistors. Extraction adds 397 fF of wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst after extraction
+     - corner
+     - on the schematic, same corner
+   * - DC gain
+     - at least 60 dB
+     - 82.75 dB
+     - ff_125
+     - 82.74 dB
+   * - phase margin
+     - at least 55 deg
+     - 58.44 deg
+     - ff_125
+     - 60.27 deg
+   * - UGB
+     - at least 500 kHz
+     - 646.2 kHz
+     - ss_125
+     - 654.4 kHz
+   * - Iq
+     - at most 8 uA
+     - 5.514 uA
+     - ff_125
+     - 5.514 uA
+   * - offset, mean and 3 sigma of 40 samples
+     - within 12 mV
+     - -3.42 mV
+     - ff_125
+     - -3.80 mV
+   * - PSRR at 1 kHz (stretch)
+     - at least 50 dB
+     - 95.50 dB
+     - ff_125
+     -
+   * - noise at 1 kHz (stretch)
+     - none
+     - 121.6 nV/rtHz
+     - ss_125
+     -
+   * - slew, rising and falling (stretch)
+     - none
+     - 0.403 and 0.437 V/us
+     - ss_125, ss_125
+     -
+   * - swing (stretch)
+     - none
+     - 0.209 to 2.999 V
+     - ss_125, ff_125
+     -
+
+Phase margin is the tightest row. Extraction takes 1.8 degrees off it at ff_125 and leaves 3.4 degrees over the limit, under the 60 degree target of the sizing, which had assumed no parasitic. The IHP CACE datasheet also runs on the netlist that CACE extracts (``doc/datasheets.rst``, section The extracted netlist of an IHP layout).
+
+Our own checks of LU.b and the wide-metal spacing
+-------------------------------------------------
+
+Two of the kit's rules are measured by KLayout scripts of our own as well as by the kit's deck, because the client names them. ``layout/checks/lu_b.py`` finds the largest distance from any part of an N+ area outside an NWell to the nearest substrate tie, and fails past 20 um. ``layout/checks/metal_space.py`` reports the closest space under each wide-metal rule with its place. Both read the rule values from the kit's own tech file (``sg13g2_tech_default.json`` of the KLayout deck) at run time and fail on a violation, a missing layer or an unreadable file. ``make ihp-rules`` runs both on the IHP layout, and ``make test`` fails when either does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - space
+     - beside a line wider than
+     - over a run above
+     - on the IHP layout
+   * - LU.b
+     - 20 um to a substrate tie
+     -
+     -
+     - 5.569 um at (123.100, 6.740)
+   * - M1.e
+     - 0.22 um
+     - 0.3 um
+     - 1 um
+     - 0.400 um at (1.400, 19.585)
+   * - M1.f
+     - 0.6 um
+     - 10 um
+     - 10 um
+     - none under 2.4 um
+   * - Mn.e, Metal2 to Metal5
+     - 0.24 um
+     - 0.39 um
+     - 1 um
+     - Metal2 0.250 um at (21.780, 9.410), Metal5 0.600 um at (151.105, 42.120), none under 0.96 um on Metal3 and Metal4
+   * - Mn.f, Metal2 to Metal5
+     - 0.6 um
+     - 10 um
+     - 10 um
+     - Metal5 0.600 um at (157.930, 42.120), between the two Cc plates; none under 2.4 um on Metal2 to Metal4
+   * - TM2.bR
+     - 5 um
+     - 5 um
+     - 50 um
+     - no TopMetal2 drawn
+
+The figures are from ``make ihp-rules`` on the working tree after commit b78b8eb. The Metal2 space of 0.250 um is 10 nm over Mn.e, and the two Cc plates on Metal5 stand exactly at Mn.f.
+
+The scripts measure as the deck does: a line is wide where it survives a shrink and regrow by half the width, the run is the projection of one facing edge on the other, and the space is euclidian. Their cases (``tests/ihp_rules.test``) are layouts written at test time by ``tests/cases/ihp_rules/write_cases.py``, 5 nm inside and 5 nm past each space, width and run of every rule, and the kit's deck reads each case a second time. The two readings agree on every other case and differ on nine, each a listed miss (``gyre:miss:ihp_rules_*``). The deck on this machine flags no pair of lines that are both wide, the fifth review's 12 um Metal1 pair among them, because its check of a metal against its own wide parts is shielded by the edges they share. It flags LU.b only on N+ that reaches no grown tie at all and grows ties by an octagon, so a strip whose far end lies 20.005 um out and a corner 21.2 um away at 22.5 degrees both pass it. It also passes a layout with no Metal1 and one with no N+ outside an NWell, which our scripts refuse as having nothing to judge.
+

@@ -9,6 +9,23 @@ namespace eval ::gyre::datasheet {
     # (about 15,000 lines for the block) one slew transient takes 110 s of a core and the swing bench
     # steps tens of op-points, so both run on the schematic only.
     variable left_out {schematic {area} rcx {slew swing}}
+    # A node of an extracted netlist with only capacitors on it gets this resistance to ground
+    variable leak 1e15
+
+    # CACE's own extraction, by its own code, ahead of the run that simulates its netlist
+    variable extract {
+import sys
+from cace.parameter.parameter_manager import ParameterManager
+from cace.common.cace_regenerate import regenerate_netlists
+
+manager = ParameterManager(max_jobs=1)
+if manager.load_datasheet(sys.argv[1], init_run_dir=False):
+    sys.exit(f"CACE can't read {sys.argv[1]}")
+manager.set_runtime_options("netlist_source", sys.argv[2])
+manager.set_runtime_options("force", True)
+if not regenerate_netlists(manager.datasheet, manager.runtime_options):
+    sys.exit(f"CACE's {sys.argv[2]} extraction failed")
+}
 }
 
 # The datasheet, with the sizes file that its first line names
@@ -181,6 +198,149 @@ proc ::gyre::datasheet::ports {netlist} {
     }
 }
 
+# The nodes of a flat extracted netlist that carry only capacitors, in the order first met, with the
+# ports and element names. Magic gives the poly of an IHP rhigh bar its capacitance but writes the bar
+# as a device between its two heads, so the bar itself is such a node, which ngspice can't solve at DC.
+proc ::gyre::datasheet::floating {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line]} {
+            if {![llength $lines]} {
+                error "a continuation line with nothing to continue"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set ports {}
+    set state before
+    set kinds [dict create]
+    set names {}
+    foreach line $lines {
+        regsub {\s\$.*$} $line {} line
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields] || [string match {\**} [lindex $fields 0]]} {
+            continue
+        }
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            if {$state ne "before"} {
+                error "more than one .subckt, where the extracted netlist is flat"
+            }
+            set ports [lrange $fields 2 end]
+            set state inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            if {$state ne "inside"} {
+                error ".ends with no .subckt"
+            }
+            set state after
+            continue
+        }
+        if {$first eq ".end"} {
+            continue
+        }
+        if {$state ne "inside"} {
+            error "a line outside the .subckt: $line"
+        }
+        switch -glob -- $first {
+            c* - r* {
+                if {[llength $fields] < 4} {
+                    error "an element with two nodes and no value: $line"
+                }
+                set nodes [lrange $fields 1 2]
+            }
+            x* {
+                set nodes {}
+                foreach field [lrange $fields 1 end] {
+                    if {[string first = $field] >= 0} {
+                        break
+                    }
+                    lappend nodes $field
+                }
+                if {[llength $nodes] < 2} {
+                    error "a subcircuit call with no node or no name: $line"
+                }
+                set nodes [lrange $nodes 0 end-1]
+            }
+            default {
+                error "a line gyre does not read in an extracted netlist: $line"
+            }
+        }
+        lappend names $first
+        set kind [string index $first 0]
+        foreach node $nodes {
+            dict set kinds $node $kind 1
+        }
+    }
+    if {$state eq "before"} {
+        error "no .subckt"
+    }
+    if {$state eq "inside"} {
+        error "no .ends"
+    }
+
+    set found {}
+    dict for {node seen} $kinds {
+        if {[dict keys $seen] eq "c" && $node ni $ports && $node ne "0"} {
+            lappend found $node
+        }
+    }
+    return [dict create nodes $found ports $ports names $names]
+}
+
+# Each node with only capacitors gets a DC path to the ground pin through 1e15 ohm. No DC current can
+# flow into such a node, so the operating point is the extraction's, and every capacitor stays as
+# extracted. Returns the nodes so mended.
+proc ::gyre::datasheet::mend {path ground} {
+    variable leak
+    if {![file isfile $path]} {
+        error "CACE wrote no extracted netlist ([::gyre::relative $path])"
+    }
+    set text [::gyre::slurp $path]
+    if {[catch {floating $text} found]} {
+        error "[::gyre::relative $path]: $found"
+    }
+    if {$ground ni [dict get $found ports]} {
+        error "[::gyre::relative $path]: the ground pin '$ground' is no port of the .subckt"
+    }
+    set nodes [dict get $found nodes]
+    if {![llength $nodes]} {
+        return {}
+    }
+    set added {}
+    foreach node $nodes {
+        set name rfloat[llength $added]
+        if {$name in [dict get $found names]} {
+            error "[::gyre::relative $path]: it has an element $name already"
+        }
+        lappend added "Rfloat[llength $added] $node $ground $leak"
+    }
+    regexp -line -nocase -indices {^\s*\.ends\M} $text place
+    set at [lindex $place 0]
+    ::gyre::runner::write $path "[string range $text 0 [expr {$at - 1}]][join $added \n]\n[string range $text $at end]"
+    return $nodes
+}
+
+# The sheet's one ground pin
+proc ::gyre::datasheet::ground {sheet} {
+    set grounds {}
+    if {[dict exists $sheet pins]} {
+        dict for {pin body} [dict get $sheet pins] {
+            if {[dict exists $body type] && [dict get $body type] eq "ground"} {
+                lappend grounds $pin
+            }
+        }
+    }
+    if {[llength $grounds] != 1} {
+        error "[llength $grounds] pins of type ground, where the extracted netlist needs one"
+    }
+    return [lindex $grounds 0]
+}
+
 # The project's verdict on a run: every result of the spec has a row, a Fail is allowed only where
 # signoff/pending lists it, and anything else fails
 proc ::gyre::datasheet::judge {name source sheet rows listed {skipped {}}} {
@@ -267,6 +427,7 @@ proc ::gyre::datasheet::run {path source jobs doc} {
         if {![file isfile $gds]} {
             error "no layout [::gyre::relative $gds]: run make design-layout SIZES=[::gyre::relative $sizes]"
         }
+        set ground [ground $sheet]
     }
     corners $kitname [file join $root build cace [dict get $sheet PDK]]
 
@@ -277,6 +438,7 @@ proc ::gyre::datasheet::run {path source jobs doc} {
     file delete -force $runs [file join $docs miller_opamp_$source.md] [file join $docs miller_opamp $source]
     set log [file join $root build cace $name $source.log]
     file mkdir [file dirname $log]
+    ::gyre::runner::write $log ""
     set command [list $cace $path -s $source -j $jobs --no-progress-bar --nofail --run-path $runs]
     variable left_out
     set skipped [lmap parameter [dict get $left_out $source] {
@@ -285,8 +447,26 @@ proc ::gyre::datasheet::run {path source jobs doc} {
     if {[llength $skipped]} {
         lappend command -sp {*}$skipped
     }
-    if {[catch {exec {*}$command >$log 2>@1} message]} {
+
+    # CACE extracts first, by its own code, and we mend its netlist before any bench reads it. The run
+    # that follows finds the netlist newer than the layout and simulates it as it stands.
+    set mended {}
+    if {$source eq "rcx"} {
+        variable extract
+        set python [file join [file dirname $cace] python]
+        if {[catch {exec $python -c $extract [file normalize $path] rcx >>$log 2>@1} message]} {
+            error "CACE's extraction stopped: $message (see [::gyre::relative $log])"
+        }
+        set netlist [file join $root [dict get $sheet paths netlist] rcx miller_opamp.spice]
+        set mended [mend $netlist $ground]
+        set extracted [::gyre::slurp $netlist]
+    }
+
+    if {[catch {exec {*}$command >>$log 2>@1} message]} {
         error "CACE stopped: $message (see [::gyre::relative $log])"
+    }
+    if {$source eq "rcx" && (![file isfile $netlist] || [::gyre::slurp $netlist] ne $extracted)} {
+        error "CACE wrote its extracted netlist again during the run, so the benches did not read the one mended ([::gyre::relative $log])"
     }
     set folders [glob -nocomplain -directory $runs -type d RUN_*]
     if {[llength $folders] != 1} {
@@ -301,6 +481,10 @@ proc ::gyre::datasheet::run {path source jobs doc} {
 
     lassign [judge $name $source $sheet [summary [file join $run summary.md]] [listed] $skipped] shown failures
     puts "datasheet [::gyre::relative $path], $source netlist, CACE run [::gyre::relative $run]"
+    if {[llength $mended]} {
+        variable leak
+        puts "  nodes of the extracted netlist with only capacitors, given $leak ohm to $ground: [join $mended {, }]"
+    }
     foreach line $shown {
         puts "  $line"
     }

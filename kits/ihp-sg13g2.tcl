@@ -1,8 +1,9 @@
 # IHP SG13G2 3.3 V devices, read from $PDK_ROOT/ihp-sg13g2
 # Finger and L ranges come from the model card's valid range and the kit's PCell limits, the passives'
-# ranges from the same PCell limits. cap_cmim stops at 30 um a side, the wmax and lmax of the kit's Magic
-# generator (libs.tech/magic/ihp-sg13g2-cap.tcl), which cuts a larger side to 30 um with only a warning
-# and draws on, so a larger Cc is drawn as several squares. Matching names the parameters that give one
+# ranges from the same PCell limits. cap_cmim takes sides of 2 to 30 um, the wmin, lmin, wmax and lmax of
+# the kit's Magic generator (libs.tech/magic/ihp-sg13g2-cap.tcl), which moves a side outside them to the
+# nearer limit with only a warning and draws on, so a larger Cc is drawn as several squares. The PCell's
+# own minimum of 1.14 um is smaller than the generator's. Matching names the parameters that give one
 # device's VT sigma (V) and mobility sigma (relative) at 1 um2.
 dict create \
     name ihp-sg13g2 \
@@ -18,7 +19,7 @@ dict create \
                       finger_min 0.3 finger_max 10 l_min 0.45 l_max 10}
         sg13_hv_pmos {kind mos type pmos name sg13_hv_pmos pins {d g s b} fingers ng probe n.%s.nsg13_hv_pmos current ids
                       finger_min 0.3 finger_max 10 l_min 0.4 l_max 10}
-        cap_cmim     {kind cap name cap_cmim pins {c0 c1} w_min 1.14 w_max 30 l_min 1.14 l_max 30}
+        cap_cmim     {kind cap name cap_cmim pins {c0 c1} w_min 2 w_max 30 l_min 2 l_max 30}
         rhigh        {kind res name rhigh pins {r0 r1 sub} property_pins {sub body} w_min 0.5 w_max 1000 l_min 0.96 l_max 1000}
     } \
     corners {

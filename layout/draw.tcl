@@ -46,6 +46,13 @@ proc draw::via {level x y} {
     lappend vias [list $level $x $y]
 }
 
+# Vias from one metal up to another at one point
+proc draw::stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+    }
+}
+
 proc draw::flush_vias {} {
     variable vias
     foreach entry $vias {
@@ -384,6 +391,24 @@ proc draw::gate_middle {mos} {
     set columns [dict get $mos columns]
     set finger [expr {([llength $columns] - 2) / 2}]
     return [snap [expr {([lindex $columns $finger] + [lindex $columns [expr {$finger + 1}]]) / 2.0}]]
+}
+
+# A supply strap on metal 1 from low to high, which hops over the tap rings centred on the crossings on
+# metal 2 where the kit puts metal 1 on every side of a ring
+proc draw::strap {x low high width crossings} {
+    set hop [kit::rule hop]
+    set half [expr {$width / 2.0}]
+    set from $low
+    if {$hop > 0} {
+        foreach y [lsort -real $crossings] {
+            rect metal1 [expr {$x - $half}] $from [expr {$x + $half}] [expr {$y - $hop}]
+            vwire metal2 $x [expr {$y - $hop}] [expr {$y + $hop}] $width
+            via 1 $x [expr {$y - $hop}]
+            via 1 $x [expr {$y + $hop}]
+            set from [expr {$y + $hop}]
+        }
+    }
+    rect metal1 [expr {$x - $half}] $from [expr {$x + $half}] $high
 }
 
 # Dummy: gate, source and drain tied in one piece of metal 1; returns the box around it. A box wider

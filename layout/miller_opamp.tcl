@@ -94,12 +94,45 @@ proc layout::lift_strap {placed gate_net strap_y track_y span_name} {
     }
 }
 
-# Row-end dummies tied on metal 1 to a ring edge above (up) or below (down) the row
+# Row-end dummies tied on metal 1 to a ring edge above (up) or below (down) the row; returns each tie
+# as {x width}
 proc layout::tie_dummies {dummies ring_y direction} {
+    set ties {}
     foreach mos $dummies {
         lassign [draw::tie_dummy $mos] x1 y1 x2 y2
-        draw::vwire metal1 [draw::snap [expr {($x1 + $x2) / 2.0}]] [expr {$direction eq "up" ? $y2 : $y1}] $ring_y 0.5
+        set x [draw::snap [expr {($x1 + $x2) / 2.0}]]
+        draw::vwire metal1 $x [expr {$direction eq "up" ? $y2 : $y1}] $ring_y 0.5
+        lappend ties [list $x 0.5]
     }
+    return $ties
+}
+
+# Source columns of a row that column_wires runs to the ring rather than to a track, as {x width}
+proc layout::ring_columns {placed tracks} {
+    upvar 1 $tracks track_y
+    set found {}
+    foreach mos $placed {
+        foreach column [dict get $mos columns] index [draw::indices [dict get $mos columns]] {
+            set net [draw::column_net $index [dict get $mos nets]]
+            if {!([info exists track_y($net)] && $index % 2 == 0)} {
+                lappend found [list $column [kit::rule column]]
+            }
+        }
+    }
+    return $found
+}
+
+# A supply strap of 0.5 um that would stand beside a wire ending on the same ring edge, closer than the
+# kit's smallest notch of metal 1, is moved onto that wire
+proc layout::beside_ties {x ties} {
+    foreach tie $ties {
+        lassign $tie tie_x width
+        set gap [expr {abs($x - $tie_x) - (0.5 + $width) / 2.0}]
+        if {$gap >= 0 && $gap < [kit::rule notch]} {
+            return $tie_x
+        }
+    }
+    return $x
 }
 
 proc layout::pair_block {sizes nets devices} {
@@ -149,7 +182,7 @@ proc layout::pair_block {sizes nets devices} {
             set reach [expr {max($reach, abs($py1), abs($py2))}]
         }
     }
-    set ntap_x [draw::snap [expr {[dict get $array dummy_x] + [dict get $array dummy_width] / 2.0 + 0.4 + $half}]]
+    set ntap_x [draw::snap [expr {[dict get $array dummy_x] + [dict get $array dummy_width] / 2.0 + 0.4 + [kit::rule well_half]}]]
     set ntap_y [draw::snap [expr {$reach + $level + 0.495}]]
     set ptap_x [expr {$ntap_x + [kit::rule ring_gap]}]
     set ptap_y [expr {$ntap_y + [kit::rule ring_gap]}]
@@ -223,7 +256,8 @@ proc layout::pair_block {sizes nets devices} {
 
 proc layout::bias_block {sizes nets family} {
     variable top
-    set half [kit::rule ring_half]
+    set half [kit::rule well_half]
+    set surround [kit::rule well_surround]
 
     draw::new_cell ${top}_bias
     set items {}
@@ -250,7 +284,7 @@ proc layout::bias_block {sizes nets family} {
         set track_y($net) [expr {$bottom - 0.55 - [kit::rule pitch] * $index}]
         set span($net) {}
     }
-    set ring_bottom [expr {$track_y([lindex $track_nets end]) - 0.5}]
+    set ring_bottom [expr {$track_y([lindex $track_nets end]) - 0.355 - $half}]
     draw::column_wires $placed 1 $ring_bottom track_y span
 
     # Gate strap, dropped on metal 2 to the drain track of its diode
@@ -259,13 +293,13 @@ proc layout::bias_block {sizes nets family} {
     if {[info exists track_y($gate_net)]} {
         lift_strap $placed $gate_net [draw::snap [expr {($by1 + $by2) / 2.0}]] $track_y($gate_net) span
     }
-    set ring_top [expr {$by2 + 0.355}]
+    set ring_top [expr {$by2 + 0.21 + $half}]
 
     # Dummies tied to the ring above
     tie_dummies [dict get $row dummies] $ring_top up
 
-    set ring_left [expr {$left - 0.55}]
-    set ring_right [expr {$right + 0.55}]
+    set ring_left [expr {$left - 0.405 - $half}]
+    set ring_right [expr {$right + 0.405 + $half}]
     set exits {}
     foreach net $track_nets {
         lassign [draw::span $span($net)] low high
@@ -273,7 +307,7 @@ proc layout::bias_block {sizes nets family} {
             set out_track [list $track_y($net) $low $high]
             draw::hwire metal2 $track_y($net) $low $high
         } else {
-            set end [expr {$ring_left - $half - 0.33}]
+            set end [expr {$ring_left - $half - $surround}]
             draw::hwire metal2 $track_y($net) $high $end
             lappend exits [list $net left $end $track_y($net)]
         }
@@ -284,7 +318,7 @@ proc layout::bias_block {sizes nets family} {
         ring_left ring_bottom ring_right ring_top
     load $top
 
-    set margin [expr {$half + 0.33}]
+    set margin [expr {$half + $surround}]
     return [dict create cell ${top}_bias exits $exits out_track $out_track \
         left [expr {$ring_left - $margin}] right [expr {$ring_right + $margin}] \
         bottom [expr {$ring_bottom - $margin}] top [expr {$ring_top + $margin}] \
@@ -341,11 +375,11 @@ proc layout::mirror_block {sizes nets devices} {
     lift_strap $placed $gate_net [draw::snap [expr {($by1 + $by2) / 2.0 - [kit::rule lift]}]] $track_y($gate_net) span
 
     # Dummies tied to the substrate ring
-    tie_dummies [dict get $row dummies] $ring_top up
+    set ties [concat [tie_dummies [dict get $row dummies] $ring_top up] [ring_columns $placed track_y]]
 
     set ring_left [expr {$left - 0.55}]
     set ring_right [expr {$right + 0.55}]
-    set ring_bottom [expr {$by1 - 0.6}]
+    set ring_bottom [expr {$by1 - 0.6 - [kit::rule strap_margin]}]
     set exits {}
     foreach net $track_nets {
         lassign [draw::span $span($net)] low high
@@ -365,7 +399,7 @@ proc layout::mirror_block {sizes nets devices} {
         ring_left ring_bottom ring_right ring_top
     load $top
 
-    return [dict create cell ${top}_mirror exits $exits \
+    return [dict create cell ${top}_mirror exits $exits ties $ties \
         left [expr {$ring_left - $half}] right [expr {$ring_right + $half}] \
         bottom [expr {$ring_bottom - $half}] top [expr {$ring_top + $half}] \
         ring_left $ring_left ring_right $ring_right ring_top $ring_top ring_bottom $ring_bottom]
@@ -431,7 +465,8 @@ proc layout::folded_mirror_block {sizes nets devices units fingers} {
     lift_strap [dict get $upper_row units] $gate_net [draw::snap [expr {($ay1 + $ay2) / 2.0}]] $track_up($gate_net) span_up
 
     # Dummies tied to the substrate ring, up from the upper row and down from the lower one
-    tie_dummies [dict get $upper_row dummies] $ring_top up
+    set ties [concat [tie_dummies [dict get $upper_row dummies] $ring_top up] \
+        [ring_columns [dict get $upper_row units] track_up]]
     tie_dummies [dict get $lower_row dummies] $ring_bottom down
 
     set ring_left [expr {$left - 0.55}]
@@ -458,7 +493,7 @@ proc layout::folded_mirror_block {sizes nets devices units fingers} {
         ring_left ring_bottom ring_right ring_top
     load $top
 
-    return [dict create cell ${top}_mirror exits $exits \
+    return [dict create cell ${top}_mirror exits $exits ties $ties \
         left [expr {$ring_left - $half}] right [expr {$ring_right + $half}] \
         bottom [expr {$ring_bottom - $half}] top [expr {$ring_top + $half}] \
         ring_left $ring_left ring_right $ring_right ring_top $ring_top ring_bottom $ring_bottom]
@@ -483,7 +518,7 @@ proc layout::stage_block {sizes nets} {
         "[dict get $entry count] of [dict get $entry nf] in one row"
     draw::check_sources $placed
     lassign [draw::row_extent $placed] left bottom right top_edge
-    set ring_bottom [expr {$bottom - 0.55}]
+    set ring_bottom [expr {$bottom - [kit::rule tap_clearance]}]
 
     # Drains on one track across the channel
     set track [draw::snap [expr {($bottom + $top_edge) / 2.0}]]
@@ -502,12 +537,12 @@ proc layout::stage_block {sizes nets} {
     lassign [draw::span $xs] x1 x2
     draw::hwire metal2 $track $x1 $x2
     set middle [draw::snap [expr {($x1 + $x2) / 2.0}]]
-    draw::via 2 $middle $track
+    draw::stack $middle $track 2 [kit::plate bottom]
 
     # Gate strap, lifted on metal 2 out of the ring
     lassign [draw::long_bar $placed] bx1 by1 bx2 by2
     draw::rect metal1 $bx1 $by1 $bx2 $by2
-    set ring_top [expr {$by2 + 0.5}]
+    set ring_top [expr {$by2 + 0.5 + [kit::rule strap_margin]}]
     set gate_x [draw::gate_middle [lindex $placed [expr {[llength $placed] / 2}]]]
     set via_y [draw::snap [expr {($by1 + $by2) / 2.0 + [kit::rule lift]}]]
     draw::via 1 $gate_x $via_y
@@ -552,6 +587,12 @@ proc layout::shift {block dx dy} {
             lassign [dict get $block $key] net x y
             dict set block $key [list $net [expr {$x + $dx}] [expr {$y + $dy}]]
         }
+    }
+    if {[dict exists $block ties]} {
+        dict set block ties [lmap tie [dict get $block ties] {
+            lassign $tie x width
+            list [expr {$x + $dx}] $width
+        }]
     }
     if {[dict exists $block out_track]} {
         lassign [dict get $block out_track] y x1 x2
@@ -692,7 +733,8 @@ proc layout::build {} {
     set cap_x [expr {$res_left - 1.5 + $px1}]
     set plate [list [expr {$cap_x - $px2}] [expr {$cap_y + $py1}] [expr {$cap_x - $px1}] [expr {$cap_y + $py2}]]
     set top_plate [list [expr {$cap_x - $tx2}] [expr {$cap_y + $ty1}] [expr {$cap_x - $tx1}] [expr {$cap_y + $ty2}]]
-    set stack_y [expr {[lindex $top_plate 1] + 0.5}]
+    set strap [kit::plate wire]
+    set stack_y [expr {[lindex $top_plate 1] + $strap / 2.0}]
 
     set res_x [expr {$res_left - $rx1}]
     set res_y [expr {$stack_y - [draw::snap [expr {($ly1 + $ly2) / 2.0}]]}]
@@ -782,16 +824,14 @@ proc layout::build {} {
     }
     lassign $lower_pad pad_x pad_y
     lassign $top_plate top_x1 top_y1 top_x2 top_y2
-    if {$stack_y > $top_y2 - 0.5} {
+    if {$stack_y > $top_y2 - $strap / 2.0} {
         error "Cc: a square of [::gyre::show [dict get $cap l]] um is too short to reach from Rz"
     }
-    foreach level {1 2 3} {
-        draw::via $level $pad_x $stack_y
-    }
-    draw::hwire metal4 $stack_y $pad_x [expr {$top_x2 - 1.0}] 1.0
+    draw::stack $pad_x $stack_y 1 [kit::plate top]
+    draw::hwire metal[kit::plate top] $stack_y $pad_x [expr {$top_x2 - 1.0}] $strap
     draw::vwire metal1 $res_tie $rail_y [expr {$res_y + $ry1 + $half}] 0.5
 
-    # Output on metal 3 into the bottom plate of Cc
+    # Output on the metal of the bottom plate of Cc
     set output_net [dict get $nets M6 d]
     if {[dict get $nets M7 d] ne $output_net || [dict get $nets Cc c1] ne $output_net} {
         error "the floorplan expects the M6 and M7 drains on the bottom plate of Cc"
@@ -799,27 +839,30 @@ proc layout::build {} {
     lassign [dict get $stage drain] - drain_x drain_y
     lassign $plate plate_x1 plate_y1 plate_x2 plate_y2
     set join_y [expr {$plate_y1 + 0.75}]
-    draw::vwire metal3 $drain_x $drain_y $join_y 0.5
+    set plate_metal metal[kit::plate bottom]
+    draw::vwire $plate_metal $drain_x $drain_y $join_y 0.5
     set entry_x [expr {min(max($drain_x, $plate_x1 + 0.75), $plate_x2 - 0.75)}]
     if {$entry_x != $drain_x} {
-        draw::hwire metal3 $join_y $drain_x $entry_x 0.5
+        draw::hwire $plate_metal $join_y $drain_x $entry_x 0.5
     }
-    set out_label [list [expr {$drain_x - 0.25}] [expr {$route_y - 0.5}] [expr {$drain_x + 0.25}] [expr {$route_y + 0.5}] metal3]
+    set out_label [list [expr {$drain_x - 0.25}] [expr {$route_y - 0.5}] [expr {$drain_x + 0.25}] [expr {$route_y + 0.5}] $plate_metal]
 
     lassign [dict get $bias out_track] track_y track_x1 track_x2
     set drop_x [draw::snap [expr {min(max(($track_x1 + $track_x2) / 2.0, $plate_x1 + 0.75), $plate_x2 - 0.75)}]]
     draw::hwire metal2 $track_y [expr {min($drop_x, $track_x1)}] [expr {max($drop_x, $track_x2)}]
-    draw::via 2 $drop_x $track_y
-    draw::vwire metal3 $drop_x $track_y [expr {$plate_y2 - 0.75}] 0.5
+    draw::stack $drop_x $track_y 2 [kit::plate bottom]
+    draw::vwire $plate_metal $drop_x $track_y [expr {$plate_y2 - 0.75}] 0.5
 
-    # Supplies
-    foreach {low high} [list [dict get $pair well_top] [dict get $bias ring_bottom] \
-        [dict get $mirror ring_top] [dict get $pair ring_bottom]] {
+    # Supplies: vdd from the pair's well ring across its substrate ring to the bias ring, and vss from the
+    # mirror's ring to the pair's
+    foreach {low high crossings ties} [list \
+        [dict get $pair well_top] [dict get $bias ring_bottom] [list [dict get $pair ring_top]] {} \
+        [dict get $mirror ring_top] [dict get $pair ring_bottom] {} [dict get $mirror ties]] {
         set left [expr {max([dict get $pair well_left], [dict get $bias ring_left], [dict get $mirror ring_left]) + 1.0}]
         set right [expr {min([dict get $pair well_right], [dict get $bias ring_right], [dict get $mirror ring_right]) - 1.0}]
         foreach fraction {0.25 0.75} {
-            set x [draw::snap [expr {$left + $fraction * ($right - $left)}]]
-            draw::rect metal1 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
+            set x [beside_ties [draw::snap [expr {$left + $fraction * ($right - $left)}]] $ties]
+            draw::strap $x $low $high 0.5 $crossings
         }
     }
     draw::hwire metal1 $rail_y [dict get $mirror ring_left] $res_tie [kit::rule column]
@@ -860,6 +903,7 @@ proc layout::build {} {
     }
     load $top
     gds write $top.gds
+    kit::finish $top.gds
     cd $root
 
     select top cell

@@ -113,6 +113,81 @@ case datasheet_ports {
     refused {CACE wrote no netlist} { ::gyre::datasheet::ports runs/tests/cace/absent.spice }
 }
 
+# Nodes with only capacitors, in the order first met: a node on a resistor or on a device (also through
+# a continuation line) is not one, nor is a port, and a node whose one resistor moves away becomes one
+case datasheet_floating_nodes {
+    set text [::gyre::slurp tests/cases/cace/rcx_floating.spice]
+    set found [::gyre::datasheet::floating $text]
+    if {[dict get $found nodes] ne {a_10_20# a_30_40#}} { error "found [dict get $found nodes]" }
+    if {[dict get $found ports] ne {vdd vss in out tap}} { error "ports [dict get $found ports]" }
+    set lines [split $text \n]
+    set moved [lsearch -inline -all -not -glob $lines {C2 *}]
+    set moved [linsert $moved [lsearch -glob $moved {C0 *}] [lsearch -inline -glob $lines {C2 *}]]
+    if {[dict get [::gyre::datasheet::floating [join $moved \n]] nodes] ne {a_30_40# a_10_20#}} { error "in the other order: [join $moved |]" }
+    set moved [string map [list "R1 wire.n1 in 3.1" "R1 a_10_20# in 3.1"] $text]
+    if {[dict get [::gyre::datasheet::floating $moved] nodes] ne {a_30_40# wire.n1}} { error "with R1 moved: [dict get [::gyre::datasheet::floating $moved] nodes]" }
+}
+
+# Each such node gets 1e15 ohm to the ground pin just before .ends, and nothing else changes; a netlist
+# with none, or one mended already, is left as it is
+case datasheet_mend {
+    set path runs/tests/cace/mend.spice
+    file copy -force tests/cases/cace/rcx_floating.spice $path
+    if {[::gyre::datasheet::mend $path vss] ne {a_10_20# a_30_40#}} { error "mended another set" }
+    set wanted [string map [list ".ends" "Rfloat0 a_10_20# vss 1e15\nRfloat1 a_30_40# vss 1e15\n.ends"] [::gyre::slurp tests/cases/cace/rcx_floating.spice]]
+    if {[::gyre::slurp $path] ne $wanted} { error "wrote:\n[::gyre::slurp $path]" }
+    if {[::gyre::datasheet::mend $path vss] ne {}} { error "a mended netlist was mended again" }
+    if {[::gyre::slurp $path] ne $wanted} { error "a mended netlist was written again" }
+    refused {the ground pin 'gnd' is no port} { ::gyre::datasheet::mend $path gnd }
+    refused {CACE wrote no extracted netlist} { ::gyre::datasheet::mend runs/tests/cace/absent.spice vss }
+}
+
+# What ngspice makes of it: the node alone is a singular matrix, and the mended node is solved
+case datasheet_mend_solves {
+    set folder runs/tests/cace/solve
+    file delete -force $folder
+    file mkdir $folder
+    ::gyre::runner::write $folder/pair.spice ".subckt pair a vss\nR0 a vss 1k\nC0 f a 1f\nC1 f vss 1f\n.ends\n"
+    ::gyre::runner::write $folder/deck.spice "* a node with only capacitors\nV1 a 0 1\nX1 a 0 pair\n.include [file normalize $folder/pair.spice]\n.op\n.end\n"
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b $folder/deck.spice 2>@1} before
+    if {![string match "*singular matrix*check node x1.f*" $before]} { error "ngspice solved the node alone:\n$before" }
+    ::gyre::datasheet::mend $folder/pair.spice vss
+    if {[catch {exec env OMP_NUM_THREADS=1 ngspice -b $folder/deck.spice 2>@1} after]} { error "ngspice on the mended node:\n$after" }
+    if {[string match -nocase "*singular*" $after] || [string match -nocase "*transient op*" $after]} { error "the mended node:\n$after" }
+}
+
+# A netlist gyre can't read whole is refused, never mended in part
+case datasheet_floating_refuses {
+    set text [::gyre::slurp tests/cases/cace/rcx_floating.spice]
+    foreach {from to pattern} {
+        "C6 tap vss 0.1f" "M1 out in vss vss nmos" {a line gyre does not read in an extracted netlist: M1}
+        "C6 tap vss 0.1f" "C6 tap vss" {an element with two nodes and no value}
+        "C6 tap vss 0.1f" ".param x=1" {a line gyre does not read in an extracted netlist: .param}
+        "C6 tap vss 0.1f" "X9 w=1u" {a subcircuit call with no node or no name}
+        ".ends" "" {no .ends}
+        ".ends" ".ends\n.subckt other a\n.ends" {more than one .subckt}
+        ".ends" ".ends\nC9 a b 1f" {a line outside the .subckt}
+        ".subckt amp vdd vss in out tap" "" {a line outside the .subckt}
+    } {
+        set garbled [string map [list $from $to] $text]
+        refused $pattern { ::gyre::datasheet::floating $garbled }
+    }
+    refused {no .subckt} { ::gyre::datasheet::floating "* nothing\n" }
+    refused {a continuation line with nothing to continue} { ::gyre::datasheet::floating "+ a b\n" }
+    set path runs/tests/cace/garbled.spice
+    ::gyre::runner::write $path [string map [list "C6 tap vss 0.1f" "L1 tap vss 1n"] $text]
+    refused {garbled.spice: a line gyre does not read} { ::gyre::datasheet::mend $path vss }
+    if {[::gyre::slurp $path] ne [string map [list "C6 tap vss 0.1f" "L1 tap vss 1n"] $text]} { error "a refused netlist was written" }
+}
+
+# The sheet names exactly one ground pin
+case datasheet_ground_pin {
+    if {[::gyre::datasheet::ground {pins {vdd {type power} vss {type ground} out {type signal}}}] ne "vss"} { error "no vss" }
+    refused {^0 pins of type ground} { ::gyre::datasheet::ground {pins {vdd {type power}}} }
+    refused {^0 pins of type ground} { ::gyre::datasheet::ground {name x} }
+    refused {^2 pins of type ground} { ::gyre::datasheet::ground {pins {vss {type ground} agnd {type ground}}} }
+}
+
 # The offset script as CACE calls it, with the samples in V; returns its result or the exception
 proc offset_script {samples seeds} {
     set code "import sys; sys.path.insert(0, 'cace/scripts'); import offset
@@ -210,6 +285,33 @@ proc datasheet_value {rows parameter corner temperature name} {
     return $values
 }
 
+# CACE's extracted netlist of the IHP source, mended, solves the op at tt_27 to the schematic's Iq within
+# 0.5 %. Unmended, ngspice's fallback gave 2.65 uA there, under the limit. A copy of gyre whose mended
+# netlist is dated before the layout lets CACE extract again in its run, which must fail.
+case datasheet_ihp_rcx_mended {
+    set output [exec tclsh bin/gyre datasheet tests/cases/cace/ihp_rcx_op.yaml -source rcx 2>@1]
+    if {![regexp {only capacitors, given 1e15 ohm to vss: a_\d+_\d+#} $output] || ![regexp {Pass\s+op\s+iq} $output]} { error $output }
+    set values [datasheet_value [datasheet_figures ihp_rcx_op rcx] op tt 27 iq]
+    if {[llength $values] != 1} { error "[llength $values] values of iq at tt_27" }
+    set schematic [dict get [::gyre::figures ihp-sg13g2 tt_27 designs/miller_opamp/ihp.sizes] op figures iq_ua]
+    near "Iq after extraction (uA)" [expr {[lindex $values 0] * 1e6}] $schematic [expr {0.005 * $schematic}]
+}
+
+case datasheet_mend_lost_must_fail {
+    set folder runs/tests/cace/mend_lost
+    file delete -force $folder
+    file mkdir $folder/gyre
+    file copy gyre/datasheet.tcl $folder/gyre
+    if {[catch {exec patch -p1 -d $folder -i [file normalize tests/cases/cace/mend_lost.patch] 2>@1} output]} {
+        error "mend_lost.patch does not apply:\n$output"
+    }
+    set script "lappend auto_path [list [pwd]]\npackage require gyre\nsource [list $folder/gyre/datasheet.tcl]\n"
+    append script {exit [::gyre::main {datasheet tests/cases/cace/ihp_rcx_op.yaml -source rcx}]}
+    set code [catch {exec tclsh << $script 2>@1} output]
+    if {!$code} { error "the patched copy passed: $output" }
+    if {![string match "*CACE wrote its extracted netlist again during the run*" $output]} { error $output }
+}
+
 # CACE's gain, UGB, phase margin and Iq at tt_27 on each design's schematic against gyre figures,
 # within 0.5 %
 foreach {name sizes kit} {
@@ -234,10 +336,15 @@ foreach {name sizes kit} {
     }} $name $sizes $kit]
 }
 
-# CACE's offset at ss_125 against signoff's, within the spread of the 40 samples: the IHP source on
-# its schematic (signoff's own netlist there), the block on CACE's extracted netlist against signoff's
-foreach {name source config} {miller_ihp schematic miller_ihp miller_sky130 rcx miller_sky130-sky130.searched} {
-    case datasheet_${name}_offset_against_signoff [list apply {{name source config} {
+# CACE's offset at ss_125 against signoff's, within the spread of the 40 samples: the IHP source on its
+# schematic and on CACE's extracted netlist against signoff's extracted netlist, and the block on CACE's
+# extracted netlist against signoff's
+foreach {case name source config} {
+    datasheet_miller_ihp_offset_against_signoff miller_ihp schematic miller_ihp-ihp
+    datasheet_miller_ihp_rcx_offset_against_signoff miller_ihp rcx miller_ihp-ihp
+    datasheet_miller_sky130_offset_against_signoff miller_sky130 rcx miller_sky130-sky130.searched
+} {
+    case $case [list apply {{name source config} {
         set samples [lmap value [datasheet_value [datasheet_figures $name $source] offset ss 125 vos] {expr {$value * 1e3}}]
         if {[llength $samples] != 40} { error "[llength $samples] CACE samples at ss_125" }
         set mean [expr {[tcl::mathop::+ {*}$samples] / 40.0}]

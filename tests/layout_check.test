@@ -2,11 +2,11 @@
 
 set check_cases tests/cases/layout_check
 
-proc ring_centroid {gds} {
+proc ring_centroid {gds args} {
     if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
         error "PYTHON_EXE must name the python that has KLayout's module"
     }
-    set code [catch {exec $::env(PYTHON_EXE) layout/checks/ring_centroid.py $gds 2>@1} output]
+    set code [catch {exec $::env(PYTHON_EXE) layout/checks/ring_centroid.py {*}$args $gds 2>@1} output]
     return [list $code $output]
 }
 
@@ -18,8 +18,8 @@ proc check_passes {gds} {
     return $output
 }
 
-proc check_misses {gds pattern} {
-    lassign [ring_centroid $gds] code output
+proc check_misses {gds pattern args} {
+    lassign [ring_centroid $gds {*}$args] code output
     if {!$code} {
         error "the check passed $gds:\n$output"
     }
@@ -37,7 +37,8 @@ proc centroid_offset {output block} {
 }
 
 # A layout of a sizes file drawn by a copy of the generator with a patch applied, as the Makefile runs
-# Magic; the copy shares the tool, kits and designs of the repository through links
+# Magic with the rcfile of the file's kit; the copy shares the tool, kits and designs of the repository
+# through links
 proc patched_layout {name patch sizes} {
     set folder runs/tests/layout_check/$name
     file delete -force $folder
@@ -50,7 +51,8 @@ proc patched_layout {name patch sizes} {
     if {[catch {exec patch -p1 -d $folder -i [file normalize $patch] 2>@1} output]} {
         error "$patch does not apply:\n$output"
     }
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set tech [dict get {sky130 sky130A ihp-sg13g2 ihp-sg13g2} [dict get [::gyre::sizes::read $sizes] kit]]
+    set rc $::env(PDK_ROOT)/$tech/libs.tech/magic/$tech.magicrc
     set here [pwd]
     cd $folder
     set ::env(GYRE_SIZES) [file tail $sizes]
@@ -180,3 +182,65 @@ case layout_check_truncated_gds {
 case layout_check_no_file {
     check_misses runs/tests/layout_check/missing.gds {^MISS .*not a readable GDS}
 }
+
+# IHP SG13G2, read with the kit's layer numbers
+
+case layout_check_ihp_source {
+    if {[catch {exec make -s build/layout/ihp/miller_opamp.gds 2>@1} output]} {
+        error "make of the IHP source's layout failed:\n$output"
+    }
+    set output [check_passes build/layout/ihp/miller_opamp.gds]
+    foreach line {"kit: ihp-sg13g2" "pair: centroid offset 0.0 nm" "mirror: centroid offset 0.0 nm" "ring: on vss"} {
+        if {[string first $line $output] < 0} { error "the check did not print '$line':\n$output" }
+    }
+}
+
+case layout_check_ihp_case {
+    if {[catch {exec make -s design-layout SIZES=tests/cases/layout/layout_ihp.sizes 2>@1} output]} {
+        error "make design-layout SIZES=tests/cases/layout/layout_ihp.sizes failed:\n$output"
+    }
+    check_passes build/layout/layout_ihp/miller_opamp.gds
+}
+
+case layout_check_ihp_ring_gap {
+    set gds [patched_layout ihp_ring_gap $::check_cases/ihp_ring_gap.patch designs/miller_opamp/ihp.sizes]
+    check_misses $gds {^MISS no closed p\+ tap ring encloses the 24 gates of M1 and M2$}
+}
+
+# The first two units of the upper row exchanged on layout_ihp, whose pair is six units of one finger a
+# side, ABBAAB over BAABBA. A finger at L = 1 um with its contact columns 0.19 um from the gate and 0.15
+# um of diffusion beyond them is 1.68 um of diffusion, 0.6 um from the next, a pitch of 2.28 um. M1 moves
+# one pitch right and M2 one pitch left in one of its six units each, so the centroids come 2 x 2280 / 6
+# = 760 nm apart.
+case layout_check_ihp_finger_exchange {
+    set gds [patched_layout ihp_finger_exchange $::check_cases/finger_exchange.patch tests/cases/layout/layout_ihp.sizes]
+    set output [check_misses $gds {^MISS pair: centroids of M1 and M2 \S+ nm apart, more than 5 nm$}]
+    lassign [centroid_offset $output pair] offset dx dy
+    near "pair centroid offset (nm)" $offset 760 5
+    near "M1 to M2 in x (nm)" $dx 760 5
+    near "M1 to M2 in y (nm)" $dy 0 5
+}
+
+# The kit named on the command line, or else found from the GDS's diffusion layer
+case layout_check_kit_named {
+    lassign [ring_centroid build/layout/sky130/miller_opamp.gds --kit sky130] code output
+    if {$code || ![string match "*kit: sky130\n*" $output]} { error "the named kit was not taken:\n$output" }
+    check_misses build/layout/sky130/miller_opamp.gds {^MISS layers missing from the GDS: NWell \(31/0\)} --kit ihp-sg13g2
+    check_misses build/layout/ihp/miller_opamp.gds {^MISS layers missing from the GDS: nwell \(64/20\)} --kit sky130
+    check_misses build/layout/sky130/miller_opamp.gds {^MISS no kit 'nokit': the check knows sky130, ihp-sg13g2$} --kit nokit
+}
+
+case layout_check_kit_unknown {
+    file mkdir runs/tests/layout_check
+    set script {
+import sys
+import klayout.db as db
+layout = db.Layout()
+top = layout.create_cell("miller_opamp")
+top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+layout.write(sys.argv[1])
+}
+    exec $::env(PYTHON_EXE) -c $script runs/tests/layout_check/no_diffusion.gds
+    check_misses runs/tests/layout_check/no_diffusion.gds {^MISS the GDS holds the diffusion layer of no known kit}
+}
+

@@ -1,32 +1,70 @@
 """Guard ring, common centroids and end dummies of the Miller amplifier, checked on its GDS.
 
-    $PYTHON_EXE layout/checks/ring_centroid.py LAYOUT.gds
+    $PYTHON_EXE layout/checks/ring_centroid.py [--kit sky130|ihp-sg13g2] LAYOUT.gds
+
+Without --kit, the kit is the one whose diffusion layer the GDS holds.
 """
 import sys
 
 import klayout.db as db
 
-# SKY130 GDS layers (sky130A.lyp), drawing and label purposes
-DRAWN = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "psdm": (94, 20),
+# GDS layers of each kit (sky130A.lyp, sg13g2.lyp): the drawn layers by role, the poly resistor's body,
+# the label layers of each conductor, and the conductors from the contacts' top upwards. IHP has no tap
+# layer of its own (its taps are Activ), and its stack leaves out the MIM and its via (Vmim), which
+# would join Cc's plates.
+KITS = {
+    "sky130": {
+        "drawn": {
+            "nwell": (64, 20),
+            "diff": (65, 20),
+            "tap": (65, 44),
+            "poly": (66, 20),
+            "licon": (66, 44),
+            "li": (67, 20),
+            "mcon": (67, 44),
+            "met1": (68, 20),
+            "via": (68, 44),
+            "met2": (69, 20),
+            "via2": (69, 44),
+            "met3": (70, 20),
+            "via3": (70, 44),
+            "met4": (71, 20),
+            "psdm": (94, 20),
+        },
+        "roles": {"nwell": "nwell", "diff": "diff", "tap": "tap", "poly": "poly", "contact": "licon",
+                  "implant": "psdm"},
+        "poly_res": (66, 13),
+        "labelled": {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)},
+        "stack": ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"],
+    },
+    "ihp-sg13g2": {
+        "drawn": {
+            "NWell": (31, 0),
+            "Activ": (1, 0),
+            "GatPoly": (5, 0),
+            "Cont": (6, 0),
+            "Metal1": (8, 0),
+            "Via1": (19, 0),
+            "Metal2": (10, 0),
+            "Via2": (29, 0),
+            "Metal3": (30, 0),
+            "Via3": (49, 0),
+            "Metal4": (50, 0),
+            "Via4": (66, 0),
+            "Metal5": (67, 0),
+            "TopVia1": (125, 0),
+            "TopMetal1": (126, 0),
+            "pSD": (14, 0),
+        },
+        "roles": {"nwell": "NWell", "diff": "Activ", "tap": None, "poly": "GatPoly", "contact": "Cont",
+                  "implant": "pSD"},
+        "poly_res": (128, 0),
+        "labelled": {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
+                     "Metal5": (67, 25), "TopMetal1": (126, 25)},
+        "stack": ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+                  "TopVia1", "TopMetal1"],
+    },
 }
-OPTIONAL = {"poly_res": (66, 13)}
-LABELLED = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
 
 PORTS = ("vdd", "vss", "inp", "inn")
 SUPPLIES = ("vdd", "vss")
@@ -58,48 +96,66 @@ def read(path):
     return layout, tops[0]
 
 
-class Connectivity:
-    """Nets of diffusion, poly, contacts, li and metals 1 to 4, named by the labels on li and metal."""
+def kit_of(layout, wanted):
+    """The kit named, or else the one whose diffusion layer the GDS holds."""
+    if wanted is not None:
+        if wanted not in KITS:
+            raise Miss(f"no kit '{wanted}': the check knows {', '.join(KITS)}")
+        return wanted
+    found = [name for name, kit in KITS.items()
+             if layout.find_layer(*kit["drawn"][kit["roles"]["diff"]]) is not None]
+    if len(found) != 1:
+        raise Miss(f"the GDS holds the diffusion layer of {' and '.join(found) if found else 'no known kit'}, "
+                   "so its kit can't be told (give --kit)")
+    return found[0]
 
-    def __init__(self, layout, top):
-        missing = [f"{name} ({number}/{purpose})" for name, (number, purpose) in DRAWN.items()
+
+class Connectivity:
+    """Nets of diffusion, poly, contacts and the metal stack, named by the labels on the conductors."""
+
+    def __init__(self, layout, top, kit):
+        spec = KITS[kit]
+        drawn, role = spec["drawn"], spec["roles"]
+        missing = [f"{name} ({number}/{purpose})" for name, (number, purpose) in drawn.items()
                    if layout.find_layer(number, purpose) is None]
         if missing:
             raise Miss("layers missing from the GDS: " + ", ".join(missing))
 
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.l2n.threads = 1
-        layers = {name: self.l2n.make_polygon_layer(layout.find_layer(*spec), name)
-                  for name, spec in DRAWN.items()}
-        # The body of the xhigh resistor is poly as well, so it is cut out to keep n1 and nz apart
-        poly = layers["poly"]
-        res = layout.find_layer(*OPTIONAL["poly_res"])
+        layers = {name: self.l2n.make_polygon_layer(layout.find_layer(*number), name)
+                  for name, number in drawn.items()}
+        # The body of the poly resistor is poly as well, so it is cut out to keep n1 and nz apart
+        poly = layers[role["poly"]]
+        res = layout.find_layer(*spec["poly_res"])
         if res is not None:
             poly = poly - self.l2n.make_polygon_layer(res, "poly_res")
             self.l2n.register(poly, "poly_wire")
 
-        # Gates and their source and drain areas
-        self.gate = layers["diff"] & poly
-        self.sd = layers["diff"] - poly
-        self.ptap = (layers["tap"] & layers["psdm"]) - layers["nwell"]
-        self.tap = layers["tap"]
+        # Gates and their source and drain areas; on IHP the taps are part of the diffusion
+        diff, nwell, contact = layers[role["diff"]], layers[role["nwell"]], layers[role["contact"]]
+        self.gate = diff & poly
+        self.sd = diff - poly
+        self.tap = layers[role["tap"]] if role["tap"] else self.sd
+        self.ptap = (self.tap & layers[role["implant"]]) - nwell
         for name, region in (("gate", self.gate), ("sd", self.sd), ("ptap", self.ptap)):
             self.l2n.register(region, name)
 
         # Connections
-        for region in (poly, self.gate, self.sd, self.tap, self.ptap, layers["licon"], *(layers[name] for name in STACK)):
+        stack = spec["stack"]
+        for region in (poly, self.gate, self.sd, self.tap, self.ptap, contact, *(layers[name] for name in stack)):
             self.l2n.connect(region)
         self.l2n.connect(self.gate, poly)
         self.l2n.connect(self.ptap, self.tap)
         for region in (poly, self.sd, self.tap):
-            self.l2n.connect(region, layers["licon"])
-        self.l2n.connect(layers["licon"], layers["li"])
-        for lower, upper in zip(STACK, STACK[1:]):
+            self.l2n.connect(region, contact)
+        self.l2n.connect(contact, layers[stack[0]])
+        for lower, upper in zip(stack, stack[1:]):
             self.l2n.connect(layers[lower], layers[upper])
 
         # Labels
         self.labels = set()
-        for name, (number, purpose) in LABELLED.items():
+        for name, (number, purpose) in spec["labelled"].items():
             index = layout.find_layer(number, purpose)
             if index is None:
                 continue
@@ -146,11 +202,13 @@ def rows(gates):
 
 
 class Check:
-    def __init__(self, path):
+    def __init__(self, path, kit=None):
         self.misses = []
         self.path = path
         layout, top = read(path)
-        self.net = Connectivity(layout, top)
+        self.kit = kit_of(layout, kit)
+        print(f"kit: {self.kit}")
+        self.net = Connectivity(layout, top, self.kit)
 
         # Every gate with its poly net and the nets of the diffusion beside it
         self.port = {label: self.net.named(label) for label in PORTS}
@@ -274,11 +332,14 @@ class Check:
 
 
 def main(arguments):
-    if len(arguments) != 1:
+    kit = None
+    if arguments[:1] == ["--kit"] and len(arguments) > 1:
+        kit, arguments = arguments[1], arguments[2:]
+    if len(arguments) != 1 or arguments[0].startswith("-"):
         sys.exit(__doc__.strip())
     path = arguments[0]
     try:
-        check = Check(path)
+        check = Check(path, kit)
         passed = check.run()
     except Miss as error:
         print(f"MISS {error}")

@@ -10,14 +10,25 @@ namespace eval kit {
         metal1 m1 metal2 m2 metal3 m3 metal4 m4
     }
 
-    # Distances in um; the wiring's clearances hold for the 5 V devices and metals 1 to 4
+    # Cc lies between metal 3 and metal 4, and the strap to its top plate is 1 um wide
+    variable plates {bottom 3 top 4 wire 1.0}
+
+    # Distances in um; the wiring's clearances hold for the 5 V devices and metals 1 to 4. Tap rings
+    # carry metal 1 only on the sides that the floorplan names, so supply straps cross the others on
+    # metal 1 (hop 0). The decks check no notch of metal 1 (layout_odd keeps one of 0.05 um and passes).
     variable rules {
         grid 0.005
         wire 0.4
+        notch 0
         column 0.23
         column_half 0.085
         diffusion_edge 0.145
         ring_half 0.145
+        well_half 0.145
+        well_surround 0.33
+        tap_clearance 0.55
+        strap_margin 0
+        hop 0
         strap_inset 0.02
         strap_overhang 0.03
         spacing 0.6
@@ -54,6 +65,11 @@ proc kit::layer {key} {
 proc kit::via {level} {
     variable vias
     return [dict get $vias $level]
+}
+
+proc kit::plate {key} {
+    variable plates
+    return [dict get $plates $key]
 }
 
 proc kit::shape {cell key} {
@@ -110,6 +126,9 @@ proc kit::generate {type parameters fields} {
     dict set cells $key $name
     return $name
 }
+
+# Magic's GDS is complete on SKY130
+proc kit::finish {gds} {}
 
 # Every cell the kit drew, for saving beside the layout
 proc kit::drawn {} {

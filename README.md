@@ -2,7 +2,7 @@
 
 gyre-shift moves a micropower two-stage Miller amplifier from IHP SG13G2 3.3 V devices to SKY130 5 V devices at a 3.3 V supply, and signs the moved amplifier off on SKY130. The sizes are carried across kits by the unit-transistor method of "Sizing Transformation Technique for Analog Design Migration Across Different Technologies" (section II), and `gyre`, a Tcl tool, drives ngspice, xschem, Magic and `signoff`. The devices of both kits are characterised as unit transistors (`tables/`), which is the first release of the migration tool.
 
-The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followed by an NMOS common-source stage with a PMOS current-source load. Cc with a series Rz closes the Miller loop, and a diode-connected PMOS takes the reference current from the `ibias` pin and sets the tail and second-stage currents by mirror ratios. The first block is the SKY130 amplifier, sized by hand (`designs/miller_opamp/sizing_sky130.md`). The IHP source amplifier, which the migration starts from, has the same instances and is sized by gm/ID on the IHP unit-transistor tables by `designs/miller_opamp/size_ihp.tcl` (`make sizing`, `doc/miller_ihp.rst`). It has no layout yet, so `signoff/miller_ihp.toml` holds its schematic to the IHP table.
+The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followed by an NMOS common-source stage with a PMOS current-source load. Cc with a series Rz closes the Miller loop, and a diode-connected PMOS takes the reference current from the `ibias` pin and sets the tail and second-stage currents by mirror ratios. The first block is the SKY130 amplifier, sized by hand (`designs/miller_opamp/sizing_sky130.md`). The IHP source amplifier, which the migration starts from, has the same instances and is sized by gm/ID on the IHP unit-transistor tables by `designs/miller_opamp/size_ihp.tcl` (`make sizing`, `doc/miller_ihp.rst`). It is laid out by the same generator as the SKY130 designs, with the IHP kit's own device generators (`layout/kits/ihp-sg13g2.tcl`), and `signoff/miller_ihp.toml` signs it off after extraction against the IHP table. Two of the IHP kit's rules, LU.b and the wide-metal spacing, are also measured on it by KLayout scripts of our own (`make ihp-rules`).
 
 | port | direction | description |
 |---|---|---|
@@ -16,11 +16,11 @@ The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followe
 
 On a fresh machine with the kits under `$PDK_ROOT` and the EDA tools of the image on the path, two commands do everything:
 
-    make         # schematics, netlists and bench decks of both kits and the SKY130 layout from source, then the figures at tt_27 and the region reports
+    make         # schematics, netlists and bench decks of both kits, the layouts of both SKY130 designs and the IHP source with their LEFs, from source, then the figures at tt_27 and the region reports
     make test    # the above, then `signoff run` whole for both kits, the CACE datasheets, the open items, and the
                  # project's own tests, among them fresh sweeps of every unit table and the width proof
 
-Any other sizes file gets the same treatment by name. `make design SIZES=path/amp.sizes` types out its schematic under `build/schematic/amp/`, netlists it into `build/netlist/amp/` and writes the eight bench decks into `build/benches/amp/`, each fed the file's own reference current, after which `bin/gyre figures` and `bin/gyre regions` run on it. `make design-layout SIZES=path/amp.sizes` adds a SKY130 layout under `build/layout/amp/` and its LEF abstract under `build/lef/amp/`. A file elsewhere may not take the name of a sizes file under `designs/` (a second `sky130.sizes`, say), because its build would land on the block's.
+Any other sizes file gets the same treatment by name. `make design SIZES=path/amp.sizes` types out its schematic under `build/schematic/amp/`, netlists it into `build/netlist/amp/` and writes the eight bench decks into `build/benches/amp/`, each fed the file's own reference current, after which `bin/gyre figures` and `bin/gyre regions` run on it. `make design-layout SIZES=path/amp.sizes` adds a layout in the file's kit, SKY130 or IHP, under `build/layout/amp/` and its LEF abstract under `build/lef/amp/`. A file elsewhere may not take the name of a sizes file under `designs/` (a second `sky130.sizes`, say), because its build would land on the block's.
 
 A sizes file of your own migrates in one command, its schematic and netlist built on the way:
 
