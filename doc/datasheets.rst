@@ -96,7 +96,7 @@ For every ``-source rcx`` run, ``bin/gyre datasheet`` first runs CACE's own extr
 
 The mend fails the run, and never mends in part, where the netlist holds a line that we don't read (any element but X, R and C, or a second ``.subckt``), where the datasheet has no single ground pin, and where CACE writes its netlist again during its run (test ``datasheet_mend_lost_must_fail``).
 
-Note that the IHP MOS models read every instance as drawn in a schematic unless it is given ``pre_layout=0``, and then add their own estimate of the fringe and overlap capacitance of the layout. CACE's netlist does not give it, where signoff's gives it on every MOS, so part of that capacitance is counted twice in CACE's IHP figures after extraction. The tt_27 ac deck of the run below, run again by ngspice with ``pre_layout=0`` added to every MOS line, gives a UGB of 972.4 kHz and a phase margin of 72.7 degrees, against 914.7 kHz and 70.3 degrees as CACE writes the netlist. The datasheet keeps CACE's netlist apart from the mended node, so its IHP rows after extraction err low by that much.
+Note that the IHP MOS models read every instance as drawn in a schematic unless it is given ``pre_layout=0``, and then add their own estimate of the fringe and overlap capacitance of the layout. CACE's netlist does not give it, so that capacitance would be counted twice after extraction. The kit description names the parameters that each model takes in an extracted netlist (``extracted {pre_layout 0}`` on sg13_hv_nmos and sg13_hv_pmos), and ``bin/gyre datasheet`` adds them, after the mend, to every call of such a model that does not give them already (test ``datasheet_extracted_parameters``). Signoff gives the same parameter on every MOS of its own IHP netlist. Without it, the tt_27 ac deck of CACE's run reads a UGB of 914.7 kHz and a phase margin of 70.3 degrees, against 972.4 kHz and 72.7 degrees with it. SKY130's models need no such parameter, and the block's netlist is left as CACE writes it.
 
 Results
 -------
@@ -187,7 +187,7 @@ Results
      - no layout
      - no layout
 
-The IHP source after CACE's extraction is compared with its schematic in a table of its own, because both ran later than the table above, on the working tree after commit b78b8eb with the IHP layout (``bin/gyre datasheet cace/miller_ihp.yaml`` and ``bin/gyre datasheet cace/miller_ihp.yaml -source rcx``, four cores). Every row passed on both.
+The IHP source after CACE's extraction is compared with its schematic in a table of its own, because both ran later than the table above, on the working tree after commit b78b8eb with the IHP layout (``bin/gyre datasheet cace/miller_ihp.yaml``), and on the working tree after commit 1397719 with ``pre_layout=0`` given (``bin/gyre datasheet cace/miller_ihp.yaml -source rcx``), four cores each. Every row passed on both.
 
 .. list-table::
    :header-rows: 1
@@ -200,19 +200,19 @@ The IHP source after CACE's extraction is compared with its schematic in a table
      - 5.514 uA (ff_125)
    * - DC gain, least
      - 82.74 dB (ff_125)
-     - 82.74 dB (ff_125)
+     - 82.75 dB (ff_125)
    * - UGB, least
      - 654 kHz (ss_125)
-     - 614 kHz (ss_125)
+     - 646 kHz (ss_125)
    * - phase margin, least
      - 60.27 deg (ff_125)
-     - 57.25 deg (ff_125)
+     - 58.31 deg (ff_125)
    * - offset, abs(mean) plus 3 sigma, greatest
      - 3.80 mV (ff_125)
      - 3.42 mV (ff_125)
    * - PSRR at 1 kHz, least
      - 95.7 dB (ff_m40)
-     - 95.7 dB (tt_m40)
+     - 95.5 dB (ff_125)
    * - noise at 1 kHz, greatest
      - 121.6 nV/rtHz (ss_125)
      - 121.6 nV/rtHz (ss_125)
@@ -221,7 +221,7 @@ The IHP source after CACE's extraction is compared with its schematic in a table
      - 74.2 nV/rtHz (ss_125)
    * - gain margin, least
      - 15.3 dB (ss_m40)
-     - 15.1 dB (ss_m40)
+     - 15.9 dB (ss_m40)
    * - CMRR at 1 kHz, least
      - 90.2 dB (ss_27)
      - 90.2 dB (ss_27)
@@ -241,7 +241,7 @@ The IHP source after CACE's extraction is compared with its schematic in a table
      - not run
      - 13691 um2
 
-The extracted run took 1 min 3 s on four cores. Its phase margin sits 1.2 degrees under signoff's own extracted figure of 58.4 degrees at ff_125 and its UGB 5 % under signoff's 646 kHz at ss_125 (``signoff run signoff/miller_ihp.toml`` on the same tree). The ``pre_layout`` default above makes almost all of that, because the ff_125 and ss_125 ac decks of the run give 58.3 degrees and 646 kHz when run again by ngspice with ``pre_layout=0`` on every MOS line.
+The extracted run took about a minute on four cores. Its phase margin sits 0.13 degrees under signoff's own extracted figure of 58.44 degrees at ff_125, its UGB 0.1 % under signoff's 646.2 kHz at ss_125, and its offset equals signoff's 3.416 mV at ff_125 (``signoff run signoff/miller_ihp.toml`` on the same tree).
 
 At tt_27 CACE and ``bin/gyre figures`` agree on gain, UGB, phase margin and Iq to every digit both print, for all three schematics (tests ``datasheet_*_against_figures``). CACE's offset at ss_125 equals signoff's, 3.393 mV on the IHP schematic and 7.223 mV on the block's extracted netlists, against sample sigmas of 0.87 and 1.24 mV, because both run seeds 1 to 40 on the same composition of the corner. On the IHP source's extracted netlists the two agree as well, at 2.957 mV against a sigma of 0.81 mV (``tclsh tests/run.tcl datasheets``, working tree after commit b78b8eb). The phase margin after CACE's extraction, 61.3 degrees at ff_125, sits 0.4 degrees under signoff's own extracted figure of 61.7 degrees, and the UGB 0.4 % under.
 

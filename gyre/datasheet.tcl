@@ -325,6 +325,73 @@ proc ::gyre::datasheet::mend {path ground} {
     return $nodes
 }
 
+# Each subcircuit call of a model in PARAMETERS (model -> {name value ...}) takes those parameters where
+# its line does not give them already. Returns the number of instances so given.
+proc ::gyre::datasheet::parameterise {path parameters} {
+    set text [::gyre::slurp $path]
+    set lines [split $text \n]
+
+    # The physical lines of each element, a continuation line joined to the one before
+    set elements {}
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        if {[string match +* [lindex $lines $index]] && [llength $elements]} {
+            lset elements end end $index
+        } else {
+            lappend elements [list $index $index]
+        }
+    }
+
+    set count 0
+    foreach element $elements {
+        lassign $element first last
+        set joined [join [lmap line [lrange $lines $first $last] {string trimleft $line +}] " "]
+        regsub {\s\$.*$} $joined {} joined
+        set fields [regexp -all -inline {\S+} $joined]
+        if {![string match -nocase x* [lindex $fields 0]]} {
+            continue
+        }
+        set nodes {}
+        foreach field [lrange $fields 1 end] {
+            if {[string first = $field] >= 0} {
+                break
+            }
+            lappend nodes $field
+        }
+        set model [lindex $nodes end]
+        if {![dict exists $parameters $model]} {
+            continue
+        }
+        set added {}
+        dict for {name value} [dict get $parameters $model] {
+            if {![regexp -nocase "(^|\\s)$name=" $joined]} {
+                lappend added $name=$value
+            }
+        }
+        if {[llength $added]} {
+            if {[regexp {\s\$} [lindex $lines $last]]} {
+                error "[::gyre::relative $path]: a comment ends the line where $model's parameters would go: [lindex $lines $last]"
+            }
+            lset lines $last "[lindex $lines $last] [join $added]"
+            incr count
+        }
+    }
+    if {$count} {
+        ::gyre::runner::write $path [join $lines \n]
+    }
+    return $count
+}
+
+# The parameters that each model of a kit takes in an extracted netlist, model -> {name value ...}
+proc ::gyre::datasheet::extracted_parameters {kit} {
+    set parameters {}
+    dict for {model device} [dict get $kit devices] {
+        if {[dict exists $device extracted]} {
+            dict set parameters [dict get $device name] [dict get $device extracted]
+        }
+    }
+    return $parameters
+}
+
 # The sheet's one ground pin
 proc ::gyre::datasheet::ground {sheet} {
     set grounds {}
@@ -459,6 +526,7 @@ proc ::gyre::datasheet::run {path source jobs doc} {
         }
         set netlist [file join $root [dict get $sheet paths netlist] rcx miller_opamp.spice]
         set mended [mend $netlist $ground]
+        set given [parameterise $netlist [extracted_parameters $kit]]
         set extracted [::gyre::slurp $netlist]
     }
 
@@ -484,6 +552,9 @@ proc ::gyre::datasheet::run {path source jobs doc} {
     if {[llength $mended]} {
         variable leak
         puts "  nodes of the extracted netlist with only capacitors, given $leak ohm to $ground: [join $mended {, }]"
+    }
+    if {$source eq "rcx" && $given} {
+        puts "  instances given the kit's parameters for an extracted netlist: $given"
     }
     foreach line $shown {
         puts "  $line"

@@ -4,7 +4,9 @@
 # the kit's Magic generator (libs.tech/magic/ihp-sg13g2-cap.tcl), which moves a side outside them to the
 # nearer limit with only a warning and draws on, so a larger Cc is drawn as several squares. The PCell's
 # own minimum of 1.14 um is smaller than the generator's. Matching names the parameters that give one
-# device's VT sigma (V) and mobility sigma (relative) at 1 um2.
+# device's VT sigma (V) and mobility sigma (relative) at 1 um2. A MOS instance of an extracted netlist takes
+# the parameters of its 'extracted' entry: without pre_layout=0 the models add their own estimate of the
+# layout's fringe and overlap capacitance to what the extraction holds.
 dict create \
     name ihp-sg13g2 \
     pdk ihp-sg13g2 \
@@ -16,9 +18,9 @@ dict create \
     grid 0.005 \
     devices {
         sg13_hv_nmos {kind mos type nmos name sg13_hv_nmos pins {d g s b} fingers ng probe n.%s.nsg13_hv_nmos current ids
-                      finger_min 0.3 finger_max 10 l_min 0.45 l_max 10}
+                      finger_min 0.3 finger_max 10 l_min 0.45 l_max 10 extracted {pre_layout 0}}
         sg13_hv_pmos {kind mos type pmos name sg13_hv_pmos pins {d g s b} fingers ng probe n.%s.nsg13_hv_pmos current ids
-                      finger_min 0.3 finger_max 10 l_min 0.4 l_max 10}
+                      finger_min 0.3 finger_max 10 l_min 0.4 l_max 10 extracted {pre_layout 0}}
         cap_cmim     {kind cap name cap_cmim pins {c0 c1} w_min 2 w_max 30 l_min 2 l_max 30}
         rhigh        {kind res name rhigh pins {r0 r1 sub} property_pins {sub body} w_min 0.5 w_max 1000 l_min 0.96 l_max 1000}
     } \

@@ -142,6 +142,33 @@ case datasheet_mend {
     refused {CACE wrote no extracted netlist} { ::gyre::datasheet::mend runs/tests/cace/absent.spice vss }
 }
 
+# The IHP MOS of an extracted netlist take pre_layout=0, on the last line of each call; a call that gives
+# the parameter already, another model and a second pass are left alone, and SKY130 asks for nothing
+case datasheet_extracted_parameters {
+    set parameters [::gyre::datasheet::extracted_parameters [::gyre::kit::load ihp-sg13g2]]
+    if {$parameters ne {sg13_hv_nmos {pre_layout 0} sg13_hv_pmos {pre_layout 0}}} { error "IHP gives $parameters" }
+    set sky130 [::gyre::datasheet::extracted_parameters [::gyre::kit::load sky130]]
+    if {$sky130 ne {}} { error "SKY130 gives $sky130" }
+
+    set path runs/tests/cace/parameters.spice
+    file copy -force tests/cases/cace/rcx_floating.spice $path
+    if {[::gyre::datasheet::parameterise $path $parameters] != 2} { error "gave another count" }
+    set wanted [string map [list "+ ps=4u w=1u l=1u" "+ ps=4u w=1u l=1u pre_layout=0" \
+        "X1 out.t1 in vdd vdd sg13_hv_pmos w=2u l=1u" "X1 out.t1 in vdd vdd sg13_hv_pmos w=2u l=1u pre_layout=0"] \
+        [::gyre::slurp tests/cases/cace/rcx_floating.spice]]
+    if {[::gyre::slurp $path] ne $wanted} { error "wrote:\n[::gyre::slurp $path]" }
+    if {[::gyre::datasheet::parameterise $path $parameters] != 0} { error "a second pass gave parameters again" }
+    if {[::gyre::slurp $path] ne $wanted} { error "a second pass wrote the netlist again" }
+
+    ::gyre::runner::write $path [string map [list "sg13_hv_pmos w=2u" "sg13_hv_pmos PRE_LAYOUT=1 w=2u"] [::gyre::slurp tests/cases/cace/rcx_floating.spice]]
+    if {[::gyre::datasheet::parameterise $path $parameters] != 1} { error "a call with its own pre_layout was given another" }
+    if {![string match "*PRE_LAYOUT=1 w=2u l=1u\n*" [::gyre::slurp $path]]} { error "wrote:\n[::gyre::slurp $path]" }
+
+    ::gyre::runner::write $path [string map [list "w=2u l=1u" "w=2u l=1u \$ drawn"] [::gyre::slurp tests/cases/cace/rcx_floating.spice]]
+    refused {a comment ends the line where sg13_hv_pmos's parameters would go} { ::gyre::datasheet::parameterise $path $parameters }
+    refused {no such file} { ::gyre::datasheet::parameterise runs/tests/cace/absent.spice $parameters }
+}
+
 # What ngspice makes of it: the node alone is a singular matrix, and the mended node is solved
 case datasheet_mend_solves {
     set folder runs/tests/cace/solve
