@@ -32,7 +32,7 @@ build/netlist/$(1)/miller_opamp.spice: $(4) views/miller_opamp.sym scripts/xsche
 $(BENCHES:%=build/benches/$(1)/%.spice): build/benches/$(1)/%.spice: benches/%.sch $(2) $(TOOL_FILES) scripts/xschem-netlist
 	$(GYRE) deck $(2) $$* -out $$@
 
-build/layout/$(1)/miller_opamp.gds: $(2) layout/miller_opamp.tcl layout/draw.tcl $(wildcard layout/kits/$(3).tcl layout/kits/$(3)-*.py) $(TOOL_FILES) kits/$(3).tcl
+build/layout/$(1)/miller_opamp.gds: $(2) layout/miller_opamp.tcl layout/draw.tcl layout/kits/gencell.tcl $(wildcard layout/kits/$(3).tcl layout/kits/$(3)-*.py) $(TOOL_FILES) kits/$(3).tcl
 	GYRE_SIZES=$(2) GYRE_LAYOUT=build/layout/$(1) $(call kit_magic,$(3)) layout/miller_opamp.tcl
 
 design-files-$(1): build/netlist/$(1)/miller_opamp.spice $(BENCHES:%=build/benches/$(1)/%.spice)

@@ -259,7 +259,7 @@ case ihp_rules_metal_no_metal1 {
 foreach {input pattern} {
     not_a_layout.gds {not a readable GDS \(Stream has unknown format}
     truncated.gds    {not a readable GDS \(Unexpected end-of-file}
-    missing.gds      {no such file$}
+    missing.gds      {not a readable GDS \(no such file\)$}
 } {
     foreach {script tables} {lu_b latchup metal_space {metal1 metaln topmetal2}} {
         case ihp_rules_${script}_[file rootname $input] [list apply {{script tables input pattern} {

@@ -8,6 +8,8 @@ import sys
 
 import klayout.db as db
 
+from gds import Miss, read
+
 # GDS layers of each kit (sky130A.lyp, sg13g2.lyp): the drawn layers by role, the poly resistor's body,
 # the label layers of each conductor, and the conductors from the contacts' top upwards. IHP has no tap
 # layer of its own (its taps are Activ), and its stack leaves out the MIM and its via (Vmim), which
@@ -74,26 +76,8 @@ GRID = 5
 DUMMY_REACH = 3000
 
 
-class Miss(Exception):
-    pass
-
-
 def um(value):
     return value / 1000.0
-
-
-def read(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise Miss(f"{path}: not a readable GDS ({str(error).splitlines()[0]})")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Miss(f"{path}: {len(tops)} top cells, where one is expected")
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise Miss(f"{path}: a database unit of {layout.dbu} um, where 0.001 is expected")
-    return layout, tops[0]
 
 
 def kit_of(layout, wanted):

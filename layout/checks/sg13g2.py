@@ -1,8 +1,10 @@
-"""Layers, rule values and GDS reading shared by our own checks of IHP SG13G2 layouts."""
+"""Layers and rule values shared by our own checks of IHP SG13G2 layouts."""
 import json
 import os
 
 import klayout.db as db
+
+from gds import Miss, read
 
 # GDS layers of the kit's KLayout deck (rule_decks/layers_def.drc, the same numbers as sg13g2.lyp)
 LAYERS = {
@@ -21,10 +23,6 @@ LAYERS = {
 }
 
 RULES_FILE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-
-
-class Miss(Exception):
-    pass
 
 
 def default_rules():
@@ -47,20 +45,6 @@ def rule_values(path, keys):
             raise Miss(f"{path}: no value for {key}")
         values[key] = float(value)
     return values
-
-
-def read(path):
-    if not os.path.isfile(path):
-        raise Miss(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise Miss(f"{path}: not a readable GDS ({str(error).splitlines()[0]})")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Miss(f"{path}: {len(tops)} top cells, where one is expected")
-    return layout, tops[0]
 
 
 def region(layout, top, name):

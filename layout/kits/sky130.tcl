@@ -1,6 +1,8 @@
 # How SKY130 draws the layout's devices, taps and wires, by the kit's own Magic generators
 
 namespace eval kit {
+    variable kit_name sky130
+    variable library sky130
     variable cells {}
     variable shapes
     variable device_names {}
@@ -49,33 +51,7 @@ namespace eval kit {
     }
 }
 
-proc kit::rule {key} {
-    variable rules
-    return [dict get $rules $key]
-}
-
-proc kit::layer {key} {
-    variable layers
-    if {[dict exists $layers $key]} {
-        return [dict get $layers $key]
-    }
-    return $key
-}
-
-proc kit::via {level} {
-    variable vias
-    return [dict get $vias $level]
-}
-
-proc kit::plate {key} {
-    variable plates
-    return [dict get $plates $key]
-}
-
-proc kit::shape {cell key} {
-    variable shapes
-    return [dict get $shapes($cell) $key]
-}
+source [file join [file dirname [info script]] gencell.tcl]
 
 # Device names of the tool's kit description (pfet, nfet, mim, xhigh), and a folder for trial extractions
 proc kit::setup {description folder} {
@@ -87,54 +63,9 @@ proc kit::setup {description folder} {
     }
 }
 
-proc kit::device_name {model} {
-    variable device_names
-    if {![dict exists $device_names $model]} {
-        error "the sky130 layout has no device '$model'"
-    }
-    return [dict get $device_names $model]
-}
-
-# One cell a parameter set, drawn by the kit's generator; a size the generator would round is refused
-proc kit::generate {type parameters fields} {
-    variable cells
-    variable shapes
-
-    set parameters [magic::gencell_defaults $type sky130 $parameters]
-    set key [list $type $parameters]
-    if {[dict exists $cells $key]} {
-        return [dict get $cells $key]
-    }
-    set checked [sky130::${type}_check $parameters]
-    foreach field $fields {
-        if {abs([magic::spice2float [dict get $checked $field]] - [magic::spice2float [dict get $parameters $field]]) > 1e-6} {
-            error "$type is drawn with $field = [dict get $checked $field], not [dict get $parameters $field]"
-        }
-    }
-
-    set name ${type}_[magic::get_gencell_hash $checked]
-    set parent [cellname list self]
-    cellname create $name
-    load $name
-    sky130::${type}_draw $checked
-    property library sky130
-    property gencell $type
-    property parameters $checked
-    set shapes($name) [measure $type $checked]
-    load $parent
-
-    dict set cells $key $name
-    return $name
-}
-
 # Magic's GDS is complete on SKY130
 proc kit::finish {gds} {}
 
-# Every cell the kit drew, for saving beside the layout
-proc kit::drawn {} {
-    variable cells
-    return [dict values $cells]
-}
 
 # Transistors
 
