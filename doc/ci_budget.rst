@@ -90,3 +90,30 @@ Release 4 made the searched design the block, added the hand-sized design's sign
 
 The block's extracted datasheet is now the largest step, because its layout is twice the hand design's and CACE's R-C netlist grows with it. The next commit (cdf2c98) adds eight mismatch stretch rows to the block's configuration, 160 more ngspice runs in each SKY130 sign-off, and the layout check's cases; the closing run of each issue is timed again here. The hand design's datasheet stays in CI while the whole run stays under 40 minutes on two cores.
 
+
+Views and the IHP layout
+------------------------
+
+The views of the block (symbol, LEF, the Verilog-A model and its comparison, the datasheet document) and the IHP layout with its sign-off, its CACE datasheet after extraction and our two IHP rule scripts came next. One run of ``bash .ci/run`` under ``taskset -c 4,5`` on a fresh clone of commit 1397719, with HOME empty, took 35 min 59 s and ended "382 passed, 0 failed" with eleven listed misses and ``SIGNOFF PASS`` for the SKY130 block, the hand-sized design and the IHP source. Another CI run and some test runs shared the machine's other cores meanwhile, so the figures below are a little high. The run of commit b78b8eb (views only, cores 6 and 7) took 32 min 9 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step (commit 1397719, 2 cores)
+     - time
+   * - signoff of the block: DRC, LVS and extraction; seven benches at seven corners with 280 offset and 160 other mismatch samples; five faults
+     - 14 s; 360 s; 17 s
+   * - signoff of the IHP source: DRC on the kit's KLayout deck, LVS and extraction; seven benches at seven corners and 280 offset samples
+     - 11 s; 135 s
+   * - signoff of the hand-sized design, as for the block
+     - 9 s; 129 s; 21 s
+   * - CACE datasheets on the schematic: block, hand-sized design, IHP source, migrated design (first time stamps of each run)
+     - 2 min 55 s, 2 min 54 s, 51 s, 2 min 45 s
+   * - CACE datasheet of the block on the netlist CACE extracts
+     - 9 min 40 s
+   * - CACE datasheet of the IHP source on the netlist CACE extracts, and the Tcl tests
+     - 5 min 22 s
+   * - the Tcl tests (sum of the times the runner printed a case): the model's comparison and its three planted cases 54 s, the layout cases 39 s, the IHP rule cases with the kit's deck 20 s
+     - 3 min 36 s
+
+The slew and swing stretch rows took the block's spec from 107 s (commit 733b25f) to 360 s, most of it the swing bench's op and ac steps on the block's R-C netlist. The hand design's datasheet stays in CI while the whole run stays under 40 minutes on two cores.
