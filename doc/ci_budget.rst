@@ -116,4 +116,4 @@ The views of the block (symbol, LEF, the Verilog-A model and its comparison, the
    * - the Tcl tests (sum of the times the runner printed a case): the model's comparison and its three planted cases 54 s, the layout cases 39 s, the IHP rule cases with the kit's deck 20 s
      - 3 min 36 s
 
-The slew and swing stretch rows took the block's spec from 107 s (commit 733b25f) to 360 s, most of it the swing bench's op and ac steps on the block's R-C netlist. The hand design's datasheet stays in CI while the whole run stays under 40 minutes on two cores.
+The block's spec took 107 s in the run of commit 733b25f, before the eight mismatch stretch rows (commit cdf2c98) and the slew and swing rows were added, and 360 s here. The hand design's datasheet stays in CI while the whole run stays under 40 minutes on two cores.
