@@ -461,7 +461,7 @@ Results after extraction
      - ss_125, ff_125
      -
 
-Phase margin is the tightest row. Extraction takes 1.8 degrees off it at ff_125 and leaves 3.4 degrees over the limit, under the 60 degree target of the sizing, which had assumed no parasitic. The IHP CACE datasheet also runs on the netlist that CACE extracts (``doc/datasheets.rst``, section The extracted netlist of an IHP layout).
+Phase margin is the tightest row. Extraction takes 1.8 degrees off it at ff_125 and leaves 3.4 degrees over the limit, under the 60 degree target of the sizing, which had assumed no parasitic. The IHP CACE datasheet also runs on the netlist that CACE extracts (CACE datasheets, section The extracted netlist of an IHP layout).
 
 Our own checks of LU.b and the wide-metal spacing
 -------------------------------------------------

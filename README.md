@@ -2,7 +2,7 @@
 
 gyre-shift moves a micropower two-stage Miller amplifier from IHP SG13G2 3.3 V devices to SKY130 5 V devices at a 3.3 V supply, and signs the moved amplifier off on SKY130. The sizes are carried across kits by the unit-transistor method of "Sizing Transformation Technique for Analog Design Migration Across Different Technologies" (section II), and `gyre`, a Tcl tool, drives ngspice, xschem, Magic and `signoff`. The devices of both kits are characterised as unit transistors (`tables/`), which is the first release of the migration tool.
 
-The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followed by an NMOS common-source stage with a PMOS current-source load. Cc with a series Rz closes the Miller loop, and a diode-connected PMOS takes the reference current from the `ibias` pin and sets the tail and second-stage currents by mirror ratios. The first block is the SKY130 amplifier, sized by hand (`designs/miller_opamp/sizing_sky130.md`). The IHP source amplifier, which the migration starts from, has the same instances and is sized by gm/ID on the IHP unit-transistor tables by `designs/miller_opamp/size_ihp.tcl` (`make sizing`, `doc/miller_ihp.rst`). It is laid out by the same generator as the SKY130 designs, with the IHP kit's own device generators (`layout/kits/ihp-sg13g2.tcl`), and `signoff/miller_ihp.toml` signs it off after extraction against the IHP table. Two of the IHP kit's rules, LU.b and the wide-metal spacing, are also measured on it by KLayout scripts of our own (`make ihp-rules`).
+The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followed by an NMOS common-source stage with a PMOS current-source load. Cc with a series Rz closes the Miller loop, and a diode-connected PMOS takes the reference current from the `ibias` pin and sets the tail and second-stage currents by mirror ratios. The first block is the SKY130 amplifier, sized by hand (`designs/miller_opamp/sizing_sky130.md`). The IHP source amplifier, which the migration starts from, has the same instances and is sized by gm/ID on the IHP unit-transistor tables by `designs/miller_opamp/size_ihp.tcl` (`make sizing`, described in IHP source amplifier). It is laid out by the same generator as the SKY130 designs, with the IHP kit's own device generators (`layout/kits/ihp-sg13g2.tcl`), and `signoff/miller_ihp.toml` signs it off after extraction against the IHP table. Two of the IHP kit's rules, LU.b and the wide-metal spacing, are also measured on it by KLayout scripts of our own (`make ihp-rules`).
 
 | port | direction | description |
 |---|---|---|
@@ -77,7 +77,7 @@ The sizer scores each candidate with `::gyre::figures::score`. The candidate's s
 | kits/ | one description a kit (sky130, ihp-sg13g2): devices, ranges, corners |
 | tables/ | unit-transistor tables, written by `bin/gyre characterise` and committed |
 | designs/miller_opamp/ | sizes files (sky130, ihp, sky130.migrated and sky130.searched), the topology with its matched groups, the design targets, the hand-sizing note and the IHP sizing script, the generated schematics, and the hand design's LEF beside its schematic |
-| views/ | the block's views as handed over (`doc/views.rst`): the xschem symbol that every bench instantiates, the LEF abstract that `make lef` copies from `build/lef/sky130.searched/`, and the Verilog-A model that `make model` writes from the block's sign-off report and `make model-check` holds to the extracted netlist; the datasheet is `doc/datasheet.md` (`make datasheet-doc`) |
+| views/ | the block's views as handed over (described in Views): the xschem symbol that every bench instantiates, the LEF abstract that `make lef` copies from `build/lef/sky130.searched/`, and the Verilog-A model that `make model` writes from the block's sign-off report and `make model-check` holds to the extracted netlist; the datasheet is `doc/datasheet.md` (`make datasheet-doc`) |
 | benches/ | xschem testbenches |
 | scripts/ | xschem netlisting in batch, and the side-by-side run of the four designs (`table-one.tcl`) |
 | layout/ | the Magic layout generator, and the LEF writer that runs Magic's `lef write` on its output |
