@@ -35,6 +35,9 @@ $(BENCHES:%=build/benches/$(1)/%.spice): build/benches/$(1)/%.spice: benches/%.s
 build/layout/$(1)/miller_opamp.gds: $(2) layout/miller_opamp.tcl layout/draw.tcl layout/kits/gencell.tcl $(wildcard layout/kits/$(3).tcl layout/kits/$(3)-*.py) $(TOOL_FILES) kits/$(3).tcl
 	GYRE_SIZES=$(2) GYRE_LAYOUT=build/layout/$(1) $(call kit_magic,$(3)) layout/miller_opamp.tcl
 
+build/lef/$(1)/miller_opamp.lef: build/layout/$(1)/miller_opamp.gds layout/lef.tcl
+	GYRE_LAYOUT=build/layout/$(1) GYRE_LEF=$$@ $(call kit_magic,$(3)) layout/lef.tcl
+
 design-files-$(1): build/netlist/$(1)/miller_opamp.spice $(BENCHES:%=build/benches/$(1)/%.spice)
 endef
 
@@ -100,11 +103,6 @@ layout: build/layout/sky130.searched/miller_opamp.gds build/layout/sky130/miller
 .PHONY: lef
 
 layout: build/lef/sky130.searched/miller_opamp.lef build/lef/sky130/miller_opamp.lef
-
-# Magic runs on the technology named in the top cell's .mag, whose rcfile the PDK keeps under that name
-build/lef/%/miller_opamp.lef: build/layout/%/miller_opamp.gds layout/lef.tcl
-	tech=$$(sed -n 's/^tech //p' build/layout/$*/miller_opamp.mag); \
-	GYRE_LAYOUT=build/layout/$* GYRE_LEF=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/$$tech/libs.tech/magic/$$tech.magicrc layout/lef.tcl
 
 lef: build/lef/sky130.searched/miller_opamp.lef build/lef/sky130/miller_opamp.lef
 	cp build/lef/sky130.searched/miller_opamp.lef views/miller_opamp.lef

@@ -376,7 +376,7 @@ The lookups land on the script's choices within 1 mV, which also checks the unit
 Layout
 ------
 
-The source is drawn by the same generator as the SKY130 designs (``layout/miller_opamp.tcl``), with ``layout/kits/ihp-sg13g2.tcl`` drawing sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh by the IHP kit's Magic generators. ``make layout`` writes it to ``build/layout/ihp/``. It is 175.79 by 78.04 um, 13715 um2 by signoff's area figure, against 10359 um2 for the SKY130 block.
+The source is drawn by the same generator as the SKY130 designs (``layout/miller_opamp.tcl``), with ``layout/kits/ihp-sg13g2.tcl`` drawing sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh by the IHP kit's Magic generators. ``make layout`` writes it to ``build/layout/ihp/``. It is 175.79 by 78.04 um, 13715 um2 by signoff's area figure (``signoff run signoff/miller_ihp.toml`` on the working tree after commit b78b8eb, and the same in the CI run of commit 48bad55), against 10359 um2 for the SKY130 block.
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +400,7 @@ The IHP kit asks for a few things that SKY130 does not. Magic writes the rhigh b
 
 The middle of the layout is empty. The floorplan is the one of the SKY130 block, and M6's 69 fingers make a row of about 135 um under Cc's column of two squares, while the bias row, the pair and the mirror stack on the left. A floorplan that put the Cc squares side by side above M6 would save area, but the same floorplan draws the signed-off SKY130 block, so it was left as it is.
 
-The ring and centroid check (``make layout-check``) reads the IHP layer numbers and finds a closed p+ ring of 42.36 by 27.89 um on vss around the 24 gates of M1 and M2, both centroid offsets at 0.0 nm (12 and 12 gates of the pair, 2 and 2 of the mirror), and a dummy gate 1.28 um out at each end of every pair and mirror row.
+The ring and centroid check (``make layout-check``, here on the working tree after commit b78b8eb) reads the IHP layer numbers and finds a closed p+ ring of 42.36 by 27.89 um on vss around the 24 gates of M1 and M2, both centroid offsets at 0.0 nm (12 and 12 gates of the pair, 2 and 2 of the mirror), and a dummy gate 1.28 um out at each end of every pair and mirror row.
 
 Results after extraction
 ------------------------

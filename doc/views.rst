@@ -40,7 +40,7 @@ Symbol and LEF
      - INPUT, SIGNAL
      - li1, met1, met2
 
-The block's LEF is 146.89 by 70.43 um and the hand-sized design's 94.67 by 50.995 um. Every other piece of li1 and met1 to met4 lies under OBS. The pin order and each pin's direction come from the topology (``designs/miller_opamp/topology.tcl``), from which the schematic writer and the layout generator both take them.
+The block's committed LEF is 146.89 by 70.43 um and the hand-sized design's 94.67 by 50.995 um, as signoff's lef check reads them in the CI run of commit 48bad55. Every other piece of li1 and met1 to met4 lies under OBS. The pin order and each pin's direction come from the topology (``designs/miller_opamp/topology.tcl``), from which the schematic writer and the layout generator both take them.
 
 ``scripts/view-pins.tcl SYMBOL NETLIST LEF`` reads the symbol's pins in the order that xschem netlists them (the file order of the pin records, or ascending ``sim_pinnumber`` where every pin has one), the ``.subckt`` line of the netlist and the LEF's PINs, and fails at the first pin that differs in name or in direction (``tests/views.test``). Its cases are patched copies of the committed views: a symbol with a pin dropped, with two pins exchanged, with no pins or with an unclosed attribute, a LEF with two pins exchanged, with out made an input, or with no pins, and a netlist with no ``.subckt`` line. Each must fail, and it does.
 

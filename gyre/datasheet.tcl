@@ -198,21 +198,43 @@ proc ::gyre::datasheet::ports {netlist} {
     }
 }
 
+# The elements of a netlist's lines, each {first last text}: its first and last line, and its text with
+# every continuation line joined
+proc ::gyre::datasheet::elements {lines} {
+    set elements {}
+    set index 0
+    foreach line $lines {
+        if {[string match +* $line]} {
+            if {![llength $elements]} {
+                error "a continuation line with nothing to continue"
+            }
+            lassign [lindex $elements end] first - joined
+            lset elements end [list $first $index "$joined [string range $line 1 end]"]
+        } else {
+            lappend elements [list $index $index $line]
+        }
+        incr index
+    }
+    return $elements
+}
+
+# The nodes and the subcircuit's name of a call's fields, up to its first parameter
+proc ::gyre::datasheet::call {fields} {
+    set nodes {}
+    foreach field [lrange $fields 1 end] {
+        if {[string first = $field] >= 0} {
+            break
+        }
+        lappend nodes $field
+    }
+    return $nodes
+}
+
 # The nodes of a flat extracted netlist that carry only capacitors, in the order first met, with the
 # ports and element names. Magic gives the poly of an IHP rhigh bar its capacitance but writes the bar
 # as a device between its two heads, so the bar itself is such a node, which ngspice can't solve at DC.
 proc ::gyre::datasheet::floating {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line]} {
-            if {![llength $lines]} {
-                error "a continuation line with nothing to continue"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [lmap element [elements [split $text \n]] {lindex $element 2}]
 
     set ports {}
     set state before
@@ -254,13 +276,7 @@ proc ::gyre::datasheet::floating {text} {
                 set nodes [lrange $fields 1 2]
             }
             x* {
-                set nodes {}
-                foreach field [lrange $fields 1 end] {
-                    if {[string first = $field] >= 0} {
-                        break
-                    }
-                    lappend nodes $field
-                }
+                set nodes [call $fields]
                 if {[llength $nodes] < 2} {
                     error "a subcircuit call with no node or no name: $line"
                 }
@@ -328,36 +344,16 @@ proc ::gyre::datasheet::mend {path ground} {
 # Each subcircuit call of a model in PARAMETERS (model -> {name value ...}) takes those parameters where
 # its line does not give them already. Returns the number of instances so given.
 proc ::gyre::datasheet::parameterise {path parameters} {
-    set text [::gyre::slurp $path]
-    set lines [split $text \n]
-
-    # The physical lines of each element, a continuation line joined to the one before
-    set elements {}
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        if {[string match +* [lindex $lines $index]] && [llength $elements]} {
-            lset elements end end $index
-        } else {
-            lappend elements [list $index $index]
-        }
-    }
-
+    set lines [split [::gyre::slurp $path] \n]
     set count 0
-    foreach element $elements {
-        lassign $element first last
-        set joined [join [lmap line [lrange $lines $first $last] {string trimleft $line +}] " "]
+    foreach element [elements $lines] {
+        lassign $element first last joined
         regsub {\s\$.*$} $joined {} joined
         set fields [regexp -all -inline {\S+} $joined]
         if {![string match -nocase x* [lindex $fields 0]]} {
             continue
         }
-        set nodes {}
-        foreach field [lrange $fields 1 end] {
-            if {[string first = $field] >= 0} {
-                break
-            }
-            lappend nodes $field
-        }
-        set model [lindex $nodes end]
+        set model [lindex [call $fields] end]
         if {![dict exists $parameters $model]} {
             continue
         }

@@ -39,3 +39,31 @@ proc ::gyre::limits_file {kitname} {
     }
     return [file join $::gyre::home signoff [dict get $files $kitname]]
 }
+
+# The lines of a sign-off's spec/values.csv, each {row where value unit netlist line}, where every value
+# must be a finite number
+proc ::gyre::signoff_values {path} {
+    package require csv
+    if {![file isfile $path]} {
+        error "$path: no such values file"
+    }
+    set lines [split [string trim [::gyre::slurp $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: the header is '[lindex $lines 0]', not 'row,where,value,unit,netlist'"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [::csv::split $line]
+        if {[llength $fields] != 5} {
+            error "$path:$number: can't read the line '$line'"
+        }
+        lassign $fields row where value unit netlist
+        if {![::gyre::finite $value]} {
+            error "$path:$number: $row at $where is '$value', not a number"
+        }
+        lappend values [list $row $where $value $unit $netlist $number]
+    }
+    return $values
+}

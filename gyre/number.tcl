@@ -44,3 +44,8 @@ proc ::gyre::spread {values} {
     set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap value $values {expr {($value - $mean) ** 2}}]] / ($count - 1))}]
     return [dict create mean $mean sigma $sigma worst [expr {abs($mean) + 3 * $sigma}]]
 }
+
+# A finite decimal number as a report prints it; Tcl's own test also passes NaN, Inf and hexadecimal
+proc ::gyre::finite {text} {
+    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] && abs($text) < 1e300}]
+}

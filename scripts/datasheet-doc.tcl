@@ -8,7 +8,6 @@ namespace eval ::datasheet_doc {
 lappend auto_path $::datasheet_doc::home
 package require gyre
 package require json
-package require csv
 
 namespace eval ::datasheet_doc {
     # Each row's result in CACE's summary, and the column of the summary that holds its figure
@@ -91,7 +90,7 @@ proc ::datasheet_doc::configuration {path design} {
                 }
             }
             foreach key {min max} {
-                if {[dict exists $row $key] && ![number [dict get $row $key]]} {
+                if {[dict exists $row $key] && ![::gyre::finite [dict get $row $key]]} {
                     error "$file: $key of [dict get $row name] is '[dict get $row $key]', not a number"
                 }
             }
@@ -115,11 +114,6 @@ proc ::datasheet_doc::configuration {path design} {
         cell [dict get [lindex $cells 0] name] ports [dict get [lindex $cells 0] ports] \
         design $design default [expr {[dict exists $vars design] && [dict get $vars design] eq $design}] \
         name [string map [list {$design} $design] $template]]
-}
-
-# A finite decimal number, which Tcl's own test is not: it passes NaN, Inf and hexadecimal
-proc ::datasheet_doc::number {text} {
-    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] && abs($text) < 1e300}]
 }
 
 # report.json, spec/table.md and spec/values.csv of a sign-off run
@@ -167,32 +161,16 @@ proc ::datasheet_doc::report {folder config} {
 
     # Every value of every row and corner
     set path [file join $folder spec values.csv]
-    if {![file isfile $path]} {
-        error "$path: no such values file"
-    }
-    set lines [split [string trim [::gyre::slurp $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: the header is '[lindex $lines 0]', not 'row,where,value,unit,netlist'"
-    }
     set units {}
     foreach row [dict get $config rows] {
         dict set units [dict get $row name] [dict get $row unit]
     }
     set values {}
     set netlists {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [::csv::split $line]
-        if {[llength $fields] != 5} {
-            error "$path:$number: [llength $fields] fields, not 5: $line"
-        }
-        lassign $fields name where value unit netlist
+    foreach line [::gyre::signoff_values $path] {
+        lassign $line name where value unit netlist number
         if {![dict exists $units $name]} {
             error "$path:$number: row '$name' is not in the configuration"
-        }
-        if {![number $value]} {
-            error "$path:$number: '$value' is not a number"
         }
         if {$unit ne [dict get $units $name]} {
             error "$path:$number: $name in '$unit', where the configuration gives [dict get $units $name]"
@@ -287,7 +265,7 @@ proc ::datasheet_doc::picks {config report} {
         set pairs [dict get $report values $name]
         lassign [worst $row $pairs $corners] where value
         set figure [dict get $report report figures spec.$name]
-        if {![number $figure] || abs($value - $figure) > 1e-9 * max(1.0, abs($figure))} {
+        if {![::gyre::finite $figure] || abs($value - $figure) > 1e-9 * max(1.0, abs($figure))} {
             error "[file join [dict get $report folder] report.json]: spec.$name is $figure, but the worst of spec/values.csv is $value at $where"
         }
         lassign [extremes $pairs $corners] least greatest

@@ -5,7 +5,6 @@
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require gyre
-package require csv
 package require json
 
 namespace eval ::model {
@@ -72,25 +71,14 @@ proc ::model::read_report {report} {
     if {![file isfile $path]} {
         error "no $path: sign the design off first (signoff run signoff/miller_sky130.toml -D design=NAME)"
     }
-    set lines [split [string trim [::gyre::slurp $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: the header is '[lindex $lines 0]', not 'row,where,value,unit,netlist'"
-    }
     set figures {}
-    foreach line [lrange $lines 1 end] {
-        set fields [::csv::split $line]
-        if {[llength $fields] != 5} {
-            error "$path: can't read the line '$line'"
-        }
-        lassign $fields row where value unit
+    foreach line [::gyre::signoff_values $path] {
+        lassign $line row where value unit
         if {![dict exists $rows $row] || $where ne "tt_27"} {
             continue
         }
         if {[dict exists $figures $row]} {
             error "$path: $row has two tt_27 lines"
-        }
-        if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf +inf infinity}} {
-            error "$path: $row at tt_27 is '$value', not a number"
         }
         if {$unit ne [dict get $rows $row]} {
             error "$path: $row at tt_27 is in '$unit', not [dict get $rows $row]"

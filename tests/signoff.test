@@ -122,3 +122,25 @@ case mismatch_iq_spread_hand {
         if {$sigma / $hand > 1.4 || $hand / $sigma > 1.4} { error "Iq sigma at $corner is $sigma uA, the hand figure $hand uA" }
     }
 }
+
+# A sign-off's values.csv as our readers take it: every line, a value that is no finite number, a line of
+# four fields, another header and a missing file each refused with the file and line
+case signoff_values_read {
+    set folder runs/tests/signoff_values
+    file mkdir $folder
+    set header "row,where,value,unit,netlist"
+    ::gyre::runner::write $folder/good.csv "$header\ndc_gain,tt_27,92.4,dB,layout\ninput_offset,\"ss_125, 3sigma of 40 samples\",-5.35,mV,layout\n"
+    set lines [::gyre::signoff_values $folder/good.csv]
+    if {$lines ne {{dc_gain tt_27 92.4 dB layout 2} {input_offset {ss_125, 3sigma of 40 samples} -5.35 mV layout 3}}} { error "read $lines" }
+    foreach {name text pattern} {
+        nan       "dc_gain,tt_27,92.4,dB,layout\ndc_gain,ss_125,NaN,dB,layout" {nan.csv:3: dc_gain at ss_125 is 'NaN', not a number}
+        hex       "dc_gain,tt_27,0x5c,dB,layout" {hex.csv:2: dc_gain at tt_27 is '0x5c', not a number}
+        short     "dc_gain,tt_27,92.4,dB" {short.csv:2: can't read the line 'dc_gain,tt_27,92.4,dB'}
+    } {
+        ::gyre::runner::write $folder/$name.csv "$header\n$text\n"
+        refused $pattern { ::gyre::signoff_values $folder/$name.csv }
+    }
+    ::gyre::runner::write $folder/header.csv "row,value\ndc_gain,92.4\n"
+    refused {the header is 'row,value'} { ::gyre::signoff_values $folder/header.csv }
+    refused {absent.csv: no such values file} { ::gyre::signoff_values $folder/absent.csv }
+}
