@@ -2,7 +2,7 @@
 
 gyre-shift moves a micropower two-stage Miller amplifier from IHP SG13G2 3.3 V devices to SKY130 5 V devices at a 3.3 V supply, and signs the moved amplifier off on SKY130. The sizes are carried across kits by the unit-transistor method of "Sizing Transformation Technique for Analog Design Migration Across Different Technologies" (section II), and `gyre`, a Tcl tool, drives ngspice, xschem, Magic and `signoff`. The devices of both kits are characterised as unit transistors (`tables/`), which is the first release of the migration tool.
 
-The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followed by an NMOS common-source stage with a PMOS current-source load. Cc with a series Rz closes the Miller loop, and a diode-connected PMOS takes the reference current from the `ibias` pin and sets the tail and second-stage currents by mirror ratios. The first block is the SKY130 amplifier, sized by hand (`designs/miller_opamp/sizing_sky130.md`). The IHP source amplifier, which the migration starts from, has the same instances and is sized by gm/ID on the IHP unit-transistor tables by `designs/miller_opamp/size_ihp.tcl` (`make sizing`, described in IHP source amplifier). It is laid out by the same generator as the SKY130 designs, with the IHP kit's own device generators (`layout/kits/ihp-sg13g2.tcl`), and `signoff/miller_ihp.toml` signs it off after extraction against the IHP table. Two of the IHP kit's rules, LU.b and the wide-metal spacing, are also measured on it by KLayout scripts of our own (`make ihp-rules`).
+The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followed by an NMOS common-source stage with a PMOS current-source load. Cc with a series Rz closes the Miller loop, and a diode-connected PMOS takes the reference current from the `ibias` pin and sets the tail and second-stage currents by mirror ratios. The SKY130 block is the searched design (`designs/miller_opamp/sky130.searched.sizes`); the hand-sized design (`designs/miller_opamp/sizing_sky130.md`), the first block, is signed off beside it. The IHP source amplifier, which the migration starts from, has the same instances and is sized by gm/ID on the IHP unit-transistor tables by `designs/miller_opamp/size_ihp.tcl` (`make sizing`, described in IHP source amplifier). It is laid out by the same generator as the SKY130 designs, with the IHP kit's own device generators (`layout/kits/ihp-sg13g2.tcl`), and `signoff/miller_ihp.toml` signs it off after extraction against the IHP table. Two of the IHP kit's rules, LU.b and the wide-metal spacing, are also measured on it by KLayout scripts of our own (`make ihp-rules`).
 
 | port | direction | description |
 |---|---|---|
@@ -10,7 +10,7 @@ The amplifier is a PMOS input pair with a PMOS tail into an NMOS mirror, followe
 | vss | ground | 0 V |
 | inp, inn | input | common mode 1.65 V in every bench but the slew bench, which steps inp from 1.15 to 2.15 V |
 | out | output | drives 5 pF |
-| ibias | input | reference current, sunk to vss by the bench: the design's own, from its sizes file (0.5 uA for the SKY130 block) |
+| ibias | input | reference current, sunk to vss by the bench: the design's own, from its sizes file (0.465336 uA for the SKY130 block, the searched design; 0.5 uA for the hand-sized design) |
 
 ## Set-up and use
 
